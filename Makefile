@@ -1,0 +1,42 @@
+# gadsize: views of the IF filter cells, tests and sign-off
+
+KIT ?= sky130
+KITS := sky130
+CELLS := gm_cell
+MAGICRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all netlist layout report views test signoff clean print-kits
+
+all: netlist layout report
+
+netlist: $(foreach cell,$(CELLS),build/netlist/$(KIT)/$(cell).spice)
+
+build/netlist/$(KIT)/%.spice: xschem/%.sch params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard xschem/*.sym gadsize/*.tcl)
+	bin/gadsize netlist -out build/netlist/$(KIT) $(KIT) $*
+
+layout: $(foreach cell,$(CELLS),build/layout/$(KIT)/$(cell).gds)
+
+build/layout/$(KIT)/%.gds: layout/%.tcl params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard layout/*.tcl gadsize/*.tcl)
+	mkdir -p build/layout/$(KIT)
+	CELL=$* KIT=$(KIT) magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) layout/build.tcl </dev/null
+
+report: netlist
+	bin/gadsize bench -netlist build/netlist/$(KIT) $(KIT) gm_cell
+
+# copy the freshly built netlists over the committed ones
+views: netlist
+	cp build/netlist/$(KIT)/*.spice netlist/$(KIT)/
+
+test:
+	tclsh tests/all.tcl
+
+signoff: netlist layout
+	signoff run signoff/if_biquad_$(KIT).toml
+
+clean:
+	rm -rf build
+
+print-kits:
+	@echo $(KITS)

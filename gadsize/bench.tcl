@@ -1,0 +1,77 @@
+namespace eval gadsize {}
+
+# Runs bench/BENCH.sp on the schematic netlist of a cell at one corner and
+# returns its figures as a dict. Every expected figure must be printed once as
+# "name = number"; a missing, repeated or unreadable figure is an error.
+proc gadsize::bench {kit cell bench figures args} {
+    variable root
+    set options [dict merge {process tt temp 27 vdd "" netlist "" rundir ""} $args]
+    use_kit $kit
+    set vdd [dict get $options vdd]
+    if {$vdd eq ""} {
+        set vdd $::kit::vdd
+    }
+    set netlist [dict get $options netlist]
+    if {$netlist eq ""} {
+        set netlist [file join $root netlist $kit]
+    }
+    set rundir [dict get $options rundir]
+    if {$rundir eq ""} {
+        set rundir [file join $root build bench $kit $cell.$bench.[dict get $options process]]
+    }
+    set deck [file join $root bench $bench.sp]
+    foreach path [list $deck [file join $netlist $cell.spice] [file join $netlist ${cell}_bench.spice]] {
+        if {![file exists $path]} {
+            error "gadsize: $path does not exist"
+        }
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "gadsize: ngspice is not on PATH"
+    }
+
+    file delete -force $rundir
+    file mkdir $rundir
+    set file [open $deck r]
+    set lines [split [read $file] \n]
+    close $file
+    set header [kit::spice_models [dict get $options process]]
+    lappend header ".param vdd=[number $vdd]" ".temp [number [dict get $options temp]]"
+    foreach name [list $cell.spice ${cell}_bench.spice] {
+        lappend header ".include [file normalize [file join $netlist $name]]"
+    }
+    write_atomic [file join $rundir run.sp] [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
+    write_atomic [file join $rundir .spiceinit] "[string trim $::kit::spiceinit]\nset num_threads=1\n"
+
+    set status [catch {exec sh -c "cd [list $rundir] && ngspice -b run.sp" 2>@1} output]
+    write_atomic [file join $rundir run.out] $output
+    if {$status} {
+        error "gadsize: ngspice failed on $bench for $cell (see [file join $rundir run.out])"
+    }
+    return [parse_figures $output $figures "$bench for $cell"]
+}
+
+proc gadsize::parse_figures {output figures what} {
+    set found {}
+    foreach line [split $output \n] {
+        if {![regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)\s*$} $line -> name value]} {
+            continue
+        }
+        if {$name ni $figures} {
+            continue
+        }
+        if {[dict exists $found $name]} {
+            error "gadsize: $what printed $name twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] ||
+                [string match -nocase *inf* $value]} {
+            error "gadsize: $what printed $name = '$value', not a number"
+        }
+        dict set found $name $value
+    }
+    foreach name $figures {
+        if {![dict exists $found $name]} {
+            error "gadsize: $what printed no $name"
+        }
+    }
+    return $found
+}

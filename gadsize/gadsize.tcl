@@ -1,0 +1,12 @@
+package require Tcl 8.6
+package provide gadsize 0.1
+
+namespace eval gadsize {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable params
+    array set params {}
+}
+
+foreach part {params kit netlist bench} {
+    source [file join [file dirname [info script]] $part.tcl]
+}

@@ -1,0 +1,90 @@
+namespace eval gadsize {}
+
+proc gadsize::write_atomic {path text} {
+    file mkdir [file dirname $path]
+    set partial $path.partial
+    set file [open $partial w]
+    puts -nonewline $file $text
+    close $file
+    file rename -force $partial $path
+}
+
+# Netlists xschem/CELL.sch for one kit. The parameter file is read and checked
+# here first, so that a bad one fails with its own message instead of leaving
+# xschem to print an error into the netlist.
+proc gadsize::netlist {kit cell outdir {params_path ""}} {
+    variable root
+    use_kit $kit
+    if {$params_path eq ""} {
+        set params_path [file join $root params $kit $cell.tcl]
+    }
+    load_params $kit $cell $params_path
+    set schematic [file join $root xschem $cell.sch]
+    if {![file exists $schematic]} {
+        error "gadsize: no schematic xschem/$cell.sch"
+    }
+    if {[auto_execok xschem] eq ""} {
+        error "gadsize: xschem is not on PATH"
+    }
+
+    # xschem exits 1 without a netlist where HOME has no .xschem
+    if {[info exists ::env(HOME)] && $::env(HOME) ne ""} {
+        file mkdir [file join $::env(HOME) .xschem]
+    }
+    set scratch [file join $outdir .xschem.$cell.[pid]]
+    file delete -force $scratch
+    file mkdir $scratch
+    set settings [list set gadsize_kit $kit]
+    append settings "; " [list set gadsize_params [list $cell [file normalize $params_path]]]
+    append settings "; set undo_type memory"
+    set status [catch {
+        exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] \
+            --preinit $settings -o $scratch -N $cell.spice $schematic 2>@1
+    } output]
+    set raw [file join $scratch $cell.spice]
+    if {![file exists $raw]} {
+        file delete -force $scratch
+        error "gadsize: xschem wrote no netlist for $cell ($output)"
+    }
+    set file [open $raw r]
+    set lines [split [string trimright [read $file] \n] \n]
+    close $file
+    file delete -force $scratch
+
+    set body [lrange $lines 1 end]
+    if {[lindex $body 0] ne ".subckt $cell [lrange [lindex $body 0] 2 end]" ||
+            [lindex $body end] ne ".ends"} {
+        error "gadsize: xschem's netlist of $cell is not one subcircuit"
+    }
+    foreach line $body {
+        if {[regexp -nocase {tcleval|error|\[} $line]} {
+            error "gadsize: xschem's netlist of $cell has an unevaluated line: $line"
+        }
+    }
+    set header "* $cell for $kit: netlisted by xschem from xschem/$cell.sch with bin/gadsize netlist $kit $cell, do not edit"
+    write_atomic [file join $outdir $cell.spice] [join [linsert $body 0 $header] \n]\n
+    write_bench_params $kit $cell $outdir [relative $params_path]
+    return [file join $outdir $cell.spice]
+}
+
+# .param lines of the cell bench, named after the cell
+proc gadsize::relative {path} {
+    variable root
+    set path [file normalize $path]
+    set prefix [file normalize $root]/
+    if {[string first $prefix $path] == 0} {
+        return [string range $path [string length $prefix] end]
+    }
+    return $path
+}
+
+proc gadsize::write_bench_params {kit cell outdir source} {
+    variable params
+    set values {}
+    dict for {key value} [dict get $params($cell) bench] {
+        lappend values ${cell}_$key=[number $value]
+    }
+    set header "* $cell bench bias for $kit: written by bin/gadsize netlist $kit $cell from $source, do not edit"
+    set text "$header\n.param [join $values { }]\n"
+    write_atomic [file join $outdir ${cell}_bench.spice] $text
+}

@@ -1,0 +1,108 @@
+namespace eval gadsize {}
+
+# Reads a parameter file in a safe interpreter, so that a stray command in it
+# can neither run nor pass silently, and checks every entry before use.
+proc gadsize::read_params {path} {
+    if {![file exists $path]} {
+        error "gadsize: parameter file $path does not exist"
+    }
+    set child [interp create -safe]
+    set file [open $path r]
+    set text [read $file]
+    close $file
+    if {[catch {$child eval $text} message]} {
+        interp delete $child
+        error "gadsize: parameter file $path does not parse: $message"
+    }
+    set result {}
+    foreach name {kit cell devices bench target} {
+        if {![$child eval [list info exists $name]]} {
+            interp delete $child
+            error "gadsize: parameter file $path sets no '$name'"
+        }
+        dict set result $name [$child eval [list set $name]]
+    }
+    interp delete $child
+    check_params $path $result
+    return $result
+}
+
+proc gadsize::check_params {path params} {
+    set kit [dict get $params kit]
+    if {![regexp {^[a-z0-9_]+$} $kit]} {
+        error "gadsize: parameter file $path names a malformed kit '$kit'"
+    }
+    set devices [dict get $params devices]
+    if {[catch {dict size $devices}] || [dict size $devices] == 0} {
+        error "gadsize: parameter file $path has no device list"
+    }
+    dict for {role device} $devices {
+        if {[catch {dict size $device}]} {
+            error "gadsize: device '$role' in $path is not a list of keys and values"
+        }
+        if {![dict exists $device type]} {
+            error "gadsize: device '$role' in $path has no type"
+        }
+        set type [dict get $device type]
+        switch -- $type {
+            nmos - pmos { set keys {w l nf} }
+            rpoly       { set keys {w l} }
+            default {
+                error "gadsize: device '$role' in $path has unknown type '$type'"
+            }
+        }
+        foreach key $keys {
+            if {![dict exists $device $key]} {
+                error "gadsize: device '$role' in $path has no '$key'"
+            }
+            set value [dict get $device $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "gadsize: device '$role' in $path has '$key' = '$value', not a positive number"
+            }
+        }
+        if {[dict exists $device nf] && ![string is integer -strict [dict get $device nf]]} {
+            error "gadsize: device '$role' in $path has a fractional finger count"
+        }
+    }
+    foreach group {bench target} {
+        set values [dict get $params $group]
+        if {[catch {dict size $values}]} {
+            error "gadsize: '$group' in $path is not a list of keys and values"
+        }
+        dict for {key value} $values {
+            if {![string is double -strict $value]} {
+                error "gadsize: '$group' entry '$key' in $path is '$value', not a number"
+            }
+        }
+    }
+}
+
+# Loads the parameters of one cell for one kit into gadsize::params.
+proc gadsize::load_params {kit cell {path ""}} {
+    variable root
+    variable params
+    if {$path eq ""} {
+        set path [file join $root params $kit $cell.tcl]
+    }
+    set loaded [read_params $path]
+    if {[dict get $loaded kit] ne $kit} {
+        error "gadsize: parameter file $path is for kit '[dict get $loaded kit]', not '$kit'"
+    }
+    if {[dict get $loaded cell] ne $cell} {
+        error "gadsize: parameter file $path is for cell '[dict get $loaded cell]', not '$cell'"
+    }
+    set params($cell) $loaded
+    return $loaded
+}
+
+proc gadsize::device {cell role} {
+    variable params
+    if {![info exists params($cell)]} {
+        error "gadsize: no parameters loaded for cell '$cell'"
+    }
+    set devices [dict get $params($cell) devices]
+    if {![dict exists $devices $role]} {
+        error "gadsize: cell '$cell' has no device '$role'"
+    }
+    return [dict get $devices $role]
+}

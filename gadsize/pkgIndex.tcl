@@ -1,0 +1,1 @@
+package ifneeded gadsize 0.1 [list source [file join $dir gadsize.tcl]]

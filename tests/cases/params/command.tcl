@@ -1,0 +1,13 @@
+# gm_cell parameters, test case: the kit name comes from a command
+set kit [exec echo sky130]
+set cell gm_cell
+set devices {
+    tail     {type nmos  w 4    l 1   nf 4}
+    pair     {type nmos  w 4    l 0.5 nf 4}
+    ncascode {type nmos  w 4    l 0.5 nf 4}
+    pcascode {type pmos  w 4    l 0.5 nf 8}
+    load     {type pmos  w 4    l 0.5 nf 8}
+    rs       {type rpoly w 0.69 l 7.8}
+}
+set bench {vcm 1.05 vcn_offset 0.25 vcp_offset 0.3 itail 50e-6}
+set target {gm_us 126}
