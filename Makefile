@@ -19,8 +19,7 @@ build/netlist/$(KIT)/%.spice: xschem/%.sch params/$(KIT)/%.tcl kits/$(KIT).tcl $
 layout: $(foreach cell,$(CELLS),build/layout/$(KIT)/$(cell).gds)
 
 build/layout/$(KIT)/%.gds: layout/%.tcl params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard layout/*.tcl gadsize/*.tcl)
-	mkdir -p build/layout/$(KIT)
-	CELL=$* KIT=$(KIT) magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) layout/build.tcl </dev/null
+	GADSIZE_KIT=$(KIT) magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) layout/build.tcl </dev/null
 
 report: netlist
 	bin/gadsize bench -netlist build/netlist/$(KIT) $(KIT) gm_cell

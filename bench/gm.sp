@@ -1,4 +1,4 @@
-gm_cell bench: transconductance, differential output conductance and supply current
+gm_cell bench: transconductance, its phase lag at 10 MHz, differential output conductance and supply current
 
 * Both outputs are held at the common mode. Two servos that act at DC only
 * stand in for the bias block and the common-mode loop: one sets the total
@@ -40,6 +40,10 @@ echo "idd_ma = $&idd"
 ac lin 1 100k 100k
 let gm = 1e6*real(i(Vop))
 echo "gm_us = $&gm"
+
+ac lin 1 10meg 10meg
+let lag = -1e3*cph(i(Vop))
+echo "gm_lag_mrad = $&lag"
 
 alter Vid acmag = 0
 alter Vop acmag = 0.5

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the IF filter was reviewed before any design work, by reading and
+The plan of the IF filter went through a design review before any design work, by reading and
 hand calculation against the locked specification. Each finding below gives
 the failing case, its severity, the fix taken into the plan and the test or run
 that covers it. A finding whose part is not built yet names the part that will
@@ -28,21 +28,22 @@ Findings of the first review
        ``params/sky130/gm_cell.tcl``, with gm + gmb at the source because
        the body sits at vss.
      - ``tests/bench.test`` gm-target-sky130: the schematic of gm_cell in
-       ngspice at tt against 126 uS within 5 % (127.3 uS in ``make test``).
+       ngspice at tt against 126 uS within 5 % (126.1 uS in ``make test``).
        gm-target-r1 runs a cell whose Rs follows the first formula and must
-       fail the same test (98.4 uS). The sign-off bench ``gm`` prints Gm on
-       the extracted cell at every corner.
+       fail the same test (97.6 uS). In sign-off, the ``gm`` bench measures
+       Gm on the extracted cell at every corner, and a goal holds it within
+       5 % of 126 uS at tt.
    * - R2
      - Uncascoded pairs add Gm/A per drain, and 473 uS/A of extra damping
        drops Q(16) to 7.3 at A = 100.
      - critical
      - The pair carries NMOS cascodes and the loads are cascoded PMOS
        sources on SKY130. SG13G2 compares the variants at ss_cold.
-     - The ``gm`` bench prints the differential output conductance at every
-       corner of the extracted cell, held by a goal of at most 1.1 uS (the
-       cell's share of 25 % of Gmf/Q). The predicted conductance against
-       ngspice and q_bw at every corner come with gadsize's sizing step and
-       the ac bench.
+     - The ``gm`` bench measures the differential output conductance of the
+       extracted cell at every corner, and the project's row gm_cell_gout
+       holds it at or below 1.1 uS, the cell's share of 25 % of Gmf/Q (worst
+       0.23 uS at ss_hot). The predicted conductance against ngspice and q_bw
+       at every corner come with gadsize's sizing step and the ac bench.
    * - R3
      - A VDD divider puts the node common mode at 0.495 V on SG13G2 at
        ss_cold, which leaves the tails in triode.
@@ -67,8 +68,11 @@ Findings of the first review
      - major
      - gadsize predicts Q from output conductance, excess phase and both
        node capacitances, and centres Q(16) on 10.
-     - Not covered yet. The Q prediction test against an ideal biquad deck
-       comes with the biquad sizing, q_low and q_bw with the ac bench.
+     - Partly. The ``gm`` bench prints the phase lag of Gm at 10 MHz on the
+       extracted cell (stretch row gm_cell_lag), which misses the plan's
+       4 mrad at every corner (4.8 to 6.9 mrad). The Q prediction test
+       against an ideal biquad deck comes with the biquad sizing, q_low and
+       q_bw with the ac bench.
    * - R6
      - Single NMOS bank switches leak about 0.66 uS per node when off at
        ff_hot on SG13G2.

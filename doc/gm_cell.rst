@@ -51,12 +51,13 @@ Ports
 Sizing on SKY130
 ----------------
 
-The first cell is sized by hand for the Gmf of the plan, 126 uS, at 50 uA per
-side. Gm = (gm/2)/(1 + N) with N = gm Rs/2, where the source sees gm + gmb
-because the body sits at vss. With 16 um of pair width at L = 0.5 um the tt
-operating point gives gm = 703 uS and gmb = 135 uS (gm/ID = 14). A 7.8 um
-res_high_po_0p69 gives Rs = 4.20 kOhm, so N = 1.76 and the hand calculation
-gives Gm = 127.4 uS.
+The first cell is sized from a hand calculation for the Gmf of the plan,
+126 uS, at 50 uA per side. Gm = (gm/2)/(1 + N) with N = gm Rs/2, where the
+source sees gm + gmb because the body sits at vss. With 16 um of pair width at
+L = 0.5 um the tt operating point gives gm = 713 uS and gmb = 137 uS
+(gm/ID = 14). A 7.8 um res_high_po_0p69 gives Rs = 4.20 kOhm, so N = 1.79 and
+the hand calculation gives Gm = 128 uS, 1.7 % above the 126 uS that ngspice
+finds for the schematic at tt.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +76,8 @@ gives Gm = 127.4 uS.
      - 4, drawn as two units of 2 in common centroid
    * - ncascode
      - nfet_01v8
-     - 16/0.5
-     - 4
+     - 6/0.35
+     - 2
    * - pcascode
      - pfet_01v8
      - 32/0.5
@@ -91,9 +92,10 @@ gives Gm = 127.4 uS.
      -
 
 Note that pfet_01v8 has a threshold near 1 V at these sizes, so the loads are
-wide to keep their VDSAT near 0.15 V. The cascodes run at the same current
-density as the devices under them, so their gate bias can track the common
-mode and the load gate.
+wide to keep their VDSAT near 0.15 V. The NMOS cascode is short and narrow,
+because the capacitance of its source node sets the main non-dominant pole of
+the cell (a 16/0.5 cascode gave 7.4 mrad of phase lag at 10 MHz, the 6/0.35
+one gives 5.8 mrad). The layout generator draws gates of 0.33 um and longer.
 
 Cell bench
 ----------
@@ -102,13 +104,11 @@ Cell bench
 drives the inputs about the same common mode. Two servos that act at DC only
 stand in for the bias block and the common-mode loop. One sets the tail gate
 so that the cell draws 100 uA from vss, the other sets the load gate so that
-the holding sources carry no DC current. The NMOS cascode gate sits 0.25 V
+the holding sources carry no DC current. The NMOS cascode gate sits 0.3 V
 above the common mode and the PMOS cascode gate 0.3 V below the load gate, so
 the cascode margins follow the corners as a replica bias would. The bias
 values come from the ``bench`` entry of the parameter file, through
 ``netlist/sky130/gm_cell_bench.spice``.
-
-The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -117,48 +117,66 @@ The bench prints:
      - meaning
    * - gm_us
      - Gm at 100 kHz, real part of i(outp) per differential volt
+   * - gm_lag_mrad
+     - phase lag of Gm at 10 MHz
    * - gout_us
      - differential output conductance at 100 kHz
    * - idd_ma
      - supply current, -i(vdd), a positive number
 
-Results on the schematic, from
-``signoff sim signoff/if_biquad_sky130.toml gm --corner CORNER --schematic``:
+Sign-off runs the bench on the extracted cell at every corner. The figures
+below are from ``signoff run signoff/if_biquad_sky130.toml``
+(``spec/values.csv`` of its run folder):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - gm_us
+     - gm_lag_mrad
      - gout_us
      - idd_ma
    * - tt
-     - 127.3
-     - 0.106
+     - 126.1
+     - 5.82
+     - 0.133
      - 0.100
    * - ss_hot
-     - 110.9
-     - 0.184
+     - 108.6
+     - 6.93
+     - 0.228
      - 0.100
    * - ff_cold
-     - 150.9
-     - 0.079
+     - 150.4
+     - 4.79
+     - 0.095
      - 0.100
    * - ss_cold
-     - 153.0
-     - 0.113
+     - 152.2
+     - 4.88
+     - 0.132
      - 0.100
    * - ff_hot
-     - 109.3
-     - 0.179
+     - 107.6
+     - 6.66
+     - 0.215
      - 0.100
 
-Gm moves with the resistor corner and with temperature, from 0.87 to 1.21 of
+Gm moves with the resistor corner and with temperature, from 0.85 to 1.21 of
 its tt value. The frequency bank of the filter absorbs that spread, and the
-sign-off goal on gm_us (78 to 160 uS) is the span of the planned bank, 0.62
-to 1.27 of nominal. The goal on gout_us, at most 1.1 uS, is this cell's share
-of the nominal node budget: 25 % of Gmf/Q over the 2.8 Gmf of transconductance
-on the bandpass node.
+row gm_cell_gm (78 to 160 uS at every corner) is the span of the planned bank,
+0.62 to 1.27 of nominal. The row gm_cell_gout (at most 1.1 uS) is this cell's
+share of the nominal node budget: 25 % of Gmf/Q over the 2.8 Gmf of
+transconductance on the bandpass node. A goal holds Gm at tt within 5 % of
+126 uS.
+
+The phase lag misses the plan's budget of 4 mrad (non-dominant poles above
+2.5 GHz) at every corner, by up to 2.9 mrad at ss_hot. It is printed as a
+stretch row and gates nothing yet. A lag of 5.8 mrad in both integrators
+raises Q by about 2 Q times the lag, 12 % at tt, and its spread of 2.1 mrad
+over corners moves Q by about 4 %. The sizing step of gadsize predicts this
+pole and must bring it within budget before the filter is built from this
+cell.
 
 Rules for the parts still to come
 ---------------------------------

@@ -4,10 +4,10 @@ set cell gm_cell
 set devices {
     tail     {type nmos  w 4    l 1   nf 4}
     pair     {type nmos  w 4    l 0.5 nf 4}
-    ncascode {type nmos  w 4    l 0.5 nf 4}
+    ncascode {type nmos  w 3    l 0.35 nf 2}
     pcascode {type pmos  w 4    l 0.5 nf 8}
     load     {type pmos  w 4    l 0.5 nf 8}
     rs       {type rpoly w 0.69 l 12.1}
 }
-set bench {vcm 1.05 vcn_offset 0.25 vcp_offset 0.3 itail 50e-6}
+set bench {vcm 1.05 vcn_offset 0.3 vcp_offset 0.3 itail 50e-6}
 set target {gm_us 126}

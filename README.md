@@ -11,7 +11,7 @@ channel filter of a wake-up receiver, drawn once and sized for both kits.
 The first cell is `gm_cell`, the transconductor every filter stage is built
 from: an NMOS pair with a degeneration resistor between the sources and a tail
 under each, NMOS cascodes on the pair and cascoded PMOS loads. On SKY130 it is
-sized by hand for Gm = 126 uS in `params/sky130/gm_cell.tcl`, which the
+sized from a hand calculation for Gm = 126 uS in `params/sky130/gm_cell.tcl`, which the
 schematic and the Magic layout generator both read. The sizing steps of the
 tool (`gadsize lut`, `gadsize size`) and the SG13G2 views follow.
 
