@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of the IF filter went through a design review before any design work, by reading and
-hand calculation against the locked specification. Each finding below gives
+The plan of the IF filter went through a design review before any design
+work, by reading and hand calculation against the locked specification. Each finding below gives
 the failing case, its severity, the fix taken into the plan and the test or run
 that covers it. A finding whose part is not built yet names the part that will
 bring its test, and its specification rows stay in ``signoff/pending`` until
@@ -150,8 +150,13 @@ Cases of the second review
      - major
      - Each binary-weighted segment of a tuned pair gets its own drain, with
        its own straight and crossed cascode, one of them on at a time.
-     - Not built yet. Comes with the tuned Gmq and Gmg cells, as a run of
-       the differential output conductance at codes 0, 16 and 31.
+     - The case holds. ``doc/studies/split_cascode.tcl`` splits each NMOS
+       cascode of the SKY130 gm_cell (tt, schematic) into a straight and a
+       crossed part: the differential output conductance is 0.13 uS at
+       a = 1, 3.5 uS at a = 0.75 and 4.5 uS at a = 0.5, which is 2a(1-a) gds
+       with the cascode's gds of about 9 uS. The tuned cells are not built
+       yet, and will bring a run of the output conductance at codes 0, 16
+       and 31.
    * - S2
      - No bench excites the common mode, so a ringing or unstable
        common-mode loop at ff_cold can pass every row.

@@ -97,6 +97,25 @@ because the capacitance of its source node sets the main non-dominant pole of
 the cell (a 16/0.5 cascode gave 7.4 mrad of phase lag at 10 MHz, the 6/0.35
 one gives 5.8 mrad). The layout generator draws gates of 0.33 um and longer.
 
+Layout
+------
+
+``layout/gm_cell.tcl`` draws the cell in Magic from the same parameter file,
+with the kit's own device generators, and ``layout/build.tcl`` writes
+``build/layout/sky130/gm_cell.gds``. The NMOS row runs tail, NMOS cascode, tap
+column, dummy and the pair in ABBA order, mirrored about the centre line, with
+the degeneration resistor under the pair. The PMOS cascodes sit at the centre
+of the PMOS row and the loads outside them, in one n-well with its own n-tap
+ring. A p+ guard ring tied to vss surrounds the cell, and the bias and input
+gates are joined in a channel of second-metal tracks between the two rows.
+The cell measures 32.0 x 18.4 um.
+
+The common-centroid pair needs four second-metal tracks across it, so s1 and
+s2, and d1 and d2, run at different heights. In the extraction of the last
+sign-off run, the wiring capacitance of d1 is 9.1 fF against 7.9 fF for d2,
+while s1 and s2 (8.1 and 8.2 fF) and outp and outn (8.6 and 8.4 fF) are
+within 3 %.
+
 Cell bench
 ----------
 

@@ -11,9 +11,10 @@ channel filter of a wake-up receiver, drawn once and sized for both kits.
 The first cell is `gm_cell`, the transconductor every filter stage is built
 from: an NMOS pair with a degeneration resistor between the sources and a tail
 under each, NMOS cascodes on the pair and cascoded PMOS loads. On SKY130 it is
-sized from a hand calculation for Gm = 126 uS in `params/sky130/gm_cell.tcl`, which the
-schematic and the Magic layout generator both read. The sizing steps of the
-tool (`gadsize lut`, `gadsize size`) and the SG13G2 views follow.
+sized from a hand calculation for Gm = 126 uS in `params/sky130/gm_cell.tcl`,
+which the schematic and the Magic layout generator both read. The sizing steps
+of the tool (`gadsize lut`, `gadsize size`), the CACE datasheet and the SG13G2
+views follow.
 
 ## Getting started
 
@@ -24,10 +25,11 @@ Two commands do all the set-up on a fresh machine:
 
 `make` builds `build/netlist/sky130/gm_cell.spice` with xschem, the layout
 `build/layout/sky130/gm_cell.gds` with Magic, and runs `bench/gm.sp` on the
-schematic netlist, printing Gm, the differential output conductance and the
-supply current next to the sized target. `make views` copies the built netlists
-over the committed ones in `netlist/`, which sign-off holds equal to a fresh
-build. `make signoff` runs sign-off on the SKY130 configuration.
+schematic netlist, printing Gm, its phase lag at 10 MHz, the differential
+output conductance and the supply current next to the sized target. `make
+views` copies the built netlists over the committed ones in `netlist/`, which
+sign-off holds equal to a fresh build. `make signoff` runs sign-off on the
+SKY130 configuration.
 
 ## Tools
 
