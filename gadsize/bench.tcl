@@ -42,7 +42,10 @@ proc gadsize::bench {kit cell bench figures args} {
     write_atomic [file join $rundir run.sp] [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
     write_atomic [file join $rundir .spiceinit] "[string trim $::kit::spiceinit]\nset num_threads=1\n"
 
-    set status [catch {exec sh -c "cd [list $rundir] && ngspice -b run.sp" 2>@1} output]
+    set here [pwd]
+    cd $rundir
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
     write_atomic [file join $rundir run.out] $output
     if {$status} {
         error "gadsize: ngspice failed on $bench for $cell (see [file join $rundir run.out])"
