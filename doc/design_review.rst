@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of the IF filter went through a design review before any design
-work, by reading and hand calculation against the locked specification. Each finding below gives
-the failing case, its severity, the fix taken into the plan and the test or run
+work, by reading and hand calculation against the locked specification. Each
+finding below gives the failing case, its severity, the fix taken into the plan and the test or run
 that covers it. A finding whose part is not built yet names the part that will
 bring its test, and its specification rows stay in ``signoff/pending`` until
 then.
@@ -24,7 +24,7 @@ Findings of the first review
      - Gm of the lateral pair taken as gm/(1 + gm R), which counts i1 - i2.
        Gmf comes out at half its value and f0 at 5 MHz.
      - critical
-     - Gm = (gm/2)/(1 + N) with N = gm Rs/2 in the hand sizing of
+     - Gm = (gm/2)/(1 + N) with N = gm Rs/2 in the hand calculation that sized
        ``params/sky130/gm_cell.tcl``, with gm + gmb at the source because
        the body sits at vss.
      - ``tests/bench.test`` gm-target-sky130: the schematic of gm_cell in
