@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan of the IF filter went through a design review before any design
-work, by reading and hand calculation against the locked specification. Each
-finding below gives the failing case, its severity, the fix taken into the plan and the test or run
-that covers it. A finding whose part is not built yet names the part that will
-bring its test, and its specification rows stay in ``signoff/pending`` until
-then.
+The plan of the IF filter went through a design review before any design work,
+by reading and hand calculation against the locked specification. Each finding
+below gives the failing case, its severity, the fix taken into the plan and
+the test or run that covers it. A finding whose part is not built yet names
+the part that will bring its test, and its specification rows stay in
+``signoff/pending`` until then.
 
 Findings of the first review
 ----------------------------
