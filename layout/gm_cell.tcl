@@ -92,6 +92,21 @@ proc gm_cell::strips {device x parity} {
     return $result
 }
 
+# vias from the strips of one parity down to a track at y; returns their x
+proc gm_cell::strap {device x parity y} {
+    set xs [strips $device $x $parity]
+    foreach strip $xs {
+        via 1 $strip $y
+    }
+    return $xs
+}
+
+# gate bar over every finger of a device placed at x
+proc gm_cell::gate {device x y} {
+    return [gate_bar $device [expr {$x + [dict get $device gate_x0]}] \
+        [expr {$x + [dict get $device gate_x1]}] $y]
+}
+
 proc gm_cell::gate_bar {device x0 x1 y} {
     set half [expr {[rule gate_height] / 2.0}]
     set gate [expr {$y + [dict get $device gate_y]}]
@@ -267,27 +282,14 @@ proc gm_cell::build {directory} {
             drop $strip $ring_y [expr {$nmos_y - [dict get $tail w] / 2.0 + $strip_width}]
         }
         set vss_x [lindex [strips $tail $x 0] 0]
-        foreach strip [strips $tail $x 1] {
-            via 1 $strip $row($s)
-            lappend reach($s) $strip
-        }
-        set gate [gate_bar $tail [expr {$x + [dict get $tail gate_x0]}] \
-            [expr {$x + [dict get $tail gate_x1]}] $nmos_y]
-        lappend gates(vbn) [list $x $gate]
+        lappend reach($s) {*}[strap $tail $x 1 $row($s)]
+        lappend gates(vbn) [list $x [gate $tail $x $nmos_y]]
 
         set x [expr {$side * $ncascode_x}]
         place $ncascode ncascode$index $x $nmos_y
-        foreach strip [strips $ncascode $x 0] {
-            via 1 $strip $row($d)
-            lappend reach($d) $strip
-        }
-        foreach strip [strips $ncascode $x 1] {
-            via 1 $strip $row($out)
-            lappend reach($out) $strip
-        }
-        set gate [gate_bar $ncascode [expr {$x + [dict get $ncascode gate_x0]}] \
-            [expr {$x + [dict get $ncascode gate_x1]}] $nmos_y]
-        lappend gates(vcn) [list $x $gate]
+        lappend reach($d) {*}[strap $ncascode $x 0 $row($d)]
+        lappend reach($out) {*}[strap $ncascode $x 1 $row($out)]
+        lappend gates(vcn) [list $x [gate $ncascode $x $nmos_y]]
 
         set x [expr {$side * $tap_x}]
         tap ptap [expr {$x - $tap_width / 2.0}] [expr {$nmos_y - [dict get $unit w] / 2.0}] \
@@ -308,18 +310,11 @@ proc gm_cell::build {directory} {
         foreach position {outer inner} net {1 2} {
             set x [expr {$side * [set ${position}_x]}]
             place $unit pair${net}_$index $x $nmos_y
-            foreach strip [strips $unit $x 0] {
-                via 1 $strip $row(d$net)
-                lappend reach(d$net) $strip
-            }
-            foreach strip [strips $unit $x 1] {
-                via 1 $strip $row(s$net)
-                lappend reach(s$net) $strip
-            }
+            lappend reach(d$net) {*}[strap $unit $x 0 $row(d$net)]
+            lappend reach(s$net) {*}[strap $unit $x 1 $row(s$net)]
         }
         set x [expr {$side * $outer_x}]
-        set gate [gate_bar $unit [expr {$x + [dict get $unit gate_x0]}] \
-            [expr {$x + [dict get $unit gate_x1]}] $nmos_y]
+        set gate [gate $unit $x $nmos_y]
         lappend gates(inp) [list $x $gate]
         lappend gates(inn) [list [expr {$side * $inner_x}] $gate]
 
@@ -343,24 +338,13 @@ proc gm_cell::build {directory} {
             drop $strip [expr {$pmos_y + [dict get $load w] / 2.0 - $strip_width}] $vdd_y
         }
         set vdd_x [lindex [strips $load $x 0] 0]
-        foreach strip [strips $load $x 1] {
-            via 1 $strip $prow(p)
-            lappend p_reach $strip
-        }
-        set gate [gate_bar $load [expr {$x + [dict get $load gate_x0]}] \
-            [expr {$x + [dict get $load gate_x1]}] $pmos_y]
-        lappend gates(vcmc) [list $x $gate]
+        lappend p_reach {*}[strap $load $x 1 $prow(p)]
+        lappend gates(vcmc) [list $x [gate $load $x $pmos_y]]
 
         set x [expr {$side * $pcascode_x}]
         place $pcascode pcascode$index $x $pmos_y
-        foreach strip [strips $pcascode $x 0] {
-            via 1 $strip $prow(p)
-            lappend p_reach $strip
-        }
-        foreach strip [strips $pcascode $x 1] {
-            via 1 $strip $prow(out)
-            lappend out_reach $strip
-        }
+        lappend p_reach {*}[strap $pcascode $x 0 $prow(p)]
+        lappend out_reach {*}[strap $pcascode $x 1 $prow(out)]
         track $prow(p) $p_reach
         track $prow(out) $out_reach
         label_at $p metal2 [expr {$side * ($load_edge - $device_space / 2.0)}] $prow(p)
