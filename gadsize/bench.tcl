@@ -1,23 +1,21 @@
 namespace eval gadsize {}
 
-# Runs bench/BENCH.sp on the schematic netlist of a cell at one corner and
-# returns its figures as a dict. Every expected figure must be printed once as
-# "name = number"; a missing, repeated or unreadable figure is an error.
+# Runs bench/BENCH.sp on the schematic netlist of a cell at one corner of
+# the specification and returns its figures as a dict. Every expected figure
+# must be printed once as "name = number"; a missing, repeated or unreadable
+# figure is an error.
 proc gadsize::bench {kit cell bench figures args} {
     variable root
-    set options [dict merge {process tt temp 27 vdd "" netlist "" rundir ""} $args]
+    set options [dict merge {corner tt netlist "" rundir ""} $args]
+    set corner [corner $kit [dict get $options corner]]
     use_kit $kit
-    set vdd [dict get $options vdd]
-    if {$vdd eq ""} {
-        set vdd $::kit::vdd
-    }
     set netlist [dict get $options netlist]
     if {$netlist eq ""} {
         set netlist [file join $root netlist $kit]
     }
     set rundir [dict get $options rundir]
     if {$rundir eq ""} {
-        set rundir [file join $root build bench $kit $cell.$bench.[dict get $options process]]
+        set rundir [file join $root build bench $kit $cell.$bench.[dict get $corner name]]
     }
     set deck [file join $root bench $bench.sp]
     foreach path [list $deck [file join $netlist $cell.spice] [file join $netlist ${cell}_bench.spice]] {
@@ -34,8 +32,8 @@ proc gadsize::bench {kit cell bench figures args} {
     set file [open $deck r]
     set lines [split [read $file] \n]
     close $file
-    set header [kit::spice_models [dict get $options process]]
-    lappend header ".param vdd=[number $vdd]" ".temp [number [dict get $options temp]]"
+    set header [kit::spice_models [dict get $corner process] [dict get $corner res]]
+    lappend header ".param vdd=[number [dict get $corner vdd]]" ".temp [number [dict get $corner temp]]"
     foreach name [list $cell.spice ${cell}_bench.spice] {
         lappend header ".include [file normalize [file join $netlist $name]]"
     }

@@ -29,3 +29,67 @@ proc gadsize::use_kit {name} {
 proc gadsize::number {value} {
     return [format %.6g $value]
 }
+
+# The corners of the specification, read from the kit's copy of the locked
+# limits. Only the [[corner]] tables are read, and every one of their lines
+# must be a key with a string or a number.
+proc gadsize::corners {kit} {
+    variable root
+    use_kit $kit
+    set path [file join $root $::kit::limits]
+    if {![file exists $path]} {
+        error "gadsize: the limits file $::kit::limits of $kit does not exist"
+    }
+    set file [open $path r]
+    set lines [split [read $file] \n]
+    close $file
+
+    set corners {}
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current [expr {$line eq "\[\[corner\]\]" ? {process tt res typ} : ""}]
+            continue
+        }
+        if {$current eq ""} {
+            continue
+        }
+        if {![regexp {^([a-z_]+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+))$} $line -> key text value]
+                || ($value ne "" && ![string is double -strict $value])} {
+            error "gadsize: $::kit::limits line $number is not a corner entry: $line"
+        }
+        dict set current $key [expr {$value eq "" ? $text : $value}]
+    }
+    if {$current ne ""} {
+        lappend corners $current
+    }
+    if {[llength $corners] == 0} {
+        error "gadsize: $::kit::limits has no corners"
+    }
+    foreach corner $corners {
+        foreach key {name vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "gadsize: a corner of $::kit::limits has no $key"
+            }
+        }
+    }
+    return $corners
+}
+
+proc gadsize::corner {kit name} {
+    foreach corner [corners $kit] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "gadsize: $kit has no corner '$name'"
+}

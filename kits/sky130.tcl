@@ -15,6 +15,7 @@ namespace eval kit {
         set ng_nomodcheck
     }
     variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    variable limits signoff/if_biquad_sky130.limits.toml
 }
 
 # device line for xschem: model and sizes of one role of a cell
@@ -47,10 +48,43 @@ proc kit::width_suffix {w} {
     error "gadsize: sky130 has no res_high_po of width $w um"
 }
 
-# ngspice lines that load the models of one process corner
-proc kit::spice_models {process} {
+# ngspice lines that load the models of one corner. The kit pairs its
+# passive corners with typical transistors only, so for a resistor and
+# capacitor corner the section is written out with the passives swapped.
+proc kit::spice_models {process {res typ}} {
     variable model_lib
-    return [list ".lib $model_lib $process"]
+    if {$res eq "typ"} {
+        return [list ".lib $model_lib $process"]
+    }
+    if {$res ni {low high}} {
+        error "gadsize: sky130 has no resistor corner '$res'"
+    }
+    set folder [file dirname $model_lib]
+    set file [open $model_lib r]
+    set text [read $file]
+    close $file
+    set start [lsearch -regexp [split $text \n] "^\\.lib $process\\s*\$"]
+    if {$start < 0} {
+        error "gadsize: sky130.lib.spice has no section $process"
+    }
+    set body {}
+    foreach line [lrange [split $text \n] [expr {$start + 1}] end] {
+        if {[string match .endl* $line]} {
+            break
+        }
+        lappend body $line
+    }
+    set lines {}
+    foreach line $body {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> path]} {
+            set path [string map [list res_nom res_$res cap_nom cap_$res \
+                res_typical__cap_typical res_${res}__cap_$res] $path]
+            lappend lines ".include [file join $folder $path]"
+        } elseif {[string match .param* $line]} {
+            lappend lines $line
+        }
+    }
+    return $lines
 }
 
 # Magic layout generation
