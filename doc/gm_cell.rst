@@ -116,6 +116,51 @@ sign-off run, the wiring capacitance of d1 is 9.1 fF against 7.9 fF for d2,
 while s1 and s2 (8.1 and 8.2 fF) and outp and outn (8.6 and 8.4 fF) are
 within 3 %.
 
+The tracks run inside the narrowest finger of each row where they fit, which
+takes 2.8 um on SKY130 and 2.4 um on SG13G2 for the four NMOS tracks. With
+narrower fingers the tracks leave the row on the side away from the gate
+contacts, below the NMOS row and above the PMOS row, and the strips are
+extended to reach them. The generator stops with a message for an odd pair,
+a width or length off the 5 nm grid and a size that the kit's generator
+cannot draw, such as a gate under 0.13 um or an rppd under 0.5 um on
+SG13G2. ``layout/build.tcl`` takes another parameter file and output folder
+from ``GADSIZE_PARAMS`` and ``GADSIZE_OUT``.
+
+SG13G2
+~~~~~~
+
+The same generator draws the SG13G2 cell with ``sg13g2::sg13_lv_nmos``,
+``sg13g2::sg13_lv_pmos`` and ``sg13g2::rppd``, and
+``make KIT=sg13g2 layout`` writes ``build/layout/sg13g2/gm_cell.gds``. With
+the first sizes of ``params/sg13g2/gm_cell.tcl`` the cell measures
+36.7 x 18.3 um. Its drc, lvs and pex pass in
+``signoff run signoff/if_biquad_sg13g2.toml``.
+
+A few things differ from SKY130, and the kit table handles each of them:
+
+* SG13G2 has no local interconnect, so contacts land on first metal. The
+  load gates cross the lower n-well tap on first metal, and that tap's
+  contact row is broken where they cross. The tap diffusion joins the
+  pieces.
+* The taps are plain p+ and n+ diffusion, not the kit's ptap1 and ntap1.
+  Magic draws an nBuLay under every n-well that holds an ntap1, and the deck
+  would then want it 1 um wide (NBL.a).
+* Magic writes rppd without its EXTBlock (111/0), so neither the DRC deck
+  nor the extraction would see a resistor. After the GDS is written, the
+  build adds EXTBlock over the resistor body and heads, grown by 0.18 um
+  (Rppd.d), with KLayout in ``$PYTHON_EXE``.
+* The rppd heads have single contacts, not contact bars (``bar 0``), to keep
+  the contact-bar rules (CntB) out of play.
+* The via pads on the resistor terminals join no track, so they are
+  stretched to the 0.144 um² minimum area of Metal2.
+
+The generator was run on SG13G2 with 32 parameter sets, each of which passed
+drc and lvs in sign-off. They covered finger widths of 1 to 10 um, lengths of
+0.13 to 4 um, 1 to 16 fingers and rppd from 0.5 x 1 um to 2 x 40 um. One of
+them is a pair of 8 fingers of 2 um at L = 0.3 um with a 2 x 30 um rppd,
+which gives a cell of 51.7 x 19.3 um. Six sets with narrow fingers passed
+the same checks on SKY130.
+
 Cell bench
 ----------
 

@@ -127,6 +127,7 @@ namespace eval kit {
         well_enclosure 0.18
         well_space     0.30
         channel_space  0.40
+        metal_area     0.0676
     }
 
     # The pfet generator moves its gate contacts further out than the
@@ -171,7 +172,8 @@ proc kit::magic_mos {type w l nf gate} {
     set upper [expr {$top ? $gate_edge : $far_edge}]
     set lower [expr {$top ? -$far_edge : -$gate_edge}]
     return [dict create cell $cell width $width w [expr {double($w)}] strips $strips \
-        gate_y $gate_y gate_x0 [expr {$first - $pad}] gate_x1 [expr {$last + $pad}] \
+        strip_half [expr {$w / 2.0}] gate_y $gate_y \
+        gate_x0 [expr {$first - $pad}] gate_x1 [expr {$last + $pad}] \
         top $upper bottom $lower origin [expr {($upper + $lower) / 2.0}]]
 }
 
@@ -194,9 +196,11 @@ proc kit::magic_resistor {w l} {
         pad_y1 [expr {$contact + 0.085 + 0.06}]]
 }
 
-# Paints a contacted substrate (ptap) or well (ntap) tap strip over a
-# rectangle, with first metal along it unless metal is 0.
-proc kit::magic_tap {type x0 y0 x1 y1 {metal 1}} {
+# Rectangles of a contacted substrate (ptap) or well (ntap) tap strip,
+# as {layer x0 y0 x1 y1} in um. The strip carries first metal along it
+# unless wires cross it (clear, a list of x spans), in which case its
+# local interconnect alone joins the contacts.
+proc kit::magic_tap {type x0 y0 x1 y1 {clear {}}} {
     switch -- $type {
         ptap { set diffusion psd; set contact psc }
         ntap { set diffusion nsd; set contact nsc }
@@ -207,7 +211,7 @@ proc kit::magic_tap {type x0 y0 x1 y1 {metal 1}} {
     set m1_side 0.03
     set m1_end 0.06
 
-    magic_paint $diffusion $x0 $y0 $x1 $y1
+    set rectangles [list [list $diffusion $x0 $y0 $x1 $y1]]
     if {$x1 - $x0 >= $y1 - $y0} {
         set middle [expr {($y0 + $y1) / 2.0}]
         set cut [list [expr {$x0 + $enclosure}] [expr {$middle - $half_cut}] \
@@ -222,24 +226,20 @@ proc kit::magic_tap {type x0 y0 x1 y1 {metal 1}} {
         set m1_grow [list $m1_side $m1_end]
     }
     lassign $cut cx0 cy0 cx1 cy1
-    magic_paint $contact {*}$cut
+    lappend rectangles [list $contact {*}$cut]
     lassign $li_grow gx gy
-    magic_paint li [expr {$cx0 - $gx}] [expr {$cy0 - $gy}] [expr {$cx1 + $gx}] [expr {$cy1 + $gy}]
-    if {$metal} {
-        magic_paint mcon {*}$cut
+    lappend rectangles [list li [expr {$cx0 - $gx}] [expr {$cy0 - $gy}] \
+        [expr {$cx1 + $gx}] [expr {$cy1 + $gy}]]
+    if {[llength $clear] == 0} {
+        lappend rectangles [list mcon {*}$cut]
         lassign $m1_grow gx gy
-        magic_paint metal1 [expr {$cx0 - $gx}] [expr {$cy0 - $gy}] \
-            [expr {$cx1 + $gx}] [expr {$cy1 + $gy}]
+        lappend rectangles [list metal1 [expr {$cx0 - $gx}] [expr {$cy0 - $gy}] \
+            [expr {$cx1 + $gx}] [expr {$cy1 + $gy}]]
     }
+    return $rectangles
 }
 
-# Paints one layer over a rectangle given in um.
-proc kit::magic_paint {layer x0 y0 x1 y1} {
-    variable magic_grid
-    set box {}
-    foreach value [list $x0 $y0 $x1 $y1] {
-        lappend box [format %.3fum [expr {round($value / $magic_grid) * $magic_grid}]]
-    }
-    box values {*}$box
-    paint $layer
+# The GDS that Magic writes needs no fix-up on this kit.
+proc kit::magic_finish {gds} {
+    return $gds
 }

@@ -10,22 +10,38 @@ proc gm_cell::rule {name} {
     return [dict get $::kit::magic_rules $name]
 }
 
+proc gm_cell::snap {value} {
+    set grid $::kit::magic_grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# Paints a Magic layer of the kit over a rectangle in um, on the kit's grid.
+proc gm_cell::paint_layer {layer x0 y0 x1 y1} {
+    set box {}
+    foreach value [list $x0 $y0 $x1 $y1] {
+        lappend box [format %.3fum [snap $value]]
+    }
+    box values {*}$box
+    magic::paint $layer
+}
+
 # Cell coordinates are drawn about the symmetry axis and shifted so that
 # the lower left corner of the cell lands on the origin.
 proc gm_cell::paint {layer x0 y0 x1 y1} {
     variable shift
-    kit::magic_paint [dict get $::kit::magic_layers $layer] \
+    paint_layer [dict get $::kit::magic_layers $layer] \
         [expr {$x0 + $shift}] $y0 [expr {$x1 + $shift}] $y1
 }
 
-proc gm_cell::tap {type x0 y0 x1 y1 {metal 1}} {
+# Contacted tap strip. First metal leaves the x spans in clear free, for
+# wires of other nets that cross the strip.
+proc gm_cell::tap {type x0 y0 x1 y1 {clear {}}} {
     variable shift
-    kit::magic_tap $type [expr {$x0 + $shift}] $y0 [expr {$x1 + $shift}] $y1 $metal
-}
-
-proc gm_cell::snap {value} {
-    set grid $::kit::magic_grid
-    return [expr {round($value / $grid) * $grid}]
+    set spans [lmap span $clear {lmap x $span {expr {$x + $shift}}}]
+    foreach rectangle [kit::magic_tap $type [expr {$x0 + $shift}] $y0 \
+            [expr {$x1 + $shift}] $y1 $spans] {
+        paint_layer {*}$rectangle
+    }
 }
 
 proc gm_cell::via {level x y} {
@@ -37,6 +53,19 @@ proc gm_cell::via {level x y} {
     paint metal[expr {$level + 1}] [expr {$x - $pad}] [expr {$y - $pad}] \
         [expr {$x + $pad}] [expr {$y + $pad}]
     paint via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A second-metal via pad that joins no track is stretched along x to the
+# kit's minimum metal area.
+proc gm_cell::landing {x y} {
+    set side [expr {[rule via1_size] + 2 * [rule via_pad]}]
+    set length [expr {[rule metal_area] / $side}]
+    if {$length > $side} {
+        set x [snap $x]
+        set y [snap $y]
+        paint metal2 [expr {$x - $length / 2.0}] [expr {$y - $side / 2.0}] \
+            [expr {$x + $length / 2.0}] [expr {$y + $side / 2.0}]
+    }
 }
 
 # horizontal second-metal track through the given x positions
@@ -92,10 +121,17 @@ proc gm_cell::strips {device x parity} {
     return $result
 }
 
-# vias from the strips of one parity down to a track at y; returns their x
-proc gm_cell::strap {device x parity y} {
+# Vias from the strips of one parity to a track at y; returns their x. A
+# track beyond the end of a strip is reached by extending the strip.
+proc gm_cell::strap {device x centre parity y} {
     set xs [strips $device $x $parity]
+    set reach [expr {[dict get $device strip_half] - [rule via1_size] / 2.0 - [rule via_pad]}]
+    set offset [expr {$y - $centre}]
     foreach strip $xs {
+        if {abs($offset) > $reach} {
+            set end [expr {$centre + ($offset > 0 ? 1 : -1) * [dict get $device strip_half]}]
+            drop $strip $end $y
+        }
         via 1 $strip $y
     }
     return $xs
@@ -134,10 +170,23 @@ proc gm_cell::min_of {devices key} {
     return [tcl::mathfunc::min {*}[lmap device $devices {dict get $device $key}]]
 }
 
+# Sizes off the kit's grid would leave the strips and gates computed here
+# apart from those that the kit's generator draws.
+proc gm_cell::spec {role} {
+    set spec [gadsize::device gm_cell $role]
+    foreach key {w l} {
+        set value [dict get $spec $key]
+        if {abs($value - [snap $value]) > 1e-6} {
+            error "gm_cell: $key of $role is $value um, off the $::kit::magic_grid um grid"
+        }
+    }
+    return $spec
+}
+
 # Roles of equal size share one generated cell.
 proc gm_cell::mos {role gate {fingers {}}} {
     variable devices
-    set spec [gadsize::device gm_cell $role]
+    set spec [spec $role]
     if {$fingers eq ""} {
         set fingers [dict get $spec nf]
     }
@@ -166,7 +215,7 @@ proc gm_cell::build {directory} {
     set ncascode [mos ncascode top]
     set pcascode [mos pcascode bottom]
     set load [mos load bottom]
-    set rs_spec [gadsize::device gm_cell rs]
+    set rs_spec [spec rs]
     set resistor [kit::magic_resistor [dict get $rs_spec w] [dict get $rs_spec l]]
     set nmos [list $tail $unit $ncascode]
     set pmos [list $pcascode $load]
@@ -179,6 +228,7 @@ proc gm_cell::build {directory} {
     set track_width [rule track_width]
     set track_pitch [expr {$track_width + [rule track_space]}]
     set via_reach [expr {[rule via2_size] / 2.0 + [rule via_pad]}]
+    set wire_reach [expr {max([rule via1_size] / 2.0 + [rule via_pad], $via_reach, $track_width / 2.0)}]
 
     # columns of the right half, mirrored for the left
     set unit_width [dict get $unit width]
@@ -208,24 +258,31 @@ proc gm_cell::build {directory} {
     set tail_x [expr {$tail_edge + [dict get $tail width] / 2.0}]
     set pcascode_x [expr {$pcascode_edge + [dict get $pcascode width] / 2.0}]
     set load_x [expr {$load_edge + [dict get $load width] / 2.0}]
-    set output_x [expr {($ncascode_edge + $pcascode_edge + [dict get $pcascode width]) / 2.0}]
 
+    # The output risers sit between the NMOS cascode and the PMOS cascode,
+    # but never over the pair, whose drain tracks share their rows.
+    set output_x [expr {max(($ncascode_edge + $pcascode_edge + [dict get $pcascode width]) / 2.0, \
+        $outer + $unit_width + $via_reach + [rule track_space])}]
     set terminal_x [expr {([dict get $resistor pad_y0] + [dict get $resistor pad_y1]) / 2.0}]
-    if {$output_x - $via_reach - [rule track_space] < $outer + $unit_width} {
-        error "gm_cell: the output risers collide with the pair"
-    }
+
+    # Four tracks run along the NMOS row and two along the PMOS row, inside
+    # the narrowest fingers where they fit. Otherwise they leave the row on
+    # the side away from the gate contacts and the strips are extended.
+    set nmos_w [min_of $nmos w]
+    set row_pitch [expr {max($nmos_w / 4.0, $track_pitch)}]
+    set band_bottom [expr {$nmos_w / 2.0 - 4 * $row_pitch}]
+    set nmos_low [expr {min([min_of $nmos bottom], $band_bottom + 0.5 * $row_pitch - $wire_reach)}]
+    set pmos_w [min_of $pmos w]
+    set prow_pitch [expr {max($pmos_w / 2.0, $track_pitch)}]
+    set pband_top [expr {-$pmos_w / 2.0 + 2 * $prow_pitch}]
+    set pmos_high [expr {max([max_of $pmos top], $pband_top - 0.5 * $prow_pitch + $wire_reach)}]
 
     # rows from the bottom of the guard ring
     set rs_y [expr {$tap_width + [rule res_space] + [dict get $resistor width] / 2.0}]
-    set nmos_y [expr {$rs_y + [dict get $resistor width] / 2.0 + [rule res_space] \
-        - [min_of $nmos bottom]}]
-    set nmos_w [min_of $nmos w]
-    set row_pitch [expr {$nmos_w / 4.0}]
-    if {$row_pitch < $track_pitch} {
-        error "gm_cell: NMOS fingers of $nmos_w um leave no room for four tracks"
-    }
+    set rs_top [expr {max([dict get $resistor width] / 2.0, $wire_reach)}]
+    set nmos_y [expr {$rs_y + $rs_top + [rule res_space] - $nmos_low}]
     foreach net {s1 s2 d1 d2} k {0 1 2 3} {
-        set row($net) [expr {$nmos_y - $nmos_w / 2.0 + ($k + 0.5) * $row_pitch}]
+        set row($net) [expr {$nmos_y + $band_bottom + ($k + 0.5) * $row_pitch}]
     }
     set row(outn) $row(d2)
     set row(outp) $row(d1)
@@ -236,14 +293,9 @@ proc gm_cell::build {directory} {
     }
     set ntap_bottom [expr {$channel(vcmc) + $track_width / 2.0 + [rule channel_space]}]
     set pmos_y [expr {$ntap_bottom + $tap_width + $tap_space - [min_of $pmos bottom]}]
-    set pmos_w [min_of $pmos w]
-    set prow_pitch [expr {$pmos_w / 2.0}]
-    if {$prow_pitch < $track_pitch} {
-        error "gm_cell: PMOS fingers of $pmos_w um leave no room for two tracks"
-    }
     set prow(p) [expr {$pmos_y - $pmos_w / 2.0 + 0.5 * $prow_pitch}]
     set prow(out) [expr {$pmos_y - $pmos_w / 2.0 + 1.5 * $prow_pitch}]
-    set ntap_top [expr {$pmos_y + [max_of $pmos top] + $tap_space}]
+    set ntap_top [expr {$pmos_y + $pmos_high + $tap_space}]
     set well_bottom [expr {$ntap_bottom - [rule well_enclosure]}]
     set well_top [expr {$ntap_top + $tap_width + [rule well_enclosure]}]
     set height [expr {$well_top + [rule well_space] + $tap_width}]
@@ -256,7 +308,11 @@ proc gm_cell::build {directory} {
     tap ptap $ring_edge 0 $half $height
     paint well -$well_half $well_bottom $well_half $well_top
     set ntap_outer [expr {$ntap_edge + $tap_width}]
-    tap ntap -$ntap_outer $ntap_bottom $ntap_outer [expr {$ntap_bottom + $tap_width}] 0
+    # the load gates cross the lower n-well tap
+    set via_half [expr {[rule via1_size] / 2.0}]
+    set crossings [list [list [expr {-$load_x - $via_half}] [expr {-$load_x + $via_half}]] \
+        [list [expr {$load_x - $via_half}] [expr {$load_x + $via_half}]]]
+    tap ntap -$ntap_outer $ntap_bottom $ntap_outer [expr {$ntap_bottom + $tap_width}] $crossings
     tap ntap -$ntap_outer $ntap_top $ntap_outer [expr {$ntap_top + $tap_width}]
     tap ntap -$ntap_outer $ntap_bottom [expr {-$ntap_edge}] [expr {$ntap_top + $tap_width}]
     tap ntap $ntap_edge $ntap_bottom $ntap_outer [expr {$ntap_top + $tap_width}]
@@ -267,6 +323,7 @@ proc gm_cell::build {directory} {
     foreach side {-1 1} net {s1 s2} {
         set x [expr {$side * $terminal_x}]
         via 1 $x $rs_y
+        landing $x $rs_y
         riser $x $rs_y $row($net)
     }
 
@@ -282,13 +339,13 @@ proc gm_cell::build {directory} {
             drop $strip $ring_y [expr {$nmos_y - [dict get $tail w] / 2.0 + $strip_width}]
         }
         set vss_x [lindex [strips $tail $x 0] 0]
-        lappend reach($s) {*}[strap $tail $x 1 $row($s)]
+        lappend reach($s) {*}[strap $tail $x $nmos_y 1 $row($s)]
         lappend gates(vbn) [list $x [gate $tail $x $nmos_y]]
 
         set x [expr {$side * $ncascode_x}]
         place $ncascode ncascode$index $x $nmos_y
-        lappend reach($d) {*}[strap $ncascode $x 0 $row($d)]
-        lappend reach($out) {*}[strap $ncascode $x 1 $row($out)]
+        lappend reach($d) {*}[strap $ncascode $x $nmos_y 0 $row($d)]
+        lappend reach($out) {*}[strap $ncascode $x $nmos_y 1 $row($out)]
         lappend gates(vcn) [list $x [gate $ncascode $x $nmos_y]]
 
         set x [expr {$side * $tap_x}]
@@ -310,8 +367,8 @@ proc gm_cell::build {directory} {
         foreach position {outer inner} net {1 2} {
             set x [expr {$side * [set ${position}_x]}]
             place $unit pair${net}_$index $x $nmos_y
-            lappend reach(d$net) {*}[strap $unit $x 0 $row(d$net)]
-            lappend reach(s$net) {*}[strap $unit $x 1 $row(s$net)]
+            lappend reach(d$net) {*}[strap $unit $x $nmos_y 0 $row(d$net)]
+            lappend reach(s$net) {*}[strap $unit $x $nmos_y 1 $row(s$net)]
         }
         set x [expr {$side * $outer_x}]
         set gate [gate $unit $x $nmos_y]
@@ -338,18 +395,19 @@ proc gm_cell::build {directory} {
             drop $strip [expr {$pmos_y + [dict get $load w] / 2.0 - $strip_width}] $vdd_y
         }
         set vdd_x [lindex [strips $load $x 0] 0]
-        lappend p_reach {*}[strap $load $x 1 $prow(p)]
+        lappend p_reach {*}[strap $load $x $pmos_y 1 $prow(p)]
         lappend gates(vcmc) [list $x [gate $load $x $pmos_y]]
 
         set x [expr {$side * $pcascode_x}]
         place $pcascode pcascode$index $x $pmos_y
-        lappend p_reach {*}[strap $pcascode $x 0 $prow(p)]
-        lappend out_reach {*}[strap $pcascode $x 1 $prow(out)]
+        lappend p_reach {*}[strap $pcascode $x $pmos_y 0 $prow(p)]
+        lappend out_reach {*}[strap $pcascode $x $pmos_y 1 $prow(out)]
         track $prow(p) $p_reach
         track $prow(out) $out_reach
         label_at $p metal2 [expr {$side * ($load_edge - $device_space / 2.0)}] $prow(p)
-        label_at $out metal2 [expr {$side * ($pcascode_edge + [dict get $pcascode width])}] \
-            $prow(out) 1
+        set out_end [tcl::mathfunc::max {*}[lmap x $out_reach {expr {abs($x)}}]]
+        label_at $out metal2 [expr {$side * min($pcascode_edge + [dict get $pcascode width], \
+            $out_end)}] $prow(out) 1
     }
     set vcp_y [gate_bar $pcascode [expr {-$pcascode_x + [dict get $pcascode gate_x0]}] \
         [expr {$pcascode_x + [dict get $pcascode gate_x1]}] $pmos_y]
