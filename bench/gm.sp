@@ -21,12 +21,12 @@ Vcn vcn icm {gm_cell_vcn_offset}
 Vcp vcmc vcp {gm_cell_vcp_offset}
 
 * tail servo
-Btail xbn 0 V = 0.6 + 1e6*({2*gm_cell_itail} - i(Vsense))
+Btail xbn 0 V = max(0, min({vdd}, 0.6 + 1e6*({2*gm_cell_iside} - i(Vsense))))
 Rtail xbn vbn 1
 Ctail vbn 0 1
 
 * load servo
-Bload xcm 0 V = {vdd} - 1.2 + 1e6*(i(Vop) + i(Von))
+Bload xcm 0 V = max(0, min({vdd}, {vdd} - 1.2 + 1e6*(i(Vop) + i(Von))))
 Rload xcm vcmc 1
 Cload vcmc 0 1
 

@@ -22,9 +22,23 @@ proc gadsize::read_params {path} {
         }
         dict set result $name [$child eval [list set $name]]
     }
+    dict set result variant cascode
+    if {[$child eval {info exists variant}]} {
+        dict set result variant [$child eval {set variant}]
+    }
     interp delete $child
     check_params $path $result
     return $result
+}
+
+# The roles of each variant of gm_cell. The folded variant sends the pair's
+# drain current into the PMOS load node and adds an NMOS sink under each
+# NMOS cascode, so one schematic draws both.
+namespace eval gadsize {
+    variable variants {
+        cascode {tail pair ncascode pcascode load rs}
+        folded  {tail pair ncascode pcascode load rs sink}
+    }
 }
 
 proc gadsize::check_params {path params} {
@@ -62,6 +76,15 @@ proc gadsize::check_params {path params} {
         }
         if {[dict exists $device nf] && ![string is integer -strict [dict get $device nf]]} {
             error "gadsize: device '$role' in $path has a fractional finger count"
+        }
+    }
+    set variant [dict get $params variant]
+    if {![dict exists $gadsize::variants $variant]} {
+        error "gadsize: parameter file $path names an unknown variant '$variant'"
+    }
+    foreach role [dict get $gadsize::variants $variant] {
+        if {![dict exists $devices $role]} {
+            error "gadsize: parameter file $path has no '$role', which the $variant variant needs"
         }
     }
     foreach group {bench target} {
@@ -105,4 +128,24 @@ proc gadsize::device {cell role} {
         error "gadsize: cell '$cell' has no device '$role'"
     }
     return [dict get $devices $role]
+}
+
+proc gadsize::variant {cell} {
+    variable params
+    if {![info exists params($cell)]} {
+        error "gadsize: no parameters loaded for cell '$cell'"
+    }
+    return [dict get $params($cell) variant]
+}
+
+# Net of the pair drain on one side (1 or 2): the NMOS cascode's source, or
+# in the folded variant the PMOS load's drain
+proc gadsize::pair_drain {cell side} {
+    return [expr {[variant $cell] eq "folded" ? "p$side" : "d$side"}]
+}
+
+# spice_ignore of a role that only some variants have
+proc gadsize::absent {cell role} {
+    variable variants
+    return [expr {$role in [dict get $variants [variant $cell]] ? "false" : "true"}]
 }

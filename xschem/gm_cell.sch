@@ -32,11 +32,16 @@ C {lab_pin.sym} -180 100 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 -430 0 1 {name=l11 sig_type=std_logic lab=vdd}
 N -180 -370 -180 -330 {lab=p1}
 N -180 -270 -180 -210 {lab=outn}
-N -180 -150 -180 -90 {lab=d1}
 N -180 -30 -180 70 {lab=s1}
 C {lab_pin.sym} -180 -370 0 1 {name=l12 sig_type=std_logic lab=p1}
 C {lab_pin.sym} -180 -240 0 1 {name=l13 sig_type=std_logic lab=outn}
-C {lab_pin.sym} -180 -120 0 1 {name=l14 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -180 -150 0 1 {name=l14 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -180 -90 0 1 {name=l36 sig_type=std_logic lab="tcleval([gadsize::pair_drain gm_cell 1])"}
+C {nmos.sym} -400 -120 0 0 {name=MS1 spiceprefix=X device="tcleval([kit::line gm_cell sink])" spice_ignore="tcleval([gadsize::absent gm_cell sink])"}
+C {lab_pin.sym} -380 -150 0 1 {name=l37 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -420 -120 0 0 {name=l38 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -380 -120 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -380 -90 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -180 20 0 1 {name=l15 sig_type=std_logic lab=s1}
 C {lab_pin.sym} -180 130 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {pmos.sym} 200 -400 0 1 {name=MPL2 spiceprefix=X device="tcleval([kit::line gm_cell load])"}
@@ -57,11 +62,16 @@ C {lab_pin.sym} 180 100 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 -430 0 0 {name=l27 sig_type=std_logic lab=vdd}
 N 180 -370 180 -330 {lab=p2}
 N 180 -270 180 -210 {lab=outp}
-N 180 -150 180 -90 {lab=d2}
 N 180 -30 180 70 {lab=s2}
 C {lab_pin.sym} 180 -370 0 0 {name=l28 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 180 -240 0 0 {name=l29 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 180 -120 0 0 {name=l30 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 180 -150 0 0 {name=l30 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 180 -90 0 0 {name=l41 sig_type=std_logic lab="tcleval([gadsize::pair_drain gm_cell 2])"}
+C {nmos.sym} 400 -120 0 1 {name=MS2 spiceprefix=X device="tcleval([kit::line gm_cell sink])" spice_ignore="tcleval([gadsize::absent gm_cell sink])"}
+C {lab_pin.sym} 380 -150 0 0 {name=l42 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 420 -120 0 1 {name=l43 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 380 -120 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 -90 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 20 0 0 {name=l31 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 180 130 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {rpoly.sym} 0 20 0 0 {name=RS spiceprefix=X device="tcleval([kit::line gm_cell rs])"}

@@ -23,7 +23,7 @@ set bench {
     vcm        1.05
     vcn_offset 0.3
     vcp_offset 0.3
-    itail      50e-6
+    iside      50e-6
 }
 
 set target {
