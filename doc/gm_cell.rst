@@ -131,10 +131,9 @@ SG13G2
 
 The same generator draws the SG13G2 cell with ``sg13g2::sg13_lv_nmos``,
 ``sg13g2::sg13_lv_pmos`` and ``sg13g2::rppd``, and
-``make KIT=sg13g2 layout`` writes ``build/layout/sg13g2/gm_cell.gds``. With
-the first sizes of ``params/sg13g2/gm_cell.tcl`` the cell measures
-36.7 x 18.3 um. Its drc, lvs and pex pass in
-``signoff run signoff/if_biquad_sg13g2.toml``.
+``make KIT=sg13g2 layout`` writes ``build/layout/sg13g2/gm_cell.gds``. The
+first, cascoded sizes on SG13G2 gave a cell of 36.7 x 18.3 um, and SG13G2 now
+uses the folded variant described below.
 
 A few things differ from SKY130, and the kit table handles each of them:
 
@@ -160,6 +159,42 @@ drc and lvs in sign-off. They covered finger widths of 1 to 10 um, lengths of
 them is a pair of 8 fingers of 2 um at L = 0.3 um with a 2 x 30 um rppd,
 which gives a cell of 51.7 x 19.3 um. Six sets with narrow fingers passed
 the same checks on SKY130.
+
+Folded variant
+~~~~~~~~~~~~~~
+
+A parameter file with ``set variant folded`` is drawn by the same generator.
+The pair drains go to the PMOS load nodes p1 and p2, and an NMOS sink under
+each NMOS cascode sets the current of the cascode branch. The sinks share
+vbn with the tails, so each sink is placed just outside its tail, mirrored
+about the centre line. The NMOS row then runs sink, tail, NMOS cascode, tap
+column, dummy and the ABBA pair on each side. The PMOS row, the resistor,
+the gate channel and the guard ring are as in the cascoded cell.
+
+Across the pair the four second-metal tracks are p1, s1, s2 and p2 from the
+bottom, so the two drain tracks are not neighbours. Both drain tracks run
+the full width of the pair, which makes each cross the same strips, and each
+rises on third metal to the p track of its own side, over the PMOS cascode.
+When that riser would come too close to a resistor riser, it is moved
+toward the centre, or outward for a very short resistor. Beyond the tap
+columns, each side's d and output tracks use the bottom and top rows.
+
+With the provisional folded sizes of ``params/sg13g2/gm_cell.tcl`` (a pair
+of 8 x 4 um at L = 1 um, sinks of 4 x 3 um) the cell measures
+68.5 x 18.3 um. It is nearly twice as wide as the first cascoded cell,
+mostly because its pair has 8 fingers at L = 1 um where that one had 4 at
+0.5 um, and each dummy is as wide as a pair unit. Its drc, lvs and pex pass in
+``signoff run signoff/if_biquad_sg13g2.toml``. In that extraction the
+wiring capacitance of p1 is 15.4 fF against 14.4 fF for p2, with 1.6 fF
+between them, and d1 and d2 are 3.8 and 3.5 fF.
+
+Eleven more folded sets on SG13G2 passed drc, lvs and pex in sign-off. They
+covered cascode lengths of 0.13 to 2 um, pairs of 2 to 16 fingers, sinks of
+2 to 8 fingers, finger widths of 0.5 to 8 um and rppd from 0.5 x 1 um to
+2 x 40 um, and both moves of the drain riser. The largest, a pair of
+16 fingers of 8 um, gives a cell of 155.2 x 27.3 um. Two folded sets on
+SKY130, the committed sizes with a sink of 4 x 3 um at L = 1 um and a set of
+narrow fingers, passed the same checks there.
 
 Cell bench
 ----------

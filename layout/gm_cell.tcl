@@ -218,6 +218,11 @@ proc gm_cell::build {directory} {
     set rs_spec [spec rs]
     set resistor [kit::magic_resistor [dict get $rs_spec w] [dict get $rs_spec l]]
     set nmos [list $tail $unit $ncascode]
+    set folded [expr {[gadsize::variant gm_cell] eq "folded"}]
+    if {$folded} {
+        set sink [mos sink top]
+        lappend nmos $sink
+    }
     set pmos [list $pcascode $load]
 
     set tap_width [rule tap_width]
@@ -240,6 +245,11 @@ proc gm_cell::build {directory} {
     set ncascode_edge [expr {$tap_column + $tap_width + $tap_space}]
     set tail_edge [expr {$ncascode_edge + [dict get $ncascode width] + $device_space}]
     set nmos_half [expr {$tail_edge + [dict get $tail width]}]
+    if {$folded} {
+        set sink_edge [expr {$nmos_half + $device_space}]
+        set sink_x [expr {$sink_edge + [dict get $sink width] / 2.0}]
+        set nmos_half [expr {$sink_edge + [dict get $sink width]}]
+    }
 
     set pcascode_edge [expr {$device_space / 2.0}]
     set load_edge [expr {$pcascode_edge + [dict get $pcascode width] + $device_space}]
@@ -281,11 +291,26 @@ proc gm_cell::build {directory} {
     set rs_y [expr {$tap_width + [rule res_space] + [dict get $resistor width] / 2.0}]
     set rs_top [expr {max([dict get $resistor width] / 2.0, $wire_reach)}]
     set nmos_y [expr {$rs_y + $rs_top + [rule res_space] - $nmos_low}]
-    foreach net {s1 s2 d1 d2} k {0 1 2 3} {
+
+    # Folded, the pair drains take the outer two tracks, so that p1 and p2
+    # are not neighbours, and beyond the tap column each side's cascode
+    # source and output reuse them.
+    set order {s1 s2 d1 d2}
+    if {$folded} {
+        set order {p1 s1 s2 p2}
+    }
+    foreach net $order k {0 1 2 3} {
         set row($net) [expr {$nmos_y + $band_bottom + ($k + 0.5) * $row_pitch}]
     }
-    set row(outn) $row(d2)
-    set row(outp) $row(d1)
+    if {$folded} {
+        set row(d1) $row(p1)
+        set row(d2) $row(p1)
+        set row(outn) $row(p2)
+        set row(outp) $row(p2)
+    } else {
+        set row(outn) $row(d2)
+        set row(outp) $row(d1)
+    }
 
     set channel_y [expr {$nmos_y + [max_of $nmos top] + [rule channel_space] + $track_width / 2.0}]
     foreach net {inp inn vcn vbn vcmc} k {0 1 2 3 4} {
@@ -348,6 +373,16 @@ proc gm_cell::build {directory} {
         lappend reach($out) {*}[strap $ncascode $x $nmos_y 1 $row($out)]
         lappend gates(vcn) [list $x [gate $ncascode $x $nmos_y]]
 
+        if {$folded} {
+            set x [expr {$side * $sink_x}]
+            place $sink sink$index $x $nmos_y
+            foreach strip [strips $sink $x 0] {
+                drop $strip $ring_y [expr {$nmos_y - [dict get $sink w] / 2.0 + $strip_width}]
+            }
+            lappend reach($d) {*}[strap $sink $x $nmos_y 1 $row($d)]
+            lappend gates(vbn) [list $x [gate $sink $x $nmos_y]]
+        }
+
         set x [expr {$side * $tap_x}]
         tap ptap [expr {$x - $tap_width / 2.0}] [expr {$nmos_y - [dict get $unit w] / 2.0}] \
             [expr {$x + $tap_width / 2.0}] [expr {$nmos_y + [dict get $unit w] / 2.0}]
@@ -367,7 +402,8 @@ proc gm_cell::build {directory} {
         foreach position {outer inner} net {1 2} {
             set x [expr {$side * [set ${position}_x]}]
             place $unit pair${net}_$index $x $nmos_y
-            lappend reach(d$net) {*}[strap $unit $x $nmos_y 0 $row(d$net)]
+            set drain [gadsize::pair_drain gm_cell $net]
+            lappend reach($drain) {*}[strap $unit $x $nmos_y 0 $row($drain)]
             lappend reach(s$net) {*}[strap $unit $x $nmos_y 1 $row(s$net)]
         }
         set x [expr {$side * $outer_x}]
@@ -381,6 +417,26 @@ proc gm_cell::build {directory} {
     }
     gate_bar $unit [expr {-$inner_x + [dict get $unit gate_x0]}] \
         [expr {$inner_x + [dict get $unit gate_x1]}] $nmos_y
+
+    # Folded, both pair drain tracks span the whole pair, so that p1 and p2
+    # cross the same strips. They rise to the PMOS row over the PMOS
+    # cascodes, clear of the resistor's risers.
+    if {$folded} {
+        set pair_end [tcl::mathfunc::max {*}[lmap x [concat $reach(p1) $reach(p2)] {expr {abs($x)}}]]
+        set clearance [expr {max([rule riser_width], 2 * $via_reach) + [rule track_space]}]
+        set fold_x [expr {max(min($pcascode_x, $pair_end), $clearance / 2.0)}]
+        if {abs($fold_x - $terminal_x) < $clearance} {
+            set fold_x [expr {$terminal_x - $clearance}]
+            if {$fold_x < $clearance / 2.0} {
+                set fold_x [expr {$terminal_x + $clearance}]
+            }
+        }
+        set fold_x [snap $fold_x]
+        foreach net {p1 p2} side {-1 1} {
+            lappend reach($net) -$pair_end $pair_end [expr {$side * $fold_x}]
+            riser [expr {$side * $fold_x}] $row($net) $prow(p)
+        }
+    }
 
     # PMOS row: cascodes at the centre, loads outside
     foreach side {-1 1} index {1 2} {
@@ -401,6 +457,9 @@ proc gm_cell::build {directory} {
         set x [expr {$side * $pcascode_x}]
         place $pcascode pcascode$index $x $pmos_y
         lappend p_reach {*}[strap $pcascode $x $pmos_y 0 $prow(p)]
+        if {$folded} {
+            lappend p_reach [expr {$side * $fold_x}]
+        }
         lappend out_reach {*}[strap $pcascode $x $pmos_y 1 $prow(out)]
         track $prow(p) $p_reach
         track $prow(out) $out_reach
@@ -417,9 +476,17 @@ proc gm_cell::build {directory} {
     foreach net {s1 s2 d1 d2 outn outp} {
         track $row($net) $reach($net)
     }
+    if {$folded} {
+        track $row(p1) $reach(p1)
+        track $row(p2) $reach(p2)
+    }
     set between [expr {$tap_column - $tap_space / 2.0}]
     foreach net {s1 d1 s2 d2} side {-1 -1 1 1} {
-        label_at $net metal2 [expr {$side * $between}] $row($net)
+        set x $between
+        if {$folded && $net in {d1 d2}} {
+            set x [expr {$tail_edge - $device_space / 2.0}]
+        }
+        label_at $net metal2 [expr {$side * $x}] $row($net)
     }
 
     # gate channel between the rows
