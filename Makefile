@@ -8,7 +8,7 @@ MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist layout report views test signoff clean print-kits
+.PHONY: all netlist lut layout report views test signoff clean print-kits
 
 all: netlist layout report
 
@@ -29,7 +29,15 @@ report: netlist
 views: netlist
 	cp build/netlist/$(KIT)/*.spice netlist/$(KIT)/
 
-test:
+lut: build/lut/$(KIT)/lut.stamp
+
+# gm/ID and resistor tables of one kit, stamped when every run has succeeded
+build/lut/%/lut.stamp: kits/%.tcl signoff/if_biquad_%.limits.toml gadsize/lut.tcl gadsize/kit.tcl
+	bin/gadsize lut -out build/lut/$* $*
+	touch $@
+
+# the tests read the tables of both kits
+test: build/lut/sky130/lut.stamp build/lut/sg13g2/lut.stamp
 	tclsh tests/all.tcl
 
 signoff: netlist layout

@@ -33,6 +33,56 @@ proc kit::spice_models {process {res typ}} {
         ".lib [file join $model_dir cornerRES.lib] res_$res"]
 }
 
+# gm/ID tables
+
+# VGS and VDS are swept from 0 V in steps of lut_step, and the tables keep
+# the points of the {from to step} segments, which must lie on that sweep.
+# Every VSB point has its own body source.
+# PSP reports cgg, cgs, cgd and cdd without the overlaps (cgsol, cgdol), so
+# the columns add them. cjd is the drain junction.
+namespace eval kit {
+    variable lut_width 4
+    variable lut_lengths {0.13 0.2 0.3 0.5 0.75 1 1.5 2}
+    variable lut_step 0.02
+    variable lut_vgs {{0 0.2 0.04} {0.2 0.9 0.02} {0.9 1.34 0.04}}
+    variable lut_vds {{0 0.1 0.02} {0.1 0.5 0.04} {0.5 1.34 0.12}}
+    variable lut_vsb {{0 0.6 0.15}}
+    variable lut_parameters {ids gm gds gmb cgg cgs cgd cdd vth vdss cjd cgsol cgdol}
+    variable lut_columns {
+        id_A    {$ids}
+        gm_S    {$gm}
+        gds_S   {$gds}
+        gmb_S   {$gmb}
+        cgg_F   {$cgg + $cgsol + $cgdol}
+        cgs_F   {$cgs + $cgsol}
+        cgd_F   {$cgd + $cgdol}
+        cdd_F   {$cdd + $cgdol + $cjd}
+        vth_V   {$vth}
+        vdsat_V {$vdss}
+    }
+    variable lut_resistor_widths {0.5 1 2}
+    variable lut_resistor_lengths {2 5 10 20}
+}
+
+# device of one table length, one finger of the table width
+proc kit::lut_mos {type l} {
+    variable models
+    variable lut_width
+    return [format "%s w=%su l=%su ng=1" [dict get $models $type] \
+        [gadsize::number $lut_width] [gadsize::number $l]]
+}
+
+# vector of one operating-point parameter of instance X<instance>
+proc kit::lut_probe {type instance parameter} {
+    variable models
+    return "@n.x$instance.n[dict get $models $type]\[$parameter\]"
+}
+
+proc kit::lut_resistor {w l} {
+    variable models
+    return [format "%s w=%su l=%su" [dict get $models rpoly] [gadsize::number $w] [gadsize::number $l]]
+}
+
 # device line for xschem: model and sizes of one role of a cell, with the
 # total width of all fingers
 proc kit::line {cell role} {

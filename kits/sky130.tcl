@@ -87,6 +87,57 @@ proc kit::spice_models {process {res typ}} {
     return $lines
 }
 
+# gm/ID tables
+
+# VGS and VDS are swept from 0 V in steps of lut_step, and the tables keep
+# the points of the {from to step} segments, which must lie on that sweep.
+# Every VSB point has its own body source.
+# BSIM4 reports cgg, cgs, cgd and cdd without the overlaps, and cgs and cgd
+# as negative off-diagonal terms, so the columns add the overlaps and turn
+# the signs round. capbd is the drain junction.
+namespace eval kit {
+    variable lut_width 4
+    variable lut_lengths {0.35 0.5 0.75 1 1.5 2}
+    variable lut_step 0.025
+    variable lut_vgs {{0 0.3 0.05} {0.3 1.5 0.025} {1.5 2 0.05}}
+    variable lut_vds {{0 0.1 0.025} {0.1 0.4 0.05} {0.4 1.2 0.1} {1.2 2 0.4}}
+    variable lut_vsb {{0 0.4 0.1} {0.4 1 0.2}}
+    variable lut_parameters {id gm gds gmbs cgg cgs cgd cdd vth vdsat capbd cgso cgdo cgbo}
+    variable lut_columns {
+        id_A    {$id}
+        gm_S    {$gm}
+        gds_S   {$gds}
+        gmb_S   {$gmbs}
+        cgg_F   {$cgg + $cgso + $cgdo + $cgbo}
+        cgs_F   {$cgso - $cgs}
+        cgd_F   {$cgdo - $cgd}
+        cdd_F   {$cdd + $cgdo + $capbd}
+        vth_V   {$vth}
+        vdsat_V {$vdsat}
+    }
+    variable lut_resistor_widths {0.35 0.69 1.41 2.85}
+    variable lut_resistor_lengths {2 5 10 20}
+}
+
+# device of one table length, one finger of the table width
+proc kit::lut_mos {type l} {
+    variable models
+    variable lut_width
+    return [format "%s L=%s W=%s nf=1" [dict get $models $type] \
+        [gadsize::number $l] [gadsize::number $lut_width]]
+}
+
+# vector of one operating-point parameter of instance X<instance>
+proc kit::lut_probe {type instance parameter} {
+    variable models
+    return "@m.x$instance.m[dict get $models $type]\[$parameter\]"
+}
+
+proc kit::lut_resistor {w l} {
+    variable models
+    return [format "%s_%s L=%s" [dict get $models rpoly] [width_suffix $w] [gadsize::number $l]]
+}
+
 # Magic layout generation
 
 namespace eval kit {
