@@ -8,9 +8,10 @@ MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all netlist lut layout report views test signoff clean print-kits
+.PHONY: all netlist lut size layout report views test signoff clean print-kits
 
-all: netlist layout report
+# tables and sizing of gm_cell, then its views and figures in ngspice
+all: size netlist layout report
 
 netlist: $(foreach cell,$(CELLS),build/netlist/$(KIT)/$(cell).spice)
 
@@ -22,11 +23,14 @@ layout: $(foreach cell,$(CELLS),build/layout/$(KIT)/$(cell).gds)
 build/layout/$(KIT)/%.gds: layout/%.tcl params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard layout/*.tcl gadsize/*.tcl)
 	GADSIZE_KIT=$(KIT) magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) layout/build.tcl </dev/null
 
-report: netlist
+report: size netlist
+	cat build/params/$(KIT)/gm_cell.report
 	bin/gadsize bench -netlist build/netlist/$(KIT) $(KIT) gm_cell
 
-# copy the freshly built netlists over the committed ones
-views: netlist
+# copy the freshly built parameters and netlists over the committed ones
+views: size
+	cp build/params/$(KIT)/gm_cell.tcl build/params/$(KIT)/gm_cell.report params/$(KIT)/
+	$(MAKE) KIT=$(KIT) netlist
 	cp build/netlist/$(KIT)/*.spice netlist/$(KIT)/
 
 lut: build/lut/$(KIT)/lut.stamp
@@ -35,6 +39,11 @@ lut: build/lut/$(KIT)/lut.stamp
 build/lut/%/lut.stamp: kits/%.tcl signoff/if_biquad_%.limits.toml gadsize/lut.tcl gadsize/kit.tcl
 	bin/gadsize lut -out build/lut/$* $*
 	touch $@
+
+size: build/params/$(KIT)/gm_cell.tcl
+
+build/params/$(KIT)/gm_cell.tcl: build/lut/$(KIT)/lut.stamp spec/gm_cell.tcl kits/$(KIT).tcl gadsize/size.tcl gadsize/lut.tcl
+	bin/gadsize size -out build/params/$(KIT) $(KIT)
 
 # the tests read the tables of both kits
 test: build/lut/sky130/lut.stamp build/lut/sg13g2/lut.stamp

@@ -1,19 +1,25 @@
 gm_cell bench: transconductance, its phase lag at 10 MHz, differential output conductance and supply current
 
 * Both outputs are held at the common mode. Two servos that act at DC only
-* stand in for the bias block and the common-mode loop: one sets the total
-* tail current, the other trims the load gate until the holding sources carry
-* no DC current. The cascode gates track the common mode and the load gate.
+* stand in for the bias block and the common-mode loop: one sets the current
+* per side drawn from vss, the other trims the load gate until the holding
+* sources carry no DC current. The common mode comes from a replica of the
+* pair device at the tail current with its source at an allowance, as the
+* block's reference will, and the cascode gates track it and the load gate.
 
 Vdd vdd 0 {vdd}
 Vsense vssd 0 0
 
-Vicm icm 0 {gm_cell_vcm}
+* common-mode reference
+Irep 0 icm {gm_cell_itail}
+Vallow allow 0 {gm_cell_allowance}
+Xrep icm icm allow 0 gm_cell_replica
+
 Vid vid 0 0 ac 1
 Eip inp icm vid 0 0.5
 Ein inn icm vid 0 -0.5
 
-Vocm ocm 0 {gm_cell_vcm}
+Eocm ocm 0 icm 0 1
 Vop outp ocm 0 ac 0
 Von outn ocm 0 ac 0
 

@@ -7,6 +7,6 @@ namespace eval gadsize {
     array set params {}
 }
 
-foreach part {params kit netlist bench lut} {
+foreach part {params kit netlist bench lut size} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -67,7 +67,6 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
     return [file join $outdir $cell.spice]
 }
 
-# .param lines of the cell bench, named after the cell
 proc gadsize::relative {path} {
     variable root
     set path [file normalize $path]
@@ -78,6 +77,8 @@ proc gadsize::relative {path} {
     return $path
 }
 
+# .param lines of the cell bench, named after the cell, and the replica of
+# the pair that sets the bench's common mode
 proc gadsize::write_bench_params {kit cell outdir source} {
     variable params
     set values {}
@@ -85,6 +86,7 @@ proc gadsize::write_bench_params {kit cell outdir source} {
         lappend values ${cell}_$key=[number $value]
     }
     set header "* $cell bench bias for $kit: written by bin/gadsize netlist $kit $cell from $source, do not edit"
-    set text "$header\n.param [join $values { }]\n"
+    set replica [list ".subckt ${cell}_replica d g s b" "XM1 d g s b [kit::line $cell pair]" ".ends"]
+    set text "$header\n.param [join $values { }]\n[join $replica \n]\n"
     write_atomic [file join $outdir ${cell}_bench.spice] $text
 }

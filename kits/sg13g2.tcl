@@ -300,3 +300,17 @@ layout.write(sys.argv[1])
     }
     return $gds
 }
+
+# Sizing rules of gadsize size: the most fingers of a device, the shortest gate,
+# the lengths of tails, loads and sinks, the longest cascode, the length of tails and loads, and the
+# width of the degeneration resistor
+namespace eval kit {
+    variable sizing {
+        max_fingers  24
+        shortest     0.13
+        mirror       {nmos {1} pmos {0.5 1}}
+        cascode_longest 1
+        pair_longest 2
+        rs_width     1
+    }
+}

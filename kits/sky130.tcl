@@ -100,7 +100,7 @@ namespace eval kit {
     variable lut_lengths {0.35 0.5 0.75 1 1.5 2}
     variable lut_step 0.025
     variable lut_vgs {{0 0.3 0.05} {0.3 1.5 0.025} {1.5 2 0.05}}
-    variable lut_vds {{0 0.1 0.025} {0.1 0.4 0.05} {0.4 1.2 0.1} {1.2 2 0.4}}
+    variable lut_vds {{0 0.6 0.025} {0.6 1.2 0.1} {1.2 2 0.4}}
     variable lut_vsb {{0 0.4 0.1} {0.4 1 0.2}}
     variable lut_parameters {id gm gds gmbs cgg cgs cgd cdd vth vdsat capbd cgso cgdo cgbo}
     variable lut_columns {
@@ -293,4 +293,18 @@ proc kit::magic_tap {type x0 y0 x1 y1 {clear {}}} {
 # The GDS that Magic writes needs no fix-up on this kit.
 proc kit::magic_finish {gds} {
     return $gds
+}
+
+# Sizing rules of gadsize size: the most fingers of a device, the shortest gate,
+# the lengths of tails, loads and sinks, the longest cascode it draws without dogbone contacts, the
+# length of tails and loads, and the width of the degeneration resistor
+namespace eval kit {
+    variable sizing {
+        max_fingers  24
+        shortest     0.35
+        mirror       {nmos 1 pmos 0.5}
+        cascode_longest 1
+        pair_longest 2
+        rs_width     0.69
+    }
 }

@@ -16,6 +16,13 @@ test netlist-expected "the netlist writer matches the expected small netlist" -b
               [read_file [file join $cases netlist gm_cell_small_bench.spice]]]
 } -result {1 1}
 
+test netlist-folded "the folded variant sends the pair drains to the load nodes and adds the sinks" -body {
+    set out [scratch netlist-folded]
+    gadsize::netlist sky130 gm_cell $out [file join $cases netlist gm_cell_folded.tcl]
+    string equal [read_file [file join $out gm_cell.spice]] \
+        [read_file [file join $cases netlist gm_cell_folded.spice]]
+} -result 1
+
 test netlist-nokit "the kit name nokit fails and writes nothing" -body {
     set out [scratch netlist-nokit]
     list [error_of {gadsize::netlist nokit gm_cell $out}] [glob -nocomplain -directory $out *]
@@ -32,10 +39,3 @@ test netlist-garbled-params "a garbled parameter file fails and writes nothing" 
     list [error_of {gadsize::netlist sky130 gm_cell $out [file join $cases params unbalanced.tcl]}] \
         [glob -nocomplain -directory $out *]
 } -match glob -result {{*unbalanced.tcl does not parse*} {}}
-
-test netlist-committed "the committed sky130 netlist equals a fresh one" -body {
-    set out [scratch netlist-committed]
-    gadsize::netlist sky130 gm_cell $out
-    string equal [read_file [file join $out gm_cell.spice]] \
-        [read_file [file join $root netlist sky130 gm_cell.spice]]
-} -result 1

@@ -43,3 +43,15 @@ test params-other-kit "a parameter file of another kit is refused" -body {
 test params-nokit "the kit name nokit is refused" -body {
     error_of {gadsize::use_kit nokit}
 } -match glob -result "gadsize: unknown kit 'nokit' (known: *sky130*)"
+
+test params-variant-default "a parameter file without a variant is the cascoded cell" -body {
+    dict get [gadsize::read_params [file join $cases netlist gm_cell_small.tcl]] variant
+} -result cascode
+
+test params-variant-unknown "a variant that gm_cell does not draw fails" -body {
+    error_of {gadsize::read_params [file join $cases params unknown_variant.tcl]}
+} -match glob -result "*unknown_variant.tcl names an unknown variant 'telescopic'"
+
+test params-variant-roles "a folded cell without sinks fails" -body {
+    error_of {gadsize::read_params [file join $cases params folded_no_sink.tcl]}
+} -match glob -result "*folded_no_sink.tcl has no 'sink', which the folded variant needs"

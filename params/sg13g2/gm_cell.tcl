@@ -1,25 +1,27 @@
-# gm_cell on sg13g2, a first guess of the folded variant until gadsize size writes this file
+# gm_cell for sg13g2: written by bin/gadsize size sg13g2, do not edit
 set kit sg13g2
 set cell gm_cell
 set variant folded
 
 set devices {
-    tail     {type nmos  w 4 l 1    nf 4}
-    pair     {type nmos  w 4 l 1    nf 8}
-    sink     {type nmos  w 3 l 1    nf 4}
-    ncascode {type nmos  w 3 l 0.13 nf 2}
-    pcascode {type pmos  w 4 l 0.13 nf 4}
-    load     {type pmos  w 4 l 1    nf 8}
-    rs       {type rpoly w 1 l 15}
+    tail      {type nmos w 4 l 1 nf 13}
+    load      {type pmos w 4 l 0.5 nf 22}
+    ncascode  {type nmos w 4 l 1 nf 9}
+    sink      {type nmos w 4 l 1 nf 7}
+    pair      {type nmos w 4 l 1 nf 16}
+    pcascode  {type pmos w 4 l 0.3 nf 19}
+    rs        {type rpoly w 1 l 20.59}
 }
 
 set bench {
-    vcm        0.58
-    vcn_offset 0.05
-    vcp_offset 0.25
-    iside      88e-6
+    allowance  0.24
+    vcn_offset -0.03
+    vcp_offset 0.215
+    iside      7.69231e-05
+    itail      5e-05
 }
 
 set target {
     gm_us 126
+    swing 0.1
 }

@@ -11,5 +11,5 @@ set devices {
     load     {type pmos  w 2.5  l 0.75 nf 4}
     rs       {type rpoly w 0.35 l 3.3}
 }
-set bench {vcm 1.0 vcn_offset -0.2 vcp_offset 0.25 iside 20e-6}
+set bench {allowance 0.3 vcn_offset -0.2 vcp_offset 0.25 iside 20e-6 itail 20e-6}
 set target {gm_us 50}

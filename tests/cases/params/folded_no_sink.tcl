@@ -1,0 +1,14 @@
+# gm_cell parameters, test case: the folded variant without its sinks
+set kit sky130
+set cell gm_cell
+set variant folded
+set devices {
+    tail     {type nmos  w 2    l 1   nf 2}
+    pair     {type nmos  w 1.5  l 0.5 nf 2}
+    ncascode {type nmos  w 1    l 0.5 nf 2}
+    pcascode {type pmos  w 3    l 0.5 nf 2}
+    load     {type pmos  w 2.5  l 0.75 nf 4}
+    rs       {type rpoly w 0.35 l 3.3}
+}
+set bench {allowance 0.3 vcn_offset -0.2 vcp_offset 0.25 iside 20e-6 itail 20e-6}
+set target {gm_us 50}
