@@ -560,6 +560,8 @@ proc gadsize::size::balance {kit design spec {rounds 8}} {
         set pmos [expr {min($load, $pcascode)}]
         if {$variant eq "cascode"} {
             set steps [list vcn_offset [expr {0.6 * ($ncascode - $pair)}] allowance [expr {0.5 * ($pmos - $tail)}]]
+        } elseif {$variant eq "plain"} {
+            set steps [list allowance [expr {0.5 * ($pmos - min($tail, $pair))}]]
         } else {
             set steps [list vcn_offset [expr {0.6 * ($ncascode - $sink)}] \
                 allowance [expr {0.5 * ($pmos - min($tail, $ncascode, $sink))}]]
@@ -1107,10 +1109,14 @@ proc gadsize::size::report_text {design evaluations spec command} {
         [format "at least %g" [expr {1e3 * [dict get $spec margin]}]] "" [expr {1e3 * $value}] $corner $role]
 
     # corners
+    set roles [lmap role {tail sink pair ncascode pcascode load} {
+        if {![dict exists $design devices $role]} continue
+        set role
+    }]
     lappend lines "" [format "%-8s %5s %8s %8s %7s %6s %7s   %s" corner vdd "Gm uS" "gout uS" \
-        "pole GHz" "lag mrad" "Rs kOhm" "VDS - VDSAT, mV: tail pair ncascode pcascode load"]
+        "pole GHz" "lag mrad" "Rs kOhm" "VDS - VDSAT, mV: $roles"]
     foreach evaluation $evaluations {
-        set margins [lmap role {tail pair ncascode pcascode load} {
+        set margins [lmap role $roles {
             format %.0f [expr {1e3 * [dict get $evaluation margins $role]}]}]
         lappend lines [format "%-8s %5.2f %8.2f %8.3f %7.2f %6.2f %7.3f   %s" \
             [dict get $evaluation corner] [dict get $evaluation vdd] \

@@ -46,7 +46,7 @@ namespace eval kit {
     variable lut_step 0.02
     variable lut_vgs {{0 0.2 0.04} {0.2 0.9 0.02} {0.9 1.34 0.04}}
     variable lut_vds {{0 0.1 0.02} {0.1 0.5 0.04} {0.5 1.34 0.12}}
-    variable lut_vsb {{0 0.6 0.15}}
+    variable lut_vsb {{0 0.6 0.15} {0.6 0.9 0.3}}
     variable lut_parameters {ids gm gds gmb cgg cgs cgd cdd vth vdss cjd cgsol cgdol}
     variable lut_columns {
         id_A    {$ids}
