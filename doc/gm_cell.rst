@@ -4,17 +4,33 @@ gm_cell
 Every transconductor of the IF filter is one cell, ``gm_cell``, in a few
 sizes. It is a fully differential NMOS pair with lateral source degeneration:
 the resistor Rs sits between the two sources and each source has its own tail,
-so the resistor carries no DC current and takes no headroom. NMOS cascodes sit
-on the pair drains and the loads are cascoded PMOS current sources, because the
-output conductance of a plain 0.5 um drain would take about a third of the Q
-of the nodes.
+so the resistor carries no DC current and takes no headroom. The pair's drain
+current reaches the outputs through cascodes, and the loads are cascoded PMOS
+current sources, because the output conductance of a plain drain would take a
+large part of the Q of the nodes.
 
-The drain of the ``inp`` device goes to ``outn``, so a positive differential
-input drives current into ``outp``. We count Gm as the current into ``outp``
-per volt of differential input, and the output conductance as the current out
-of ``outp`` per volt of differential output. With these conventions a cell
-with a single-ended conductance g on each output has a differential output
-conductance of g/2, which matches Cint = Cg/2 for the node capacitance.
+The drain of the ``inp`` device pulls current out of ``outn``, so a positive
+differential input drives current into ``outp``. We count Gm as the current
+into ``outp`` per volt of differential input, and the output conductance as
+the current out of ``outp`` per volt of differential output. With these
+conventions a cell with a single-ended conductance g on each output has a
+differential output conductance of g/2, which matches Cint = Cg/2 for the
+node capacitance.
+
+The cell comes in two variants of one schematic, chosen by ``set variant`` in
+the parameter file:
+
+* cascode: the pair drains (d1, d2) feed NMOS cascodes straight into the
+  outputs. This is the SKY130 cell.
+* folded: the pair drains go to the PMOS load nodes (p1, p2), the PMOS
+  cascodes carry the rest of the load current into the outputs, and an NMOS
+  cascode over an NMOS sink takes it out again. The sinks share vbn with the
+  tails. This is the SG13G2 cell, for the reason given under Variants.
+
+The schematic draws the sinks with ``spice_ignore`` and the pair drain label
+as tcleval expressions of the parameters (``gadsize::absent``,
+``gadsize::pair_drain``), so the cascoded netlist has no sink and one drawing
+serves both.
 
 Ports
 -----
@@ -48,54 +64,156 @@ Ports
      - supply
      - vss is the only substrate connection
 
-Sizing on SKY130
-----------------
+Sizing
+------
 
-The first cell is sized from a hand calculation for the Gmf of the plan,
-126 uS, at 50 uA per side. Gm = (gm/2)/(1 + N) with N = gm Rs/2, where the
-source sees gm + gmb because the body sits at vss. With 16 um of pair width at
-L = 0.5 um the tt operating point gives gm = 713 uS and gmb = 137 uS
-(gm/ID = 14). A 7.8 um res_high_po_0p69 gives Rs = 4.20 kOhm, so N = 1.79 and
-the hand calculation gives Gm = 128 uS, 1.7 % above the 126 uS that ngspice
-finds for the schematic at tt.
+``bin/gadsize size KIT`` sizes the cell from the kit's gm/ID tables for the
+targets in ``spec/gm_cell.tcl``: Gm = 126 uS (the plan's Gmf), 50 uA per
+tail, at most 1.1 uS of output conductance, 50 mV of VDS - VDSAT for every
+device at every corner at the peak of a 0.2 V differential swing on inputs and
+outputs together, and N = gm Rs/2 from 1.5 to 3. ``doc/gadsize.rst`` explains
+the method. The tool writes ``params/KIT/gm_cell.tcl``, which the schematic
+and the layout generator read, and ``params/KIT/gm_cell.report`` with every
+predicted figure beside its target. Both are generated and held equal to a
+fresh sizing by sign-off's rebuilt check.
 
-.. list-table::
+.. list-table:: Devices as sized (W is the total width, every finger 4 um)
    :header-rows: 1
 
    * - role
-     - device
-     - W/L (um)
-     - fingers
+     - SKY130 W/L (um), fingers
+     - SG13G2 W/L (um), fingers
    * - tail
-     - nfet_01v8
-     - 16/1
-     - 4
+     - 16/1, 4
+     - 52/1, 13
    * - pair
-     - nfet_01v8
-     - 16/0.5
-     - 4, drawn as two units of 2 in common centroid
+     - 16/0.35, 4
+     - 64/1, 16
    * - ncascode
-     - nfet_01v8
-     - 6/0.35
-     - 2
-   * - pcascode
-     - pfet_01v8
-     - 32/0.5
-     - 8
-   * - load
-     - pfet_01v8
-     - 32/0.5
-     - 8
-   * - rs
-     - res_high_po_0p69
-     - 0.69/7.8
+     - 4/0.35, 1
+     - 36/1, 9
+   * - sink
      -
+     - 28/1, 7
+   * - pcascode
+     - 52/0.35, 13
+     - 76/0.3, 19
+   * - load
+     - 32/0.5, 8
+     - 88/0.5, 22
+   * - rs
+     - res_high_po_0p69, 8.64 um
+     - rppd 1 um wide, 20.59 um
+   * - swing
+     - 0.2 V
+     - 0.1 V, cut from 0.2 V
+   * - supply current
+     - 0.100 mA
+     - 0.154 mA
 
-Note that pfet_01v8 has a threshold near 1 V at these sizes, so the loads are
-wide to keep their VDSAT near 0.15 V. The NMOS cascode is short and narrow,
-because the capacitance of its source node sets the main non-dominant pole of
-the cell (a 16/0.5 cascode gave 7.4 mrad of phase lag at 10 MHz, the 6/0.35
-one gives 5.8 mrad). The layout generator draws gates of 0.33 um and longer.
+Every finger is drawn at the 4 um width of the tables, because narrower
+fingers of these kits carry several per cent less current per um (a 2.68 um
+finger of nfet_01v8 gives 10 % less than the table's 4 um one at the same
+bias), while equal fingers scale exactly with their count.
+
+Variants on SG13G2
+------------------
+
+At 1.08 V and 85 °C, sg13_lv_nmos and sg13_lv_pmos keep a VDSAT of 0.13 to
+0.15 V even in weak inversion (the PSP model's vdss at gm/ID 16 to 24), and
+the kit's intrinsic gain is about 20 at L = 0.5 um and 35 at 2 um. The three
+variants of the plan were compared through gadsize's own model with
+``doc/studies/sg13g2_variants.tcl``, each with its bias set for the largest
+least margin and its tails and loads at the highest gm/ID the layout draws.
+The cascoded and plain cells take the tail and load sizes of the folded one,
+a pair at N of about 2, and cascodes at gm/ID 20 (NMOS, 0.13 um) and 16
+(PMOS, 0.3 um).
+
+.. list-table:: Least VDS - VDSAT at the peak of a 0.1 V swing, from the study
+   :header-rows: 1
+
+   * - variant
+     - corner
+     - least margin (mV)
+     - output conductance (uS)
+     - lag at 10 MHz (mrad)
+     - supply (mA)
+   * - cascoded, pair L 0.5 um
+     - ss_cold
+     - -23.7 (pair)
+     - 0.97
+     - 1.4
+     - 0.100
+   * -
+     - ff_hot
+     - -69.5 (pair)
+     - 1.65
+     - 3.2
+     - 0.100
+   * -
+     - ss_hot
+     - -68.1 (pair)
+     - 1.37
+     - 2.7
+     - 0.100
+   * - no NMOS cascode, pair L 2 um
+     - ss_cold
+     - 16.3 (pcascode)
+     - 4.87
+     - 37.1
+     - 0.100
+   * -
+     - ff_hot
+     - 11.9 (pair)
+     - 4.78
+     - 55.1
+     - 0.100
+   * -
+     - ss_hot
+     - 20.8 (load)
+     - 4.69
+     - 51.6
+     - 0.100
+   * - folded, as sized
+     - ss_cold
+     - 60.9 (pcascode)
+     - 0.73
+     - 32.3
+     - 0.154
+   * -
+     - ff_hot
+     - 61.0 (sink)
+     - 0.58
+     - 43.3
+     - 0.154
+   * -
+     - ss_hot
+     - 60.7 (sink)
+     - 0.64
+     - 43.1
+     - 0.154
+
+At the full 0.2 V swing the study gives every variant less than 50 mV: the
+cascoded cell -74 to -212 mV, the plain cell -9 to -86 mV and the folded cell
+10 to 13 mV. The cascoded pair fails because the pair and its cascode must
+share the pair's VGS when the output common mode equals the input one, and
+VGS - VDSAT of the pair is about 0.2 V at tt and 0.1 V at ff_hot, against
+two VDSATs of margin plus the swing. Longer pairs do not help on this kit:
+their reverse short-channel effect lowers VGS, and the plain cell's output
+conductance stays 4 to 5 times over budget. The folded cell gives the pair
+the room up to the load node, and its output stack of four devices closes at
+1.08 V once the swing is cut to 0.1 V.
+
+We therefore use the folded variant on SG13G2, and gadsize size picks it by
+itself: it tries the cascoded cell first at each swing, cuts the swing in
+20 mV steps while no variant closes, and stops at 0.1 V with the folded
+cell. The price is 54 % more current and a lag of 26 to 38 mrad at 10 MHz on
+the extracted cell, against the plan's budget of 4 mrad. The lag comes from
+the fold node, which carries the drains of a 64 um pair, an 88 um load and
+the source of a 76 um PMOS cascode carrying about 27 uA. Such a lag would raise the Q of
+the biquad by far more than its window, so this cell can serve Gmg, Gmh and
+Gmq, whose lag does not move Q, but not Gmf1 and Gmf2 as it stands. The row
+gm_cell_lag prints it on every run.
 
 Layout
 ------
@@ -108,13 +226,14 @@ the degeneration resistor under the pair. The PMOS cascodes sit at the centre
 of the PMOS row and the loads outside them, in one n-well with its own n-tap
 ring. A p+ guard ring tied to vss surrounds the cell, and the bias and input
 gates are joined in a channel of second-metal tracks between the two rows.
-The cell measures 32.0 x 18.4 um.
+The SKY130 cell measures 35.3 x 18.4 um.
 
 The common-centroid pair needs four second-metal tracks across it, so s1 and
 s2, and d1 and d2, run at different heights. In the extraction of the last
-sign-off run, the wiring capacitance of d1 is 9.1 fF against 7.9 fF for d2,
-while s1 and s2 (8.1 and 8.2 fF) and outp and outn (8.6 and 8.4 fF) are
-within 3 %.
+sign-off run, the capacitance of d1 is 8.2 fF against 7.1 fF for d2, while s1
+and s2 (8.0 and 8.0 fF), p1 and p2 (15.5 and 15.6 fF) and outp and outn
+(12.6 and 12.6 fF) are within 1 %. These figures add every capacitor of the
+extracted netlist on the net.
 
 The tracks run inside the narrowest finger of each row where they fit, which
 takes 2.8 um on SKY130 and 2.4 um on SG13G2 for the four NMOS tracks. With
@@ -179,14 +298,13 @@ When that riser would come too close to a resistor riser, it is moved
 toward the centre, or outward for a very short resistor. Beyond the tap
 columns, each side's d and output tracks use the bottom and top rows.
 
-With the provisional folded sizes of ``params/sg13g2/gm_cell.tcl`` (a pair
-of 8 x 4 um at L = 1 um, sinks of 4 x 3 um) the cell measures
-68.5 x 18.3 um. It is nearly twice as wide as the first cascoded cell,
-mostly because its pair has 8 fingers at L = 1 um where that one had 4 at
-0.5 um, and each dummy is as wide as a pair unit. Its drc, lvs and pex pass in
-``signoff run signoff/if_biquad_sg13g2.toml``. In that extraction the
-wiring capacitance of p1 is 15.4 fF against 14.4 fF for p2, with 1.6 fF
-between them, and d1 and d2 are 3.8 and 3.5 fF.
+The sized SG13G2 cell measures 157.6 x 18.3 um (2,896 um² in sign-off),
+mostly because its pair has 16 fingers at L = 1 um and each dummy is as wide
+as a pair unit, and its loads and PMOS cascodes have 22 and 19 fingers. Its
+drc, lvs and pex pass in ``signoff run signoff/if_biquad_sg13g2.toml``. In
+that extraction p1 and p2 carry 31.6 and 31.1 fF, s1 and s2 21.0 and 19.7 fF,
+d1 and d2 9.4 and 8.9 fF, and outp and outn 17.5 and 16.7 fF. A provisional
+folded set with a pair of 8 x 4 um at L = 1 um gave 68.5 x 18.3 um.
 
 Eleven more folded sets on SG13G2 passed drc, lvs and pex in sign-off. They
 covered cascode lengths of 0.13 to 2 um, pairs of 2 to 16 fingers, sinks of
@@ -199,15 +317,20 @@ narrow fingers, passed the same checks there.
 Cell bench
 ----------
 
-``bench/gm.sp`` holds both outputs at the common mode (1.05 V on SKY130) and
-drives the inputs about the same common mode. Two servos that act at DC only
-stand in for the bias block and the common-mode loop. One sets the tail gate
-so that the cell draws 100 uA from vss, the other sets the load gate so that
-the holding sources carry no DC current. The NMOS cascode gate sits 0.3 V
-above the common mode and the PMOS cascode gate 0.3 V below the load gate, so
-the cascode margins follow the corners as a replica bias would. The bias
-values come from the ``bench`` entry of the parameter file, through
-``netlist/sky130/gm_cell_bench.spice``.
+``bench/gm.sp`` holds both outputs at the common mode and drives the inputs
+about the same common mode. The common mode comes from a replica of the pair
+device (``gm_cell_replica`` in ``netlist/KIT/gm_cell_bench.spice``, written
+by ``bin/gadsize netlist``) that carries the tail current with its source at
+an allowance above vss, so it follows the pair's VGS over the corners as the
+block's NMOS-replica reference will (design review R3). Two servos that act
+at DC only stand in for the bias block and the common-mode loop. One sets vbn
+so that the cell draws its current per side from vss (tails and, in the
+folded cell, sinks), the other sets the load gate so that the holding sources
+carry no DC current. Both are clamped between 0 V and VDD, because on SG13G2
+an unclamped tail servo settled at vbn = -404 V, where the tails' leakage
+carried the current. The NMOS cascode gate sits vcn_offset above the common
+mode and the PMOS cascode gate vcp_offset below the load gate. The bias
+values come from the ``bench`` entry of the parameter file.
 
 .. list-table::
    :header-rows: 1
@@ -223,59 +346,106 @@ values come from the ``bench`` entry of the parameter file, through
    * - idd_ma
      - supply current, -i(vdd), a positive number
 
-Sign-off runs the bench on the extracted cell at every corner. The figures
-below are from ``signoff run signoff/if_biquad_sky130.toml``
-(``spec/values.csv`` of its run folder):
+Results
+-------
 
-.. list-table::
+The table gives each figure three times: as gadsize predicts it
+(``params/KIT/gm_cell.report``), as ngspice gives it for the schematic
+netlist (``gadsize::bench`` at each corner), and on the extracted cell in
+``signoff run`` (``spec/values.csv`` of its run folder). All three come from
+the committed parameter files.
+
+.. list-table:: SKY130, cascoded (predicted / schematic / extracted)
    :header-rows: 1
 
    * - corner
-     - gm_us
-     - gm_lag_mrad
-     - gout_us
-     - idd_ma
+     - Gm (uS)
+     - output conductance (uS)
+     - lag (mrad)
+     - supply (mA)
    * - tt
-     - 126.1
-     - 5.82
-     - 0.133
-     - 0.100
+     - 126.0 / 125.8 / 125.8
+     - 0.166 / 0.163 / 0.163
+     - 3.15 / 3.10 / 3.72
+     - 0.100 / 0.100 / 0.100
    * - ss_hot
-     - 108.6
-     - 6.93
-     - 0.228
-     - 0.100
+     - 110.3 / 110.2 / 110.2
+     - 0.220 / 0.215 / 0.215
+     - 3.36 / 3.26 / 3.98
+     - 0.100 / 0.100 / 0.100
    * - ff_cold
-     - 150.4
-     - 4.79
-     - 0.095
-     - 0.100
+     - 147.9 / 147.8 / 147.8
+     - 0.144 / 0.141 / 0.141
+     - 2.85 / 2.83 / 3.32
+     - 0.100 / 0.100 / 0.100
    * - ss_cold
-     - 152.2
-     - 4.88
-     - 0.132
-     - 0.100
+     - 149.9 / 149.8 / 149.8
+     - 0.183 / 0.178 / 0.178
+     - 2.84 / 2.79 / 3.43
+     - 0.100 / 0.100 / 0.100
    * - ff_hot
-     - 107.6
-     - 6.66
-     - 0.215
-     - 0.100
+     - 108.8 / 108.7 / 108.6
+     - 0.217 / 0.215 / 0.215
+     - 3.38 / 3.31 / 3.85
+     - 0.100 / 0.100 / 0.100
 
-Gm moves with the resistor corner and with temperature, from 0.85 to 1.21 of
-its tt value. The frequency bank of the filter absorbs that spread, and the
-row gm_cell_gm (78 to 160 uS at every corner) is the span of the planned bank,
-0.62 to 1.27 of nominal. The row gm_cell_gout (at most 1.1 uS) is this cell's
-share of the nominal node budget: 25 % of Gmf/Q over the 2.8 Gmf of
-transconductance on the bandpass node. A goal holds Gm at tt within 5 % of
-126 uS.
+.. list-table:: SG13G2, folded (predicted / schematic / extracted)
+   :header-rows: 1
 
-The phase lag misses the plan's budget of 4 mrad (non-dominant poles above
-2.5 GHz) at every corner, by up to 2.9 mrad at ss_hot. It is printed as a
-stretch row and gates nothing yet. A lag of 5.8 mrad in both integrators
-raises Q by about 2 Q times the lag, 12 % at tt, and its spread of 2.1 mrad
-over corners moves Q by about 4 %. The sizing step of gadsize predicts this
-pole and must bring it within budget before the filter is built from this
-cell.
+   * - corner
+     - Gm (uS)
+     - output conductance (uS)
+     - lag (mrad)
+     - supply (mA)
+   * - tt
+     - 126.0 / 126.2 / 126.2
+     - 0.562 / 0.563 / 0.563
+     - 36.8 / 30.9 / 32.0
+     - 0.154 / 0.155 / 0.155
+   * - ss_hot
+     - 109.7 / 109.9 / 109.9
+     - 0.643 / 0.642 / 0.642
+     - 43.1 / 36.1 / 37.7
+     - 0.154 / 0.155 / 0.155
+   * - ff_cold
+     - 147.3 / 147.7 / 147.7
+     - 0.530 / 0.532 / 0.532
+     - 30.5 / 25.8 / 26.4
+     - 0.154 / 0.155 / 0.155
+   * - ss_cold
+     - 144.6 / 144.9 / 144.9
+     - 0.732 / 0.737 / 0.737
+     - 32.3 / 27.4 / 28.1
+     - 0.154 / 0.155 / 0.155
+   * - ff_hot
+     - 110.6 / 110.8 / 110.8
+     - 0.582 / 0.581 / 0.581
+     - 43.3 / 36.6 / 37.8
+     - 0.154 / 0.155 / 0.155
+
+The least VDS - VDSAT that gadsize predicts at the peak of the swing is
+65.1 mV on SKY130 (the tail at ss_hot) and 60.4 mV on SG13G2 (the NMOS
+cascode at ff_hot). Nothing measures the margins in ngspice yet. The cell
+bench will print them with the real bias (design review F5).
+
+Gm and the output conductance agree within 3 % between prediction and
+schematic at every corner on both kits, and ``tests/size.test`` holds them
+within 5 % at tt and ss_cold. The model reads the folded cell's lag about
+19 % high. Extraction adds about 0.6 mrad of lag on SKY130, mostly the wiring
+on d1 and d2, and 0.6 to 1.6 mrad on SG13G2.
+
+On SKY130 the lag of the sized cell now meets the plan's 4 mrad at every
+corner on the extracted cell, with 0.02 mrad to spare at ss_hot. gadsize
+chose a pair at L = 0.35 um and a one-finger NMOS cascode, which puts the
+drain pole near 5.2 GHz. The first, hand-sized cell had 4.8 to 6.9 mrad.
+
+The rows of the project's configurations hold Gm within the span that each
+kit's frequency bank must absorb (78 to 160 uS on SKY130, 105 to 155 uS on
+SG13G2), the output conductance at or below 1.1 uS (this cell's share of 25 %
+of Gmf/Q over the 2.8 Gmf on the bandpass node), and the supply current at
+or below 0.11 mA on SKY130 and 0.17 mA on SG13G2 (a Gmf cell's share of the
+1 mA block once the common-mode loops and bias take 0.15 mA, over about five
+Gmf of cells). A goal holds Gm at tt within 5 % of 126 uS on both kits.
 
 Rules for the parts still to come
 ---------------------------------

@@ -20,7 +20,10 @@ Grids
 
 The sweeps step VGS and VDS from 0 V in the sweep step, and the tables keep
 the points listed below. Steps are finer where the curves bend, in moderate
-inversion and near the saturation knee. The grids live in the section "gm/ID
+inversion and near the saturation knee. On SKY130 the VDS steps are 25 mV up
+to 0.6 V, because 50 mV steps left the gds of a pfet_01v8 load 5.5 % high
+at 0.23 V at ss_cold, and that moved the predicted output conductance of
+gm_cell by 7 %. The grids live in the section "gm/ID
 tables" of each kit table in ``kits/``, together with the instance line, the
 operating-point parameters and the formula of every column.
 
@@ -43,14 +46,14 @@ operating-point parameters and the formula of every column.
      - 0 to 0.3 V by 50 mV, to 1.5 V by 25 mV, to 2 V by 50 mV (65)
      - 0 to 0.2 V by 40 mV, to 0.9 V by 20 mV, to 1.34 V by 40 mV (52)
    * - VDS kept
-     - 0 to 0.1 V by 25 mV, to 0.4 V by 50 mV, to 1.2 V by 0.1 V, 1.6 and 2 V (21)
+     - 0 to 0.6 V by 25 mV, to 1.2 V by 0.1 V, 1.6 and 2 V (33)
      - 0 to 0.1 V by 20 mV, to 0.5 V by 40 mV, to 1.34 V by 0.12 V (23)
    * - VSB
      - 0 to 0.4 V by 0.1 V, 0.6, 0.8 and 1 V (8)
-     - 0 to 0.6 V by 0.15 V (5)
+     - 0 to 0.6 V by 0.15 V, and 0.9 V (6)
    * - rows per table
-     - 65,520
-     - 47,840
+     - 102,960
+     - 57,408
    * - resistor
      - res_high_po 0.35, 0.69, 1.41 and 2.85 um wide
      - rppd 0.5, 1 and 2 um wide
@@ -147,7 +150,7 @@ the lengths of that width. A width the kit does not offer fails.
 The tables are read on first use and kept. A missing table, a line that is
 not one number per column, a table of another kit or corner, and a missing
 column each fail with the file and, where there is one, the line. Reading
-every table of a kit in one tclsh took 7.0 s on SKY130 and 4.7 s on SG13G2
+every table of a kit in one tclsh took 8.5 s on SKY130 and 6.5 s on SG13G2
 (``gadsize::lut::table`` for every type and corner, on the tables of the run
 below).
 
@@ -173,9 +176,9 @@ Each kit was built once from an empty folder with
      - tables
    * - sky130
      - 10
-     - 38.6 s
+     - 36.2 s
      - 15
    * - sg13g2
      - 10
-     - 24.3 s
+     - 25.0 s
      - 15

@@ -10,26 +10,29 @@ channel filter of a wake-up receiver, drawn once and sized for both kits.
 
 The first cell is `gm_cell`, the transconductor every filter stage is built
 from: an NMOS pair with a degeneration resistor between the sources and a tail
-under each, NMOS cascodes on the pair and cascoded PMOS loads. On SKY130 it is
-sized from a hand calculation for Gm = 126 uS in `params/sky130/gm_cell.tcl`,
-which the schematic and the Magic layout generator both read. The sizing steps
-of the tool (`gadsize lut`, `gadsize size`), the CACE datasheet and the SG13G2
-views follow.
+under each, whose drain current reaches the outputs through cascodes into
+cascoded PMOS loads. `gadsize size` sizes it for Gm = 126 uS from the gm/ID
+tables that `gadsize lut` builds, and writes `params/KIT/gm_cell.tcl`, which
+the schematic and the Magic layout generator both read. SKY130 gets the
+cascoded cell; SG13G2 at 1.08 V gets the folded variant of the same
+schematic at a reduced swing (`doc/gm_cell.rst` says why). The biquad step of
+the tool, the CACE datasheet and the filter follow.
 
 ## Getting started
 
 Two commands do all the set-up on a fresh machine:
 
-    make          # netlist and layout of the SKY130 gm_cell, then its figures at tt
+    make          # gm/ID tables and sizing of gm_cell on SKY130, its views and figures
     make test     # the tcltest suites; the last line reads "N passed, N failed"
 
-`make` builds `build/netlist/sky130/gm_cell.spice` with xschem, the layout
-`build/layout/sky130/gm_cell.gds` with Magic, and runs `bench/gm.sp` on the
-schematic netlist, printing Gm, its phase lag at 10 MHz, the differential
-output conductance and the supply current next to the sized target. `make
-views` copies the built netlists over the committed ones in `netlist/`, which
-sign-off holds equal to a fresh build. `make signoff` runs sign-off on the
-SKY130 configuration.
+`make` builds the SKY130 tables in `build/lut/sky130/`, sizes gm_cell into
+`build/params/sky130/` and prints the sizing report (every predicted figure
+beside its target), then netlists the cell with xschem, lays it out with
+Magic (`build/layout/sky130/gm_cell.gds`) and prints the cell bench's figures
+in ngspice. `make KIT=sg13g2` does the same on SG13G2. `make views` copies
+the built parameter files and netlists over the committed ones, which
+sign-off holds equal to a fresh build. `make signoff` runs sign-off on one
+kit. `make test` builds the tables of both kits first.
 
 ## Tools
 
@@ -58,7 +61,8 @@ and no release is cut while that list holds a row.
 | --- | --- |
 | `bin/`, `gadsize/` | the command line and the Tcl package |
 | `kits/` | kit tables: device names, models, supply, layout rules |
-| `params/KIT/` | cell sizes, the single source of schematic and layout |
+| `spec/` | what gadsize must meet, kit-neutral (`gm_cell.tcl`) |
+| `params/KIT/` | cell sizes and sizing reports written by `gadsize size`, the single source of schematic and layout |
 | `xschem/` | the project's device symbols, cell schematics, `xschemrc` |
 | `netlist/KIT/` | netlists written by `bin/gadsize netlist` (generated, committed) |
 | `layout/` | the Magic Tcl layout generator |
