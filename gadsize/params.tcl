@@ -1,10 +1,11 @@
 namespace eval gadsize {}
 
-# Reads a parameter file in a safe interpreter, so that a stray command in it
-# can neither run nor pass silently, and checks every entry before use.
-proc gadsize::read_params {path} {
+# Reads the variables of a Tcl file in a safe interpreter, so that a stray
+# command in it can neither run nor pass silently. Every name in required
+# must be set; a name in optional that is not set keeps its default.
+proc gadsize::read_variables {path what required {optional {}}} {
     if {![file exists $path]} {
-        error "gadsize: parameter file $path does not exist"
+        error "gadsize: $what $path does not exist"
     }
     set child [interp create -safe]
     set file [open $path r]
@@ -12,21 +13,24 @@ proc gadsize::read_params {path} {
     close $file
     if {[catch {$child eval $text} message]} {
         interp delete $child
-        error "gadsize: parameter file $path does not parse: $message"
+        error "gadsize: $what $path does not parse: $message"
     }
-    set result {}
-    foreach name {kit cell devices bench target} {
-        if {![$child eval [list info exists $name]]} {
+    set result $optional
+    foreach name [concat $required [dict keys $optional]] {
+        if {[$child eval [list info exists $name]]} {
+            dict set result $name [$child eval [list set $name]]
+        } elseif {$name in $required} {
             interp delete $child
-            error "gadsize: parameter file $path sets no '$name'"
+            error "gadsize: $what $path sets no '$name'"
         }
-        dict set result $name [$child eval [list set $name]]
-    }
-    dict set result variant cascode
-    if {[$child eval {info exists variant}]} {
-        dict set result variant [$child eval {set variant}]
     }
     interp delete $child
+    return $result
+}
+
+# Reads a parameter file and checks every entry before use.
+proc gadsize::read_params {path} {
+    set result [read_variables $path "parameter file" {kit cell devices bench target} {variant cascode}]
     check_params $path $result
     return $result
 }

@@ -14,26 +14,8 @@ namespace eval gadsize::size {
 
 # spec file, read like a parameter file
 proc gadsize::size::read_spec {path} {
-    if {![file exists $path]} {
-        error "gadsize: spec file $path does not exist"
-    }
-    set child [interp create -safe]
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    if {[catch {$child eval $text} message]} {
-        interp delete $child
-        error "gadsize: spec file $path does not parse: $message"
-    }
-    set spec {}
-    foreach name {cell gm itail gout_max swing swing_min margin reserve degeneration fold frequency lag_max} {
-        if {![$child eval [list info exists $name]]} {
-            interp delete $child
-            error "gadsize: spec file $path sets no '$name'"
-        }
-        dict set spec $name [$child eval [list set $name]]
-    }
-    interp delete $child
+    set spec [gadsize::read_variables $path "spec file" \
+        {cell gm itail gout_max swing swing_min margin reserve degeneration fold frequency lag_max}]
     dict for {name value} $spec {
         if {$name in {cell degeneration}} {
             continue
@@ -834,11 +816,7 @@ proc gadsize::size::room {kit spec variant devices vsb} {
         set low [expr {max($low, $best(nmos) + $half + $margin)}]
         set high [expr {min($high, $vdd - $vgs - $best(pmos) - $pcascode_vdsat - $half - 2 * $margin)}]
         if {$variant eq "cascode"} {
-            set stack [expr {$vgs - $pair_vdsat - $ncascode_vdsat - 2 * $half - 2 * $margin}]
-            if {$stack < 0} {
-                return [list "pair and NMOS cascode" $stack]
-            }
-            set slack [expr {min($slack, $stack)}]
+            set slack [expr {min($slack, $vgs - $pair_vdsat - $ncascode_vdsat - 2 * $half - 2 * $margin)}]
         } else {
             set low [expr {max($low, $best(nmos) + $ncascode_vdsat + $half + 2 * $margin - $vgs)}]
         }
