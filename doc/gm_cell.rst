@@ -25,7 +25,7 @@ the parameter file:
 * folded: the pair drains go to the PMOS load nodes (p1, p2), the PMOS
   cascodes carry the rest of the load current into the outputs, and an NMOS
   cascode over an NMOS sink takes it out again. The sinks share vbn with the
-  tails. This is the SG13G2 cell, for the reason given under Variants.
+  tails. This is the SG13G2 cell, for the reasons under Variants on SG13G2.
 
 The schematic draws the sinks with ``spice_ignore`` and the pair drain label
 as tcleval expressions of the parameters (``gadsize::absent``,
