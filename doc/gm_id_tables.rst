@@ -24,8 +24,9 @@ inversion and near the saturation knee. On SKY130 the VDS steps are 25 mV up
 to 0.6 V, because 50 mV steps left the gds of a pfet_01v8 load 5.5 % high
 at 0.23 V at ss_cold, and that moved the predicted output conductance of
 gm_cell by 7 %. The grids live in the section "gm/ID
-tables" of each kit table in ``kits/``, together with the instance line, the
-operating-point parameters and the formula of every column.
+tables" of each kit table in ``kits/``, together with the probe of each
+operating-point parameter and the formula of every column. The devices are
+written by the kit's ``kit::device_line``, as in the schematic netlists.
 
 .. list-table::
    :header-rows: 1

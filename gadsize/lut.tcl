@@ -95,7 +95,8 @@ proc gadsize::lut::write_deck {run grids} {
         }
         foreach l [dict get $grids l_um] {
             incr instance
-            lappend lines "X$instance d g 0 b$body [kit::lut_mos $type $l]"
+            lappend lines "X$instance d g 0 b$body [kit::device_line [dict create type $type \
+                w [kit_setting lut_width] l $l nf 1]]"
             foreach parameter [kit_setting lut_parameters] {
                 lappend saves [kit::lut_probe $type $instance $parameter]
             }
@@ -107,7 +108,8 @@ proc gadsize::lut::write_deck {run grids} {
         foreach w [kit_setting lut_resistor_widths] {
             foreach l [kit_setting lut_resistor_lengths] {
                 incr k
-                lappend lines "vr$k r$k 0 0.1" "XR$k r$k 0 0 [kit::lut_resistor $w $l]"
+                lappend lines "vr$k r$k 0 0.1" \
+                    "XR$k r$k 0 0 [kit::device_line [dict create type rpoly w $w l $l]]"
                 lappend saves i(vr$k)
             }
         }
@@ -433,7 +435,7 @@ proc gadsize::lut::generate {kit out {jobs 2}} {
     if {[auto_execok ngspice] eq ""} {
         error "gadsize: ngspice is not on PATH"
     }
-    foreach name {lut_mos lut_probe lut_resistor} {
+    foreach name {device_line lut_probe} {
         if {[info commands ::kit::$name] eq ""} {
             error "gadsize: kits/$kit.tcl has no procedure $name for the gm/ID tables"
         }

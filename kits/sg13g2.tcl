@@ -64,30 +64,21 @@ namespace eval kit {
     variable lut_resistor_lengths {2 5 10 20}
 }
 
-# device of one table length, one finger of the table width
-proc kit::lut_mos {type l} {
-    variable models
-    variable lut_width
-    return [format "%s w=%su l=%su ng=1" [dict get $models $type] \
-        [gadsize::number $lut_width] [gadsize::number $l]]
-}
-
 # vector of one operating-point parameter of instance X<instance>
 proc kit::lut_probe {type instance parameter} {
     variable models
     return "@n.x$instance.n[dict get $models $type]\[$parameter\]"
 }
 
-proc kit::lut_resistor {w l} {
-    variable models
-    return [format "%s w=%su l=%su" [dict get $models rpoly] [gadsize::number $w] [gadsize::number $l]]
-}
-
 # device line for xschem: model and sizes of one role of a cell, with the
 # total width of all fingers
 proc kit::line {cell role} {
+    return [device_line [gadsize::device $cell $role]]
+}
+
+# device line of one device dict (type, w per finger, l, nf)
+proc kit::device_line {device} {
     variable models
-    set device [gadsize::device $cell $role]
     set type [dict get $device type]
     set w [dict get $device w]
     set l [dict get $device l]

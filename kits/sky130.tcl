@@ -20,8 +20,12 @@ namespace eval kit {
 
 # device line for xschem: model and sizes of one role of a cell
 proc kit::line {cell role} {
+    return [device_line [gadsize::device $cell $role]]
+}
+
+# device line of one device dict (type, w per finger, l, nf)
+proc kit::device_line {device} {
     variable models
-    set device [gadsize::device $cell $role]
     set type [dict get $device type]
     set w [dict get $device w]
     set l [dict get $device l]
@@ -119,23 +123,10 @@ namespace eval kit {
     variable lut_resistor_lengths {2 5 10 20}
 }
 
-# device of one table length, one finger of the table width
-proc kit::lut_mos {type l} {
-    variable models
-    variable lut_width
-    return [format "%s L=%s W=%s nf=1" [dict get $models $type] \
-        [gadsize::number $l] [gadsize::number $lut_width]]
-}
-
 # vector of one operating-point parameter of instance X<instance>
 proc kit::lut_probe {type instance parameter} {
     variable models
     return "@m.x$instance.m[dict get $models $type]\[$parameter\]"
-}
-
-proc kit::lut_resistor {w l} {
-    variable models
-    return [format "%s_%s L=%s" [dict get $models rpoly] [width_suffix $w] [gadsize::number $l]]
 }
 
 # Magic layout generation

@@ -43,7 +43,8 @@ proc direct_op {kit type corner l vsb vgs vds} {
     } else {
         lappend lines "vg 0 g $vgs" "vd 0 d $vds" "vb b 0 $vsb"
     }
-    lappend lines "X1 d g 0 b [kit::lut_mos $type $l]" .control op
+    lappend lines "X1 d g 0 b [kit::device_line [dict create type $type w $::kit::lut_width l $l nf 1]]" \
+        .control op
     foreach column {id_A gm_S gds_S} {
         if {![regexp {^\$(\w+)$} [string trim [dict get $::kit::lut_columns $column]] -> parameter]} {
             error "the $column column of $kit is not a single op parameter"
@@ -314,7 +315,8 @@ test lut-resistor-line "the fitted resistor line within 0.5 % of a direct op at 
     set folder [scratch lut-resistor]
     set lines [list "* one resistor against the fitted line"]
     lappend lines {*}[kit::spice_models [dict get $corner process] [dict get $corner res]]
-    lappend lines ".temp [dict get $corner temp]" "vr r 0 0.1" "XR1 r 0 0 [kit::lut_resistor 0.69 7.3]"
+    lappend lines ".temp [dict get $corner temp]" "vr r 0 0.1" \
+        "XR1 r 0 0 [kit::device_line {type rpoly w 0.69 l 7.3}]"
     lappend lines .control op "let r_ohm = -0.1 / i(vr)" "print r_ohm" .endc .end
     gadsize::write_atomic [file join $folder op.sp] [join $lines \n]\n
     gadsize::write_atomic [file join $folder .spiceinit] "[string trim $::kit::spiceinit]\nset num_threads=1\n"
