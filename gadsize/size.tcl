@@ -950,11 +950,10 @@ proc gadsize::size::shortfalls {spec evaluations} {
 }
 
 # Sizes gm_cell for one kit. The drawn variants are tried in order, cascode
-# before folded because it takes less current; within a variant the
-# candidates are completed in the order of their predicted lag, and of the
-# first few that close, the one with the least lag at its worst corner is
-# kept.
-proc gadsize::size::size {kit spec_path {keep 1} {tries 3}} {
+# before folded because it takes less current, and within a variant the
+# candidates in the order that candidates gives; the first design that
+# closes is kept.
+proc gadsize::size::size {kit spec_path {tries 3}} {
     variable memo
     array unset memo
     set spec [read_spec $spec_path]
@@ -962,6 +961,7 @@ proc gadsize::size::size {kit spec_path {keep 1} {tries 3}} {
     if {![info exists ::kit::sizing]} {
         error "gadsize: kits/$kit.tcl has no sizing rules"
     }
+
     # The swing is cut in steps of 20 mV. Where no candidate passes the
     # closed-form screen, the next try jumps by the screen's shortfall,
     # since a millivolt of peak swing costs about a millivolt of its slack.
@@ -971,33 +971,34 @@ proc gadsize::size::size {kit spec_path {keep 1} {tries 3}} {
     set target [dict get $spec swing]
     set floor [dict get $spec swing_min]
     set swing $target
+    set closed {}
     while {$swing >= $floor - 1e-9} {
         dict set spec swing $swing
         set slack 1.0
-        lassign [size_at $kit $spec $keep $tries] closed failed
+        lassign [size_at $kit $spec $tries] closed failed
         lappend reasons {*}[lmap reason $failed {format "%s at a swing of %g V" $reason $swing}]
-        if {[llength $closed] > 0} {
+        if {$closed ne ""} {
             break
         }
         set step [expr {$slack < -1.0 ? 0.02 : max(0.02, 0.02 * ceil(-$slack / 0.02))}]
         set swing [expr {round(100 * ($swing - $step)) / 100.0}]
     }
-    if {[llength $closed] == 0} {
+    if {$closed eq ""} {
         error "gadsize: gm_cell does not close on $kit ([join [lrange $reasons 0 1] {; }]; ...\
             [join [lrange $reasons end-1 end] {; }])"
     }
-    lassign [lindex [lsort -real -index 0 $closed] 0] worst design evaluations
+    lassign $closed design evaluations
     dict set design kit $kit
     dict set design target [dict create gm_us [expr {1e6 * [dict get $spec gm]}] swing [dict get $spec swing]]
     dict set spec swing_target $target
     return [list $design $evaluations $spec]
 }
 
-# The designs that close at the spec's swing, as {closed reasons}
-proc gadsize::size::size_at {kit spec keep tries} {
+# The first design that closes at the spec's swing, as {{design evaluations}
+# reasons}, with an empty first element where none does
+proc gadsize::size::size_at {kit spec tries} {
     set reasons {}
     foreach variant {cascode folded} {
-        set closed {}
         if {[catch {candidates $kit $spec $variant} ranked]} {
             lappend reasons "$variant: $ranked"
             continue
@@ -1007,23 +1008,15 @@ proc gadsize::size::size_at {kit spec keep tries} {
                 lappend reasons "$variant: $result"
                 continue
             }
-            lassign $result design evaluations
-            set failed [shortfalls $spec $evaluations]
+            set failed [shortfalls $spec [lindex $result 1]]
             if {[llength $failed] > 0} {
                 lappend reasons "$variant: [join $failed {, }]"
                 continue
             }
-            set worst [tcl::mathfunc::max {*}[lmap evaluation $evaluations {dict get $evaluation lag}]]
-            lappend closed [list $worst $design $evaluations]
-            if {[llength $closed] >= $keep} {
-                break
-            }
-        }
-        if {[llength $closed] > 0} {
-            break
+            return [list $result $reasons]
         }
     }
-    return [list $closed $reasons]
+    return [list {} $reasons]
 }
 
 proc gadsize::size::params_text {design command} {
