@@ -57,7 +57,7 @@ proc gadsize::corners {kit} {
             if {$current ne ""} {
                 lappend corners $current
             }
-            set current [expr {$line eq "\[\[corner\]\]" ? {process tt res typ} : ""}]
+            set current [expr {$line eq "\[\[corner\]\]" ? {process tt res typ cap typ} : ""}]
             continue
         }
         if {$current eq ""} {

@@ -37,11 +37,12 @@ proc gadsize::read_params {path} {
 
 # The roles of each variant of gm_cell. The folded variant sends the pair's
 # drain current into the PMOS load node and adds an NMOS sink under each
-# NMOS cascode, so one schematic draws both.
+# NMOS cascode, so one schematic draws both. cs is the MIM capacitor across
+# Rs that leads the phase of Gm.
 namespace eval gadsize {
     variable variants {
-        cascode {tail pair ncascode pcascode load rs}
-        folded  {tail pair ncascode pcascode load rs sink}
+        cascode {tail pair ncascode pcascode load rs cs}
+        folded  {tail pair ncascode pcascode load rs cs sink}
     }
 }
 
@@ -64,7 +65,7 @@ proc gadsize::check_params {path params} {
         set type [dict get $device type]
         switch -- $type {
             nmos - pmos { set keys {w l nf} }
-            rpoly       { set keys {w l} }
+            rpoly - mim { set keys {w l} }
             default {
                 error "gadsize: device '$role' in $path has unknown type '$type'"
             }

@@ -8,6 +8,7 @@ namespace eval kit {
         nmos  sg13_lv_nmos
         pmos  sg13_lv_pmos
         rpoly rppd
+        mim   cap_cmim
     }
     variable model_dir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     variable osdi_dir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
@@ -30,7 +31,8 @@ proc kit::spice_models {process {res typ}} {
     }
     return [list \
         ".lib [file join $model_dir cornerMOSlv.lib] mos_$process" \
-        ".lib [file join $model_dir cornerRES.lib] res_$res"]
+        ".lib [file join $model_dir cornerRES.lib] res_$res" \
+        ".lib [file join $model_dir cornerCAP.lib] cap_$res"]
 }
 
 # gm/ID tables
@@ -64,6 +66,16 @@ namespace eval kit {
     variable lut_resistor_lengths {2 5 10 20}
 }
 
+# MIM capacitance per um2 of area and per um of edge at each capacitor
+# corner, fitted to the kit's models at 10 MHz on 4 and 8 um squares
+namespace eval kit {
+    variable mim_capacitance {
+        typ {area 1.50e-15 edge 0.04e-15}
+        bcs {area 1.35e-15 edge 0.04e-15}
+        wcs {area 1.65e-15 edge 0.04e-15}
+    }
+}
+
 # vector of one operating-point parameter of instance X<instance>
 proc kit::lut_probe {type instance parameter} {
     variable models
@@ -90,6 +102,10 @@ proc kit::device_line {device} {
         }
         rpoly {
             return [format "%s w=%su l=%su b=0" [dict get $models rpoly] \
+                [gadsize::number $w] [gadsize::number $l]]
+        }
+        mim {
+            return [format "%s w=%su l=%su" [dict get $models mim] \
                 [gadsize::number $w] [gadsize::number $l]]
         }
     }

@@ -8,6 +8,7 @@ namespace eval kit {
         nmos  sky130_fd_pr__nfet_01v8
         pmos  sky130_fd_pr__pfet_01v8
         rpoly sky130_fd_pr__res_high_po
+        mim   sky130_fd_pr__cap_mim_m3_1
     }
     variable model_lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     variable spiceinit {
@@ -38,6 +39,10 @@ proc kit::device_line {device} {
         rpoly {
             return [format "%s_%s L=%s" [dict get $models rpoly] \
                 [width_suffix $w] [gadsize::number $l]]
+        }
+        mim {
+            return [format "%s W=%s L=%s MF=1" [dict get $models mim] \
+                [gadsize::number $w] [gadsize::number $l]]
         }
     }
 }
@@ -121,6 +126,16 @@ namespace eval kit {
     }
     variable lut_resistor_widths {0.35 0.69 1.41 2.85}
     variable lut_resistor_lengths {2 5 10 20}
+}
+
+# MIM capacitance per um2 of area and per um of edge at each capacitor
+# corner, fitted to the kit's models at 10 MHz on 4 and 8 um squares
+namespace eval kit {
+    variable mim_capacitance {
+        typ  {area 1.998e-15 edge 0.155e-15}
+        low  {area 1.780e-15 edge 0.049e-15}
+        high {area 2.226e-15 edge 0.286e-15}
+    }
 }
 
 # vector of one operating-point parameter of instance X<instance>

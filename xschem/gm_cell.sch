@@ -78,3 +78,6 @@ C {rpoly.sym} 0 20 0 0 {name=RS spiceprefix=X device="tcleval([kit::line gm_cell
 C {lab_pin.sym} 0 -10 0 0 {name=l33 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 0 50 0 0 {name=l34 sig_type=std_logic lab=s2}
 C {lab_pin.sym} -20 20 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {mim.sym} 80 20 0 0 {name=CS spiceprefix=X device="tcleval([kit::line gm_cell cs])"}
+C {lab_pin.sym} 80 -10 0 0 {name=l46 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 80 50 0 0 {name=l47 sig_type=std_logic lab=s2}

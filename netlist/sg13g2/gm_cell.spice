@@ -14,4 +14,5 @@ XM2 p2 inn s2 vss sg13_lv_nmos w=64u l=1u ng=16
 XMT2 s2 vbn vss vss sg13_lv_nmos w=52u l=1u ng=13
 XMS2 d2 vbn vss vss sg13_lv_nmos w=28u l=1u ng=7
 XRS s1 s2 vss rppd w=1u l=20.59u b=0
+XCS s1 s2 cap_cmim w=9u l=9u
 .ends

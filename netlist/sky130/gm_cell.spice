@@ -12,4 +12,5 @@ XMC2 outp vcn d2 vss sky130_fd_pr__nfet_01v8 L=0.35 W=4 nf=1
 XM2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 L=0.35 W=16 nf=4
 XMT2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
 XRS s1 s2 vss sky130_fd_pr__res_high_po_0p69 L=8.64
+XCS s1 s2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 .ends

@@ -11,6 +11,7 @@ set devices {
     pair      {type nmos w 4 l 1 nf 16}
     pcascode  {type pmos w 4 l 0.3 nf 19}
     rs        {type rpoly w 1 l 20.59}
+    cs        {type mim w 9 l 9}
 }
 
 set bench {

@@ -10,6 +10,7 @@ set devices {
     pair      {type nmos w 4 l 0.35 nf 4}
     ncascode  {type nmos w 4 l 0.35 nf 1}
     rs        {type rpoly w 0.69 l 8.64}
+    cs        {type mim w 3 l 3}
 }
 
 set bench {

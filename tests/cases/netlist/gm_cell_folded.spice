@@ -14,4 +14,5 @@ XM2 p2 inn s2 vss sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=2
 XMT2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=2
 XMS2 d2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=2
 XRS s1 s2 vss sky130_fd_pr__res_high_po_0p35 L=3.3
+XCS s1 s2 sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
 .ends

@@ -9,6 +9,7 @@ set devices {
     pcascode {type pmos  w 3    l 0.5 nf 2}
     load     {type pmos  w 2.5  l 0.75 nf 4}
     rs       {type rpoly w 0.35 l 3.3}
+    cs       {type mim w 3 l 3}
 }
 set bench {allowance 0.3 vcn_offset -0.2 vcp_offset 0.25 iside 20e-6 itail 20e-6}
 set target {gm_us 50}

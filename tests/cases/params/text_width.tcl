@@ -8,6 +8,7 @@ set devices {
     pcascode {type pmos  w 4    l 0.5 nf 8}
     load     {type pmos  w 4    l 0.5 nf 8}
     rs       {type rpoly w 0.69 l 7.8}
+    cs       {type mim w 3 l 3}
 }
 set bench {allowance 0.3 vcn_offset 0.25 vcp_offset 0.3 iside 50e-6 itail 50e-6}
 set target {gm_us 126}
