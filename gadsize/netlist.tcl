@@ -76,17 +76,3 @@ proc gadsize::relative {path} {
     }
     return $path
 }
-
-# .param lines of the cell bench, named after the cell, and the replica of
-# the pair that sets the bench's common mode
-proc gadsize::write_bench_params {kit cell outdir source} {
-    variable params
-    set values {}
-    dict for {key value} [dict get $params($cell) bench] {
-        lappend values ${cell}_$key=[number $value]
-    }
-    set header "* $cell bench bias for $kit: written by bin/gadsize netlist $kit $cell from $source, do not edit"
-    set replica [list ".subckt ${cell}_replica d g s b" "XM1 d g s b [kit::line $cell pair]" ".ends"]
-    set text "$header\n.param [join $values { }]\n[join $replica \n]\n"
-    write_atomic [file join $outdir ${cell}_bench.spice] $text
-}
