@@ -9,13 +9,14 @@ namespace eval gadsize::size {
 # swing by delta with the input), and the bias follows the cell bench: the
 # common mode is a replica of the pair over an allowance, the outputs are
 # held there, the NMOS cascode gate sits vcn_offset above it and the PMOS
-# cascode gate vcp_offset below the load gate. Each corner is checked at
-# rest and at the peak of the swing.
+# cascode gate comes from a replica of load and cascode. Each corner is
+# checked at rest and at the peak of the swing.
 
 # spec file, read like a parameter file
 proc gadsize::size::read_spec {path} {
     set spec [gadsize::read_variables $path "spec file" \
-        {cell gm itail gout_max swing swing_min margin reserve degeneration fold frequency lag_max}]
+        {cell gm itail gout_max swing swing_min margin reserve degeneration fold frequency lag_max \
+            output_swing}]
     dict for {name value} $spec {
         if {$name in {cell degeneration}} {
             continue
@@ -143,20 +144,67 @@ proc gadsize::size::pmos_at {kit corner load pcascode load_current cascode_curre
 }
 
 # The load gate that makes the load carry its current at rest, as the cell
-# bench's common-mode servo does, and the PMOS cascode gate below it
-proc gadsize::size::pmos_rest {kit corner load pcascode load_current cascode_current vdd offset vout} {
+# bench's common-mode servo does, with the PMOS cascode gate at vcp
+proc gadsize::size::pmos_rest {kit corner load pcascode load_current cascode_current vdd vcp vout} {
     set p [expr {$vdd - 0.3}]
     for {set k 0} {$k < 6} {incr k} {
         set load_op [device $kit pmos $corner [dict get $load l] [width $load] $load_current \
             [expr {$vdd - $p}] 0]
-        set vcmc [expr {$vdd - [dict get $load_op vgs]}]
-        set vcp [expr {$vcmc - $offset}]
         set cascode_op [device $kit pmos $corner [dict get $pcascode l] [width $pcascode] \
             $cascode_current [expr {$p - $vout}] [inside $kit pmos $corner [expr {$vdd - $p}] [expr {$k < 5}]]]
         set p [expr {$vcp + [dict get $cascode_op vgs]}]
     }
+    set load_op [device $kit pmos $corner [dict get $load l] [width $load] $load_current \
+        [expr {$vdd - $p}] 0]
     dict set cascode_op node $p
-    return [list $load_op $cascode_op $vcmc $vcp]
+    return [list $load_op $cascode_op [expr {$vdd - [dict get $load_op vgs]}]]
+}
+
+# Drain current of a device at the given terminal voltages, magnitudes for
+# the PMOS
+proc gadsize::size::current_of {kit type corner device vgs vds vsb} {
+    set op [gadsize::lut::op $kit $type $corner -l [dict get $device l] -vds [expr {max($vds, 0.03)}] \
+        -vsb $vsb -vgs $vgs]
+    return [expr {[value $op id] * [width $device] / [value $op w_um]}]
+}
+
+# PMOS cascode gate from the bias replica: replica_load fingers of the load
+# with their gate on the diode node, over replica_cascode fingers of the
+# PMOS cascode connected as a diode, carrying the load's current per finger.
+# The load fingers run in triode, and the cascode fingers at a density
+# replica_load/replica_cascode times the load's per finger, so the gate
+# sits low enough to leave the loads their VDSAT and some room.
+proc gadsize::size::vcp_replica {kit corner design vdd} {
+    variable memo
+    set bias [dict get $design bench]
+    set load [dict replace [dict get $design devices load] nf [dict get $bias replica_load]]
+    set cascode [dict replace [dict get $design devices pcascode] nf [dict get $bias replica_cascode]]
+    set current [expr {[dict get $bias iload] * [dict get $load nf] / [dict get $design devices load nf]}]
+    set key [list vcp $kit $corner $load $cascode $current $vdd]
+    if {[info exists memo($key)]} {
+        return $memo($key)
+    }
+
+    # Bisection on the VDS of the load fingers: with the cascode's VGS below
+    # their drain, a larger VDS lowers vcp and raises their current.
+    set low 0.03
+    set high [expr {0.5 * $vdd}]
+    for {set k 0} {$k < 14} {incr k} {
+        set vds [expr {($low + $high) / 2.0}]
+        set vgs [dict get [device $kit pmos $corner [dict get $cascode l] [width $cascode] $current \
+            [expr {0.5 * $vdd}] [inside $kit pmos $corner $vds 1]] vgs]
+        set vcp [expr {$vdd - $vds - $vgs}]
+        if {$vcp < 0 || [current_of $kit pmos $corner $load [expr {$vdd - $vcp}] $vds 0] > $current} {
+            set high $vds
+        } else {
+            set low $vds
+        }
+    }
+    set vds [expr {($low + $high) / 2.0}]
+    set vgs [dict get [device $kit pmos $corner [dict get $cascode l] [width $cascode] $current \
+        [expr {0.5 * $vdd}] [inside $kit pmos $corner $vds 1]] vgs]
+    set memo($key) [expr {$vdd - $vds - $vgs}]
+    return $memo($key)
 }
 
 # Tail and sink share vbn, which the bench sets for the current per side.
@@ -216,10 +264,11 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
     set vcm [common_mode $kit $corner_name [dict get $devices pair] [dict get $bias itail] \
         [dict get $bias allowance]]
     set vcn [expr {$vcm + [dict get $bias vcn_offset]}]
-    set offset_p [dict get $bias vcp_offset]
+    set vcp [vcp_replica $kit $corner_name $design $vdd]
     set rs_device [dict get $devices rs]
     set rs [gadsize::lut::resistor $kit $corner_name [dict get $rs_device w] [dict get $rs_device l]]
-    set roles [dict keys [dict remove $devices rs]]
+    set roles [dict keys [dict remove $devices rs cs]]
+    set across [expr {[dict exists $devices cs] ? [capacitance $kit $corner_name [dict get $devices cs]] : 0.0}]
     foreach role $roles {
         set $role [dict get $devices $role]
     }
@@ -259,7 +308,7 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
             }
         }
         lassign [pmos_rest $kit $corner_name $load $pcascode $load_current $pcascode_current \
-            $vdd $offset_p $vcm] load_op pcascode_op vcmc vcp
+            $vdd $vcp $vcm] load_op pcascode_op vcmc
         if {$variant eq "folded"} {
             set pair_vds [expr {[dict get $pcascode_op node] - $vs}]
         }
@@ -279,7 +328,7 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
         dict set margins $role [margin_of [dict get $rest $role]]
     }
 
-    set small [small_signal $variant $rest $rs [dict get $spec frequency]]
+    set small [small_signal $variant $rest $rs [dict get $spec frequency] $across]
     set gm [dict get $small gm]
 
     # peaks: delta is the change of each side's pair current, Gm times the swing
@@ -333,29 +382,47 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
         }
     }
 
+    # loads and PMOS cascodes with the outputs apart by the output swing
+    set room {}
+    foreach sign_out {1 -1} {
+        set vout [expr {$vcm + $sign_out * [dict get $spec output_swing] / 2.0}]
+        lassign [pmos_at $kit $corner_name $load $pcascode $load_current $pcascode_current \
+            $vdd $vcp $vout] load_out pcascode_out
+        foreach role {load pcascode} op [list $load_out $pcascode_out] {
+            set value [margin_of $op]
+            if {![dict exists $room $role] || $value < [dict get $room $role]} {
+                dict set room $role $value
+            }
+        }
+    }
+    foreach role {load pcascode} {
+        dict set room $role [expr {min([dict get $room $role], [margin_of [dict get $rest $role]])}]
+    }
+
     set nodes [dict create vs $vs p [dict get $pcascode_op node] vcmc $vcmc vcp $vcp]
     if {$variant ne "plain"} {
         dict set nodes d [dict get $cascode_op node]
     }
-    return [dict merge $small [dict create corner $corner_name vdd $vdd rs $rs \
-        idd [expr {2.0 * $side}] margins $margins rest $rest nodes $nodes vcm $vcm \
+    return [dict merge $small [dict create corner $corner_name variant $variant vdd $vdd rs $rs \
+        idd [expr {2.0 * $side}] margins $margins room $room rest $rest nodes $nodes vcm $vcm \
         tail_current $tail_current sink_current $sink_current]]
 }
 
 # Gm, output conductance, non-dominant pole and lag of one side at rest. The
-# source sees 2/Rs (the middle of Rs is a virtual ground for a differential
-# signal), the tail and the pair's source-side capacitance. The pair's drain
+# source sees 2/Rs and twice the capacitor across it (the middle of Rs is a
+# virtual ground for a differential signal), the tail and the pair's
+# source-side capacitance. The pair's drain
 # node carries its own drain capacitance and the source side of the cascode
 # that takes its current, whose drain capacitance stands in for its source
 # junction.
-proc gadsize::size::small_signal {variant rest rs frequency} {
+proc gadsize::size::small_signal {variant rest rs frequency {across 0.0}} {
     foreach key {gm gmb gds cgs cgd cdd} {
         set $key [dict get $rest pair $key]
     }
     set tail [dict get $rest tail]
     set pcascode [dict get $rest pcascode]
     set load [dict get $rest load]
-    set cs [expr {[dict get $tail cdd] + $cdd}]
+    set cs [expr {[dict get $tail cdd] + $cdd + 2.0 * $across}]
     set ys [expr {2.0 / $rs + [dict get $tail gds]}]
     set source [expr {1.0 / $ys}]
     set pair_r [expr {(1 + ($gm + $gmb) * $source) / $gds + $source}]
@@ -526,12 +593,14 @@ proc gadsize::size::least_role {evaluations roles} {
 }
 
 # Sets the bias for the largest least margin. The NMOS cascode gate shares
-# the room of the devices above and below its source, the PMOS cascode gate
-# that of the loads and their cascodes, and the common mode that of the tails against the
+# the room of the devices above and below its source, the PMOS cascode's
+# bias replica that of the loads and their cascodes (chosen before and after
+# the rounds), and the common mode that of the tails against the
 # PMOS stack (and in the folded variant the NMOS output stack as well), by
 # way of the allowance under the common-mode replica.
 proc gadsize::size::balance {kit design spec {rounds 8}} {
     set variant [dict get $design variant]
+    set design [choose_replica $kit $design $spec [evaluate_all $kit $design $spec]]
     for {set k 0} {$k < $rounds} {incr k} {
         set evaluations [evaluate_all $kit $design $spec]
         foreach role {tail pair ncascode pcascode load sink} {
@@ -548,7 +617,6 @@ proc gadsize::size::balance {kit design spec {rounds 8}} {
             set steps [list vcn_offset [expr {0.6 * ($ncascode - $sink)}] \
                 allowance [expr {0.5 * ($pmos - min($tail, $ncascode, $sink))}]]
         }
-        lappend steps vcp_offset [expr {0.5 * ($pcascode - $load)}]
 
         # steps of at most 50 mV, because a starved device reads -1 V
         foreach {name step} $steps {
@@ -556,7 +624,88 @@ proc gadsize::size::balance {kit design spec {rounds 8}} {
             dict set design bench $name [expr {round(1e3 * ([dict get $design bench $name] + $step)) / 1e3}]
         }
     }
+    return [choose_replica $kit $design $spec [evaluate_all $kit $design $spec]]
+}
+
+# The finger counts of the PMOS cascode's bias replica that balance the
+# least margin of the loads at rest against that of the PMOS cascodes with
+# the outputs apart by the output swing. A higher ratio of load to cascode
+# fingers lowers vcp, which gives the loads room and takes it from the
+# cascodes, so the balance is found by bisection on the ratio.
+proc gadsize::size::choose_replica {kit design spec evaluations} {
+    set load_fingers [dict get $design devices load nf]
+    set cascode_fingers [dict get $design devices pcascode nf]
+    set choices {}
+    set seen {}
+    for {set cascode 1} {$cascode <= min(3, $cascode_fingers)} {incr cascode} {
+        for {set load 1} {$load <= $load_fingers} {incr load} {
+            set ratio [format %.6f [expr {double($load) / $cascode}]]
+            if {![dict exists $seen $ratio]} {
+                dict set seen $ratio 1
+                lappend choices [list $ratio $load $cascode]
+            }
+        }
+    }
+    set choices [lsort -real -index 0 $choices]
+
+    set low 0
+    set high [expr {[llength $choices] - 1}]
+    set at_low [pmos_balance $kit $design $spec $evaluations [lindex $choices $low]]
+    set at_high [pmos_balance $kit $design $spec $evaluations [lindex $choices $high]]
+    if {[lindex $at_low 0] >= [lindex $at_low 1]} {
+        set high $low
+        set at_high $at_low
+    } elseif {[lindex $at_high 0] <= [lindex $at_high 1]} {
+        set low $high
+        set at_low $at_high
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set at_middle [pmos_balance $kit $design $spec $evaluations [lindex $choices $middle]]
+        if {[lindex $at_middle 0] < [lindex $at_middle 1]} {
+            set low $middle
+            set at_low $at_middle
+        } else {
+            set high $middle
+            set at_high $at_middle
+        }
+    }
+    set best [expr {[tcl::mathfunc::min {*}$at_low] >= [tcl::mathfunc::min {*}$at_high] ? $low : $high}]
+    lassign [lindex $choices $best] ratio load cascode
+    dict set design bench replica_load $load
+    dict set design bench replica_cascode $cascode
     return $design
+}
+
+# least margin over the corners of the loads at rest and of the PMOS
+# cascodes at the output swing, as {load cascode}, for one replica choice
+proc gadsize::size::pmos_balance {kit design spec evaluations choice} {
+    lassign $choice ratio load_fingers cascode_fingers
+    dict set design bench replica_load $load_fingers
+    dict set design bench replica_cascode $cascode_fingers
+    set load [dict get $design devices load]
+    set pcascode [dict get $design devices pcascode]
+    set least_load 1e9
+    set least_cascode 1e9
+    foreach evaluation $evaluations {
+        set corner [dict get $evaluation corner]
+        set vdd [dict get $evaluation vdd]
+        set vcm [dict get $evaluation vcm]
+        set load_current [dict get $evaluation tail_current]
+        set cascode_current $load_current
+        if {[dict get $design variant] eq "folded"} {
+            set load_current [dict get $design bench iside]
+            set cascode_current [dict get $evaluation sink_current]
+        }
+        set vcp [vcp_replica $kit $corner $design $vdd]
+        set load_op [lindex [pmos_rest $kit $corner $load $pcascode $load_current $cascode_current \
+            $vdd $vcp $vcm] 0]
+        set cascode_op [lindex [pmos_at $kit $corner $load $pcascode $load_current $cascode_current $vdd $vcp \
+            [expr {$vcm + [dict get $spec output_swing] / 2.0}]] 1]
+        set least_load [expr {min($least_load, [margin_of $load_op])}]
+        set least_cascode [expr {min($least_cascode, [margin_of $cascode_op])}]
+    }
+    return [list $least_load $least_cascode]
 }
 
 # The pair's width for a degeneration N at tt, with the body effect of the
@@ -608,6 +757,54 @@ proc gadsize::size::resistor_length {kit w r} {
         }
     }
     return [expr {round(100.0 * ($short + $long) / 2.0) / 100.0}]
+}
+
+# capacitance of a MIM device (w and l in um) at a corner, from the kit's
+# area and edge densities
+proc gadsize::size::capacitance {kit corner device} {
+    set which [dict get [gadsize::corner $kit $corner] cap]
+    set densities [dict get $::kit::mim_capacitance $which]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    return [expr {[dict get $densities area] * $w * $l + [dict get $densities edge] * 2.0 * ($w + $l)}]
+}
+
+# The MIM square across Rs that puts the middle of the predicted lag's
+# spread over the corners at half the spec's lag_max. Where even the
+# smallest square leads too far, the smallest is kept.
+proc gadsize::size::capacitor_for {kit spec design} {
+    lassign [dict get $::kit::sizing mim_side] smallest largest
+    set aim [expr {[dict get $spec lag_max] / 2.0}]
+    set evaluations [evaluate_all $kit [dict remove $design devices cs] $spec]
+    set low $smallest
+    set high $largest
+    if {[lag_middle $kit $spec $evaluations $high] > $aim} {
+        error [format "gadsize: a %g um MIM square across Rs leaves a lag of %.2f mrad" \
+            $high [expr {1e3 * [lag_middle $kit $spec $evaluations $high]}]]
+    }
+    if {[lag_middle $kit $spec $evaluations $low] > $aim} {
+        for {set k 0} {$k < 30} {incr k} {
+            set middle [expr {($low + $high) / 2.0}]
+            if {[lag_middle $kit $spec $evaluations $middle] > $aim} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+    }
+    set side [expr {round(100.0 * $low) / 100.0}]
+    return [dict create type mim w $side l $side]
+}
+
+# middle of the lag's spread over the corners with a square of the given side
+proc gadsize::size::lag_middle {kit spec evaluations side} {
+    set lags {}
+    foreach evaluation $evaluations {
+        set across [capacitance $kit [dict get $evaluation corner] [dict create w $side l $side]]
+        lappend lags [dict get [small_signal [dict get $evaluation variant] [dict get $evaluation rest] \
+            [dict get $evaluation rs] [dict get $spec frequency] $across] lag]
+    }
+    return [expr {([tcl::mathfunc::min {*}$lags] + [tcl::mathfunc::max {*}$lags]) / 2.0}]
 }
 
 # Current of the folded branch: the spec's fold factor times the peak signal
@@ -839,7 +1036,8 @@ proc gadsize::size::complete {kit spec candidate} {
     set design $candidate
     dict set design bench [dict create allowance [expr {round(180.0 * $vdd) / 1e3}] \
         vcn_offset [expr {$variant eq "folded" ? 0.0 : round(170.0 * $vdd) / 1e3}] \
-        vcp_offset [expr {round(170.0 * $vdd) / 1e3}] iside [expr {$current + $fold}] itail $current]
+        replica_load 1 replica_cascode 1 iside [expr {$current + $fold}] itail $current \
+        iload [expr {$current + $fold}]]
     set need [expr {[dict get $spec margin] + [dict get $spec reserve]}]
 
     # Bisection on the gm/ID grid, since the margins grow with gm/ID. Tails
@@ -868,9 +1066,10 @@ proc gadsize::size::complete {kit spec candidate} {
         }
     }
 
-    # Rs once more for the final operating point
+    # Rs once more for the final operating point, then the capacitor across it
     lassign $result design evaluations
     dict set design devices rs [resistor_for $kit $spec [evaluate $kit $design tt $spec]]
+    dict set design devices cs [capacitor_for $kit $spec $design]
     return [list $design [evaluate_all $kit $design $spec]]
 }
 
@@ -911,6 +1110,7 @@ proc gadsize::size::complete_at {kit spec design gmid} {
         set fingers [expr {max(1, round([dict get $tail nf] * $fold / $current))}]
         dict set design devices sink [dict replace $tail nf $fingers]
         dict set design bench iside [expr {$current * (1.0 + double($fingers) / [dict get $tail nf])}]
+        dict set design bench iload [dict get $design bench iside]
     }
     if {![dict exists $design devices rs]} {
         dict set design devices rs [dict create type rpoly w [dict get $::kit::sizing rs_width] l 10]
@@ -1078,6 +1278,13 @@ proc gadsize::size::report_text {design evaluations spec command} {
     lassign [least_of $evaluations] role corner value
     lappend lines [format "%-28s %-14s %10s %10.1f  %s (%s)" "least VDS - VDSAT (mV)" \
         [format "at least %g" [expr {1e3 * [dict get $spec margin]}]] "" [expr {1e3 * $value}] $corner $role]
+    lassign [least_margin [concat {*}[lmap evaluation $evaluations {
+        list [dict get $evaluation corner] [dict get $evaluation room]}]]] role corner value
+    set room_tt [expr {min([dict get $at(tt) room load], [dict get $at(tt) room pcascode])}]
+    lappend lines [format "%-28s %-14s %10.1f %10.1f  %s (%s)" \
+        [format "PMOS room at +-%g mV (mV)" [expr {500 * [dict get $spec output_swing]}]] \
+        [format "at least %g" [expr {1e3 * [dict get $spec margin]}]] [expr {1e3 * $room_tt}] \
+        [expr {1e3 * $value}] $corner $role]
 
     # corners
     set roles [lmap role {tail sink pair ncascode pcascode load} {
@@ -1100,8 +1307,9 @@ proc gadsize::size::report_text {design evaluations spec command} {
     lappend lines "" [format "%-9s %-6s %8s %6s %3s %7s %8s %8s" role type "W um" "L um" nf \
         "gm/ID" "VGS V" "VDSAT V"]
     dict for {role device} [dict get $design devices] {
-        if {$role eq "rs"} {
-            lappend lines [format "%-9s %-6s %8.2f %6.2f" $role rpoly [dict get $device w] [dict get $device l]]
+        if {$role in {rs cs}} {
+            lappend lines [format "%-9s %-6s %8.2f %6.2f" $role [dict get $device type] \
+                [dict get $device w] [dict get $device l]]
             continue
         }
         set op [dict get $at(tt) rest $role]
@@ -1109,10 +1317,14 @@ proc gadsize::size::report_text {design evaluations spec command} {
             [width $device] [dict get $device l] [dict get $device nf] \
             [expr {[dict get $op gm] / [dict get $op id]}] [dict get $op vgs] [dict get $op vdsat]]
     }
-    lappend lines "" [format "%s variant; bias: vcm %.3f V at tt (replica VGS + %.3f V), NMOS cascode gate vcm %+.3f V, PMOS cascode gate %.3f V below the load gate, %.1f uA per side from vss" \
+    set cs [dict get $design devices cs]
+    lappend lines "" [format "%s variant; bias: vcm %.3f V at tt (replica VGS + %.3f V), NMOS cascode gate vcm %+.3f V, PMOS cascode gate %.3f V at tt from %d load and %d cascode fingers, %.1f uA per side from vss" \
         [dict get $design variant] [dict get $at(tt) vcm] [dict get $design bench allowance] \
-        [dict get $design bench vcn_offset] [dict get $design bench vcp_offset] \
+        [dict get $design bench vcn_offset] [dict get $at(tt) nodes vcp] \
+        [dict get $design bench replica_load] [dict get $design bench replica_cascode] \
         [expr {1e6 * [dict get $design bench iside]}]]
+    lappend lines [format "capacitor across Rs: %.1f fF at tt (%g x %g um MIM)" \
+        [expr {1e15 * [capacitance $kit tt $cs]}] [dict get $cs w] [dict get $cs l]]
     if {[dict get $spec swing] < [dict get $spec swing_target]} {
         lappend lines [format "swing: %g V peak differential on the inputs and the outputs at once, cut from the spec's %g V so that the stack closes" \
             [dict get $spec swing] [dict get $spec swing_target]]

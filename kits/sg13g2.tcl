@@ -319,5 +319,6 @@ namespace eval kit {
         cascode_longest 1
         pair_longest 2
         rs_width     1
+        mim_side     {2 30}
     }
 }

@@ -311,6 +311,7 @@ namespace eval kit {
         mirror       {nmos 1 pmos 0.5}
         cascode_longest 1
         pair_longest 2
-        rs_width     0.69
+        rs_width     1.41
+        mim_side     {2 30}
     }
 }

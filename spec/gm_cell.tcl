@@ -23,7 +23,12 @@ set degeneration {1.5 3.0}
 # current, Gm times the swing
 set fold 2
 
-# phase lag of Gm at the frequency below, an aim that is reported and not
-# enforced, because the capacitor across Rs that closes it is not sized yet
+# Phase lag of Gm at the frequency below. gadsize sizes the MIM capacitor
+# across Rs so that the spread of the lag over the corners is centred on
+# half of lag_max.
 set frequency 10e6
 set lag_max 4e-3
+
+# peak differential output swing at which the loads and PMOS cascodes are
+# reported (150 mV per side)
+set output_swing 0.3
