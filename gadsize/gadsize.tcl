@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require fileutil
 package provide gadsize 0.1
 
 namespace eval gadsize {

@@ -40,14 +40,10 @@ proc gadsize::corners {kit} {
     if {![file exists $path]} {
         error "gadsize: the limits file $::kit::limits of $kit does not exist"
     }
-    set file [open $path r]
-    set lines [split [read $file] \n]
-    close $file
-
     set corners {}
     set current ""
     set number 0
-    foreach line $lines {
+    fileutil::foreachLine line $path {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {

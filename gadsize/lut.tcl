@@ -136,9 +136,7 @@ proc gadsize::lut::read_raw {path} {
     if {![file exists $path]} {
         error "ngspice wrote no run.raw"
     }
-    set file [open $path rb]
-    set data [read $file]
-    close $file
+    set data [fileutil::cat -translation binary $path]
     set start [string first "Binary:\n" $data]
     if {$start < 0} {
         error "run.raw has no binary data"
@@ -498,9 +496,7 @@ proc gadsize::lut::read_table {path kit type corner} {
     if {![file exists $path]} {
         error "gadsize: no table $shown (gadsize lut $kit makes it)"
     }
-    set file [open $path r]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [fileutil::cat $path] \n]
 
     # header
     set fields {}

@@ -7,10 +7,8 @@ proc gadsize::read_variables {path what required {optional {}}} {
     if {![file exists $path]} {
         error "gadsize: $what $path does not exist"
     }
+    set text [fileutil::cat $path]
     set child [interp create -safe]
-    set file [open $path r]
-    set text [read $file]
-    close $file
     if {[catch {$child eval $text} message]} {
         interp delete $child
         error "gadsize: $what $path does not parse: $message"

@@ -11,13 +11,6 @@ proc with_tables {kit folder script} {
     return -options $options $result
 }
 
-proc read_text {path} {
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 proc off_grid {values points} {
     foreach value $values {
         foreach point $points {
@@ -299,7 +292,7 @@ test lut-failed-run "a failed run names its folder and replaces no table" -setup
     set env(PATH) $fake:$path
 } -body {
     set message [error_of {gadsize::lut::generate sg13g2 $out 1}]
-    list $message [read_text [file join $out nmos.tt.txt]] \
+    list $message [fileutil::cat [file join $out nmos.tt.txt]] \
         [glob -nocomplain -tails -directory $out *.txt *.partial]
 } -cleanup {
     set env(PATH) $path
