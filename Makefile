@@ -1,12 +1,12 @@
 # gadsize: views of the IF filter cells, tests and sign-off
 
+export PDK_ROOT ?= /opt/pdk
+
 KIT ?= sky130
 KITS := sky130 sg13g2
 CELLS := gm_cell
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-
-export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all netlist lut size layout report views test signoff clean print-kits
 

@@ -16,12 +16,26 @@ proc gadsize::use_kit {name} {
     if {![regexp {^[a-z0-9_]+$} $name] || ![file exists $path]} {
         error "gadsize: unknown kit '$name' (known: [join [kits] {, }])"
     }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "gadsize: PDK_ROOT is not set, and kit $name needs its PDK there"
+    }
     if {[namespace exists ::kit]} {
         namespace delete ::kit
     }
-    uplevel #0 [list source $path]
+    if {[catch {uplevel #0 [list source $path]} message]} {
+        catch {namespace delete ::kit}
+        error "gadsize: kits/$name.tcl does not load: $message"
+    }
     if {$::kit::name ne $name} {
         error "gadsize: kits/$name.tcl describes kit '$::kit::name'"
+    }
+
+    # the kit tables only join paths under PDK_ROOT, so a missing PDK would
+    # otherwise surface later as an ngspice or Magic error
+    set pdk $::kit::pdk
+    if {![file isdirectory [file join $::env(PDK_ROOT) $pdk]]} {
+        namespace delete ::kit
+        error "gadsize: kit $name needs $pdk in PDK_ROOT ($::env(PDK_ROOT)), which has no such folder"
     }
     return $name
 }
