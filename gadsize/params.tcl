@@ -103,7 +103,9 @@ proc gadsize::check_params {path params} {
     }
 }
 
-# Loads the parameters of one cell for one kit into gadsize::params.
+# Loads the parameters of one cell for one kit into gadsize::params, and
+# checks that the kit has a device line for every role. xschem would write
+# "?" in the netlist for a role that fails here.
 proc gadsize::load_params {kit cell {path ""}} {
     variable root
     variable params
@@ -117,7 +119,22 @@ proc gadsize::load_params {kit cell {path ""}} {
     if {[dict get $loaded cell] ne $cell} {
         error "gadsize: parameter file $path is for cell '[dict get $loaded cell]', not '$cell'"
     }
+    if {![namespace exists ::kit] || $::kit::name ne $kit} {
+        use_kit $kit
+    }
+
+    set previous [array get params $cell]
     set params($cell) $loaded
+    foreach role [dict keys [dict get $loaded devices]] {
+        if {[catch {kit::line $cell $role} line] || [string trim $line] eq ""} {
+            unset params($cell)
+            array set params $previous
+            if {$line eq ""} {
+                set line "no device line"
+            }
+            error "gadsize: device '$role' in $path: [regsub {^gadsize: } $line {}]"
+        }
+    }
     return $loaded
 }
 

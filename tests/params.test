@@ -55,3 +55,9 @@ test params-variant-unknown "a variant that gm_cell does not draw fails" -body {
 test params-variant-roles "a folded cell without sinks fails" -body {
     error_of {gadsize::read_params [file join $cases params folded_no_sink.tcl]}
 } -match glob -result "*folded_no_sink.tcl has no 'sink', which the folded variant needs"
+
+test params-kit-width "a res_high_po width that sky130 does not make is refused on loading" -body {
+    gadsize::load_params sky130 gm_cell [file join $cases netlist gm_cell_small.tcl]
+    set message [error_of {gadsize::load_params sky130 gm_cell [file join $cases params rpoly_width.tcl]}]
+    list $message [dict get [gadsize::device gm_cell rs] w]
+} -match glob -result {{gadsize: device 'rs' in *rpoly_width.tcl: sky130 has no res_high_po of width 1.0 um} 0.35}
