@@ -15,8 +15,11 @@ proc gadsize::write_atomic {path text} {
 proc gadsize::netlist {kit cell outdir {params_path ""}} {
     variable root
     use_kit $kit
+    set command "bin/gadsize netlist"
     if {$params_path eq ""} {
         set params_path [file join $root params $kit $cell.tcl]
+    } else {
+        append command " -params [relative $params_path]"
     }
     load_params $kit $cell $params_path
     set schematic [file join $root xschem $cell.sch]
@@ -37,34 +40,62 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
     set settings [list set gadsize_kit $kit]
     append settings "; " [list set gadsize_params [list $cell [file normalize $params_path]]]
     append settings "; set undo_type memory"
-    set status [catch {
-        exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] \
-            --preinit $settings -o $scratch -N $cell.spice $schematic 2>@1
-    } output]
-    set raw [file join $scratch $cell.spice]
-    if {![file exists $raw]} {
+    try {
+        set status [catch {
+            exec xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] \
+                --preinit $settings -o $scratch -N $cell.spice $schematic 2>@1
+        } output options]
+        if {$status} {
+            error "gadsize: xschem failed on xschem/$cell.sch: [exit_reason $options $output]"
+        }
+        set raw [file join $scratch $cell.spice]
+        if {![file exists $raw]} {
+            error "gadsize: xschem wrote no netlist for $cell ([last_line $output])"
+        }
+        set lines [split [string trimright [fileutil::cat $raw] \n] \n]
+    } finally {
         file delete -force $scratch
-        error "gadsize: xschem wrote no netlist for $cell ($output)"
     }
-    set file [open $raw r]
-    set lines [split [string trimright [read $file] \n] \n]
-    close $file
-    file delete -force $scratch
 
     set body [lrange $lines 1 end]
     if {[lindex $body 0] ne ".subckt $cell [lrange [lindex $body 0] 2 end]" ||
             [lindex $body end] ne ".ends"} {
         error "gadsize: xschem's netlist of $cell is not one subcircuit"
     }
+
+    # xschem writes "?" for an attribute whose tcleval failed
     foreach line $body {
-        if {[regexp -nocase {tcleval|error|\[} $line]} {
+        if {[regexp -nocase {tcleval|error|\[|\?} $line]} {
             error "gadsize: xschem's netlist of $cell has an unevaluated line: $line"
         }
     }
-    set header "* $cell for $kit: netlisted by xschem from xschem/$cell.sch with bin/gadsize netlist $kit $cell, do not edit"
+    set header "* $cell for $kit: netlisted by xschem from xschem/$cell.sch with $command $kit $cell, do not edit"
     write_atomic [file join $outdir $cell.spice] [join [linsert $body 0 $header] \n]\n
     write_bench_params $kit $cell $outdir [relative $params_path]
     return [file join $outdir $cell.spice]
+}
+
+# exit status of a failed exec and the last line it printed
+proc gadsize::exit_reason {options output} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS { set reason "exit status [lindex $code 2]" }
+        CHILDKILLED { set reason "killed by [lindex $code 2]" }
+        default { set reason [lindex [split [dict get $options -errorinfo] \n] 0] }
+    }
+    set last [last_line $output]
+    if {$last ne ""} {
+        append reason ", last line: $last"
+    }
+    return $reason
+}
+
+proc gadsize::last_line {text} {
+    set lines [lmap line [split $text \n] {
+        if {[string trim $line] eq "" || [string match "child process exited*" $line]} continue
+        string trim $line
+    }]
+    return [lindex $lines end]
 }
 
 proc gadsize::relative {path} {

@@ -1,4 +1,4 @@
-* gm_cell for sky130: netlisted by xschem from xschem/gm_cell.sch with bin/gadsize netlist sky130 gm_cell, do not edit
+* gm_cell for sky130: netlisted by xschem from xschem/gm_cell.sch with bin/gadsize netlist -params tests/cases/netlist/gm_cell_folded.tcl sky130 gm_cell, do not edit
 .subckt gm_cell outp outn inp inn vbn vcn vcp vcmc vdd vss
 *.PININFO outp:O outn:O inp:I inn:I vbn:I vcn:I vcp:I vcmc:I vdd:B vss:B
 XMPL1 p1 vcmc vdd vdd sky130_fd_pr__pfet_01v8 L=0.75 W=10 nf=4
