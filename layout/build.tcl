@@ -20,6 +20,7 @@ if {[info exists ::env(GADSIZE_OUT)]} {
 
 if {[catch {
     gadsize::use_kit $kit_name
+    source [file join $root layout $kit_name.tcl]
     gadsize::load_params $kit_name gm_cell $params_path
     source [file join $root layout gm_cell.tcl]
     lassign [gm_cell::build $directory] width height
