@@ -118,14 +118,21 @@ namespace eval kit {
         nmos  sg13g2::sg13_lv_nmos
         pmos  sg13g2::sg13_lv_pmos
         rpoly sg13g2::rppd
+        mim   sg13g2::cap_cmim
     }
     variable magic_grid 0.005
     variable magic_layers {
         metal1 metal1
         metal2 metal2
         metal3 metal3
+        metal4 metal4
+        metal5 metal5
+        metal6 metal6
         via1   via1
         via2   via2
+        via3   via3
+        via4   via4
+        via5   via5
         well   nwell
     }
 
@@ -150,6 +157,15 @@ namespace eval kit {
         well_space     0.40
         channel_space  0.40
         metal_area     0.144
+        via3_size      0.20
+        via4_size      0.20
+        via5_size      0.62
+        via5_pad       0.51
+        stack_pad      0.40
+        mim_bottom     5
+        mim_bottom_space 0.40
+        mim_top_space  1.70
+        mim_metal_space 0.60
     }
 
     # shortest gate and narrowest finger that magic_mos models

@@ -151,14 +151,17 @@ namespace eval kit {
         nmos  sky130::sky130_fd_pr__nfet_01v8
         pmos  sky130::sky130_fd_pr__pfet_01v8
         rpoly sky130::sky130_fd_pr__res_high_po
+        mim   sky130::sky130_fd_pr__cap_mim_m3_1
     }
     variable magic_grid 0.005
     variable magic_layers {
         metal1 metal1
         metal2 metal2
         metal3 metal3
+        metal4 metal4
         via1   via1
         via2   via2
+        via3   via3
         well   nwell
     }
 
@@ -185,6 +188,12 @@ namespace eval kit {
         well_space     0.30
         channel_space  0.40
         metal_area     0.0676
+        via3_size      0.32
+        stack_pad      0.50
+        mim_bottom     3
+        mim_bottom_space 0.50
+        mim_top_space  1.45
+        mim_metal_space 1.40
     }
 
     # The pfet generator moves its gate contacts further out than the

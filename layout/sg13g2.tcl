@@ -67,6 +67,21 @@ proc kit::magic_resistor {w l} {
         pad_y0 [expr {$contact - $half_cut}] pad_y1 [expr {$contact + $half_cut}]]
 }
 
+# Draws a cap_cmim and returns its geometry relative to its centre as
+# {x0 y0 x1 y1} boxes: plate (the Metal5 bottom plate), capacitor and
+# contact (the top contact, joined on TopMetal1).
+proc kit::magic_capacitor {w l} {
+    variable magic_generators
+    set cell [magic::gencell_makecell [dict get $magic_generators mim] \
+        w $w l $l nx 1 ny 1 guard 0]
+    set x [expr {$w / 2.0}]
+    set y [expr {$l / 2.0}]
+    return [dict create cell $cell \
+        plate [list [expr {-$x - 0.6}] [expr {-$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]] \
+        capacitor [list -$x -$y $x $y] \
+        contact [list [expr {-$x + 0.2}] [expr {-$y + 0.2}] [expr {$x - 0.2}] [expr {$y - 0.2}]]]
+}
+
 # Rectangles of a contacted substrate (ptap) or well (ntap) tap strip,
 # as {layer x0 y0 x1 y1} in um. Contacts land on first metal directly, so
 # where wires cross the strip (clear, spans along it) the contact row and

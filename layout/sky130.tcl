@@ -61,6 +61,23 @@ proc kit::magic_resistor {w l} {
         pad_y1 [expr {$contact + 0.085 + 0.06}]]
 }
 
+# Draws a MIM capacitor and returns its geometry relative to the cell's
+# origin as {x0 y0 x1 y1} boxes: plate (the metal3 bottom plate),
+# capacitor (capm) and contact (the top contact, joined on metal4). The
+# generator puts capm off centre, to make room for the bottom plate's
+# contact to metal4 on the right.
+proc kit::magic_capacitor {w l} {
+    variable magic_generators
+    set cell [magic::gencell_makecell [dict get $magic_generators mim] \
+        w $w l $l nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1 ccov 100]
+    set x [expr {$w / 2.0}]
+    set y [expr {$l / 2.0}]
+    return [dict create cell $cell \
+        plate [list [expr {-$x - 0.93}] [expr {-$y - 0.2}] [expr {$x + 0.93}] [expr {$y + 0.2}]] \
+        capacitor [list [expr {-$x - 0.73}] -$y [expr {$x - 0.73}] $y] \
+        contact [list [expr {-$x - 0.53}] [expr {-$y + 0.2}] [expr {$x - 0.93}] [expr {$y - 0.2}]]]
+}
+
 # Rectangles of a contacted substrate (ptap) or well (ntap) tap strip,
 # as {layer x0 y0 x1 y1} in um. The strip carries first metal along it
 # unless wires cross it (clear, a list of x spans), in which case its
