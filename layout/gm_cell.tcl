@@ -378,9 +378,10 @@ proc gm_cell::build {directory} {
 
     # NMOS columns of the right half, mirrored for the left: the ABBA pair
     # and its dummy, the tap column clear of the resistor, the cascode,
-    # and the tails in common centroid between two dummies
+    # and the tails in common centroid between two dummies. A dummy on the
+    # axis gives the inner drains the same neighbours as the outer ones.
     set unit_width [dict get $unit width]
-    set inner [expr {$unit_space / 2.0}]
+    set inner [expr {$unit_width / 2.0 + $unit_space}]
     set outer [expr {$inner + $unit_width + $unit_space}]
     set dummy [expr {$outer + $unit_width + $unit_space}]
     set tap_column [expr {max($dummy + $unit_width + $tap_space, \
@@ -606,17 +607,17 @@ proc gm_cell::build {directory} {
             lappend reach($drain) {*}[strap $unit $x $nmos_y 0 $row($drain)]
             lappend reach(s$net) {*}[strap $unit $x $nmos_y 1 $row(s$net)]
         }
-        set x [expr {$side * $outer_x}]
-        set gate [gate $unit $x $nmos_y]
-        lappend gates(inp) [list $x $gate]
-        lappend gates(inn) [list [expr {$side * $inner_x}] $gate]
+        foreach position {outer inner} net {inp inn} {
+            set x [expr {$side * [set ${position}_x]}]
+            lappend gates($net) [list $x [gate $unit $x $nmos_y]]
+        }
 
         set x [expr {$side * $output_x}]
         lappend reach($out) $x
         riser $x $row($out) $prow(out)
     }
-    gate_bar $unit [expr {-$inner_x + [dict get $unit gate_x0]}] \
-        [expr {$inner_x + [dict get $unit gate_x1]}] $nmos_y
+    place $unit dummy0 0 $nmos_y
+    tie $unit 0 $nmos_y $ring_y
 
     # Folded, the pair drains rise to the PMOS row near the axis, clear of
     # the resistor's and the capacitor's connections.
