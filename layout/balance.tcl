@@ -100,7 +100,7 @@ proc balance::compare {totals {pairs {}} {gated {}} {limit {}}} {
         set excess [expr {(max($a, $b) - $low) / $low}]
         set line [format "%-3s %8.3f fF  %-3s %8.3f fF  %5.1f %%" $first $a $second $b [expr {100 * $excess}]]
         if {$pair in $gated} {
-            if {$excess > $limit} {
+            if {$excess > $limit + 1e-9} {
                 lappend failures [format "%s and %s differ by %.1f %%, more than %.0f %%" \
                     $first $second [expr {100 * $excess}] [expr {100 * $limit}]]
                 append line "  over"

@@ -1,0 +1,194 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root layout gm_cell.tcl]
+source [file join $root layout balance.tcl]
+
+proc read_case {name} {
+    set file [open [file join $::cases layout $name] r]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+proc mos_spec {args} {
+    return [dict merge {type nmos w 4 l 1 nf 4} $args]
+}
+
+# geometry of a drawn device as magic_mos returns it, enough for the bands
+proc drawn {w top bottom} {
+    return [dict create w $w top $top bottom $bottom]
+}
+
+# gate length and finger limits of the generator
+
+foreach {kit shortest} {sky130 0.35 sg13g2 0.13} {
+    test layout-shortest-$kit "a gate just shorter than $kit draws fails" -setup {
+        gadsize::use_kit $kit
+    } -body {
+        error_of {gm_cell::check pair [mos_spec l [expr {$shortest - 0.005}]]}
+    } -match glob -result "gm_cell: the gate of pair is * um long, shorter than the $shortest um that $kit draws"
+
+    test layout-shortest-inside-$kit "the shortest gate of $kit passes" -setup {
+        gadsize::use_kit $kit
+    } -body {
+        dict get [gm_cell::check pair [mos_spec l $shortest]] l
+    } -result $shortest
+
+    test layout-fingers-$kit "one finger more than $kit allows fails" -setup {
+        gadsize::use_kit $kit
+    } -body {
+        error_of {gm_cell::check load [mos_spec type pmos nf 25]}
+    } -result "gm_cell: load has 25 fingers, more than the 24 that $kit allows"
+
+    test layout-fingers-inside-$kit "the most fingers that $kit allows pass" -setup {
+        gadsize::use_kit $kit
+    } -body {
+        dict get [gm_cell::check load [mos_spec type pmos nf 24]] nf
+    } -result 24
+}
+
+test layout-grid "a width off the kit's grid fails" -setup {
+    gadsize::use_kit sky130
+} -body {
+    error_of {gm_cell::check tail [mos_spec w 4.002]}
+} -result "gm_cell: w of tail is 4.002 um, off the 0.005 um grid"
+
+test layout-resistor-unchecked "a resistor is not held to the gate limits" -setup {
+    gadsize::use_kit sky130
+} -body {
+    dict get [gm_cell::check rs {type rpoly w 1.41 l 0.2}] l
+} -result 0.2
+
+# units of common-centroid devices
+
+test layout-halves-even "an even count splits in two equal units" -body {
+    gm_cell::halves tail 4
+} -result {2 2}
+
+test layout-halves-odd "an odd count puts the extra finger in the first unit" -body {
+    gm_cell::halves tail 13
+} -result {7 6}
+
+test layout-halves-one "a single finger cannot be split" -body {
+    error_of {gm_cell::halves load 1}
+} -result "gm_cell: load needs at least 2 fingers to be split into two units, not 1"
+
+# least and greatest of the devices of a row, narrow one in each position
+
+set narrow [drawn 2 1.6 -1.2]
+set wide [drawn 4 2.6 -2.2]
+foreach {position devices} [list first [list $narrow $wide $wide] \
+        middle [list $wide $narrow $wide] last [list $wide $wide $narrow]] {
+    test layout-min-$position "min_of finds the narrow device $position" -body {
+        list [gm_cell::min_of $devices w] [gm_cell::max_of $devices w]
+    } -result {2 4}
+
+    test layout-band-nmos-$position "NMOS tracks sit in the narrow device, $position" -setup {
+        gadsize::use_kit sky130
+    } -body {
+        lmap value [gm_cell::band $devices 4 0.4 0.2 top] {format %.3f $value}
+    } -result {0.500 -0.750 -2.200}
+
+    test layout-band-pmos-$position "PMOS tracks sit in the narrow device, $position" -setup {
+        gadsize::use_kit sky130
+    } -body {
+        lmap value [gm_cell::band $devices 2 0.4 0.2 bottom] {format %.3f $value}
+    } -result {-1.000 0.500 2.600}
+}
+
+test layout-band-wide-pitch "tracks that do not fit leave the row away from the gates" -body {
+    lmap value [gm_cell::band [list $narrow] 4 0.7 0.25 top] {format %.3f $value}
+} -result {0.700 -1.450 -1.700}
+
+# placement helpers
+
+test layout-free-clear "a free x is kept where nothing is near" -body {
+    gm_cell::free_x 0.5 0.8 {3.0} {}
+} -result 0.5
+
+test layout-free-point "a free x steps past a riser" -body {
+    format %.3f [gm_cell::free_x 0.5 0.8 {1.0 1.8} {}]
+} -result 2.600
+
+test layout-free-span "a free x steps past a plate" -body {
+    format %.3f [gm_cell::free_x 0.5 0.8 {} {{0 2.5}}]
+} -result 3.300
+
+test layout-mirrored "two tracks become mirror images" -body {
+    lmap list [gm_cell::mirrored {-5 1} {-1 4}] {
+        list [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]
+    }
+} -result {{-5 1} {-1 5}}
+
+# wiring balance of the extracted cell
+
+test layout-totals "totals add every capacitor on its two nets" -body {
+    set totals [balance::totals [read_case balanced.spice] {d1 d2 s1 s2 p1 p2}]
+    lmap net {d1 d2 s1 s2 p1 p2} {format %.2f [dict get $totals $net]}
+} -result {10.00 10.40 10.00 12.00 17.60 17.60}
+
+test layout-totals-units "a capacitance in pF is read in fF" -body {
+    format %.2f [dict get [balance::totals [read_case picofarads.spice] {p2}] p2]
+} -result 17.60
+
+test layout-totals-missing "a net that the deck lacks fails" -body {
+    error_of {balance::totals [read_case no_p1.spice] {d1 d2 p1 p2}}
+} -result "balance: the deck has no net p1"
+
+test layout-totals-garbled "an unparsed capacitor line fails" -body {
+    error_of {balance::totals [read_case garbled.spice] {d1 d2}}
+} -match glob -result "balance: line * is not a capacitor: C3 s1 vss 10 fF"
+
+test layout-totals-unknown "an unknown line fails" -body {
+    error_of {balance::totals "* deck\nL1 d1 d2 1n\n" {d1}}
+} -result "balance: line 2 is not understood: L1 d1 d2 1n"
+
+test layout-compare-balanced "drains 4 % apart pass" -body {
+    lindex [balance::compare [balance::totals [read_case balanced.spice] {d1 d2 s1 s2 p1 p2}]] 1
+} -result {}
+
+test layout-compare-unbalanced "drains 9 % apart fail, and the sources are only printed" -body {
+    balance::compare [balance::totals [read_case unbalanced.spice] {d1 d2 s1 s2 p1 p2}]
+} -match glob -result {{{d1 * 9.500 fF  d2 * 10.400 fF    9.5 %  over} * {s1 *  printed only}} {{d1 and d2 differ by 9.5 %, more than 5 %}}}
+
+test layout-compare-limit "the limit holds at 5 % and fails just above" -body {
+    list [lindex [balance::compare {a 1.0 b 1.05} {{a b}} {{a b}} 0.05] 1] \
+        [llength [lindex [balance::compare {a 1.0 b 1.051} {{a b}} {{a b}} 0.05] 1]]
+} -result {{} 1}
+
+test layout-compare-zero "a net without wiring fails" -body {
+    error_of {balance::compare {a 0.0 b 1.0} {{a b}} {{a b}} 0.05}
+} -result "balance: net a has no wiring capacitance"
+
+# The wiring check on Magic's own extraction: a missing layout fails, and
+# a generator patched to put the inner pair units side by side on the axis,
+# without the dummy between them, gives unbalanced drains.
+
+proc wiring_run {kit folder} {
+    set command [list [file join $::root layout wiring] $kit]
+    set status [catch {exec env GADSIZE_OUT=$folder {*}$command 2>@1} output]
+    return [list $status $output]
+}
+
+test layout-wiring-no-layout "the wiring check fails without a layout" -body {
+    lassign [wiring_run sky130 [scratch layout-wiring-empty]] status output
+    list $status [regexp {wiring: no layout at \S+gm_cell.gds} $output]
+} -result {1 1}
+
+test layout-wiring-axis-dummy "inner pair units side by side fail the wiring check" -body {
+    set copy [scratch layout-axis-dummy]
+    foreach folder {layout kits gadsize} {
+        file copy [file join $root $folder] $copy
+    }
+    exec patch -s -p1 -d $copy -i [file join $cases layout no_axis_dummy.patch]
+    gadsize::use_kit sky130
+    set out [file join $copy build]
+    exec env GADSIZE_KIT=sky130 GADSIZE_OUT=$out \
+        GADSIZE_PARAMS=[file join $root params sky130 gm_cell.tcl] \
+        magic -dnull -noconsole -rcfile $::kit::magicrc [file join $copy layout build.tcl] \
+        </dev/null 2>@1
+    if {![file exists [file join $out gm_cell.gds]]} {
+        error "the patched generator built no layout"
+    }
+    set status [catch {exec env GADSIZE_OUT=$out [file join $copy layout wiring] sky130 2>@1} output]
+    list $status [regexp {wiring: d1 and d2 differ by [0-9.]+ %, more than 5 %} $output]
+} -result {1 1}
