@@ -220,29 +220,60 @@ Layout
 
 ``layout/gm_cell.tcl`` draws the cell in Magic from the same parameter file,
 with the kit's own device generators, and ``layout/build.tcl`` writes
-``build/layout/sky130/gm_cell.gds``. The NMOS row runs tail, NMOS cascode, tap
-column, dummy and the pair in ABBA order, mirrored about the centre line, with
-the degeneration resistor under the pair. The PMOS cascodes sit at the centre
-of the PMOS row and the loads outside them, in one n-well with its own n-tap
-ring. A p+ guard ring tied to vss surrounds the cell, and the bias and input
-gates are joined in a channel of second-metal tracks between the two rows.
-The SKY130 cell measures 35.3 x 18.4 um.
+``build/layout/KIT/gm_cell.gds``. The drawing procedures of each kit
+(``kit::magic_mos``, ``magic_resistor``, ``magic_capacitor``, ``magic_tap``
+and ``magic_finish``) live in ``layout/sky130.tcl`` and ``layout/sg13g2.tcl``,
+which the build reads after the kit table. The kit table keeps the data:
+generator names, layers, grid and rules.
 
-The common-centroid pair needs four second-metal tracks across it, so s1 and
-s2, and d1 and d2, run at different heights. In the extraction of the last
-sign-off run, the capacitance of d1 is 8.2 fF against 7.1 fF for d2, while s1
-and s2 (8.0 and 8.0 fF), p1 and p2 (15.5 and 15.6 fF) and outp and outn
-(12.6 and 12.6 fF) are within 1 %. These figures add every capacitor of the
-extracted netlist on the net.
+Every matched group is drawn in common centroid between dummies, mirrored
+about the centre line. From the centre outward, the NMOS row runs a pair
+dummy on the axis, the pair in ABBA order (M2 inside, M1 outside), a second
+pair dummy, the tap column, the NMOS cascode, and the tails between two tail
+dummies with MT2 inside and MT1 outside. The PMOS row runs the loads in the
+same order (MPL2 inside, MPL1 outside), a load dummy and the PMOS cascode.
+Tails and loads are split into two units each. An odd finger count gives
+units one finger apart, the larger one of MT1 on the left and of MT2 on the
+right, which leaves the two centroids about one finger pitch apart. Dummies
+have their gate, source and drain on vss or vdd and are dropped by LVS.
+
+The degeneration resistor lies under the pair, and the tap columns move out
+to clear it, so a long resistor widens the cell. The MIM capacitor sits over
+the pair on the centre line. Its top plate joins the s1 track on the left and
+its bottom plate the s2 track on the right, through via stacks placed clear of
+the plate by the kit's MIM rules (``mim_*`` in the kit's Magic rules).
+
+Four second-metal tracks run along the NMOS row (s1, d1, d2 and s2 from the
+bottom) and three along the PMOS row (p1, out and p2), so each drain track has
+one source neighbour. Each pair of tracks is widened to mirror images of each
+other, so both cross the same strips. The dummy on the axis gives the inner
+drain strips the same neighbours as the outer ones. Without it, the inner
+units face each other and d1 carried 7.8 % more wiring than d2.
+
+``layout/wiring KIT`` checks the built cell. It flattens the GDS, extracts it
+with coupling in Magic, adds up the capacitance on each net and fails when the
+larger of d1 and d2, or of p1 and p2, exceeds the smaller by more than 5 %.
+s1 and s2 are printed only, because the two plates of the MIM capacitor differ.
+With the committed sizes it gives:
+
+======  ===========  ===========  ===========
+kit     d1, d2 (fF)  p1, p2 (fF)  s1, s2 (fF)
+======  ===========  ===========  ===========
+sky130  9.64, 9.95   17.84, 18.07 13.78, 16.11
+sg13g2  12.12, 12.44 39.46, 39.77 37.86, 37.42
+======  ===========  ===========  ===========
+
+The SKY130 cell measures 45.3 x 19.1 um and the SG13G2 cell 208.7 x 18.9 um.
 
 The tracks run inside the narrowest finger of each row where they fit, which
 takes 2.8 um on SKY130 and 2.4 um on SG13G2 for the four NMOS tracks. With
 narrower fingers the tracks leave the row on the side away from the gate
 contacts, below the NMOS row and above the PMOS row, and the strips are
 extended to reach them. The generator stops with a message for an odd pair,
-a width or length off the 5 nm grid and a size that the kit's generator
-cannot draw, such as a gate under 0.13 um or an rppd under 0.5 um on
-SG13G2. ``layout/build.tcl`` takes another parameter file and output folder
+a tail or load of one finger, a width or length off the 5 nm grid, a gate
+shorter than the kit's sizing draws, more fingers than its ``max_fingers``,
+and a size that the kit's generator cannot draw, such as an rppd under
+0.5 um on SG13G2. ``layout/build.tcl`` takes another parameter file and output folder
 from ``GADSIZE_PARAMS`` and ``GADSIZE_OUT``.
 
 SG13G2
@@ -285,26 +316,36 @@ Folded variant
 A parameter file with ``set variant folded`` is drawn by the same generator.
 The pair drains go to the PMOS load nodes p1 and p2, and an NMOS sink under
 each NMOS cascode sets the current of the cascode branch. The sinks share
-vbn with the tails, so each sink is placed just outside its tail, mirrored
-about the centre line. The NMOS row then runs sink, tail, NMOS cascode, tap
-column, dummy and the ABBA pair on each side. The PMOS row, the resistor,
+vbn with the tails, so each sink is placed just outside the outer tail dummy,
+mirrored about the centre line. The PMOS row, the resistor, the capacitor,
 the gate channel and the guard ring are as in the cascoded cell.
 
 Across the pair the four second-metal tracks are p1, s1, s2 and p2 from the
 bottom, so the two drain tracks are not neighbours. Both drain tracks run
-the full width of the pair, which makes each cross the same strips, and each
-rises on third metal to the p track of its own side, over the PMOS cascode.
-When that riser would come too close to a resistor riser, it is moved
-toward the centre, or outward for a very short resistor. Beyond the tap
-columns, each side's d and output tracks use the bottom and top rows.
+the full width of the pair, and each rises on third metal to the p track of
+its own side at the first place near the centre line that keeps clear of the
+resistor's risers and the capacitor's via stacks. Beyond the tap columns,
+each side's d and output tracks use the bottom and top rows.
 
-The sized SG13G2 cell measures 157.6 x 18.3 um (2,896 um² in sign-off),
-mostly because its pair has 16 fingers at L = 1 um and each dummy is as wide
-as a pair unit, and its loads and PMOS cascodes have 22 and 19 fingers. Its
-drc, lvs and pex pass in ``signoff run signoff/if_biquad_sg13g2.toml``. In
-that extraction p1 and p2 carry 31.6 and 31.1 fF, s1 and s2 21.0 and 19.7 fF,
-d1 and d2 9.4 and 8.9 fF, and outp and outn 17.5 and 16.7 fF. A provisional
-folded set with a pair of 8 x 4 um at L = 1 um gave 68.5 x 18.3 um.
+The sized SG13G2 cell is wide mostly because its pair has 16 fingers at
+L = 1 um and each pair dummy is as wide as a pair unit, and its loads and
+PMOS cascodes have 22 and 19 fingers. Its drc, lvs and pex pass in
+``signoff run signoff/if_biquad_sg13g2.toml``.
+
+The redrawn cell was also built from copies of the parameter files with the
+sizes that the next sizing run may give, and each copy passed drc, lvs and pex
+in sign-off and the wiring check:
+
+======  ============  ==========  ====================  =============  ==========
+kit     rs (w x l)    cs          tails, loads          cell (um)      d1, d2 (fF)
+======  ============  ==========  ====================  =============  ==========
+sky130  1.41 x 18.9   5 x 5       4 and 8 fingers       55.5 x 19.8    10.43, 10.76
+sky130  1.41 x 17     2 x 2       5 and 7 fingers       58.8 x 19.8    9.97, 10.30
+sg13g2  2 x 40        14 x 14     13 and 22 fingers     208.7 x 19.9   12.11, 12.43
+sg13g2  1 x 20        5 x 5       13 and 22 fingers     208.7 x 18.9   12.12, 12.44
+======  ============  ==========  ====================  =============  ==========
+
+The earlier runs below predate the common-centroid tails and loads.
 
 Eleven more folded sets on SG13G2 passed drc, lvs and pex in sign-off. They
 covered cascode lengths of 0.13 to 2 um, pairs of 2 to 16 fingers, sinks of

@@ -138,6 +138,9 @@ namespace eval kit {
 
     # Widths and spaces in um, as for sky130. A via size is Magic's via
     # area, the 0.19 um cut with 5 nm of metal around it.
+    # mim_bottom is the metal of the MIM's bottom plate. The mim spaces run
+    # from the plate's edge to the via stacks of the bottom and top plates,
+    # and from the capacitor to other metal of the plate's level.
     variable magic_rules {
         via1_size      0.20
         via2_size      0.20

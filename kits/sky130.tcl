@@ -169,6 +169,9 @@ namespace eval kit {
     # with its minimum metal enclosure. Spaces between devices and to taps
     # keep a margin over the rule so that the generator needs no per-case
     # checks.
+    # mim_bottom is the metal of the MIM's bottom plate. The mim spaces run
+    # from the plate's edge to the via stacks of the bottom and top plates,
+    # and from the capacitor to other metal of the plate's level.
     variable magic_rules {
         via1_size      0.26
         via2_size      0.28
