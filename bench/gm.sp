@@ -1,35 +1,41 @@
-gm_cell bench: transconductance, its phase lag at 10 MHz, differential output conductance and supply current
+gm_cell bench: transconductance, its phase lag at 10 MHz, differential output conductance, supply and tail current, PMOS room
 
-* Both outputs are held at the common mode. Two servos that act at DC only
-* stand in for the bias block and the common-mode loop: one sets the current
-* per side drawn from vss, the other trims the load gate until the holding
-* sources carry no DC current. The common mode comes from a replica of the
-* pair device at the tail current with its source at an allowance, as the
-* block's reference will, and the cascode gates track it and the load gate.
+* The cell has its own supply, so that idd is the cell's current alone. Its
+* tails are mirrored from a fixed reference, the mirror's diode sitting
+* under a pair replica at the common mode so that its VDS matches the
+* tails'. The common mode is a pair replica at the tail current over an
+* allowance, and the PMOS cascode gate comes from load and cascode
+* replicas. A servo that acts at DC only stands in for the common-mode
+* loop: it trims the load gate until the sources that hold the outputs
+* carry no DC current.
 
 Vdd vdd 0 {vdd}
+Vbias vbias 0 {vdd}
 Vsense vssd 0 0
 
 * common-mode reference
-Irep 0 icm {gm_cell_itail}
+Irep vbias icm {gm_cell_itail}
 Vallow allow 0 {gm_cell_allowance}
-Xrep icm icm allow 0 gm_cell_replica
+Xrep icm icm allow 0 gm_cell_pair
 
+* tail mirror
+Itail vbias vbn {gm_cell_itail}
+Xmatch vbn icm mirror 0 gm_cell_pair
+Xmirror mirror vbn 0 0 gm_cell_tail
+
+* cascode gates
+Xrload top vcp vbias vbias gm_cell_replica_load
+Xrcascode vcp vcp top vbias gm_cell_replica_cascode
+Ircascode vcp 0 {gm_cell_ireplica}
+Vcn vcn icm {gm_cell_vcn_offset}
+
+* inputs and outputs
 Vid vid 0 0 ac 1
 Eip inp icm vid 0 0.5
 Ein inn icm vid 0 -0.5
-
 Eocm ocm 0 icm 0 1
 Vop outp ocm 0 ac 0
 Von outn ocm 0 ac 0
-
-Vcn vcn icm {gm_cell_vcn_offset}
-Vcp vcmc vcp {gm_cell_vcp_offset}
-
-* tail servo
-Btail xbn 0 V = max(0, min({vdd}, 0.6 + 1e6*({2*gm_cell_iside} - i(Vsense))))
-Rtail xbn vbn 1
-Ctail vbn 0 1
 
 * load servo
 Bload xcm 0 V = max(0, min({vdd}, {vdd} - 1.2 + 1e6*(i(Vop) + i(Von))))
@@ -38,10 +44,62 @@ Cload vcmc 0 1
 
 Xdut outp outn inp inn vbn vcn vcp vcmc vdd vssd gm_cell
 
+* probes of the pair, loads and PMOS cascodes, and Rs at 1 mV
+Xpair1 inp xdut.s1 xdut.d1 xdut.p1 gm_cell_pair_probe
+Xload1 vcmc vdd xdut.p1 gm_cell_load_probe
+Xload2 vcmc vdd xdut.p2 gm_cell_load_probe
+Xcascode1 vcp xdut.p1 outn vdd gm_cell_pcascode_probe
+Xcascode2 vcp xdut.p2 outp vdd gm_cell_pcascode_probe
+Vrs rs 0 1m
+Xrs rs 0 gm_cell_resistor
+
 .control
-op
-let idd = -1e3*i(Vdd)
+set n_sat = {$gm_cell_nmos_saturation_head}
+set n_sat_tail = {$gm_cell_nmos_saturation_tail}
+set p_sat = {$gm_cell_pmos_saturation_head}
+set p_sat_tail = {$gm_cell_pmos_saturation_tail}
+
+* Rest, then the outputs 150 mV apart one way and the other (step 0, 1
+* and 2). Each op makes a plot of its own, so the results are made first,
+* in the constant plot.
+let idd = 0
+let tail = 0
+let gm_pair = 0
+let gmb_pair = 0
+let rs_kohm = 0
+let pmos_rest = 0
+let pmos_swing = 1e9
+foreach step 0 1 2
+  let apart = 0.15*(2.5*$step - 1.5*$step*$step)
+  alter Vop dc = apart
+  let other = -apart
+  alter Von dc = other
+  op
+  let least = min(v(vdd) - v(xdut.p1) - abs({$p_sat}load1{$p_sat_tail}), v(vdd) - v(xdut.p2) - abs({$p_sat}load2{$p_sat_tail}))
+  let least = min(least, v(xdut.p1) - v(outn) - abs({$p_sat}cascode1{$p_sat_tail}))
+  let least = min(least, v(xdut.p2) - v(outp) - abs({$p_sat}cascode2{$p_sat_tail}))
+  if $step = 0
+    let idd = -1e3*i(Vdd)
+    let tail = 1e6*i(Vsense)/2
+    let gm_pair = 1e6*{$gm_cell_nmos_gm_head}pair1{$gm_cell_nmos_gm_tail}
+    let gmb_pair = 1e6*{$gm_cell_nmos_gmb_head}pair1{$gm_cell_nmos_gmb_tail}
+    let rs_kohm = -1e-6/i(Vrs)
+    let pmos_rest = 1e3*least
+  else
+    let pmos_swing = min(pmos_swing, 1e3*least)
+  end
+end
+alter Vop dc = 0
+alter Von dc = 0
+let tail_error = 100*abs(tail/(1e6*$gm_cell_iside) - 1)
 echo "idd_ma = $&idd"
+echo "tail_ua = $&tail"
+echo "tail_error_pct = $&tail_error"
+echo "pmos_rest_mv = $&pmos_rest"
+echo "pmos_swing_mv = $&pmos_swing"
+echo "pair_gm_us = $&gm_pair"
+echo "pair_gmb_us = $&gmb_pair"
+echo "rs_kohm = $&rs_kohm"
 
 ac lin 1 100k 100k
 let gm = 1e6*real(i(Vop))

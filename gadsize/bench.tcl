@@ -77,16 +77,66 @@ proc gadsize::parse_figures {output figures what} {
     return $found
 }
 
-# .param lines of the cell bench, named after the cell, and the replica of
-# the pair that sets the bench's common mode
+# The cell bench's include: its .param lines, the bias replicas (pair, tail,
+# and the fingers of load and PMOS cascode that set vcp), the resistor, and
+# probes. A probe is a device like one of the cell's, driven through
+# voltage-controlled sources with copies of that device's terminal
+# voltages, so that its operating point (VDSAT, gm) can be read on an
+# extracted netlist whose own devices are renumbered. The control block
+# gives the benches the kit's names of those operating-point vectors.
 proc gadsize::write_bench_params {kit cell outdir source} {
     variable params
+    set design $params($cell)
+    set bias [dict get $design bench]
+    set devices [dict get $design devices]
+    set load [dict get $devices load]
     set values {}
-    dict for {key value} [dict get $params($cell) bench] {
+    dict for {key value} $bias {
         lappend values ${cell}_$key=[number $value]
     }
-    set header "* $cell bench bias for $kit: written by bin/gadsize netlist $kit $cell from $source, do not edit"
-    set replica [list ".subckt ${cell}_replica d g s b" "XM1 d g s b [kit::line $cell pair]" ".ends"]
-    set text "$header\n.param [join $values { }]\n[join $replica \n]\n"
-    write_atomic [file join $outdir ${cell}_bench.spice] $text
+    if {[dict exists $bias replica_load]} {
+        lappend values ${cell}_ireplica=[number [expr {[dict get $bias iload] * \
+            [dict get $bias replica_load] / [dict get $load nf]}]]
+    }
+
+    set lines [list "* $cell bench bias for $kit: written by bin/gadsize netlist $kit $cell from $source, do not edit" \
+        ".param [join $values { }]"]
+    set replicas [list pair [dict get $devices pair] tail [dict get $devices tail]]
+    if {[dict exists $bias replica_load]} {
+        lappend replicas replica_load [dict replace $load nf [dict get $bias replica_load]] \
+            replica_cascode [dict replace [dict get $devices pcascode] nf [dict get $bias replica_cascode]]
+    }
+    foreach {name device} $replicas {
+        lappend lines ".subckt ${cell}_$name d g s b" "XM1 d g s b [kit::device_line $device]" ".ends"
+    }
+    lappend lines ".subckt ${cell}_resistor p m" "XR1 p m 0 [kit::device_line [dict get $devices rs]]" ".ends"
+
+    # probes
+    set drain [expr {[dict get $design variant] eq "folded" ? "p" : "d"}]
+    lappend lines ".subckt ${cell}_pair_probe g s d p" \
+        "Eg gate 0 g 0 1" "Es source 0 s 0 1" "Ed drain 0 $drain 0 1" \
+        "XM1 drain gate source 0 [kit::device_line [dict get $devices pair]]" ".ends"
+    lappend lines ".subckt ${cell}_load_probe g s d" \
+        "Eg gate 0 g 0 1" "Es source 0 s 0 1" "Ed drain 0 d 0 1" \
+        "XM1 drain gate source source [kit::device_line $load]" ".ends"
+    lappend lines ".subckt ${cell}_pcascode_probe g s d b" \
+        "Eg gate 0 g 0 1" "Es source 0 s 0 1" "Ed drain 0 d 0 1" "Eb bulk 0 b 0 1" \
+        "XM1 drain gate source bulk [kit::device_line [dict get $devices pcascode]]" ".ends"
+
+    # operating-point vectors of a probe X<name>: head, name, tail
+    lappend lines .control
+    dict for {key value} $bias {
+        lappend lines "set ${cell}_$key = [number $value]"
+    }
+    foreach type {nmos pmos} {
+        foreach {quantity column} {saturation vdsat_V gm gm_S gmb gmb_S} {
+            regexp {\$([a-z]+)} [dict get $::kit::lut_columns $column] -> parameter
+            set path [kit::lut_probe $type NAME.xm1 $parameter]
+            set at [string first NAME $path]
+            lappend lines "set ${cell}_${type}_${quantity}_head = \"[string range $path 0 [expr {$at - 1}]]\"" \
+                "set ${cell}_${type}_${quantity}_tail = \"[string range $path [expr {$at + 4}] end]\""
+        }
+    }
+    lappend lines .endc
+    write_atomic [file join $outdir ${cell}_bench.spice] [join $lines \n]\n
 }

@@ -775,7 +775,8 @@ proc gadsize::size::capacitance {kit corner device} {
 proc gadsize::size::capacitor_for {kit spec design} {
     lassign [dict get $::kit::sizing mim_side] smallest largest
     set aim [expr {[dict get $spec lag_max] / 2.0}]
-    set evaluations [evaluate_all $kit [dict remove $design devices cs] $spec]
+    dict set design devices [dict remove [dict get $design devices] cs]
+    set evaluations [evaluate_all $kit $design $spec]
     set low $smallest
     set high $largest
     if {[lag_middle $kit $spec $evaluations $high] > $aim} {

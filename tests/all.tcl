@@ -1,25 +1,23 @@
 # tcltest driver of gadsize: runs every tests/*.test and ends with "N passed, N failed"
 
 package require tcltest
-namespace import tcltest::*
+package require fileutil
 
 set here [file dirname [file normalize [info script]]]
-configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -singleproc 1
-file mkdir [configure -tmpdir]
+tcltest::configure -testdir $here -tmpdir [file join [file dirname $here] build tests] -singleproc 1
+file mkdir [tcltest::configure -tmpdir]
 
 # Cases listed in tests/misses are known failures: they are run and printed,
 # and do not fail the suite.
 set misses {}
 set path [file join $here misses]
 if {[file exists $path]} {
-    set file [open $path r]
-    foreach line [split [read $file] \n] {
+    foreach line [split [fileutil::cat $path] \n] {
         set line [string trim $line]
         if {$line ne "" && ![string match #* $line]} {
             lappend misses [lindex $line 0]
         }
     }
-    close $file
 }
 
 set failed_names {}
@@ -31,6 +29,10 @@ proc tcltest::test {name args} {
         lappend ::failed_names $name
     }
 }
+
+# The import comes after the wrapper, because an import made before the
+# rename would keep calling the unwrapped command.
+namespace import tcltest::*
 
 foreach file [lsort [glob -directory $here *.test]] {
     source $file
@@ -46,7 +48,7 @@ foreach name $failed_names {
         lappend unlisted $name
     }
 }
-cleanupTests
+tcltest::cleanupTests
 puts "$passed passed, $failed failed"
 if {[llength $unlisted] > 0} {
     puts "failed and not listed in tests/misses: [join $unlisted {, }]"

@@ -4,21 +4,23 @@ set cell gm_cell
 set variant cascode
 
 set devices {
-    tail      {type nmos w 4 l 1 nf 4}
-    load      {type pmos w 4 l 0.5 nf 8}
+    tail      {type nmos w 4 l 1 nf 5}
+    load      {type pmos w 4 l 0.5 nf 10}
     pcascode  {type pmos w 4 l 0.35 nf 13}
     pair      {type nmos w 4 l 0.35 nf 4}
     ncascode  {type nmos w 4 l 0.35 nf 1}
-    rs        {type rpoly w 0.69 l 8.64}
-    cs        {type mim w 3 l 3}
+    rs        {type rpoly w 1.41 l 18.7}
+    cs        {type mim w 2 l 2}
 }
 
 set bench {
-    allowance  0.297
-    vcn_offset 0.514
-    vcp_offset 0.207
+    allowance  0.29
+    vcn_offset 0.513
+    replica_load 7
+    replica_cascode 1
     iside      5e-05
     itail      5e-05
+    iload      5e-05
 }
 
 set target {

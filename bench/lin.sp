@@ -1,0 +1,86 @@
+gm_cell bench: HD3 of the output current at 200 mV peak differential and 1 MHz, and the differential input at which the pair leaves saturation
+
+* The bias is that of bench/gm.sp. HD3 is read from one period of the
+* differential output current, after one period of settling, by a discrete
+* Fourier sum over 1000 equal steps. The pair leaves saturation where the
+* VDS - VDSAT of either pair device, read on its probe, first falls below
+* zero in a DC sweep of the differential input from 0 to 1 V; a cell that
+* stays saturated over the sweep prints its end, 1000 mV.
+
+Vdd vdd 0 {vdd}
+Vbias vbias 0 {vdd}
+Vsense vssd 0 0
+
+* common-mode reference
+Irep vbias icm {gm_cell_itail}
+Vallow allow 0 {gm_cell_allowance}
+Xrep icm icm allow 0 gm_cell_pair
+
+* tail mirror
+Itail vbias vbn {gm_cell_itail}
+Xmatch vbn icm mirror 0 gm_cell_pair
+Xmirror mirror vbn 0 0 gm_cell_tail
+
+* cascode gates
+Xrload top vcp vbias vbias gm_cell_replica_load
+Xrcascode vcp vcp top vbias gm_cell_replica_cascode
+Ircascode vcp 0 {gm_cell_ireplica}
+Vcn vcn icm {gm_cell_vcn_offset}
+
+* inputs and outputs
+Vid vid 0 0 sin(0 0.2 1meg)
+Eip inp icm vid 0 0.5
+Ein inn icm vid 0 -0.5
+Eocm ocm 0 icm 0 1
+Vop outp ocm 0
+Von outn ocm 0
+
+* load servo, frozen over the transient by its 1 s time constant
+Bload xcm 0 V = max(0, min({vdd}, {vdd} - 1.2 + 1e6*(i(Vop) + i(Von))))
+Rload xcm vcmc 1
+Cload vcmc 0 1
+
+Xdut outp outn inp inn vbn vcn vcp vcmc vdd vssd gm_cell
+
+Xpair1 inp xdut.s1 xdut.d1 xdut.p1 gm_cell_pair_probe
+Xpair2 inn xdut.s2 xdut.d2 xdut.p2 gm_cell_pair_probe
+
+.options reltol=1e-5
+.control
+set n_sat = {$gm_cell_nmos_saturation_head}
+set n_sat_tail = {$gm_cell_nmos_saturation_tail}
+
+* HD3
+save i(Vop) i(Von)
+tran 1n 2u 1u
+linearize i(Vop) i(Von)
+let current = (i(Vop) - i(Von))/2
+let last = length(current) - 2
+let period = current[0,last]
+let t = time[0,last] - time[0]
+let w = 2*pi*1e6
+let first_re = mean(period*cos(w*t))
+let first_im = mean(period*sin(w*t))
+let third_re = mean(period*cos(3*w*t))
+let third_im = mean(period*sin(3*w*t))
+let hd3 = 20*log10(sqrt(third_re^2 + third_im^2)/sqrt(first_re^2 + first_im^2))
+echo "hd3_db = $&hd3"
+
+* saturation of the pair
+save all {$n_sat}pair1{$n_sat_tail} {$n_sat}pair2{$n_sat_tail}
+dc Vid 0 1 0.005
+let margin1 = v(xpair1.drain) - v(xpair1.source) - abs({$n_sat}pair1{$n_sat_tail})
+let margin2 = v(xpair2.drain) - v(xpair2.source) - abs({$n_sat}pair2{$n_sat_tail})
+let input = v(vid)
+let saturated = 1000
+let k = length(input) - 1
+while k >= 0
+  if (margin1[k] < 0) | (margin2[k] < 0)
+    let saturated = 1e3*input[k]
+  end
+  let k = k - 1
+end
+echo "sat_in_mv = $&saturated"
+.endc
+
+.end
