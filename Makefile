@@ -8,7 +8,7 @@ CELLS := gm_cell
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist lut size layout report views test signoff clean print-kits
+.PHONY: all netlist lut size layout wiring report views test signoff clean print-kits
 
 # tables and sizing of gm_cell, then its views and figures in ngspice
 all: size netlist layout report
@@ -22,6 +22,10 @@ layout: $(foreach cell,$(CELLS),build/layout/$(KIT)/$(cell).gds)
 
 build/layout/$(KIT)/%.gds: layout/%.tcl params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard layout/*.tcl gadsize/*.tcl)
 	GADSIZE_KIT=$(KIT) magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) layout/build.tcl </dev/null
+
+# d1 and d2, and p1 and p2, carry wiring within 5 % of each other
+wiring: layout
+	layout/wiring $(KIT)
 
 report: size netlist
 	cat build/params/$(KIT)/gm_cell.report

@@ -359,19 +359,45 @@ Cell bench
 ----------
 
 ``bench/gm.sp`` holds both outputs at the common mode and drives the inputs
-about the same common mode. The common mode comes from a replica of the pair
-device (``gm_cell_replica`` in ``netlist/KIT/gm_cell_bench.spice``, written
-by ``bin/gadsize netlist``) that carries the tail current with its source at
-an allowance above vss, so it follows the pair's VGS over the corners as the
-block's NMOS-replica reference will (design review R3). Two servos that act
-at DC only stand in for the bias block and the common-mode loop. One sets vbn
-so that the cell draws its current per side from vss (tails and, in the
-folded cell, sinks), the other sets the load gate so that the holding sources
-carry no DC current. Both are clamped between 0 V and VDD, because on SG13G2
-an unclamped tail servo settled at vbn = -404 V, where the tails' leakage
-carried the current. The NMOS cascode gate sits vcn_offset above the common
-mode and the PMOS cascode gate vcp_offset below the load gate. The bias
-values come from the ``bench`` entry of the parameter file.
+about the same common mode. Its bias is built from kit devices in
+``netlist/KIT/gm_cell_bench.spice``, which ``bin/gadsize netlist`` writes
+from the parameter file, and it draws from a supply of its own, so that
+``idd_ma`` is the cell's current alone.
+
+* The common mode is a pair replica carrying the tail current with its
+  source at an allowance above vss, so it follows the pair's VGS over the
+  corners as the block's NMOS-replica reference will (design review R3).
+* The tails are mirrored from a fixed 50 uA reference. The mirror's diode
+  sits under a second pair replica whose gate is at the common mode, so its
+  VDS is the tails' own and the mirror does not lose the 6 % of a plain one
+  (F8). A tail that draws more than it should now shows in ``idd_ma`` (F9).
+* The PMOS cascode gate comes from a replica of load and cascode (F5). A few
+  load fingers, with their gate on the diode node, sit over one or two
+  cascode fingers connected as a diode, and the pair carries the load's
+  current per finger. The load fingers then work in triode and the cascode
+  fingers at several times the cascode's density, so vcp sits low enough to
+  leave the loads their VDSAT and some room. gadsize picks the two finger
+  counts so that the loads at rest and the PMOS cascodes with the outputs
+  150 mV apart keep about the same margin.
+* The NMOS cascode gate sits ``vcn_offset`` above the common mode, 0.514 V on
+  SKY130, which keeps the pair saturated well past the 200 mV of planned
+  input swing (F4).
+* A servo that acts at DC only stands in for the common-mode loop. It sets
+  the load gate so that the holding sources carry no DC current, and it is
+  clamped between 0 V and VDD.
+
+The margins of devices inside the cell cannot be read from an extracted
+netlist, whose devices are renumbered. The bench therefore reads them on
+probes: devices sized like the cell's, driven through voltage-controlled
+sources with copies of the cell's own terminal voltages (``s1``, ``d1``,
+``p1`` and the ports), so that each probe sits at the operating point of the
+device it copies.
+
+``bench/lin.sp`` uses the same bias. It drives 200 mV peak differential at
+1 MHz and reads HD3 from one period of the differential output current by a
+discrete Fourier sum, after one period of settling. It then sweeps the
+differential input from 0 to 1 V and reports the input at which VDS - VDSAT
+of either pair device first falls below zero.
 
 .. list-table::
    :header-rows: 1
@@ -385,7 +411,21 @@ values come from the ``bench`` entry of the parameter file.
    * - gout_us
      - differential output conductance at 100 kHz
    * - idd_ma
-     - supply current, -i(vdd), a positive number
+     - supply current of the cell, -i(vdd)
+   * - tail_ua, tail_error_pct
+     - current per side from vss (tails, and in the folded cell sinks), and
+       its distance from the target in per cent
+   * - pmos_rest_mv, pmos_swing_mv
+     - least VDS - VDSAT of loads and PMOS cascodes at rest, and with the
+       outputs 150 mV apart each way
+   * - pair_gm_us, pair_gmb_us, rs_kohm
+     - the pair device's gm and gmb and the value of Rs, for the test that
+       compares Gm with (gm/2)/(1 + N)
+   * - hd3_db
+     - HD3 of the output current at 200 mV peak differential input
+   * - sat_in_mv
+     - differential input at which a pair device leaves saturation, or
+       1000 when none does over the sweep
 
 Results
 -------

@@ -90,22 +90,23 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     set bias [dict get $design bench]
     set devices [dict get $design devices]
     set load [dict get $devices load]
+    foreach key {allowance vcn_offset replica_load replica_cascode iside itail iload} {
+        if {![dict exists $bias $key]} {
+            error "gadsize: the bench entry of $source has no '$key'"
+        }
+    }
     set values {}
     dict for {key value} $bias {
         lappend values ${cell}_$key=[number $value]
     }
-    if {[dict exists $bias replica_load]} {
-        lappend values ${cell}_ireplica=[number [expr {[dict get $bias iload] * \
-            [dict get $bias replica_load] / [dict get $load nf]}]]
-    }
+    lappend values ${cell}_ireplica=[number [expr {[dict get $bias iload] * \
+        [dict get $bias replica_load] / [dict get $load nf]}]]
 
     set lines [list "* $cell bench bias for $kit: written by bin/gadsize netlist $kit $cell from $source, do not edit" \
         ".param [join $values { }]"]
-    set replicas [list pair [dict get $devices pair] tail [dict get $devices tail]]
-    if {[dict exists $bias replica_load]} {
-        lappend replicas replica_load [dict replace $load nf [dict get $bias replica_load]] \
-            replica_cascode [dict replace [dict get $devices pcascode] nf [dict get $bias replica_cascode]]
-    }
+    set replicas [list pair [dict get $devices pair] tail [dict get $devices tail] \
+        replica_load [dict replace $load nf [dict get $bias replica_load]] \
+        replica_cascode [dict replace [dict get $devices pcascode] nf [dict get $bias replica_cascode]]]
     foreach {name device} $replicas {
         lappend lines ".subckt ${cell}_$name d g s b" "XM1 d g s b [kit::device_line $device]" ".ends"
     }

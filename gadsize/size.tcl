@@ -397,6 +397,7 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
     }
     foreach role {load pcascode} {
         dict set room $role [expr {min([dict get $room $role], [margin_of [dict get $rest $role]])}]
+        dict set margins $role [expr {min([dict get $margins $role], [dict get $room $role])}]
     }
 
     set nodes [dict create vs $vs p [dict get $pcascode_op node] vcmc $vcmc vcp $vcp]
@@ -629,7 +630,8 @@ proc gadsize::size::balance {kit design spec {rounds 8}} {
 
 # The finger counts of the PMOS cascode's bias replica that balance the
 # least margin of the loads at rest against that of the PMOS cascodes with
-# the outputs apart by the output swing. A higher ratio of load to cascode
+# the outputs apart by the output swing, as far as the loads keep the stack
+# check's margin. A higher ratio of load to cascode
 # fingers lowers vcp, which gives the loads room and takes it from the
 # cascodes, so the balance is found by bisection on the ratio.
 proc gadsize::size::choose_replica {kit design spec evaluations} {
@@ -671,6 +673,31 @@ proc gadsize::size::choose_replica {kit design spec evaluations} {
         }
     }
     set best [expr {[tcl::mathfunc::min {*}$at_low] >= [tcl::mathfunc::min {*}$at_high] ? $low : $high}]
+
+    # The loads keep the stack check's margin and reserve first: where the
+    # balance leaves them less, the ratio rises to the least that gives it.
+    # The swing takes some of the loads' margin at rest (in the folded
+    # variant the PMOS cascode's current moves with the input), and that
+    # share is taken from the evaluations in hand.
+    set swing_share 0.0
+    foreach evaluation $evaluations {
+        set swing_share [expr {max($swing_share, [margin_of [dict get $evaluation rest load]] - \
+            [dict get $evaluation margins load])}]
+    }
+    set need [expr {[dict get $spec margin] + [dict get $spec reserve] + $swing_share}]
+    if {[lindex [pmos_balance $kit $design $spec $evaluations [lindex $choices $best]] 0] < $need} {
+        set low $best
+        set high [expr {[llength $choices] - 1}]
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[lindex [pmos_balance $kit $design $spec $evaluations [lindex $choices $middle]] 0] < $need} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        set best $high
+    }
     lassign [lindex $choices $best] ratio load cascode
     dict set design bench replica_load $load
     dict set design bench replica_cascode $cascode
@@ -1163,7 +1190,8 @@ proc gadsize::size::size {kit spec_path {tries 3}} {
         error "gadsize: kits/$kit.tcl has no sizing rules"
     }
 
-    # The swing is cut in steps of 20 mV. Where no candidate passes the
+    # The swing is cut in steps of 20 mV, and a cut swing stands for the
+    # output swing too. Where no candidate passes the
     # closed-form screen, the next try jumps by the screen's shortfall,
     # since a millivolt of peak swing costs about a millivolt of its slack.
     # A slack under -1 V means that no candidate reached the screen.
@@ -1173,8 +1201,10 @@ proc gadsize::size::size {kit spec_path {tries 3}} {
     set floor [dict get $spec swing_min]
     set swing $target
     set closed {}
+    set output_target [dict get $spec output_swing]
     while {$swing >= $floor - 1e-9} {
         dict set spec swing $swing
+        dict set spec output_swing [expr {$swing < $target - 1e-9 ? $swing : $output_target}]
         set slack 1.0
         lassign [size_at $kit $spec $tries] closed failed
         lappend reasons {*}[lmap reason $failed {format "%s at a swing of %g V" $reason $swing}]
@@ -1190,7 +1220,8 @@ proc gadsize::size::size {kit spec_path {tries 3}} {
     }
     lassign $closed design evaluations
     dict set design kit $kit
-    dict set design target [dict create gm_us [expr {1e6 * [dict get $spec gm]}] swing [dict get $spec swing]]
+    dict set design target [dict create gm_us [expr {1e6 * [dict get $spec gm]}] swing [dict get $spec swing] \
+        output_swing [dict get $spec output_swing]]
     dict set spec swing_target $target
     return [list $design $evaluations $spec]
 }

@@ -30,5 +30,5 @@ set frequency 10e6
 set lag_max 4e-3
 
 # peak differential output swing at which the loads and PMOS cascodes are
-# reported (150 mV per side)
+# checked (150 mV per side); where the swing is cut, the cut swing is used
 set output_swing 0.3

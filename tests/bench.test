@@ -26,33 +26,57 @@ test figures-twice "a figure printed twice fails" -body {
     error_of {gadsize::parse_figures "gm_us = 127\ngm_us = 128\n" {gm_us} test}
 } -result "gadsize: test printed gm_us twice"
 
-# R1: the simulated Gm of the sized cell against the hand-calculated target.
-# The ideal-biquad tests share gadsize's formula, so only this one can catch a
-# factor of 2 in it.
-proc gm_against_target {name params} {
+# R1: the simulated Gm of the sized cell against (gm/2)/(1 + N), with
+# N = (gm + gmb) Rs/2, from the pair's operating point and Rs in the same
+# run. The plan's first formula, gm/(1 + N), is twice that, and the same
+# comparison must reject it.
+proc gm_formula {name {scale 0.5}} {
     set out [scratch $name]
-    gadsize::netlist sky130 gm_cell $out $params
-    set figures [gadsize::bench sky130 gm_cell gm {gm_us gout_us idd_ma} netlist $out \
-        rundir [file join $out run]]
-    set target 126.0
-    set error [expr {abs([dict get $figures gm_us] / $target - 1.0)}]
-    if {$error > 0.05} {
-        return [format "Gm %.1f uS is %.0f %% from %g uS" [dict get $figures gm_us] [expr {100 * $error}] $target]
+    gadsize::netlist sky130 gm_cell $out
+    set figures [gadsize::bench sky130 gm_cell gm {gm_us pair_gm_us pair_gmb_us rs_kohm idd_ma} \
+        netlist $out rundir [file join $out run]]
+    dict with figures {
+        set expected [expr {$scale * $pair_gm_us / (1 + ($pair_gm_us + $pair_gmb_us) * $rs_kohm / 2e3)}]
     }
-    return ok
+    return [within_band [dict get $figures gm_us] $expected 0.05 "Gm"]
 }
 
-test gm-target-sky130 "gm_cell Gm at tt lies within 5 % of the hand-calculated 126 uS" -body {
-    gm_against_target gm-target-sky130 [file join $root params sky130 gm_cell.tcl]
-} -result ok
+test gm-formula-sky130 "gm_cell Gm at tt lies within 5 % of (gm/2)/(1 + N) from its own operating point" -body {
+    gm_formula gm-formula-sky130
+} -result ""
 
-test gm-target-r1 "a cell sized with the plan's first Gm formula fails the same test" -body {
-    gm_against_target gm-target-r1 [file join $cases params r1_formula.tcl]
-} -match glob -result "Gm * uS is * % from 126 uS"
+test gm-formula-r1 "the plan's first formula, gm/(1 + N), fails the same comparison" -body {
+    gm_formula gm-formula-r1 1.0
+} -match glob -result "Gm * is * % from *"
 
 test gm-supply-positive "the cell bench prints its supply current as a positive number" -body {
-    set out [file join $root build tests-work gm-target-sky130]
-    set figures [gadsize::parse_figures [read [set file [open [file join $out run run.out]]]][close $file] \
-        {idd_ma} bench]
+    set out [file join $root build tests-work gm-formula-sky130]
+    set figures [gadsize::parse_figures [fileutil::cat [file join $out run run.out]] {idd_ma} bench]
     expr {[dict get $figures idd_ma] > 0.09 && [dict get $figures idd_ma] < 0.11}
 } -result 1
+
+# the 5 % band of these comparisons at its edges, from above and from below
+foreach {ratio expected} {0.949 fails 0.951 passes 1.049 passes 1.051 fails} {
+    test band-$ratio "a value at $ratio of its reference $expected the 5 % band" -body {
+        set message [within_band [expr {126.0 * $ratio}] 126.0 0.05 "Gm"]
+        expr {$message eq "" ? "passes" : "fails"}
+    } -result $expected
+}
+
+test band-garbled "a reference that is not a number fails the band check" -body {
+    error_of {within_band 126.0 nan 0.05 "Gm"}
+} -match glob -result "*not a number*"
+
+# HD3 of bench/lin.sp on a stand-in cell with i = g1 v + g3 v^3 at 200 mV
+# peak: the third harmonic is g3 A^3/4 over a fundamental of
+# g1 A + 3 g3 A^3/4, which with g3 = -g1 is 0.01/0.97, or -39.74 dB.
+test hd3-cubic "the linearity bench reads HD3 of a known cubic within 0.1 dB" -body {
+    set out [scratch hd3-cubic]
+    file copy [file join $cases bench cubic_cell.spice] [file join $out gm_cell.spice]
+    gadsize::use_kit sky130
+    gadsize::load_params sky130 gm_cell
+    gadsize::write_bench_params sky130 gm_cell $out params/sky130/gm_cell.tcl
+    set figures [gadsize::bench sky130 gm_cell lin {hd3_db} netlist $out rundir [file join $out run]]
+    set expected [expr {20 * log10(0.01 / 0.97)}]
+    expr {abs([dict get $figures hd3_db] - $expected) < 0.1 ? "" : "HD3 [dict get $figures hd3_db] dB against $expected"}
+} -result ""

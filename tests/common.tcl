@@ -19,3 +19,18 @@ proc error_of {script} {
     }
     return "no error"
 }
+
+# Empty where value lies within a relative band of reference, else a line
+# that gives both
+proc within_band {value reference band what} {
+    foreach number [list $value $reference] {
+        if {![string is double -strict $number] || $number != $number} {
+            error "$what: '$number' is not a number"
+        }
+    }
+    set error [expr {abs($value / $reference - 1.0)}]
+    if {$error > $band} {
+        return [format "%s %.4g is %.1f %% from %.4g" $what $value [expr {100 * $error}] $reference]
+    }
+    return ""
+}

@@ -109,6 +109,7 @@ proc spec_of {kit} {
     set spec [gadsize::size::read_spec [file join $::root spec gm_cell.tcl]]
     set params [gadsize::read_params [file join $::root params $kit gm_cell.tcl]]
     dict set spec swing [dict get $params target swing]
+    dict set spec output_swing [dict get $params target output_swing]
     return $spec
 }
 

@@ -29,7 +29,8 @@ proc variant_design {variant pair_l} {
         dict set devices ncascode [gadsize::size::device_for $kit nmos 0.13 20 $current 0.2 0.3]
     }
     set design [dict create variant $variant devices $devices bench [dict create \
-        allowance 0.22 vcn_offset 0.2 vcp_offset 0.2 iside $current itail $current]]
+        allowance 0.22 vcn_offset 0.2 replica_load 1 replica_cascode 1 iside $current itail $current \
+        iload $current]]
     return [lindex [gadsize::size::complete_at $kit $spec $design 20] 0]
 }
 

@@ -10,5 +10,5 @@ set devices {
     rs       {type rpoly w 1.0  l 3.3}
     cs       {type mim   w 3    l 3}
 }
-set bench {allowance 0.3 vcn_offset 0.2 vcp_offset 0.25 iside 20e-6 itail 20e-6}
+set bench {allowance 0.3 vcn_offset 0.2 replica_load 2 replica_cascode 1 iside 20e-6 itail 20e-6 iload 20e-6}
 set target {gm_us 50}

@@ -10,5 +10,5 @@ set devices {
     rs       {type rpoly w 0.69 l 7.8}
     cs       {type mim w 3 l 3}
 }
-set bench {allowance 0.3 vcn_offset 0.25 vcp_offset 0.3 iside 50e-6 itail 50e-6}
+set bench {allowance 0.3 vcn_offset 0.25 replica_load 2 replica_cascode 1 iside 50e-6 itail 50e-6 iload 50e-6}
 set target {gm_us 126}
