@@ -1,9 +1,9 @@
 gm_cell bench: transconductance, its phase lag at 10 MHz, differential output conductance, supply and tail current, PMOS room
 
 * The cell has its own supply, so that idd is the cell's current alone. Its
-* tails are mirrored from a fixed reference, the mirror's diode sitting
-* under a pair replica at the common mode so that its VDS matches the
-* tails'. The common mode is a pair replica at the tail current over an
+* tails are mirrored from a fixed reference, with the mirror's VDS held at
+* the tails'. The tail current is read on the pair's probe, which carries
+* the pair's current at rest. The common mode is a pair replica at the tail current over an
 * allowance, and the PMOS cascode gate comes from load and cascode
 * replicas. A servo that acts at DC only stands in for the common-mode
 * loop: it trims the load gate until the sources that hold the outputs
@@ -18,10 +18,16 @@ Irep vbias icm {gm_cell_itail}
 Vallow allow 0 {gm_cell_allowance}
 Xrep icm icm allow 0 gm_cell_pair
 
-* tail mirror
-Itail vbias vbn {gm_cell_itail}
-Xmatch vbn icm mirror 0 gm_cell_pair
+* Tail mirror. An amplifier that acts at DC only holds the diode's drain at
+* the tails' VDS, which a pair replica at the common mode and the tail
+* current gives, because at 1.08 V a cascode over the diode has no room.
+Iref vbias mirror {gm_cell_itail}
 Xmirror mirror vbn 0 0 gm_cell_tail
+Xmatch vbias icm match 0 gm_cell_pair
+Imatch match 0 {gm_cell_itail}
+Bmatch xbn 0 V = max(0, min({vdd}, 0.5 + 1e3*(v(mirror) - v(match))))
+Rmatch xbn vbn 1
+Cmatch vbn 0 1
 
 * cascode gates
 Xrload top vcp vbias vbias gm_cell_replica_load
@@ -80,7 +86,7 @@ foreach step 0 1 2
   let least = min(least, v(xdut.p2) - v(outp) - abs({$p_sat}cascode2{$p_sat_tail}))
   if $step = 0
     let idd = -1e3*i(Vdd)
-    let tail = 1e6*i(Vsense)/2
+    let tail = 1e6*i(v.xpair1.vcurrent)
     let gm_pair = 1e6*{$gm_cell_nmos_gm_head}pair1{$gm_cell_nmos_gm_tail}
     let gmb_pair = 1e6*{$gm_cell_nmos_gmb_head}pair1{$gm_cell_nmos_gmb_tail}
     let rs_kohm = -1e-6/i(Vrs)
@@ -91,7 +97,7 @@ foreach step 0 1 2
 end
 alter Vop dc = 0
 alter Von dc = 0
-let tail_error = 100*abs(tail/(1e6*$gm_cell_iside) - 1)
+let tail_error = 100*abs(tail/(1e6*$gm_cell_itail) - 1)
 echo "idd_ma = $&idd"
 echo "tail_ua = $&tail"
 echo "tail_error_pct = $&tail_error"

@@ -16,10 +16,16 @@ Irep vbias icm {gm_cell_itail}
 Vallow allow 0 {gm_cell_allowance}
 Xrep icm icm allow 0 gm_cell_pair
 
-* tail mirror
-Itail vbias vbn {gm_cell_itail}
-Xmatch vbn icm mirror 0 gm_cell_pair
+* Tail mirror. An amplifier that acts at DC only holds the diode's drain at
+* the tails' VDS, which a pair replica at the common mode and the tail
+* current gives, because at 1.08 V a cascode over the diode has no room.
+Iref vbias mirror {gm_cell_itail}
 Xmirror mirror vbn 0 0 gm_cell_tail
+Xmatch vbias icm match 0 gm_cell_pair
+Imatch match 0 {gm_cell_itail}
+Bmatch xbn 0 V = max(0, min({vdd}, 0.5 + 1e3*(v(mirror) - v(match))))
+Rmatch xbn vbn 1
+Cmatch vbn 0 1
 
 * cascode gates
 Xrload top vcp vbias vbias gm_cell_replica_load
@@ -35,10 +41,14 @@ Eocm ocm 0 icm 0 1
 Vop outp ocm 0
 Von outn ocm 0
 
-* load servo, frozen over the transient by its 1 s time constant
+* Load servo. After the operating point the load gate is moved over to a
+* source at the servo's value, because the servo's loop stalls the
+* transient on SG13G2.
 Bload xcm 0 V = max(0, min({vdd}, {vdd} - 1.2 + 1e6*(i(Vop) + i(Von))))
 Rload xcm vcmc 1
 Cload vcmc 0 1
+Vhold hold 0 0
+Rhold hold vcmc 1e15
 
 Xdut outp outn inp inn vbn vcn vcp vcmc vdd vssd gm_cell
 
@@ -49,6 +59,13 @@ Xpair2 inn xdut.s2 xdut.d2 xdut.p2 gm_cell_pair_probe
 .control
 set n_sat = {$gm_cell_nmos_saturation_head}
 set n_sat_tail = {$gm_cell_nmos_saturation_tail}
+
+* load gate held at the servo's value
+op
+let gate = v(vcmc)
+alter Vhold dc = gate
+alter Rhold = 1
+alter Rload = 1e15
 
 * HD3
 save i(Vop) i(Von)

@@ -3,8 +3,8 @@ gm/ID tables
 
 gadsize sizes every transistor from tables of its operating point, made by
 ``gadsize lut KIT`` from ngspice DC sweeps of the kit's core NMOS and PMOS.
-One deck per device type and corner holds one finger of every table length at
-every VSB, each VSB group on its own body source, and sweeps VGS and VDS
+One deck per device type and corner holds a two-finger device of every table
+length at every VSB, each VSB group on its own body source, and sweeps VGS and VDS
 together in a nested DC sweep. Loading the model library is most of the cost
 of a run, so one deck covers all lengths and all VSB points, and a kit needs
 ten runs (two types at five corners). The NMOS deck also carries the
@@ -14,6 +14,13 @@ The corners are the five of the specification, read from the kit's copy of
 the locked limits: tt at 27 °C, ss_hot (85 °C), ff_cold (-40 °C), ss_cold
 (-40 °C) and ff_hot (85 °C). Each corner loads its own process and resistor
 corner, so on SKY130 ss_hot runs the ss transistors with the high resistors.
+
+The table stores the device's currents, conductances and capacitances over
+its finger count, so a row is one finger. Two fingers share their drain, as
+the fingers of every drawn device do, so the drain junction per finger is
+that of a shared strip. A single finger has a whole drain strip of its own,
+and on SG13G2 its table overstated the junction of a 22-finger load by about
+2.3 times, which made gadsize read the folded cell's lag 19 % high.
 
 Grids
 -----
@@ -35,8 +42,8 @@ written by the kit's ``kit::device_line``, as in the schematic netlists.
      - sky130
      - sg13g2
    * - devices
-     - nfet_01v8, pfet_01v8, W = 4 um, nf = 1
-     - sg13_lv_nmos, sg13_lv_pmos, w = 4 um, ng = 1
+     - nfet_01v8, pfet_01v8, W = 4 um per finger, nf = 2
+     - sg13_lv_nmos, sg13_lv_pmos, w = 4 um per finger, ng = 2
    * - L (um)
      - 0.35 0.5 0.75 1 1.5 2
      - 0.13 0.2 0.3 0.5 0.75 1 1.5 2

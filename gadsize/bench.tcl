@@ -115,7 +115,7 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     # probes
     set drain [expr {[dict get $design variant] eq "folded" ? "p" : "d"}]
     lappend lines ".subckt ${cell}_pair_probe g s d p" \
-        "Eg gate 0 g 0 1" "Es source 0 s 0 1" "Ed drain 0 $drain 0 1" \
+        "Eg gate 0 g 0 1" "Es source 0 s 0 1" "Ed copy 0 $drain 0 1" "Vcurrent copy drain 0" \
         "XM1 drain gate source 0 [kit::device_line [dict get $devices pair]]" ".ends"
     lappend lines ".subckt ${cell}_load_probe g s d" \
         "Eg gate 0 g 0 1" "Es source 0 s 0 1" "Ed drain 0 d 0 1" \

@@ -96,7 +96,7 @@ proc gadsize::lut::write_deck {run grids} {
         foreach l [dict get $grids l_um] {
             incr instance
             lappend lines "X$instance d g 0 b$body [kit::device_line [dict create type $type \
-                w [kit_setting lut_width] l $l nf 1]]"
+                w [kit_setting lut_width] l $l nf [kit_setting lut_fingers]]]"
             foreach parameter [kit_setting lut_parameters] {
                 lappend saves [kit::lut_probe $type $instance $parameter]
             }
@@ -224,10 +224,14 @@ proc gadsize::lut::write_tables {run grids out} {
         error "gadsize: lut_columns of kits/$::kit::name.tcl must give exactly $quantities"
     }
     set body {}
+    set fingers [kit_setting lut_fingers]
     foreach name $quantities {
         set formula [dict get $formulas $name]
         if {$type eq "pmos" && $name in {id_A vth_V vdsat_V}} {
             set formula "abs($formula)"
+        }
+        if {$name ni {vth_V vdsat_V}} {
+            set formula "($formula) / $fingers"
         }
         # adding 0.0 turns -0.0 into 0.0
         lappend body "\[expr {($formula) + 0.0}\]"
@@ -271,7 +275,8 @@ proc gadsize::lut::write_tables {run grids out} {
 
     # rows with L slowest and VDS fastest
     set lines [list "# type: $type" "# model: [dict get $::kit::models $type]" \
-        "# w_um: [gadsize::number [kit_setting lut_width]]" "# nf: 1"]
+        "# w_um: [gadsize::number [kit_setting lut_width]]" "# nf: [kit_setting lut_fingers]" \
+        "# per finger: every current, conductance and capacitance is the device's over nf"]
     if {$type eq "pmos"} {
         lappend lines "# polarity: magnitudes, vgs_V is VSG, vds_V is VSD, vsb_V is VBS, id_A flows from source to drain"
     }

@@ -412,10 +412,8 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
 # Gm, output conductance, non-dominant pole and lag of one side at rest. The
 # source sees 2/Rs and twice the capacitor across it (the middle of Rs is a
 # virtual ground for a differential signal), the tail and the pair's
-# source-side capacitance. The pair's drain
-# node carries its own drain capacitance and the source side of the cascode
-# that takes its current, whose drain capacitance stands in for its source
-# junction.
+# source-side capacitance. The pair's drain node carries its own drain
+# capacitance and the source side of the cascode that takes its current.
 proc gadsize::size::small_signal {variant rest rs frequency {across 0.0}} {
     foreach key {gm gmb gds cgs cgd cdd} {
         set $key [dict get $rest pair $key]
@@ -433,7 +431,7 @@ proc gadsize::size::small_signal {variant rest rs frequency {across 0.0}} {
             set ncascode [dict get $rest ncascode]
             set gc [expr {[dict get $ncascode gm] + [dict get $ncascode gmb] + [dict get $ncascode gds]}]
             set gnode [expr {$gc + 1.0 / $pair_r}]
-            set cd [expr {$cdd + [dict get $ncascode cgs] + [dict get $ncascode cdd]}]
+            set cd [expr {$cdd + [dict get $ncascode cgs] + [junction $ncascode]}]
             set down [stack_r $ncascode $pair_r]
             set up [stack_r $pcascode [expr {1.0 / [dict get $load gds]}]]
         }
@@ -441,7 +439,7 @@ proc gadsize::size::small_signal {variant rest rs frequency {across 0.0}} {
             set ncascode [dict get $rest ncascode]
             set gc [expr {[dict get $pcascode gm] + [dict get $pcascode gmb] + [dict get $pcascode gds]}]
             set gnode [expr {$gc + [dict get $load gds] + 1.0 / $pair_r}]
-            set cd [expr {$cdd + [dict get $load cdd] + [dict get $pcascode cgs] + [dict get $pcascode cdd]}]
+            set cd [expr {$cdd + [dict get $load cdd] + [dict get $pcascode cgs] + [junction $pcascode]}]
             set down [stack_r $ncascode [expr {1.0 / [dict get $rest sink gds]}]]
             set up [stack_r $pcascode [expr {1.0 / ([dict get $load gds] + 1.0 / $pair_r)}]]
         }
@@ -462,6 +460,13 @@ proc gadsize::size::small_signal {variant rest rs frequency {across 0.0}} {
     set pole [expr {$cd > 0 ? $gnode / (2 * acos(-1) * $cd) : 1e30}]
     return [dict create gm $low gout $gout lag $lag n [expr {$gm * $rs / 2.0}] pole $pole \
         share [expr {$gc / $gnode}]]
+}
+
+# Source junction of a cascode, taken as its drain's capacitance less the
+# drain-gate part, because the tables give the drain side only and the
+# source's overlap is already in cgs
+proc gadsize::size::junction {op} {
+    return [expr {max(0.0, [dict get $op cdd] - [dict get $op cgd])}]
 }
 
 # output resistance of a cascode device over a resistance below it

@@ -106,6 +106,7 @@ proc kit::spice_models {process {res typ}} {
 # the signs round. capbd is the drain junction.
 namespace eval kit {
     variable lut_width 4
+    variable lut_fingers 2
     variable lut_lengths {0.35 0.5 0.75 1 1.5 2}
     variable lut_step 0.025
     variable lut_vgs {{0 0.3 0.05} {0.3 1.5 0.025} {1.5 2 0.05}}

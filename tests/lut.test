@@ -22,7 +22,7 @@ proc off_grid {values points} {
     return 1
 }
 
-# Operating point of one device from its own ngspice deck, with the table's
+# Operating point of one device from its own ngspice deck, per finger and with the table's
 # sign conventions: id, gm and gds, PMOS as magnitudes.
 proc direct_op {kit type corner l vsb vgs vds} {
     gadsize::use_kit $kit
@@ -36,13 +36,14 @@ proc direct_op {kit type corner l vsb vgs vds} {
     } else {
         lappend lines "vg 0 g $vgs" "vd 0 d $vds" "vb b 0 $vsb"
     }
-    lappend lines "X1 d g 0 b [kit::device_line [dict create type $type w $::kit::lut_width l $l nf 1]]" \
+    set fingers $::kit::lut_fingers
+    lappend lines "X1 d g 0 b [kit::device_line [dict create type $type w $::kit::lut_width l $l nf $fingers]]" \
         .control op
     foreach column {id_A gm_S gds_S} {
         if {![regexp {^\$(\w+)$} [string trim [dict get $::kit::lut_columns $column]] -> parameter]} {
             error "the $column column of $kit is not a single op parameter"
         }
-        lappend lines "let [string tolower $column] = abs([kit::lut_probe $type 1 $parameter])"
+        lappend lines "let [string tolower $column] = abs([kit::lut_probe $type 1 $parameter]) / $fingers"
     }
     lappend lines "print id_a gm_s gds_s" .endc .end
     gadsize::write_atomic [file join $folder op.sp] [join $lines \n]\n

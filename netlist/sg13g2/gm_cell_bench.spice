@@ -1,5 +1,58 @@
 * gm_cell bench bias for sg13g2: written by bin/gadsize netlist sg13g2 gm_cell from params/sg13g2/gm_cell.tcl, do not edit
-.param gm_cell_allowance=0.24 gm_cell_vcn_offset=-0.03 gm_cell_vcp_offset=0.215 gm_cell_iside=7.69231e-05 gm_cell_itail=5e-05
-.subckt gm_cell_replica d g s b
+.param gm_cell_allowance=0.244 gm_cell_vcn_offset=-0.03 gm_cell_replica_load=17 gm_cell_replica_cascode=2 gm_cell_iside=7.72727e-05 gm_cell_itail=5e-05 gm_cell_iload=7.72727e-05 gm_cell_ireplica=5.97107e-05
+.subckt gm_cell_pair d g s b
 XM1 d g s b sg13_lv_nmos w=64u l=1u ng=16
 .ends
+.subckt gm_cell_tail d g s b
+XM1 d g s b sg13_lv_nmos w=44u l=1u ng=11
+.ends
+.subckt gm_cell_replica_load d g s b
+XM1 d g s b sg13_lv_pmos w=68u l=0.5u ng=17
+.ends
+.subckt gm_cell_replica_cascode d g s b
+XM1 d g s b sg13_lv_pmos w=8u l=0.3u ng=2
+.ends
+.subckt gm_cell_resistor p m
+XR1 p m 0 rppd w=1u l=20.41u b=0
+.ends
+.subckt gm_cell_pair_probe g s d p
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed copy 0 p 0 1
+Vcurrent copy drain 0
+XM1 drain gate source 0 sg13_lv_nmos w=64u l=1u ng=16
+.ends
+.subckt gm_cell_load_probe g s d
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed drain 0 d 0 1
+XM1 drain gate source source sg13_lv_pmos w=88u l=0.5u ng=22
+.ends
+.subckt gm_cell_pcascode_probe g s d b
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed drain 0 d 0 1
+Eb bulk 0 b 0 1
+XM1 drain gate source bulk sg13_lv_pmos w=76u l=0.3u ng=19
+.ends
+.control
+set gm_cell_allowance = 0.244
+set gm_cell_vcn_offset = -0.03
+set gm_cell_replica_load = 17
+set gm_cell_replica_cascode = 2
+set gm_cell_iside = 7.72727e-05
+set gm_cell_itail = 5e-05
+set gm_cell_iload = 7.72727e-05
+set gm_cell_nmos_saturation_head = "@n.x"
+set gm_cell_nmos_saturation_tail = ".xm1.nsg13_lv_nmos[vdss]"
+set gm_cell_nmos_gm_head = "@n.x"
+set gm_cell_nmos_gm_tail = ".xm1.nsg13_lv_nmos[gm]"
+set gm_cell_nmos_gmb_head = "@n.x"
+set gm_cell_nmos_gmb_tail = ".xm1.nsg13_lv_nmos[gmb]"
+set gm_cell_pmos_saturation_head = "@n.x"
+set gm_cell_pmos_saturation_tail = ".xm1.nsg13_lv_pmos[vdss]"
+set gm_cell_pmos_gm_head = "@n.x"
+set gm_cell_pmos_gm_tail = ".xm1.nsg13_lv_pmos[gm]"
+set gm_cell_pmos_gmb_head = "@n.x"
+set gm_cell_pmos_gmb_tail = ".xm1.nsg13_lv_pmos[gmb]"
+.endc

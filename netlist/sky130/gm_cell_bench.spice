@@ -1,5 +1,5 @@
 * gm_cell bench bias for sky130: written by bin/gadsize netlist sky130 gm_cell from params/sky130/gm_cell.tcl, do not edit
-.param gm_cell_allowance=0.278 gm_cell_vcn_offset=0.512 gm_cell_replica_load=9 gm_cell_replica_cascode=1 gm_cell_iside=5e-05 gm_cell_itail=5e-05 gm_cell_iload=5e-05 gm_cell_ireplica=3.46154e-05
+.param gm_cell_allowance=0.278 gm_cell_vcn_offset=0.513 gm_cell_replica_load=9 gm_cell_replica_cascode=1 gm_cell_iside=5e-05 gm_cell_itail=5e-05 gm_cell_iload=5e-05 gm_cell_ireplica=3.46154e-05
 .subckt gm_cell_pair d g s b
 XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.35 W=16 nf=4
 .ends
@@ -18,7 +18,8 @@ XR1 p m 0 sky130_fd_pr__res_high_po_1p41 L=18.68
 .subckt gm_cell_pair_probe g s d p
 Eg gate 0 g 0 1
 Es source 0 s 0 1
-Ed drain 0 d 0 1
+Ed copy 0 d 0 1
+Vcurrent copy drain 0
 XM1 drain gate source 0 sky130_fd_pr__nfet_01v8 L=0.35 W=16 nf=4
 .ends
 .subckt gm_cell_load_probe g s d
@@ -36,7 +37,7 @@ XM1 drain gate source bulk sky130_fd_pr__pfet_01v8 L=0.35 W=52 nf=13
 .ends
 .control
 set gm_cell_allowance = 0.278
-set gm_cell_vcn_offset = 0.512
+set gm_cell_vcn_offset = 0.513
 set gm_cell_replica_load = 9
 set gm_cell_replica_cascode = 1
 set gm_cell_iside = 5e-05

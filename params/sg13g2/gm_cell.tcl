@@ -4,25 +4,28 @@ set cell gm_cell
 set variant folded
 
 set devices {
-    tail      {type nmos w 4 l 1 nf 13}
+    tail      {type nmos w 4 l 1 nf 11}
     load      {type pmos w 4 l 0.5 nf 22}
     ncascode  {type nmos w 4 l 1 nf 9}
-    sink      {type nmos w 4 l 1 nf 7}
+    sink      {type nmos w 4 l 1 nf 6}
     pair      {type nmos w 4 l 1 nf 16}
     pcascode  {type pmos w 4 l 0.3 nf 19}
-    rs        {type rpoly w 1 l 20.59}
-    cs        {type mim w 9 l 9}
+    rs        {type rpoly w 1 l 20.41}
+    cs        {type mim w 9.42 l 9.42}
 }
 
 set bench {
-    allowance  0.24
+    allowance  0.244
     vcn_offset -0.03
-    vcp_offset 0.215
-    iside      7.69231e-05
+    replica_load 17
+    replica_cascode 2
+    iside      7.72727e-05
     itail      5e-05
+    iload      7.72727e-05
 }
 
 set target {
     gm_us 126
     swing 0.1
+    output_swing 0.1
 }

@@ -15,7 +15,7 @@ set devices {
 
 set bench {
     allowance  0.278
-    vcn_offset 0.512
+    vcn_offset 0.513
     replica_load 9
     replica_cascode 1
     iside      5e-05

@@ -18,7 +18,8 @@ XR1 p m 0 sky130_fd_pr__res_high_po_0p35 L=3.3
 .subckt gm_cell_pair_probe g s d p
 Eg gate 0 g 0 1
 Es source 0 s 0 1
-Ed drain 0 d 0 1
+Ed copy 0 d 0 1
+Vcurrent copy drain 0
 XM1 drain gate source 0 sky130_fd_pr__nfet_01v8 L=0.5 W=3 nf=2
 .ends
 .subckt gm_cell_load_probe g s d
