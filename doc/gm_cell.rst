@@ -71,11 +71,24 @@ Sizing
 targets in ``spec/gm_cell.tcl``: Gm = 126 uS (the plan's Gmf), 50 uA per
 tail, at most 1.1 uS of output conductance, 50 mV of VDS - VDSAT for every
 device at every corner at the peak of a 0.2 V differential swing on inputs and
-outputs together, and N = gm Rs/2 from 1.5 to 3. ``doc/gadsize.rst`` explains
-the method. The tool writes ``params/KIT/gm_cell.tcl``, which the schematic
-and the layout generator read, and ``params/KIT/gm_cell.report`` with every
-predicted figure beside its target. Both are generated and held equal to a
-fresh sizing by sign-off's rebuilt check.
+outputs together, and N = gm Rs/2 from 1.5 to 3. The loads and PMOS cascodes
+are also held to 50 mV with the outputs 150 mV apart each way, where the
+swing is not cut. ``doc/gadsize.rst`` explains the method. The tool writes
+``params/KIT/gm_cell.tcl``, which the schematic and the layout generator
+read, and ``params/KIT/gm_cell.report`` with every predicted figure beside
+its target. Both are generated and held equal to a fresh sizing by
+sign-off's rebuilt check.
+
+Two parts are new since the first review. The PMOS cascode gate comes from a
+replica of load and cascode (see Cell bench), and gadsize picks its finger
+counts from the tables at every corner. A MIM capacitor across Rs leads the
+phase of Gm by about ω Rs Cs N/(1 + N), and gadsize sizes it so that the
+middle of the predicted lag's spread over the corners sits at 2 mrad, half
+the 4 mrad budget. On SKY130 the smallest MIM the kit draws (2 x 2 um,
+9.2 fF) already leads a little too far, so that one is kept. On SG13G2 it is
+134.6 fF, which takes the folded cell's lag from about 31 mrad to 1 to
+3 mrad. Rs is drawn 1.41 um wide on SKY130 (it was 0.69 um), which halves the
+share of its contact heads in the mismatch of Gm (F6).
 
 .. list-table:: Devices as sized (W is the total width, every finger 4 um)
    :header-rows: 1
@@ -84,8 +97,8 @@ fresh sizing by sign-off's rebuilt check.
      - SKY130 W/L (um), fingers
      - SG13G2 W/L (um), fingers
    * - tail
-     - 16/1, 4
-     - 52/1, 13
+     - 24/1, 6
+     - 44/1, 11
    * - pair
      - 16/0.35, 4
      - 64/1, 16
@@ -94,22 +107,28 @@ fresh sizing by sign-off's rebuilt check.
      - 36/1, 9
    * - sink
      -
-     - 28/1, 7
+     - 24/1, 6
    * - pcascode
      - 52/0.35, 13
      - 76/0.3, 19
    * - load
-     - 32/0.5, 8
+     - 52/0.5, 13
      - 88/0.5, 22
    * - rs
-     - res_high_po_0p69, 8.64 um
-     - rppd 1 um wide, 20.59 um
+     - res_high_po_1p41, 18.68 um
+     - rppd 1 um wide, 20.45 um
+   * - cs
+     - MIM 2 x 2 um, 9.2 fF
+     - MIM 9.42 x 9.42 um, 134.6 fF
+   * - PMOS cascode bias replica
+     - 10 load fingers over 1 cascode finger
+     - 9 load fingers over 1 cascode finger
    * - swing
-     - 0.2 V
+     - 0.2 V, outputs checked at 0.3 V
      - 0.1 V, cut from 0.2 V
    * - supply current
      - 0.100 mA
-     - 0.154 mA
+     - 0.155 mA
 
 Every finger is drawn at the 4 um width of the tables, because narrower
 fingers of these kits carry several per cent less current per um (a 2.68 um

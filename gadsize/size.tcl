@@ -189,10 +189,11 @@ proc gadsize::size::vcp_replica {kit corner design vdd} {
     # their drain, a larger VDS lowers vcp and raises their current.
     set low 0.03
     set high [expr {0.5 * $vdd}]
+    set vgs [expr {0.5 * $vdd}]
     for {set k 0} {$k < 14} {incr k} {
         set vds [expr {($low + $high) / 2.0}]
         set vgs [dict get [device $kit pmos $corner [dict get $cascode l] [width $cascode] $current \
-            [expr {0.5 * $vdd}] [inside $kit pmos $corner $vds 1]] vgs]
+            $vgs [inside $kit pmos $corner $vds 1]] vgs]
         set vcp [expr {$vdd - $vds - $vgs}]
         if {$vcp < 0 || [current_of $kit pmos $corner $load [expr {$vdd - $vcp}] $vds 0] > $current} {
             set high $vds
@@ -202,7 +203,7 @@ proc gadsize::size::vcp_replica {kit corner design vdd} {
     }
     set vds [expr {($low + $high) / 2.0}]
     set vgs [dict get [device $kit pmos $corner [dict get $cascode l] [width $cascode] $current \
-        [expr {0.5 * $vdd}] [inside $kit pmos $corner $vds 1]] vgs]
+        $vgs [inside $kit pmos $corner $vds 1]] vgs]
     set memo($key) [expr {$vdd - $vds - $vgs}]
     return $memo($key)
 }

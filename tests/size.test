@@ -98,7 +98,9 @@ test size-budget-fails "a budget that cannot close fails with its reason and wri
 
 # The committed design just past and just inside the 50 mV limit: the NMOS
 # cascode gate is moved until the least margin of the pair, over every
-# corner, sits 1 mV either side of it.
+# corner, sits 1 mV either side of it. The memory of lookups rounds
+# voltages to 1 mV, so the margin moves in small steps and the gate is
+# found by bisection.
 proc design_of {kit} {
     set params [gadsize::read_params [file join $::root params $kit gm_cell.tcl]]
     return [dict remove $params kit cell target]
@@ -130,32 +132,48 @@ proc stack_at {kit goal} {
     set spec [spec_of $kit]
     set design [design_of $kit]
     set offset [dict get $design bench vcn_offset]
-    set margins {}
-    for {set k 0} {$k < 6} {incr k} {
-        dict set design bench vcn_offset $offset
+
+    # bracket the goal in 10 mV steps of the cascode gate, then bisect
+    set sign [expr {[dict get $design variant] eq "cascode" ? 1 : -1}]
+    set high $offset
+    set low [expr {$offset - $sign * 0.01}]
+    for {set k 0} {$k < 30} {incr k} {
+        dict set design bench vcn_offset $low
+        if {[pair_least $kit $design $spec] < $goal} {
+            break
+        }
+        set high $low
+        set low [expr {$low - $sign * 0.01}]
+    }
+    for {set k 0} {$k < 20} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        dict set design bench vcn_offset $middle
         set least [pair_least $kit $design $spec]
         if {abs($least - $goal) < 0.0003} {
             break
         }
-        set step [expr {($goal - $least) * 0.8}]
-        set offset [expr {$offset + ([dict get $design variant] eq "cascode" ? $step : -$step)}]
+        if {$least < $goal} {
+            set low $middle
+        } else {
+            set high $middle
+        }
     }
-    set evaluations [gadsize::size::evaluate_all $kit $design $spec]
-    foreach evaluation $evaluations {
+    set margins {}
+    foreach evaluation [gadsize::size::evaluate_all $kit $design $spec] {
         dict set margins [dict get $evaluation corner] [dict get $evaluation margins]
     }
     return [list [format %.4f $least] [error_of {gadsize::size::check_stack $margins 0.05}]]
 }
 
 foreach kit {sky130 sg13g2} {
-    test size-stack-design-past-$kit "the sized $kit cell with a stack margin of 49 mV fails" -body {
+    test size-stack-design-past-$kit "the sized $kit cell with its least stack margin just under 50 mV fails" -body {
         lassign [stack_at $kit 0.049] least message
-        expr {abs($least - 0.049) < 0.0005 && [string match "*under the 50 mV limit" $message]}
+        expr {$least < 0.05 && $least > 0.0475 && [string match "*under the 50 mV limit" $message]}
     } -result 1
 
-    test size-stack-design-inside-$kit "the sized $kit cell with a stack margin of 51 mV passes" -body {
+    test size-stack-design-inside-$kit "the sized $kit cell with its least stack margin just over 50 mV passes" -body {
         lassign [stack_at $kit 0.051] least message
-        expr {abs($least - 0.051) < 0.0005 && $message eq "no error"}
+        expr {$least >= 0.05 && $least < 0.0525 && $message eq "no error"}
     } -result 1
 }
 
@@ -186,22 +204,45 @@ foreach kit {sky130 sg13g2} {
 }
 
 # The lag and the supply current are compared at tt only, to catch a factor
-# of 2 or a sign: the lag within 30 %, the current within 2 %.
+# of 2 or a sign. The lag of the committed cell is a small remainder once
+# the capacitor across Rs has led most of it away, so the model is held
+# twice: with the smallest capacitor the kit draws, where the lag is mostly
+# the cell's own, within 30 %, and as committed within 1 mrad. The supply
+# current must agree within 2 %.
+proc lag_against_bench {kit design name} {
+    set spec [spec_of $kit]
+    set predicted [gadsize::size::evaluate $kit $design tt $spec]
+    set out [scratch $name]
+    set params [file join $out gm_cell.tcl]
+    gadsize::write_atomic $params [gadsize::size::params_text [dict merge $design \
+        [dict create kit $kit target [dict create gm_us 126 swing [dict get $spec swing] \
+            output_swing [dict get $spec output_swing]]]] test]
+    gadsize::netlist $kit gm_cell $out $params
+    set simulated [gadsize::bench $kit gm_cell gm {gm_lag_mrad idd_ma} netlist $out \
+        rundir [file join $out run]]
+    return [list [expr {1e3 * [dict get $predicted lag]}] [dict get $simulated gm_lag_mrad] \
+        [expr {1e3 * [dict get $predicted idd]}] [dict get $simulated idd_ma]]
+}
+
 foreach kit {sky130 sg13g2} {
-    test size-lag-$kit "the $kit cell's lag and supply current at tt agree with ngspice" -body {
+    test size-lag-small-$kit "the $kit cell's lag with the smallest capacitor agrees with ngspice within 30 %" -body {
         gadsize::use_kit $kit
-        set spec [spec_of $kit]
-        set predicted [gadsize::size::evaluate $kit [design_of $kit] tt $spec]
-        set run [file join $root build tests-work size-bench-$kit-tt run run.out]
-        set simulated [gadsize::parse_figures [read_text $run] {gm_lag_mrad idd_ma} bench]
-        set lag [expr {1e3 * [dict get $predicted lag]}]
-        set idd [expr {1e3 * [dict get $predicted idd]}]
+        set design [design_of $kit]
+        set side [lindex [dict get $::kit::sizing mim_side] 0]
+        dict set design devices cs [dict create type mim w $side l $side]
+        lassign [lag_against_bench $kit $design size-lag-small-$kit] predicted simulated
+        expr {abs($simulated / $predicted - 1) <= 0.3 ? "" : "lag simulated $simulated mrad, predicted $predicted"}
+    } -result ""
+
+    test size-lag-$kit "the $kit cell's lag as sized agrees with ngspice within 1 mrad, its supply within 2 %" -body {
+        gadsize::use_kit $kit
+        lassign [lag_against_bench $kit [design_of $kit] size-lag-$kit] lag simulated_lag idd simulated_idd
         set errors {}
-        if {abs([dict get $simulated gm_lag_mrad] / $lag - 1) > 0.3} {
-            lappend errors [format "lag simulated %.3g mrad, predicted %.3g" [dict get $simulated gm_lag_mrad] $lag]
+        if {abs($simulated_lag - $lag) > 1.0} {
+            lappend errors [format "lag simulated %.3g mrad, predicted %.3g" $simulated_lag $lag]
         }
-        if {abs([dict get $simulated idd_ma] / $idd - 1) > 0.02} {
-            lappend errors [format "supply simulated %.4g mA, predicted %.4g" [dict get $simulated idd_ma] $idd]
+        if {abs($simulated_idd / $idd - 1) > 0.02} {
+            lappend errors [format "supply simulated %.4g mA, predicted %.4g" $simulated_idd $idd]
         }
         join $errors "; "
     } -result ""

@@ -13,6 +13,6 @@ XMC2 outp vcn d2 vss sg13_lv_nmos w=36u l=1u ng=9
 XM2 p2 inn s2 vss sg13_lv_nmos w=64u l=1u ng=16
 XMT2 s2 vbn vss vss sg13_lv_nmos w=44u l=1u ng=11
 XMS2 d2 vbn vss vss sg13_lv_nmos w=24u l=1u ng=6
-XRS s1 s2 vss rppd w=1u l=20.41u b=0
+XRS s1 s2 vss rppd w=1u l=20.45u b=0
 XCS s1 s2 cap_cmim w=9.42u l=9.42u
 .ends

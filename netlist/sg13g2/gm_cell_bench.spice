@@ -1,5 +1,5 @@
 * gm_cell bench bias for sg13g2: written by bin/gadsize netlist sg13g2 gm_cell from params/sg13g2/gm_cell.tcl, do not edit
-.param gm_cell_allowance=0.244 gm_cell_vcn_offset=-0.03 gm_cell_replica_load=17 gm_cell_replica_cascode=2 gm_cell_iside=7.72727e-05 gm_cell_itail=5e-05 gm_cell_iload=7.72727e-05 gm_cell_ireplica=5.97107e-05
+.param gm_cell_allowance=0.243 gm_cell_vcn_offset=-0.03 gm_cell_replica_load=9 gm_cell_replica_cascode=1 gm_cell_iside=7.72727e-05 gm_cell_itail=5e-05 gm_cell_iload=7.72727e-05 gm_cell_ireplica=3.16116e-05
 .subckt gm_cell_pair d g s b
 XM1 d g s b sg13_lv_nmos w=64u l=1u ng=16
 .ends
@@ -7,13 +7,13 @@ XM1 d g s b sg13_lv_nmos w=64u l=1u ng=16
 XM1 d g s b sg13_lv_nmos w=44u l=1u ng=11
 .ends
 .subckt gm_cell_replica_load d g s b
-XM1 d g s b sg13_lv_pmos w=68u l=0.5u ng=17
+XM1 d g s b sg13_lv_pmos w=36u l=0.5u ng=9
 .ends
 .subckt gm_cell_replica_cascode d g s b
-XM1 d g s b sg13_lv_pmos w=8u l=0.3u ng=2
+XM1 d g s b sg13_lv_pmos w=4u l=0.3u ng=1
 .ends
 .subckt gm_cell_resistor p m
-XR1 p m 0 rppd w=1u l=20.41u b=0
+XR1 p m 0 rppd w=1u l=20.45u b=0
 .ends
 .subckt gm_cell_pair_probe g s d p
 Eg gate 0 g 0 1
@@ -36,10 +36,10 @@ Eb bulk 0 b 0 1
 XM1 drain gate source bulk sg13_lv_pmos w=76u l=0.3u ng=19
 .ends
 .control
-set gm_cell_allowance = 0.244
+set gm_cell_allowance = 0.243
 set gm_cell_vcn_offset = -0.03
-set gm_cell_replica_load = 17
-set gm_cell_replica_cascode = 2
+set gm_cell_replica_load = 9
+set gm_cell_replica_cascode = 1
 set gm_cell_iside = 7.72727e-05
 set gm_cell_itail = 5e-05
 set gm_cell_iload = 7.72727e-05

@@ -1,5 +1,5 @@
 * gm_cell bench bias for sky130: written by bin/gadsize netlist sky130 gm_cell from params/sky130/gm_cell.tcl, do not edit
-.param gm_cell_allowance=0.278 gm_cell_vcn_offset=0.513 gm_cell_replica_load=9 gm_cell_replica_cascode=1 gm_cell_iside=5e-05 gm_cell_itail=5e-05 gm_cell_iload=5e-05 gm_cell_ireplica=3.46154e-05
+.param gm_cell_allowance=0.278 gm_cell_vcn_offset=0.512 gm_cell_replica_load=10 gm_cell_replica_cascode=1 gm_cell_iside=5e-05 gm_cell_itail=5e-05 gm_cell_iload=5e-05 gm_cell_ireplica=3.84615e-05
 .subckt gm_cell_pair d g s b
 XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.35 W=16 nf=4
 .ends
@@ -7,7 +7,7 @@ XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.35 W=16 nf=4
 XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=24 nf=6
 .ends
 .subckt gm_cell_replica_load d g s b
-XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.5 W=36 nf=9
+XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=10
 .ends
 .subckt gm_cell_replica_cascode d g s b
 XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=1
@@ -37,8 +37,8 @@ XM1 drain gate source bulk sky130_fd_pr__pfet_01v8 L=0.35 W=52 nf=13
 .ends
 .control
 set gm_cell_allowance = 0.278
-set gm_cell_vcn_offset = 0.513
-set gm_cell_replica_load = 9
+set gm_cell_vcn_offset = 0.512
+set gm_cell_replica_load = 10
 set gm_cell_replica_cascode = 1
 set gm_cell_iside = 5e-05
 set gm_cell_itail = 5e-05

@@ -10,15 +10,15 @@ set devices {
     sink      {type nmos w 4 l 1 nf 6}
     pair      {type nmos w 4 l 1 nf 16}
     pcascode  {type pmos w 4 l 0.3 nf 19}
-    rs        {type rpoly w 1 l 20.41}
+    rs        {type rpoly w 1 l 20.45}
     cs        {type mim w 9.42 l 9.42}
 }
 
 set bench {
-    allowance  0.244
+    allowance  0.243
     vcn_offset -0.03
-    replica_load 17
-    replica_cascode 2
+    replica_load 9
+    replica_cascode 1
     iside      7.72727e-05
     itail      5e-05
     iload      7.72727e-05

@@ -15,8 +15,8 @@ set devices {
 
 set bench {
     allowance  0.278
-    vcn_offset 0.513
-    replica_load 9
+    vcn_offset 0.512
+    replica_load 10
     replica_cascode 1
     iside      5e-05
     itail      5e-05

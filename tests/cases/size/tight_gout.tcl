@@ -25,3 +25,6 @@ set fold 2
 # enforced, because the capacitor across Rs that closes it is not sized yet
 set frequency 10e6
 set lag_max 4e-3
+
+# peak differential output swing of the PMOS check
+set output_swing 0.3

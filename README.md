@@ -19,7 +19,7 @@ gets the cascoded variant, and SG13G2 the folded variant at a reduced swing
 | gm/ID tables | `gadsize lut` sweeps NMOS, PMOS and the poly resistor in ngspice at every corner of both kits |
 | sizing | `gadsize size` sizes gm_cell for Gm = 126 uS and writes `params/KIT/gm_cell.tcl` with its report |
 | gm_cell views | netlist, Magic layout, DRC, LVS and parasitic extraction on both kits |
-| cell bench | `gadsize bench` runs `bench/gm.sp` on the netlist and prints Gm, its phase lag, gout and the supply current |
+| cell benches | `gadsize bench` runs `bench/gm.sp` (Gm, its phase lag, gout, supply and tail current, PMOS margins) and `bench/lin.sp` (HD3 at 200 mV, the input at which the pair leaves saturation) on the netlist; sign-off runs both on the extracted cell at every corner |
 
 Still to come, in this order: the tuned cells and the capacitor bank, the
 common-mode loops, the reference and bias, the filter and its benches, the
@@ -69,7 +69,7 @@ line is SIGNOFF PASS is signed off. Every row not yet met is listed in
 | `params/KIT/` | cell sizes and sizing reports, the single source of schematic and layout |
 | `xschem/` | device symbols, cell schematics and `xschemrc` |
 | `netlist/KIT/` | committed netlists, written by `make views` |
-| `layout/` | the Magic layout generator |
+| `layout/` | the Magic layout generator and the wiring balance check |
 | `bench/` | ngspice benches |
 | `signoff/` | sign-off configurations, locked limits, pending list |
 | `tests/` | tcltest suites and their cases |
