@@ -205,69 +205,80 @@ Findings of the review of the first cell
      - major
      - gadsize sizes the bank from the kits' R and C spreads at every corner.
      - Not covered yet. Comes with the capacitor bank and the biquad step of
-       gadsize.
+       gadsize, whose test needs a corner at code 0 or 31 to fail. The kits
+       now carry their MIM densities per corner, which that step will use.
    * - F2
      - A cascoded SG13G2 cell has its cascode in triode at ff_hot, and its
        output conductance spoils Q and gain there and at ss_hot.
      - critical
      - The variants are judged at ff_hot, ss_hot and ss_cold.
      - ``doc/studies/sg13g2_variants.tcl`` at those three corners (see
-       ``doc/gm_cell.rst``): the cascoded cell keeps -24 to -70 mV and the
-       cell without NMOS cascode 12 to 21 mV of margin at 0.1 V of swing,
-       the folded cell 61 mV. The folded cell's output conductance is at
-       most 0.737 uS at every corner on the extracted cell. Its lag of 26
-       to 38 mrad is far over budget, so it is not yet fit for Gmf1 and
-       Gmf2.
+       ``doc/gm_cell.rst``). The folded cell's output conductance is at
+       most 0.734 uS at every corner on the extracted cell (row
+       gm_cell_gout, 0.625 uS at ss_hot and 0.567 uS at ff_hot). q_bw and
+       gain_max at ff_hot and ss_hot come with the filter.
    * - F3
      - The lag of gm_cell is 4.8 to 6.9 mrad against 4 mrad.
      - major
-     - A capacitor across Rs, sized by gadsize.
-     - Partly. gadsize's sizing of the SKY130 cell (pair at 0.35 um, a
-       one-finger NMOS cascode) brings the extracted lag to 3.3 to 3.98 mrad
-       at every corner without that capacitor (stretch row gm_cell_lag).
-       SG13G2 is at 26 to 38 mrad. The capacitor and the binding row come
-       with the repairs of the first cell.
+     - A MIM capacitor across Rs, sized by gadsize with its predicted lag in
+       the report.
+     - Row gm_cell_lag (binding, at most 4 mrad) on the extracted cell:
+       -0.9 to 0.9 mrad on SKY130 (the kit's smallest MIM, 9.2 fF) and
+       -0.2 to 1.8 mrad on SG13G2 (134.6 fF, from 26 to 38 mrad before).
+       ``tests/size.test`` size-lag-KIT holds the model within 1 mrad of
+       ngspice as sized, and size-lag-small-KIT within 30 % with the
+       smallest capacitor.
    * - F4
      - The pair leaves saturation at 160 mV of input, and HD3 is -29.5 dB at
        300 mV.
      - major
-     - The NMOS cascode gate about 0.45 V above the common mode, and the
-       budget's spare current spent on Gmf linearity.
-     - Partly. gadsize checks every device at the peak of the swing, and the
-       sized SKY130 cell has its NMOS cascode gate 0.514 V above the common
-       mode. HD3 and the input at which the pair leaves saturation come
-       with the repairs of the first cell.
+     - The NMOS cascode gate about 0.45 V above the common mode (0.51 V in
+       the sized SKY130 cell), and the budget's spare current spent on Gmf
+       linearity.
+     - ``bench/lin.sp`` and rows gm_cell_hd3 (at most -40 dB at 200 mV) and
+       gm_cell_sat_in (at least 200 mV). SKY130 meets both at every corner
+       (-41.1 dB and 395 mV at worst). SG13G2 misses HD3 at ff_cold and
+       ss_cold (-34.8 dB), listed in ``signoff/pending``. The HD3 reading is
+       held against a cubic stand-in by ``tests/bench.test`` hd3-cubic. The
+       dr bench comes with the filter.
    * - F5
      - The PMOS gates have almost no room at 1.62 V and -40 C.
      - major
      - A replica bias for the PMOS cascode gate, and the stack check on the
        output swing.
-     - Partly. gadsize's stack check includes the output swing at every
-       corner (least PMOS margin 66 mV, the cascode at ss_cold on SKY130).
-       The replica bias and its margins in ngspice come with the repairs of
-       the first cell.
+     - ``bench/gm.sp`` biases the cascode from load and cascode replicas and
+       reads the margins on probes. Rows gm_cell_pmos_rest and
+       gm_cell_pmos_swing (at least 50 mV): SKY130 keeps 73.8 and 71.2 mV
+       at worst. SG13G2 keeps 69.0 mV at rest but misses with the outputs
+       150 mV apart (-10.6 mV at ss_hot), listed in ``signoff/pending``.
+       gadsize checks the loads and PMOS cascodes at the output swing.
    * - F6
      - Resistor mismatch leaves Q(16) only just inside its window over 30
        samples.
      - major
      - Rs at 1.41 um or from series units, and the tuned segments sized for
        a positive MSB step at 3 sigma.
-     - Not covered yet. Comes with the repairs of the first cell and the
-       tuned cells.
+     - Rs is 1.41 um wide on SKY130. Row gm_cell_gm_sigma (30 samples at tt,
+       sigma/mean at most 0.6 %, derived in ``doc/gm_cell.rst``): 0.44 % on
+       SKY130 and 0.31 % on SG13G2. The MSB step comes with the tuned cells.
    * - F7
      - Loads and tails are 22 um apart without dummies.
      - minor
      - Loads and tails in common centroid with dummies.
-     - Not covered yet. Comes with the repairs of the first cell.
+     - LVS and extraction of the redrawn cell on both kits, and
+       ``layout/wiring``, which fails when d1 and d2 (or p1 and p2) differ by
+       more than 5 % (3.3 % on d1 and d2 of SKY130, 0.8 % on p1 and p2 of SG13G2, whose pair drains they are). The offset over 30 samples
+       comes with the op bench.
    * - F8
      - A plain tail mirror gives 94 uA where 100 uA is meant.
      - minor
      - A VDS-matched replica in the bias block.
-     - Not covered yet. Comes with the bias block.
+     - The cell bench mirrors its tails with the diode held at the tails'
+       VDS. Row gm_cell_tail (within 2 %): 1.3 % at worst on SKY130 and 0.5 %
+       on SG13G2. The bias block's own mirror comes with the bias issue.
    * - F9
      - The cell bench's supply current is its own set point.
      - minor
      - A mirror at a fixed reference current in the cell bench.
-     - Not covered yet. The bench still sets the current per side with a
-       servo, so gm_cell_idd measures the set point (0.100 and 0.155 mA).
-
+     - The tails are mirrored from a fixed 50 uA, so gm_cell_idd measures the
+       cell: 0.098 to 0.101 mA on SKY130 and 0.153 mA on SG13G2.

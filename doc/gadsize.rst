@@ -33,8 +33,14 @@ Model of the cell
 The model follows the cell bench, so that ngspice can check it. The common
 mode is a diode-connected replica of the pair at the tail current with its
 source at an allowance, the outputs are held at the common mode, the NMOS
-cascode gate sits vcn_offset above it, and the load gate is set so that the
-loads carry their current, with the PMOS cascode gate vcp_offset below it.
+cascode gate sits vcn_offset above it, the load gate is set so that the
+loads carry their current, and the PMOS cascode gate vcp comes from the bias
+replica. The replica is replica_load fingers of the load, their gate on the
+diode node, over replica_cascode fingers of the PMOS cascode connected as a
+diode, carrying the load's current per finger. The model solves it by
+bisection on the VDS of the load fingers, which work in triode: the
+cascode's VSG at that VDS gives vcp, and vcp must let the load fingers carry
+their current.
 At each corner of the specification the model solves the rest point by fixed
 point: the pair's source follows its VGS with the body effect, the NMOS
 cascode's source follows its gate, and the PMOS node between load and
@@ -43,15 +49,19 @@ share vbn and split the current per side by their VDS.
 
 Every device operating point comes from ``gadsize::lut::op`` at the device's
 own current per um, VDS and VSB, for one finger of the table width, scaled by
-the finger count. A device that cannot carry its current at any VGS of the
+the finger count. The tables are made from two-finger devices with a shared
+drain, so a finger's drain junction is that of a drawn device. A device that cannot carry its current at any VGS of the
 table, which happens while the bias search squeezes it into triode, is given
 the top of the VGS axis and a VDSAT of 1 V, so its margin reads about -1 V.
 
 The small-signal figures are worked out at rest.
 
-* Gm solves the source node with 2/Rs to ground (the middle of Rs is a
-  virtual ground for a differential signal), the tail's gds, the pair's gds,
-  gmb and cgs, and the source-side capacitance. The pair's drain current,
+* Gm solves the source node with 2/Rs and twice the MIM capacitor across Rs
+  to ground (the middle of Rs is a virtual ground for a differential
+  signal), the tail's gds, the pair's gds, gmb and cgs, and the source-side
+  capacitance. The source side of the cascode that takes the pair's drain
+  current is its cgs and its junction, taken as its drain capacitance less
+  the drain-gate part. The pair's drain current,
   less its gate-drain current, is then shared at the drain node between the
   device that takes it (the NMOS cascode, or in the folded cell the PMOS
   cascode) and the rest of the node's conductance and capacitance. At low
@@ -67,8 +77,10 @@ The small-signal figures are worked out at rest.
 Each corner is checked at rest and at four peaks of the swing: the inputs
 and the outputs each up or down by half the peak differential swing, with the
 pair current moved by Gm times the swing and, in the folded cell, the PMOS
-cascode current moved the other way. The margin of a device is the least
-VDS - VDSAT over these five points.
+cascode current moved the other way. The loads and PMOS cascodes are also
+checked with the outputs apart by the spec's output_swing (150 mV each way),
+or by the swing where that has been cut. The margin of a device is the least
+VDS - VDSAT over these points.
 
 Search
 ------
@@ -92,9 +104,15 @@ The search first lists candidates and then completes them in order.
    corner, found by halving the grid, because their noise and mismatch fall
    with gm/ID. Each step sets the bias for the largest least margin: the
    NMOS cascode gate shares the room of the devices above and below its
-   source, the PMOS cascode gate that of the loads and their cascodes, and
-   the allowance that of the tails against the PMOS stack. Rs is then solved
-   for the Gm target at tt and put on a 10 nm grid of the resistor's length.
+   source, and the allowance that of the tails against the PMOS stack. The
+   bias replica's finger counts are chosen before and after these rounds:
+   a higher ratio of load to cascode fingers lowers vcp, so a bisection on
+   the ratio balances the loads at rest against the PMOS cascodes at the
+   output swing, as far as the loads keep the margin and reserve. Rs is then
+   solved for the Gm target at tt and put on a 10 nm grid of the resistor's
+   length, and the MIM square across it is sized by bisection so that the
+   middle of the lag's spread over the corners sits at half of lag_max, or
+   kept at the kit's smallest where even that leads further.
 4. Check. A completed design must hold the margin, the output conductance at
    every corner, N, and Gm within 1 % of the target at tt.
 
@@ -112,7 +130,7 @@ tests evaluate it there.
 Run time
 --------
 
-Sizing took 27 s on SKY130 and 1 minute 45 s on SG13G2 on this machine
-(``make size`` and ``make KIT=sg13g2 views``, one core each). SG13G2 spends
-most of it stepping the swing down from 0.2 V and completing the three
-folded candidates that miss at 0.12 V.
+Sizing took 41 s on SKY130 and 2 minutes 19 s on SG13G2 on this machine
+(``bin/gadsize size KIT``, run on 2026-12-21 with both kits at once, one
+core each). SG13G2 spends most of it stepping the swing down from 0.2 V and
+completing the folded candidates that miss above 0.1 V.

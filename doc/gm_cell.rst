@@ -278,11 +278,13 @@ With the committed sizes it gives:
 ======  ===========  ===========  ===========
 kit     d1, d2 (fF)  p1, p2 (fF)  s1, s2 (fF)
 ======  ===========  ===========  ===========
-sky130  9.64, 9.95   17.84, 18.07 13.78, 16.11
-sg13g2  12.12, 12.44 39.46, 39.77 37.86, 37.42
+sky130  10.06, 10.39 22.79, 23.10 18.00, 19.78
+sg13g2  10.80, 11.03 39.48, 39.79 36.23, 36.13
 ======  ===========  ===========  ===========
 
-The SKY130 cell measures 45.3 x 19.1 um and the SG13G2 cell 208.7 x 18.9 um.
+The SKY130 cell measures 65.6 x 19.8 um and the SG13G2 cell 194.9 x 18.9 um
+(``make KIT=KIT layout wiring``, run on 2026-12-21). On SKY130 the 18.7 um
+resistor under the pair sets the width.
 
 The tracks run inside the narrowest finger of each row where they fit, which
 takes 2.8 um on SKY130 and 2.4 um on SG13G2 for the four NMOS tracks. With
@@ -449,11 +451,11 @@ of either pair device first falls below zero.
 Results
 -------
 
-The table gives each figure three times: as gadsize predicts it
+The tables give each figure as gadsize predicts it
 (``params/KIT/gm_cell.report``), as ngspice gives it for the schematic
 netlist (``gadsize::bench`` at each corner), and on the extracted cell in
-``signoff run`` (``spec/values.csv`` of its run folder). All three come from
-the committed parameter files.
+``signoff run`` (``spec/values.csv`` of its run folder). All come from the
+committed parameter files, from runs of 2026-12-21 (``signoff run signoff/if_biquad_KIT.toml`` for the extracted figures).
 
 .. list-table:: SKY130, cascoded (predicted / schematic / extracted)
    :header-rows: 1
@@ -465,29 +467,29 @@ the committed parameter files.
      - supply (mA)
    * - tt
      - 126.0 / 125.8 / 125.8
-     - 0.166 / 0.163 / 0.163
-     - 3.15 / 3.10 / 3.72
+     - 0.165 / 0.168 / 0.168
+     - 0.83 / 0.78 / 0.22
      - 0.100 / 0.100 / 0.100
    * - ss_hot
-     - 110.3 / 110.2 / 110.2
-     - 0.220 / 0.215 / 0.215
-     - 3.36 / 3.26 / 3.98
-     - 0.100 / 0.100 / 0.100
+     - 109.5 / 109.5 / 109.1
+     - 0.185 / 0.184 / 0.181
+     - 0.17 / 0.04 / -0.66
+     - 0.100 / 0.100 / 0.099
    * - ff_cold
-     - 147.9 / 147.8 / 147.8
-     - 0.144 / 0.141 / 0.141
-     - 2.85 / 2.83 / 3.32
-     - 0.100 / 0.100 / 0.100
+     - 149.0 / 148.9 / 149.5
+     - 0.167 / 0.176 / 0.179
+     - 1.22 / 1.22 / 0.72
+     - 0.100 / 0.100 / 0.101
    * - ss_cold
-     - 149.9 / 149.8 / 149.8
-     - 0.183 / 0.178 / 0.178
-     - 2.84 / 2.79 / 3.43
-     - 0.100 / 0.100 / 0.100
+     - 149.6 / 149.4 / 148.9
+     - 0.188 / 0.194 / 0.190
+     - 1.22 / 1.19 / 0.90
+     - 0.100 / 0.100 / 0.098
    * - ff_hot
-     - 108.8 / 108.7 / 108.6
-     - 0.217 / 0.215 / 0.215
-     - 3.38 / 3.31 / 3.85
-     - 0.100 / 0.100 / 0.100
+     - 109.3 / 109.1 / 109.4
+     - 0.203 / 0.205 / 0.209
+     - 0.13 / 0.05 / -0.88
+     - 0.100 / 0.100 / 0.101
 
 .. list-table:: SG13G2, folded (predicted / schematic / extracted)
    :header-rows: 1
@@ -498,54 +500,122 @@ the committed parameter files.
      - lag (mrad)
      - supply (mA)
    * - tt
-     - 126.0 / 126.2 / 126.2
-     - 0.562 / 0.563 / 0.563
-     - 36.8 / 30.9 / 32.0
-     - 0.154 / 0.155 / 0.155
+     - 126.0 / 125.4 / 125.4
+     - 0.555 / 0.555 / 0.555
+     - 1.44 / 1.89 / 0.72
+     - 0.155 / 0.153 / 0.153
    * - ss_hot
-     - 109.7 / 109.9 / 109.9
-     - 0.643 / 0.642 / 0.642
-     - 43.1 / 36.1 / 37.7
-     - 0.154 / 0.155 / 0.155
+     - 110.0 / 109.5 / 109.5
+     - 0.632 / 0.625 / 0.625
+     - 1.15 / 1.81 / 1.04
+     - 0.155 / 0.153 / 0.153
    * - ff_cold
-     - 147.3 / 147.7 / 147.7
-     - 0.530 / 0.532 / 0.532
-     - 30.5 / 25.8 / 26.4
-     - 0.154 / 0.155 / 0.155
+     - 146.8 / 146.3 / 146.3
+     - 0.536 / 0.538 / 0.538
+     - 1.30 / 1.43 / -0.19
+     - 0.155 / 0.153 / 0.153
    * - ss_cold
-     - 144.6 / 144.9 / 144.9
-     - 0.732 / 0.737 / 0.737
-     - 32.3 / 27.4 / 28.1
-     - 0.154 / 0.155 / 0.155
+     - 144.1 / 143.5 / 143.5
+     - 0.734 / 0.734 / 0.734
+     - 2.89 / 3.17 / 1.76
+     - 0.155 / 0.153 / 0.153
    * - ff_hot
-     - 110.6 / 110.8 / 110.8
-     - 0.582 / 0.581 / 0.581
-     - 43.3 / 36.6 / 37.8
-     - 0.154 / 0.155 / 0.155
+     - 110.8 / 110.4 / 110.4
+     - 0.570 / 0.567 / 0.567
+     - 1.13 / 1.80 / 0.63
+     - 0.155 / 0.153 / 0.153
 
-The least VDS - VDSAT that gadsize predicts at the peak of the swing is
-65.1 mV on SKY130 (the tail at ss_hot) and 60.4 mV on SG13G2 (the NMOS
-cascode at ff_hot). Nothing measures the margins in ngspice yet. The cell
-bench will print them with the real bias (design review F5).
+The lag now meets 4 mrad at every corner of both kits on the extracted cell.
+On SKY130 extraction leads the phase by 0.3 to 0.9 mrad against the
+schematic, because the wide resistor and the MIM add capacitance on the
+source nodes, and the smallest MIM already leads a little too far, so three
+corners read a small lead. On SG13G2 the capacitor takes the folded cell's
+lag from 26 to 38 mrad to -0.2 to 1.8 mrad. The spread over the corners is
+1.8 mrad on SKY130 and 2.0 mrad on SG13G2, because the capacitor's lead
+follows Rs Cs, which moves with the resistor and capacitor corners. The
+model's figures come from tables of two-finger devices, whose shared drain
+gives the junction of a drawn device. With single-finger tables the model
+read the SG13G2 lag 19 % high and sized the capacitor 15 % too large.
 
-Gm and the output conductance agree within 3 % between prediction and
-schematic at every corner on both kits, and ``tests/size.test`` holds them
-within 5 % at tt and ss_cold. The model reads the folded cell's lag about
-19 % high. Extraction adds about 0.6 mrad of lag on SKY130, mostly the wiring
-on d1 and d2, and 0.6 to 1.6 mrad on SG13G2.
+.. list-table:: Linearity and margins on the extracted cell (SKY130 / SG13G2)
+   :header-rows: 1
 
-On SKY130 the lag of the sized cell now meets the plan's 4 mrad at every
-corner on the extracted cell, with 0.02 mrad to spare at ss_hot. gadsize
-chose a pair at L = 0.35 um and a one-finger NMOS cascode, which puts the
-drain pole near 5.2 GHz. The first, hand-sized cell had 4.8 to 6.9 mrad.
+   * - corner
+     - HD3 at 200 mV (dB)
+     - pair leaves saturation at (mV)
+     - PMOS margin at rest (mV)
+     - PMOS margin, outputs 150 mV apart (mV)
+     - tail current off target (%)
+   * - tt
+     - -44.7 / -40.6
+     - 465 / 295
+     - 84.7 / 74.4
+     - 82.6 / 72.8
+     - 0.26 / 0.35
+   * - ss_hot
+     - -46.7 / -44.0
+     - 395 / 305
+     - 92.6 / 76.2
+     - 74.8 / -10.6
+     - 0.49 / 0.47
+   * - ff_cold
+     - -41.8 / -34.8
+     - 575 / 290
+     - 74.2 / 71.5
+     - 72.4 / 70.3
+     - 1.28 / 0.24
+   * - ss_cold
+     - -41.1 / -35.7
+     - 555 / 270
+     - 73.8 / 69.0
+     - 71.2 / 13.5
+     - 0.77 / 0.33
+   * - ff_hot
+     - -47.4 / -43.8
+     - 415 / 300
+     - 88.2 / 74.0
+     - 85.4 / 72.1
+     - 1.05 / 0.42
+
+SKY130 meets every row. Its NMOS cascode gate sits 0.51 V above the common
+mode, and the pair stays saturated to at least 395 mV of differential input.
+HD3 is worst at the cold corners, where the pair's higher gm/ID leaves it
+less linear at the same N. SG13G2 misses two rows, which stand in
+``signoff/pending``. Its stack closes only for a 0.1 V swing at 1.08 V, so
+200 mV of input is twice what it was sized for, and HD3 reaches -34.8 dB at
+ff_cold. With the outputs 150 mV apart the PMOS cascode leaves saturation
+at ss_hot. The tail error of the extracted SKY130 cell (up to 1.3 %) is
+larger than the schematic's (0.3 %), because the extracted tails carry the
+drawn diffusion areas and the mirror's replica does not.
 
 The rows of the project's configurations hold Gm within the span that each
 kit's frequency bank must absorb (78 to 160 uS on SKY130, 105 to 155 uS on
 SG13G2), the output conductance at or below 1.1 uS (this cell's share of 25 %
-of Gmf/Q over the 2.8 Gmf on the bandpass node), and the supply current at
-or below 0.11 mA on SKY130 and 0.17 mA on SG13G2 (a Gmf cell's share of the
+of Gmf/Q over the 2.8 Gmf on the bandpass node), the supply current at or
+below 0.11 mA on SKY130 and 0.17 mA on SG13G2 (a Gmf cell's share of the
 1 mA block once the common-mode loops and bias take 0.15 mA, over about five
-Gmf of cells). A goal holds Gm at tt within 5 % of 126 uS on both kits.
+Gmf of cells), the lag at or below 4 mrad, HD3 at or below -40 dB, the
+saturation input at or above 200 mV, both PMOS margins at or above 50 mV and
+the tail current within 2 % of 50 uA. A goal holds Gm at tt within 5 % of
+126 uS on both kits. Sign-off reports an area of 1322.1 um² for the SKY130
+cell and 3717.9 um² for the SG13G2 cell (``gm_cell.area_um2``, same runs).
+
+Mismatch
+--------
+
+Q is set by a difference, Q = Gmf/(Gmh - Gmq) with Gmh = 3 Gmf/Q, so the
+relative spread of Q is about sqrt(sf² + 9 sh² + 4 sq²), where sf, sh and sq
+are the relative sigmas of the three Gm. With equal spreads s in all three
+cells this is 3.7 s. The specification holds Q(16) between 9 and 11 over 30
+samples at tt, and 30 samples reach about 2.5 sigma. Keeping three sigma of
+Q at 6.7 % leaves 3.3 % of the ±10 % window for the error of centring Q, so
+the row gm_cell_gm_sigma limits sigma(Gm)/Gm of the Gmf-sized cell to 0.6 %.
+The smaller Gmh and Gmq cells must be built from units no smaller than this
+cell's, or the budget shrinks.
+
+Sign-off's 30 samples at tt give 0.44 % on SKY130, with Rs drawn 1.41 um
+wide, and 0.31 % on SG13G2. The review measured 0.7 % on the first SKY130
+cell, whose Rs was 0.69 um wide.
 
 Rules for the parts still to come
 ---------------------------------

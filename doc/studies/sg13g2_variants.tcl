@@ -37,6 +37,7 @@ proc variant_design {variant pair_l} {
 set rows {}
 foreach swing {0.2 0.1} {
     dict set spec swing $swing
+    dict set spec output_swing $swing
     set designs [list "cascoded, pair L 0.5" [variant_design cascode 0.5] \
         "no NMOS cascode, pair L 2" [variant_design plain 2] \
         "folded, as sized" [gadsize::size::balance $kit $chosen $spec 4]]
