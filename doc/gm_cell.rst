@@ -159,62 +159,66 @@ a pair at N of about 2, and cascodes at gm/ID 20 (NMOS, 0.13 um) and 16
      - supply (mA)
    * - cascoded, pair L 0.5 um
      - ss_cold
-     - -23.7 (pair)
-     - 0.97
-     - 1.4
+     - -23.6 (pair)
+     - 0.98
+     - 1.9
      - 0.100
    * -
      - ff_hot
      - -69.5 (pair)
-     - 1.65
-     - 3.2
+     - 1.62
+     - 3.6
      - 0.100
    * -
      - ss_hot
      - -68.1 (pair)
-     - 1.37
-     - 2.7
+     - 1.36
+     - 3.3
      - 0.100
    * - no NMOS cascode, pair L 2 um
      - ss_cold
-     - 16.3 (pcascode)
-     - 4.87
-     - 37.1
+     - 35.8 (pcascode)
+     - 4.79
+     - 38.8
      - 0.100
    * -
      - ff_hot
-     - 11.9 (pair)
-     - 4.78
-     - 55.1
+     - 9.9 (pair)
+     - 4.71
+     - 56.7
      - 0.100
    * -
      - ss_hot
-     - 20.8 (load)
-     - 4.69
-     - 51.6
+     - 11.0 (pcascode)
+     - 4.58
+     - 53.5
      - 0.100
    * - folded, as sized
      - ss_cold
-     - 60.9 (pcascode)
+     - 66.2 (load)
      - 0.73
-     - 32.3
-     - 0.154
+     - 2.9
+     - 0.155
    * -
      - ff_hot
-     - 61.0 (sink)
-     - 0.58
-     - 43.3
-     - 0.154
+     - 61.2 (ncascode)
+     - 0.57
+     - 1.1
+     - 0.155
    * -
      - ss_hot
-     - 60.7 (sink)
-     - 0.64
-     - 43.1
-     - 0.154
+     - 60.3 (pcascode)
+     - 0.63
+     - 1.2
+     - 0.155
+
+The study was run on 2026-12-21 with the committed SG13G2 parameter file.
+Only the folded cell carries its MIM capacitor across Rs, so its lag is the
+compensated one, and the lags of the other two are their own.
 
 At the full 0.2 V swing the study gives every variant less than 50 mV: the
-cascoded cell -74 to -212 mV, the plain cell -9 to -86 mV and the folded cell
-10 to 13 mV. The cascoded pair fails because the pair and its cascode must
+cascoded cell -65 to -212 mV, the plain cell -73 to 21 mV and the folded cell
+-4 to 0 mV. The cascoded pair fails because the pair and its cascode must
 share the pair's VGS when the output common mode equals the input one, and
 VGS - VDSAT of the pair is about 0.2 V at tt and 0.1 V at ff_hot, against
 two VDSATs of margin plus the swing. Longer pairs do not help on this kit:
@@ -226,13 +230,11 @@ the room up to the load node, and its output stack of four devices closes at
 We therefore use the folded variant on SG13G2, and gadsize size picks it by
 itself: it tries the cascoded cell first at each swing, cuts the swing in
 20 mV steps while no variant closes, and stops at 0.1 V with the folded
-cell. The price is 54 % more current and a lag of 26 to 38 mrad at 10 MHz on
-the extracted cell, against the plan's budget of 4 mrad. The lag comes from
-the fold node, which carries the drains of a 64 um pair, an 88 um load and
-the source of a 76 um PMOS cascode carrying about 27 uA. Such a lag would raise the Q of
-the biquad by far more than its window, so this cell can serve Gmg, Gmh and
-Gmq, whose lag does not move Q, but not Gmf1 and Gmf2 as it stands. The row
-gm_cell_lag prints it on every run.
+cell. The price is 54 % more current and a fold node with a pole near
+0.5 GHz, which carries the drains of a 64 um pair, an 88 um load and the
+source of a 76 um PMOS cascode carrying about 27 uA. Its own lag is about
+31 mrad at 10 MHz, and the 134.6 fF capacitor across Rs leads it away to
+-0.2 to 1.8 mrad on the extracted cell, within the 4 mrad budget.
 
 Layout
 ------
@@ -388,10 +390,12 @@ from the parameter file, and it draws from a supply of its own, so that
 * The common mode is a pair replica carrying the tail current with its
   source at an allowance above vss, so it follows the pair's VGS over the
   corners as the block's NMOS-replica reference will (design review R3).
-* The tails are mirrored from a fixed 50 uA reference. The mirror's diode
-  sits under a second pair replica whose gate is at the common mode, so its
-  VDS is the tails' own and the mirror does not lose the 6 % of a plain one
-  (F8). A tail that draws more than it should now shows in ``idd_ma`` (F9).
+* The tails are mirrored from a fixed 50 uA reference. An amplifier that
+  acts at DC only holds the mirror's drain at the tails' VDS, which a pair
+  replica at the common mode gives, so the mirror does not lose the 6 % of a
+  plain one (F8). A cascode over the diode would do the same on SKY130, but
+  at 1.08 V it has no room. A tail that draws more than it should now shows
+  in ``idd_ma`` (F9).
 * The PMOS cascode gate comes from a replica of load and cascode (F5). A few
   load fingers, with their gate on the diode node, sit over one or two
   cascode fingers connected as a diode, and the pair carries the load's
@@ -414,9 +418,11 @@ sources with copies of the cell's own terminal voltages (``s1``, ``d1``,
 ``p1`` and the ports), so that each probe sits at the operating point of the
 device it copies.
 
-``bench/lin.sp`` uses the same bias. It drives 200 mV peak differential at
-1 MHz and reads HD3 from one period of the differential output current by a
-discrete Fourier sum, after one period of settling. It then sweeps the
+``bench/lin.sp`` uses the same bias, with the load gate moved over to a
+fixed source at the servo's value once the operating point is found, because
+the servo's loop stalls the transient on SG13G2. It drives 200 mV peak
+differential at 1 MHz and reads HD3 from one period of the differential
+output current by a discrete Fourier sum, after one period of settling. It then sweeps the
 differential input from 0 to 1 V and reports the input at which VDS - VDSAT
 of either pair device first falls below zero.
 
@@ -434,8 +440,8 @@ of either pair device first falls below zero.
    * - idd_ma
      - supply current of the cell, -i(vdd)
    * - tail_ua, tail_error_pct
-     - current per side from vss (tails, and in the folded cell sinks), and
-       its distance from the target in per cent
+     - tail current, read on the pair's probe at rest, and its distance from
+       the 50 uA target in per cent
    * - pmos_rest_mv, pmos_swing_mv
      - least VDS - VDSAT of loads and PMOS cascodes at rest, and with the
        outputs 150 mV apart each way
