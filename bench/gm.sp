@@ -75,6 +75,7 @@ let gmb_pair = 0
 let rs_kohm = 0
 let pmos_rest = 0
 let pmos_swing = 1e9
+let gate = 0
 foreach step 0 1 2
   let apart = 0.15*(2.5*$step - 1.5*$step*$step)
   alter Vop dc = apart
@@ -91,6 +92,7 @@ foreach step 0 1 2
     let gmb_pair = 1e6*{$gm_cell_nmos_gmb_head}pair1{$gm_cell_nmos_gmb_tail}
     let rs_kohm = -1e-6/i(Vrs)
     let pmos_rest = 1e3*least
+    let gate = v(vcp)
   else
     let pmos_swing = min(pmos_swing, 1e3*least)
   end
@@ -106,6 +108,7 @@ echo "pmos_swing_mv = $&pmos_swing"
 echo "pair_gm_us = $&gm_pair"
 echo "pair_gmb_us = $&gmb_pair"
 echo "rs_kohm = $&rs_kohm"
+echo "vcp_v = $&gate"
 
 ac lin 1 100k 100k
 let gm = 1e6*real(i(Vop))

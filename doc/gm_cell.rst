@@ -445,6 +445,8 @@ of either pair device first falls below zero.
    * - pmos_rest_mv, pmos_swing_mv
      - least VDS - VDSAT of loads and PMOS cascodes at rest, and with the
        outputs 150 mV apart each way
+   * - vcp_v
+     - PMOS cascode gate from the bias replica
    * - pair_gm_us, pair_gmb_us, rs_kohm
      - the pair device's gm and gmb and the value of Rs, for the test that
        compares Gm with (gm/2)/(1 + N)

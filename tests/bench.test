@@ -80,3 +80,37 @@ test hd3-cubic "the linearity bench reads HD3 of a known cubic within 0.1 dB" -b
     set expected [expr {20 * log10(0.01 / 0.97)}]
     expr {abs([dict get $figures hd3_db] - $expected) < 0.1 ? "" : "HD3 [dict get $figures hd3_db] dB against $expected"}
 } -result ""
+
+# The probes' readings on a stand-in cell whose nodes are set by sources:
+# a pair whose VDS falls by 20 V/V past a knee of 0.3 V leaves saturation
+# within 10 mV under it, whichever side it is, and a PMOS cascode 170 mV
+# over the common mode keeps its margin at rest and loses it with its
+# output 150 mV up, whichever side it is.
+proc probe_run {name knee1 knee2 high1 high2 bench figures} {
+    set out [scratch $name]
+    set text [fileutil::cat [file join $::cases bench probe_cell.spice]]
+    gadsize::write_atomic [file join $out gm_cell.spice] \
+        [string map [list KNEE1 $knee1 KNEE2 $knee2 HIGH1 $high1 HIGH2 $high2] $text]
+    gadsize::use_kit sky130
+    gadsize::load_params sky130 gm_cell
+    gadsize::write_bench_params sky130 gm_cell $out params/sky130/gm_cell.tcl
+    return [gadsize::bench sky130 gm_cell $bench $figures netlist $out rundir [file join $out run]]
+}
+
+foreach {side knee1 knee2} {1 0.3 0.5 2 0.5 0.3} {
+    test saturation-side-$side "the pair on side $side leaving saturation at a 0.3 V knee reads 290 to 300 mV" -body {
+        set saturated [dict get [probe_run saturation-side-$side $knee1 $knee2 0.35 0.35 lin {sat_in_mv}] sat_in_mv]
+        expr {$saturated >= 290 && $saturated <= 300 ? "" : "read $saturated mV"}
+    } -result ""
+}
+
+test saturation-none "a pair that stays saturated over the sweep reads its end, 1000 mV" -body {
+    dict get [probe_run saturation-none 2 2 0.35 0.35 lin {sat_in_mv}] sat_in_mv
+} -result 1000
+
+foreach {side high1 high2} {1 0.17 0.35 2 0.35 0.17} {
+    test pmos-swing-side-$side "a PMOS cascode short of room on side $side fails only with the outputs apart" -body {
+        set figures [probe_run pmos-swing-side-$side 2 2 $high1 $high2 gm {pmos_rest_mv pmos_swing_mv}]
+        expr {[dict get $figures pmos_rest_mv] > 0 && [dict get $figures pmos_swing_mv] < 0 ? "" : $figures}
+    } -result ""
+}

@@ -247,3 +247,52 @@ foreach kit {sky130 sg13g2} {
         join $errors "; "
     } -result ""
 }
+
+# The PMOS cascode gate of the bias replica, solved from the tables, against
+# the bench's replica in ngspice within 15 mV, at tt and at ss_cold where the
+# loads have least room
+foreach kit {sky130 sg13g2} {
+    foreach corner {tt ss_cold} {
+        test size-vcp-$kit-$corner "the $kit replica's PMOS cascode gate at $corner agrees with ngspice" -body {
+            gadsize::use_kit $kit
+            set design [design_of $kit]
+            set vdd [dict get [gadsize::corner $kit $corner] vdd]
+            set predicted [gadsize::size::vcp_replica $kit $corner $design $vdd]
+            set out [scratch size-vcp-$kit-$corner]
+            gadsize::netlist $kit gm_cell $out
+            set simulated [dict get [gadsize::bench $kit gm_cell gm {vcp_v} netlist $out corner $corner \
+                rundir [file join $out run]] vcp_v]
+            expr {abs($simulated - $predicted) <= 0.015 ? "" : "vcp simulated $simulated V, predicted $predicted V"}
+        } -result ""
+    }
+}
+
+# The MIM capacitance of the report against an AC simulation of the kit's
+# model at 10 MHz, within 2 %, at tt and at one corner of each sense
+foreach kit {sky130 sg13g2} {
+    foreach corner {tt ss_hot ff_cold} {
+        test size-mim-$kit-$corner "the $kit MIM capacitance at $corner agrees with its model" -body {
+            gadsize::use_kit $kit
+            set device [dict get [design_of $kit] devices cs]
+            set predicted [gadsize::size::capacitance $kit $corner $device]
+            set corner_dict [gadsize::corner $kit $corner]
+            set out [scratch size-mim-$kit-$corner]
+            set lines [list "* MIM capacitance against the kit table"]
+            lappend lines {*}[kit::spice_models [dict get $corner_dict process] [dict get $corner_dict res]]
+            lappend lines ".temp [dict get $corner_dict temp]" "Va a 0 0 ac 1" \
+                "X1 a 0 [kit::device_line $device]" .control "ac lin 1 10meg 10meg" \
+                "let c = -imag(i(Va))/(2*pi*1e7)" {echo "c_f = $&c"} .endc .end
+            gadsize::write_atomic [file join $out mim.sp] [join $lines \n]\n
+            gadsize::write_atomic [file join $out .spiceinit] "[string trim $::kit::spiceinit]\nset num_threads=1\n"
+            set here [pwd]
+            cd $out
+            set status [catch {exec ngspice -b mim.sp 2>@1} output]
+            cd $here
+            if {$status} {
+                error "ngspice failed on [file join $out mim.sp]"
+            }
+            set simulated [dict get [gadsize::parse_figures $output {c_f} mim] c_f]
+            within_band $predicted $simulated 0.02 "MIM capacitance"
+        } -result ""
+    }
+}
