@@ -29,9 +29,7 @@ proc gadsize::bench {kit cell bench figures args} {
 
     file delete -force $rundir
     file mkdir $rundir
-    set file [open $deck r]
-    set lines [split [read $file] \n]
-    close $file
+    set lines [split [fileutil::cat $deck] \n]
     set header [kit::spice_models [dict get $corner process] [dict get $corner res]]
     lappend header ".param vdd=[number [dict get $corner vdd]]" ".temp [number [dict get $corner temp]]"
     foreach name [list $cell.spice ${cell}_bench.spice] {

@@ -69,9 +69,7 @@ proc kit::spice_models {process {res typ}} {
         error "gadsize: sky130 has no resistor corner '$res'"
     }
     set folder [file dirname $model_lib]
-    set file [open $model_lib r]
-    set text [read $file]
-    close $file
+    set text [fileutil::cat $model_lib]
     set start [lsearch -regexp [split $text \n] "^\\.lib $process\\s*\$"]
     if {$start < 0} {
         error "gadsize: sky130.lib.spice has no section $process"

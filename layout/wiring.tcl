@@ -3,6 +3,7 @@
 # GADSIZE_KIT and GADSIZE_OUT name the kit and the layout's folder.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+package require fileutil
 source [file join $root layout balance.tcl]
 
 set kit_name sky130
@@ -45,9 +46,7 @@ if {[catch {
     if {![file exists $deck]} {
         error "wiring: the extraction wrote no $deck"
     }
-    set file [open $deck r]
-    set text [read $file]
-    close $file
+    set text [fileutil::cat $deck]
 
     set nets [concat {*}$balance::pairs]
     lassign [balance::compare [balance::totals $text $nets]] lines failures

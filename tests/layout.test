@@ -3,10 +3,7 @@ source [file join $root layout gm_cell.tcl]
 source [file join $root layout balance.tcl]
 
 proc read_case {name} {
-    set file [open [file join $::cases layout $name] r]
-    set text [read $file]
-    close $file
-    return $text
+    return [fileutil::cat [file join $::cases layout $name]]
 }
 
 proc mos_spec {args} {

@@ -1,10 +1,7 @@
 source [file join [file dirname [info script]] common.tcl]
 
 proc read_text {path} {
-    set file [open $path r]
-    set text [read $file]
-    close $file
-    return $text
+    return [fileutil::cat $path]
 }
 
 # least margin and the stack check
