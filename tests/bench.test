@@ -28,8 +28,8 @@ test figures-twice "a figure printed twice fails" -body {
 
 # R1: the simulated Gm of the sized cell against (gm/2)/(1 + N), with
 # N = (gm + gmb) Rs/2, from the pair's operating point and Rs in the same
-# run. The plan's first formula, gm/(1 + N), is twice that, and the same
-# comparison must reject it.
+# run. The formula of design review R1, gm/(1 + N), is twice that, and the
+# same comparison must reject it.
 proc gm_formula {name {scale 0.5}} {
     set out [scratch $name]
     gadsize::netlist sky130 gm_cell $out
@@ -45,7 +45,7 @@ test gm-formula-sky130 "gm_cell Gm at tt lies within 5 % of (gm/2)/(1 + N) from 
     gm_formula gm-formula-sky130
 } -result ""
 
-test gm-formula-r1 "the plan's first formula, gm/(1 + N), fails the same comparison" -body {
+test gm-formula-r1 "the formula gm/(1 + N) of design review R1 fails the same comparison" -body {
     gm_formula gm-formula-r1 1.0
 } -match glob -result "Gm * is * % from *"
 
