@@ -4,7 +4,8 @@ gm_cell
 Every transconductor of the IF filter is one cell, ``gm_cell``, in a few
 sizes. It is a fully differential NMOS pair with lateral source degeneration:
 the resistor Rs sits between the two sources and each source has its own tail,
-so the resistor carries no DC current and takes no headroom. The pair's drain
+so the resistor carries no DC current and takes no headroom. A MIM capacitor
+(cs) across Rs leads the phase of Gm at high frequency. The pair's drain
 current reaches the outputs through cascodes, and the loads are cascoded PMOS
 current sources, because the output conductance of a plain drain would take a
 large part of the Q of the nodes.
@@ -55,7 +56,7 @@ Ports
      - gate of the NMOS cascodes
    * - vcp
      - input
-     - gate of the PMOS cascodes
+     - gate of the PMOS cascodes, from a replica of load and cascode
    * - vcmc
      - input
      - gate of the PMOS loads, driven by the node's common-mode loop or tied
