@@ -1293,7 +1293,7 @@ proc gadsize::size::report_text {design evaluations spec command} {
         "Gm (uS)" gm 1e6 [format "%.1f" [expr {1e6 * [dict get $spec gm]}]] none \
         "output conductance (uS)" gout 1e6 [format "at most %g" [expr {1e6 * [dict get $spec gout_max]}]] max \
         "non-dominant pole (GHz)" pole 1e-9 "" min \
-        "lag at 10 MHz (mrad)" lag 1e3 [format "aim %g" [expr {1e3 * [dict get $spec lag_max]}]] max \
+        "lag at 10 MHz (mrad)" lag 1e3 [format "at most %g" [expr {1e3 * [dict get $spec lag_max]}]] max \
         "supply current (mA)" idd 1e3 "" max \
         "N = gm Rs/2" n 1 [join [dict get $spec degeneration] " to "] none]
     foreach {name key scale target sense} $figures {
