@@ -118,8 +118,9 @@ Findings of the first review
      - major
      - One operating point and a narrow sweep per code, budgets by counts,
        solve time measured on the first extracted netlist.
-     - Not covered yet. Comes with the ac bench, as a timed run of both kits
-       on 2 cores recorded in ``doc/``.
+     - Partly. ``doc/ci.rst`` records a clean-clone CI run held to 2 cores
+       (12 minutes 29 seconds with gm_cell on both kits). The ac bench's
+       solve time comes with the ac bench.
    * - R11
      - The swing of 0.5 V peak drives the tails below 0 V at ss_cold.
      - major
