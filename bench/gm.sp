@@ -65,9 +65,9 @@ set n_sat_tail = {$gm_cell_nmos_saturation_tail}
 set p_sat = {$gm_cell_pmos_saturation_head}
 set p_sat_tail = {$gm_cell_pmos_saturation_tail}
 
-* Rest, then the outputs 150 mV apart one way and the other (step 0, 1
-* and 2). Each op makes a plot of its own, so the results are made first,
-* in the constant plot.
+* Rest, then each output 150 mV off the common mode one way and the
+* other (steps 0, 1 and 2). Each op makes a plot of its own, so the results
+* are made first, in the constant plot.
 let idd = 0
 let tail = 0
 let gm_pair = 0

@@ -251,7 +251,8 @@ Findings of the review of the first cell
        reads the margins on probes. Rows gm_cell_pmos_rest and
        gm_cell_pmos_swing (at least 50 mV): SKY130 keeps 73.8 and 71.2 mV
        at worst. SG13G2 keeps 69.0 mV at rest but misses with the outputs
-       150 mV apart (-10.6 mV at ss_hot), listed in ``signoff/pending``.
+       150 mV off the common mode (-10.6 mV at ss_hot), listed in
+       ``signoff/pending``.
        gadsize checks the loads and PMOS cascodes at the output swing.
    * - F6
      - Resistor mismatch leaves Q(16) only just inside its window over 30

@@ -78,7 +78,8 @@ Each corner is checked at rest and at four peaks of the swing: the inputs
 and the outputs each up or down by half the peak differential swing, with the
 pair current moved by Gm times the swing and, in the folded cell, the PMOS
 cascode current moved the other way. The loads and PMOS cascodes are also
-checked with the outputs apart by the spec's output_swing (150 mV each way),
+checked with each output moved by half the spec's output_swing (150 mV up
+and down),
 or by the swing where that has been cut. The margin of a device is the least
 VDS - VDSAT over these points.
 

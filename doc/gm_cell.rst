@@ -73,8 +73,8 @@ targets in ``spec/gm_cell.tcl``: Gm = 126 uS (the plan's Gmf), 50 uA per
 tail, at most 1.1 uS of output conductance, 50 mV of VDS - VDSAT for every
 device at every corner at the peak of a 0.2 V differential swing on inputs and
 outputs together, and N = gm Rs/2 from 1.5 to 3. The loads and PMOS cascodes
-are also held to 50 mV with the outputs 150 mV apart each way, where the
-swing is not cut. ``doc/gadsize.rst`` explains the method. The tool writes
+are also held to 50 mV with each output 150 mV off the common mode, where
+the swing is not cut. ``doc/gadsize.rst`` explains the method. The tool writes
 ``params/KIT/gm_cell.tcl``, which the schematic and the layout generator
 read, and ``params/KIT/gm_cell.report`` with every predicted figure beside
 its target. Both are generated and held equal to a fresh sizing by
@@ -404,7 +404,7 @@ from the parameter file, and it draws from a supply of its own, so that
   fingers at several times the cascode's density, so vcp sits low enough to
   leave the loads their VDSAT and some room. gadsize picks the two finger
   counts so that the loads at rest and the PMOS cascodes with the outputs
-  150 mV apart keep about the same margin.
+  150 mV off the common mode keep about the same margin.
 * The NMOS cascode gate sits ``vcn_offset`` above the common mode, 0.514 V on
   SKY130, which keeps the pair saturated well past the 200 mV of planned
   input swing (F4).
@@ -445,7 +445,7 @@ of either pair device first falls below zero.
        the 50 uA target in per cent
    * - pmos_rest_mv, pmos_swing_mv
      - least VDS - VDSAT of loads and PMOS cascodes at rest, and with the
-       outputs 150 mV apart each way
+       each output 150 mV up and down
    * - vcp_v
      - PMOS cascode gate from the bias replica
    * - pair_gm_us, pair_gmb_us, rs_kohm
@@ -553,7 +553,7 @@ read the SG13G2 lag 19 % high and sized the capacitor 15 % too large.
      - HD3 at 200 mV (dB)
      - pair leaves saturation at (mV)
      - PMOS margin at rest (mV)
-     - PMOS margin, outputs 150 mV apart (mV)
+     - PMOS margin, outputs 150 mV off (mV)
      - tail current off target (%)
    * - tt
      - -44.7 / -40.6
@@ -592,8 +592,8 @@ HD3 is worst at the cold corners, where the pair's higher gm/ID leaves it
 less linear at the same N. SG13G2 misses two rows, which stand in
 ``signoff/pending``. Its stack closes only for a 0.1 V swing at 1.08 V, so
 200 mV of input is twice what it was sized for, and HD3 reaches -34.8 dB at
-ff_cold. With the outputs 150 mV apart the PMOS cascode leaves saturation
-at ss_hot. The tail error of the extracted SKY130 cell (up to 1.3 %) is
+ff_cold. With each output 150 mV off the common mode the PMOS cascode leaves
+saturation at ss_hot. The tail error of the extracted SKY130 cell (up to 1.3 %) is
 larger than the schematic's (0.3 %), because the extracted tails carry the
 drawn diffusion areas and the mirror's replica does not.
 
@@ -623,8 +623,44 @@ The smaller Gmh and Gmq cells must be built from units no smaller than this
 cell's, or the budget shrinks.
 
 Sign-off's 30 samples at tt give 0.44 % on SKY130, with Rs drawn 1.41 um
-wide, and 0.31 % on SG13G2. The review measured 0.7 % on the first SKY130
-cell, whose Rs was 0.69 um wide.
+wide, and 0.31 % on SG13G2. The cell of the first sizing, whose Rs was
+0.69 um wide, gives 0.78 % on the same bench.
+
+Before and after the repairs
+----------------------------
+
+The cell of the first sizing (commit 278b4e9) was run on the same benches,
+with its own PMOS cascode bias (vcp a fixed offset below the load gate) in
+place of the replica, through ``signoff sim`` on its extracted netlist (the
+SKY130 HD3 and saturation input on its schematic). The table gives the worst
+corner of each figure, the repaired cell's from the sign-off runs above.
+
+.. list-table:: Worst corner, before / after
+   :header-rows: 1
+
+   * - figure
+     - SKY130
+     - SG13G2
+   * - lag at 10 MHz (mrad)
+     - 4.02 (ss_hot) / 0.90 (ss_cold)
+     - 38.1 (ff_hot) / 1.76 (ss_cold)
+   * - HD3 at 200 mV (dB)
+     - -41.3 (ss_cold) / -41.1 (ss_cold)
+     - -33.8 (ff_cold) / -34.8 (ff_cold)
+   * - pair leaves saturation at (mV)
+     - 395 (ss_hot) / 395 (ss_hot)
+     - 255 (ss_cold) / 270 (ss_cold)
+   * - PMOS margin, each output 150 mV off (mV)
+     - 19.2 (ss_cold) / 71.2 (ss_cold)
+     - -19.5 (ss_cold) / -10.6 (ss_hot)
+   * - sigma(Gm)/Gm, 30 samples at tt
+     - 0.81 % / 0.44 %
+     - 0.27 % / 0.31 %
+
+The NMOS cascode gate of the first SKY130 sizing was already 0.514 V above
+the common mode, so its HD3 and saturation input hardly move. The replica
+bias gives the SKY130 PMOS cascodes their room back, and the wider Rs
+halves the spread of Gm.
 
 Rules for the parts still to come
 ---------------------------------

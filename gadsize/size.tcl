@@ -383,7 +383,7 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
         }
     }
 
-    # loads and PMOS cascodes with the outputs apart by the output swing
+    # loads and PMOS cascodes with each output half the output swing off
     set room {}
     foreach sign_out {1 -1} {
         set vout [expr {$vcm + $sign_out * [dict get $spec output_swing] / 2.0}]
@@ -636,7 +636,7 @@ proc gadsize::size::balance {kit design spec {rounds 8}} {
 
 # The finger counts of the PMOS cascode's bias replica that balance the
 # least margin of the loads at rest against that of the PMOS cascodes with
-# the outputs apart by the output swing, as far as the loads keep the stack
+# each output half the output swing off, as far as the loads keep the stack
 # check's margin. A higher ratio of load to cascode
 # fingers lowers vcp, which gives the loads room and takes it from the
 # cascodes, so the balance is found by bisection on the ratio.

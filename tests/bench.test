@@ -109,7 +109,7 @@ test saturation-none "a pair that stays saturated over the sweep reads its end, 
 } -result 1000
 
 foreach {side high1 high2} {1 0.17 0.35 2 0.35 0.17} {
-    test pmos-swing-side-$side "a PMOS cascode short of room on side $side fails only with the outputs apart" -body {
+    test pmos-swing-side-$side "a PMOS cascode short of room on side $side fails only with the outputs moved" -body {
         set figures [probe_run pmos-swing-side-$side 2 2 $high1 $high2 gm {pmos_rest_mv pmos_swing_mv}]
         expr {[dict get $figures pmos_rest_mv] > 0 && [dict get $figures pmos_swing_mv] < 0 ? "" : $figures}
     } -result ""
