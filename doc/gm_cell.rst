@@ -624,7 +624,7 @@ cell's, or the budget shrinks.
 
 Sign-off's 30 samples at tt give 0.44 % on SKY130, with Rs drawn 1.41 um
 wide, and 0.31 % on SG13G2. The cell of the first sizing, whose Rs was
-0.69 um wide, gives 0.78 % on the same bench.
+0.69 um wide, gives 0.81 % on the same bench (extracted, see below).
 
 Before and after the repairs
 ----------------------------
