@@ -172,8 +172,8 @@ Run time
 --------
 
 Each kit was built once from an empty folder with
-``bin/gadsize lut -jobs 2 -out DIR KIT`` on this machine, which has 8 cores
-(``nproc``), with 2 runs at a time.
+``bin/gadsize lut -jobs 2 -out DIR KIT`` on this machine, held to two of its
+8 cores with ``taskset``, on 2026-12-21 with the two-finger decks.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +184,9 @@ Each kit was built once from an empty folder with
      - tables
    * - sky130
      - 10
-     - 36.2 s
+     - 46.4 s
      - 15
    * - sg13g2
      - 10
-     - 25.0 s
+     - 32.4 s
      - 15
