@@ -29,12 +29,14 @@ Findings of the first review
        from it.
      - ``tests/size.test`` size-bench-KIT-CORNER simulates the sized cell of
        both kits in ngspice at tt and ss_cold and holds Gm within 5 % of
-       gadsize's prediction (within 0.3 % in the last run).
-       size-gm-degenerated holds the formula to a hand calculation, and
-       ``tests/bench.test`` gm-target-r1 runs a cell sized by the first
-       formula, which must miss 126 uS. In sign-off the ``gm`` bench measures
-       Gm on the extracted cell at every corner, and a goal holds it within
-       5 % of 126 uS at tt on both kits (125.8 and 126.2 uS).
+       gadsize's prediction. size-gm-degenerated holds the formula to a hand
+       calculation, and ``tests/bench.test`` gm-formula-sky130 holds the
+       simulated Gm within 5 % of (gm/2)/(1 + (gm + gmb) Rs/2) from the same
+       run's operating point (0.2 % apart), where gm-formula-r1 shows that
+       the first formula misses by a factor of 2. In sign-off the ``gm``
+       bench measures Gm on the extracted cell at every corner, and a goal
+       holds it within 5 % of 126 uS at tt on both kits (125.8 and
+       125.4 uS).
    * - R2
      - Uncascoded pairs add Gm/A per drain, and 473 uS/A of extra damping
        drops Q(16) to 7.3 at A = 100.
@@ -45,10 +47,9 @@ Findings of the first review
        ss_hot. gadsize predicts the output conductance at every corner and
        fails a design over the budget.
      - size-bench-KIT-CORNER holds the simulated output conductance within
-       5 % of gadsize's at tt and ss_cold on both kits (within 3 % in the
-       last run). The row gm_cell_gout holds the extracted cell at or below
-       1.1 uS at every corner (at most 0.215 uS on SKY130 and 0.737 uS on
-       SG13G2). The node's conductance and q_bw come with the filter.
+       5 % of gadsize's at tt and ss_cold on both kits. The row
+       gm_cell_gout holds the extracted cell at or below 1.1 uS at every
+       corner (at most 0.209 uS on SKY130 and 0.734 uS on SG13G2). The node's conductance and q_bw come with the filter.
    * - R3
      - A VDD divider puts the node common mode at 0.495 V on SG13G2 at
        ss_cold, which leaves the tails in triode.
@@ -59,11 +60,11 @@ Findings of the first review
        at every corner at the peak of the swing, cutting the swing on
        SG13G2 (0.1 V) before it gives up.
      - size-stack-design-past-KIT and -inside-KIT move the NMOS cascode gate
-       of each sized cell until its least margin is 49 and 51 mV, which must
-       fail and pass the stack check. size-stack-past and -inside do the
-       same on margins given directly. gadsize's least margin is 65.1 mV on
-       SKY130 (tail at ss_hot) and 60.4 mV on SG13G2 (NMOS cascode at
-       ff_hot). The op bench's margins and cm_err come with the filter.
+       of each sized cell until its least margin is just under and just
+       over 50 mV, which must fail and pass the stack check. size-stack-past
+       and -inside do the same on margins given directly. gadsize's least
+       margin is 70.7 mV on SKY130 and 60.3 mV on SG13G2 (the PMOS cascode
+       at ss_hot on both). The op bench's cm_err comes with the filter.
    * - R4
      - Switched series degeneration makes 1/Gm linear in the code, and the
        gain then drifts by ±1.2 dB over the Q word.
