@@ -405,7 +405,7 @@ from the parameter file, and it draws from a supply of its own, so that
   leave the loads their VDSAT and some room. gadsize picks the two finger
   counts so that the loads at rest and the PMOS cascodes with the outputs
   150 mV off the common mode keep about the same margin.
-* The NMOS cascode gate sits ``vcn_offset`` above the common mode, 0.514 V on
+* The NMOS cascode gate sits ``vcn_offset`` above the common mode, 0.512 V on
   SKY130, which keeps the pair saturated well past the 200 mV of planned
   input swing (F4).
 * A servo that acts at DC only stands in for the common-mode loop. It sets
