@@ -15,7 +15,7 @@ all: size netlist layout report
 
 netlist: $(foreach cell,$(CELLS),build/netlist/$(KIT)/$(cell).spice)
 
-build/netlist/$(KIT)/%.spice: xschem/%.sch params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard xschem/*.sym gadsize/*.tcl)
+build/netlist/$(KIT)/%.spice: xschem/%.sch params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard xschem/*.sym gadsize/*.tcl bench/*_bias.spice)
 	bin/gadsize netlist -out build/netlist/$(KIT) $(KIT) $*
 
 layout: $(foreach cell,$(CELLS),build/layout/$(KIT)/$(cell).gds)

@@ -1,39 +1,19 @@
 gm_cell bench: transconductance, its phase lag at 10 MHz, differential output conductance, supply and tail current, PMOS room
 
-* The cell has its own supply, so that idd is the cell's current alone. Its
-* tails are mirrored from a fixed reference, with the mirror's VDS held at
-* the tails'. The tail current is read on the pair's probe, which carries
-* the pair's current at rest. The common mode is a pair replica at the tail current over an
-* allowance, and the PMOS cascode gate comes from load and cascode
-* replicas. A servo that acts at DC only stands in for the common-mode
-* loop: it trims the load gate until the sources that hold the outputs
-* carry no DC current.
+* The cell has its own supply, so that idd is the cell's current alone.
+* gm_cell_bias (bench/gm_cell_bias.spice) makes the common mode, mirrors the
+* tails from a fixed reference with the mirror's VDS held at the tails', and
+* biases the PMOS cascode from load and cascode replicas. The tail current is
+* read on the pair's probe, which carries the pair's current at rest. A
+* servo that acts at DC only stands in for the common-mode loop: it trims the
+* load gate until the sources that hold the outputs carry no DC current.
 
 Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
 Vsense vssd 0 0
 
-* common-mode reference
-Irep vbias icm {gm_cell_itail}
-Vallow allow 0 {gm_cell_allowance}
-Xrep icm icm allow 0 gm_cell_pair
-
-* Tail mirror. An amplifier that acts at DC only holds the diode's drain at
-* the tails' VDS, which a pair replica at the common mode and the tail
-* current gives, because at 1.08 V a cascode over the diode has no room.
-Iref vbias mirror {gm_cell_itail}
-Xmirror mirror vbn 0 0 gm_cell_tail
-Xmatch vbias icm match 0 gm_cell_pair
-Imatch match 0 {gm_cell_itail}
-Bmatch xbn 0 V = max(0, min({vdd}, 0.5 + 1e3*(v(mirror) - v(match))))
-Rmatch xbn vbn 1
-Cmatch vbn 0 1
-
-* cascode gates
-Xrload top vcp vbias vbias gm_cell_replica_load
-Xrcascode vcp vcp top vbias gm_cell_replica_cascode
-Ircascode vcp 0 {gm_cell_ireplica}
-Vcn vcn icm {gm_cell_vcn_offset}
+* common mode, tail gate and cascode gates
+Xbias vbias icm vbn vcp vcn gm_cell_bias
 
 * inputs and outputs
 Vid vid 0 0 ac 1

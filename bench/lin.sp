@@ -1,6 +1,6 @@
 gm_cell bench: HD3 of the output current at 200 mV peak differential and 1 MHz, and the differential input at which the pair leaves saturation
 
-* The bias is that of bench/gm.sp. HD3 is read from one period of the
+* The bias is gm_cell_bias, as in bench/gm.sp. HD3 is read from one period of the
 * differential output current, after one period of settling, by a discrete
 * Fourier sum over 1000 equal steps. The pair leaves saturation where the
 * VDS - VDSAT of either pair device, read on its probe, first falls below
@@ -11,27 +11,8 @@ Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
 Vsense vssd 0 0
 
-* common-mode reference
-Irep vbias icm {gm_cell_itail}
-Vallow allow 0 {gm_cell_allowance}
-Xrep icm icm allow 0 gm_cell_pair
-
-* Tail mirror. An amplifier that acts at DC only holds the diode's drain at
-* the tails' VDS, which a pair replica at the common mode and the tail
-* current gives, because at 1.08 V a cascode over the diode has no room.
-Iref vbias mirror {gm_cell_itail}
-Xmirror mirror vbn 0 0 gm_cell_tail
-Xmatch vbias icm match 0 gm_cell_pair
-Imatch match 0 {gm_cell_itail}
-Bmatch xbn 0 V = max(0, min({vdd}, 0.5 + 1e3*(v(mirror) - v(match))))
-Rmatch xbn vbn 1
-Cmatch vbn 0 1
-
-* cascode gates
-Xrload top vcp vbias vbias gm_cell_replica_load
-Xrcascode vcp vcp top vbias gm_cell_replica_cascode
-Ircascode vcp 0 {gm_cell_ireplica}
-Vcn vcn icm {gm_cell_vcn_offset}
+* common mode, tail gate and cascode gates
+Xbias vbias icm vbn vcp vcn gm_cell_bias
 
 * inputs and outputs
 Vid vid 0 0 sin(0 0.2 1meg)

@@ -383,10 +383,11 @@ Cell bench
 ----------
 
 ``bench/gm.sp`` holds both outputs at the common mode and drives the inputs
-about the same common mode. Its bias is built from kit devices in
-``netlist/KIT/gm_cell_bench.spice``, which ``bin/gadsize netlist`` writes
-from the parameter file, and it draws from a supply of its own, so that
-``idd_ma`` is the cell's current alone.
+about the same common mode. Its bias is the subcircuit ``gm_cell_bias``
+(``bench/gm_cell_bias.spice``), built from replicas of the cell's devices
+that ``bin/gadsize netlist`` writes from the parameter file into
+``netlist/KIT/gm_cell_bench.spice`` together with that subcircuit. It draws
+from a supply of its own, so that ``idd_ma`` is the cell's current alone.
 
 * The common mode is a pair replica carrying the tail current with its
   source at an allowance above vss, so it follows the pair's VGS over the

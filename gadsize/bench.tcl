@@ -81,9 +81,11 @@ proc gadsize::parse_figures {output figures what} {
 # voltage-controlled sources with copies of that device's terminal
 # voltages, so that its operating point (VDSAT, gm) can be read on an
 # extracted netlist whose own devices are renumbered. The control block
-# gives the benches the kit's names of those operating-point vectors.
+# gives the benches the kit's names of those operating-point vectors, and
+# bench/CELL_bias.spice follows with the benches' bias.
 proc gadsize::write_bench_params {kit cell outdir source} {
     variable params
+    variable root
     set design $params($cell)
     set bias [dict get $design bench]
     set devices [dict get $design devices]
@@ -137,5 +139,12 @@ proc gadsize::write_bench_params {kit cell outdir source} {
         }
     }
     lappend lines .endc
+
+    # the bias subcircuit of the benches
+    set bias_deck [file join $root bench ${cell}_bias.spice]
+    if {![file exists $bias_deck]} {
+        error "gadsize: $bias_deck does not exist"
+    }
+    lappend lines {*}[split [string trimright [fileutil::cat $bias_deck] \n] \n]
     write_atomic [file join $outdir ${cell}_bench.spice] [join $lines \n]\n
 }
