@@ -131,7 +131,9 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     }
     foreach type {nmos pmos} {
         foreach {quantity column} {saturation vdsat_V gm gm_S gmb gmb_S} {
-            regexp {\$([a-z]+)} [dict get $::kit::lut_columns $column] -> parameter
+            if {![regexp {\$([a-z]+)} [dict get $::kit::lut_columns $column] -> parameter]} {
+                error "gadsize: the $column column of $kit names no operating-point parameter"
+            }
             set path [kit::lut_probe $type NAME.xm1 $parameter]
             set at [string first NAME $path]
             lappend lines "set ${cell}_${type}_${quantity}_head = \"[string range $path 0 [expr {$at - 1}]]\"" \

@@ -637,9 +637,9 @@ proc gadsize::size::balance {kit design spec {rounds 8}} {
 # The finger counts of the PMOS cascode's bias replica that balance the
 # least margin of the loads at rest against that of the PMOS cascodes with
 # each output half the output swing off, as far as the loads keep the stack
-# check's margin. A higher ratio of load to cascode
-# fingers lowers vcp, which gives the loads room and takes it from the
-# cascodes, so the balance is found by bisection on the ratio.
+# check's margin. A higher ratio of load to cascode fingers lowers vcp,
+# which gives the loads room and takes it from the cascodes, so the balance
+# is found by bisection on the ratio.
 proc gadsize::size::choose_replica {kit design spec evaluations} {
     set load_fingers [dict get $design devices load nf]
     set cascode_fingers [dict get $design devices pcascode nf]
