@@ -189,10 +189,10 @@ foreach kit {sky130 sg13g2} {
                 netlist $out corner $corner rundir [file join $out run]]
             set errors {}
             foreach {figure key scale} {gm_us gm 1e6 gout_us gout 1e6} {
-                set want [expr {$scale * [dict get $predicted $key]}]
-                set got [dict get $simulated $figure]
-                if {abs($got / $want - 1) > 0.05} {
-                    lappend errors [format "%s simulated %.4g, predicted %.4g" $figure $got $want]
+                set message [within_band [dict get $simulated $figure] \
+                    [expr {$scale * [dict get $predicted $key]}] 0.05 "simulated $figure"]
+                if {$message ne ""} {
+                    lappend errors $message
                 }
             }
             join $errors "; "
