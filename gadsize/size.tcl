@@ -163,7 +163,7 @@ proc gadsize::size::pmos_rest {kit corner load pcascode load_current cascode_cur
 # Drain current of a device at the given terminal voltages, magnitudes for
 # the PMOS
 proc gadsize::size::current_of {kit type corner device vgs vds vsb} {
-    set op [gadsize::lut::op $kit $type $corner -l [dict get $device l] -vds [expr {max($vds, 0.03)}] \
+    set op [gadsize::lut::op $kit $type $corner -l [dict get $device l] -vds [expr {max($vds, 0.005)}] \
         -vsb $vsb -vgs $vgs]
     return [expr {[value $op id] * [width $device] / [value $op w_um]}]
 }
@@ -228,9 +228,7 @@ proc gadsize::size::split_at {kit corner tail sink total vs d} {
 
 # drain current of an NMOS device with its source at vss
 proc gadsize::size::current_at {kit corner device vgs vds} {
-    set op [gadsize::lut::op $kit nmos $corner -l [dict get $device l] -vds [expr {max($vds, 0.005)}] \
-        -vsb 0 -vgs $vgs]
-    return [expr {[value $op id] * [width $device] / [value $op w_um]}]
+    return [current_of $kit nmos $corner $device $vgs $vds 0]
 }
 
 proc gadsize::size::margin_of {op} {
@@ -407,7 +405,8 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
     }
     return [dict merge $small [dict create corner $corner_name variant $variant vdd $vdd rs $rs \
         idd [expr {2.0 * $side}] margins $margins room $room rest $rest nodes $nodes vcm $vcm \
-        tail_current $tail_current sink_current $sink_current]]
+        tail_current $tail_current sink_current $sink_current load_current $load_current \
+        pcascode_current $pcascode_current]]
 }
 
 # Gm, output conductance, non-dominant pole and lag of one side at rest. The
@@ -724,12 +723,8 @@ proc gadsize::size::pmos_balance {kit design spec evaluations choice} {
         set corner [dict get $evaluation corner]
         set vdd [dict get $evaluation vdd]
         set vcm [dict get $evaluation vcm]
-        set load_current [dict get $evaluation tail_current]
-        set cascode_current $load_current
-        if {[dict get $design variant] eq "folded"} {
-            set load_current [dict get $design bench iside]
-            set cascode_current [dict get $evaluation sink_current]
-        }
+        set load_current [dict get $evaluation load_current]
+        set cascode_current [dict get $evaluation pcascode_current]
         set vcp [vcp_replica $kit $corner $design $vdd]
         set load_op [lindex [pmos_rest $kit $corner $load $pcascode $load_current $cascode_current \
             $vdd $vcp $vcm] 0]

@@ -67,16 +67,23 @@ test band-garbled "a reference that is not a number fails the band check" -body 
     error_of {within_band 126.0 nan 0.05 "Gm"}
 } -match glob -result "*not a number*"
 
+# A bench of the committed SKY130 cell's bias run on a stand-in cell from
+# tests/cases/bench, with the names in replace put into its text
+proc stand_in_run {name file bench figures {replace {}}} {
+    set out [scratch $name]
+    set text [fileutil::cat [file join $::cases bench $file]]
+    gadsize::write_atomic [file join $out gm_cell.spice] [string map $replace $text]
+    gadsize::use_kit sky130
+    gadsize::load_params sky130 gm_cell
+    gadsize::write_bench_params sky130 gm_cell $out params/sky130/gm_cell.tcl
+    return [gadsize::bench sky130 gm_cell $bench $figures netlist $out rundir [file join $out run]]
+}
+
 # HD3 of bench/lin.sp on a stand-in cell with i = g1 v + g3 v^3 at 200 mV
 # peak: the third harmonic is g3 A^3/4 over a fundamental of
 # g1 A + 3 g3 A^3/4, which with g3 = -g1 is 0.01/0.97, or -39.74 dB.
 test hd3-cubic "the linearity bench reads HD3 of a known cubic within 0.1 dB" -body {
-    set out [scratch hd3-cubic]
-    file copy [file join $cases bench cubic_cell.spice] [file join $out gm_cell.spice]
-    gadsize::use_kit sky130
-    gadsize::load_params sky130 gm_cell
-    gadsize::write_bench_params sky130 gm_cell $out params/sky130/gm_cell.tcl
-    set figures [gadsize::bench sky130 gm_cell lin {hd3_db} netlist $out rundir [file join $out run]]
+    set figures [stand_in_run hd3-cubic cubic_cell.spice lin {hd3_db}]
     set expected [expr {20 * log10(0.01 / 0.97)}]
     expr {abs([dict get $figures hd3_db] - $expected) < 0.1 ? "" : "HD3 [dict get $figures hd3_db] dB against $expected"}
 } -result ""
@@ -87,14 +94,8 @@ test hd3-cubic "the linearity bench reads HD3 of a known cubic within 0.1 dB" -b
 # over the common mode keeps its margin at rest and loses it with its
 # output 150 mV up, whichever side it is.
 proc probe_run {name knee1 knee2 high1 high2 bench figures} {
-    set out [scratch $name]
-    set text [fileutil::cat [file join $::cases bench probe_cell.spice]]
-    gadsize::write_atomic [file join $out gm_cell.spice] \
-        [string map [list KNEE1 $knee1 KNEE2 $knee2 HIGH1 $high1 HIGH2 $high2] $text]
-    gadsize::use_kit sky130
-    gadsize::load_params sky130 gm_cell
-    gadsize::write_bench_params sky130 gm_cell $out params/sky130/gm_cell.tcl
-    return [gadsize::bench sky130 gm_cell $bench $figures netlist $out rundir [file join $out run]]
+    return [stand_in_run $name probe_cell.spice $bench $figures \
+        [list KNEE1 $knee1 KNEE2 $knee2 HIGH1 $high1 HIGH2 $high2]]
 }
 
 foreach {side knee1 knee2} {1 0.3 0.5 2 0.5 0.3} {
