@@ -15,13 +15,13 @@ all: size netlist layout report
 
 netlist: $(foreach cell,$(CELLS),build/netlist/$(KIT)/$(cell).spice)
 
-build/netlist/$(KIT)/%.spice: xschem/%.sch params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard xschem/*.sym gadsize/*.tcl bench/*_bias.spice)
+build/netlist/$(KIT)/%.spice: params/$(KIT)/%.tcl $(wildcard xschem/*.sch) kits/$(KIT).tcl $(wildcard xschem/*.sym gadsize/*.tcl bench/*_bias.spice)
 	bin/gadsize netlist -out build/netlist/$(KIT) $(KIT) $*
 
 layout: $(foreach cell,$(CELLS),build/layout/$(KIT)/$(cell).gds)
 
-build/layout/$(KIT)/%.gds: layout/%.tcl params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard layout/*.tcl gadsize/*.tcl)
-	GADSIZE_KIT=$(KIT) magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) layout/build.tcl </dev/null
+build/layout/$(KIT)/%.gds: params/$(KIT)/%.tcl kits/$(KIT).tcl $(wildcard layout/*.tcl gadsize/*.tcl)
+	GADSIZE_KIT=$(KIT) GADSIZE_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC_$(KIT)) layout/build.tcl </dev/null
 
 # d1 and d2, and p1 and p2, carry wiring within 5 % of each other
 wiring: layout

@@ -9,9 +9,10 @@ proc gadsize::write_atomic {path text} {
     file rename -force $partial $path
 }
 
-# Netlists xschem/CELL.sch for one kit. The parameter file is read and checked
-# here first, so that a bad one fails with its own message instead of leaving
-# xschem to print an error into the netlist.
+# Netlists one cell for one kit from the schematic that its parameter file
+# names, as a subcircuit of the cell's name. The parameter file is read and
+# checked here first, so that a bad one fails with its own message instead
+# of leaving xschem to print an error into the netlist.
 proc gadsize::netlist {kit cell outdir {params_path ""}} {
     variable root
     use_kit $kit
@@ -21,10 +22,11 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
     } else {
         append command " -params [relative $params_path]"
     }
-    load_params $kit $cell $params_path
-    set schematic [file join $root xschem $cell.sch]
+    set loaded [load_params $kit $cell $params_path]
+    set drawing [dict get $loaded schematic]
+    set schematic [file join $root xschem $drawing.sch]
     if {![file exists $schematic]} {
-        error "gadsize: no schematic xschem/$cell.sch"
+        error "gadsize: no schematic xschem/$drawing.sch"
     }
     if {[auto_execok xschem] eq ""} {
         error "gadsize: xschem is not on PATH"
@@ -39,6 +41,7 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
     file mkdir $scratch
     set settings [list set gadsize_kit $kit]
     append settings "; " [list set gadsize_params [list $cell [file normalize $params_path]]]
+    append settings "; " [list set gadsize_cell $cell]
     append settings "; set undo_type memory"
     try {
         set status [catch {
@@ -46,7 +49,7 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
                 --preinit $settings -o $scratch -N $cell.spice $schematic 2>@1
         } output options]
         if {$status} {
-            error "gadsize: xschem failed on xschem/$cell.sch: [exit_reason $options $output]"
+            error "gadsize: xschem failed on xschem/$drawing.sch: [exit_reason $options $output]"
         }
         set raw [file join $scratch $cell.spice]
         if {![file exists $raw]} {
@@ -58,10 +61,11 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
     }
 
     set body [lrange $lines 1 end]
-    if {[lindex $body 0] ne ".subckt $cell [lrange [lindex $body 0] 2 end]" ||
-            [lindex $body end] ne ".ends"} {
+    set ports [lrange [lindex $body 0] 2 end]
+    if {[lindex $body 0] ne ".subckt $drawing $ports" || [lindex $body end] ne ".ends"} {
         error "gadsize: xschem's netlist of $cell is not one subcircuit"
     }
+    lset body 0 ".subckt $cell $ports"
 
     # xschem writes "?" for an attribute whose tcleval failed
     foreach line $body {
@@ -69,9 +73,11 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
             error "gadsize: xschem's netlist of $cell has an unevaluated line: $line"
         }
     }
-    set header "* $cell for $kit: netlisted by xschem from xschem/$cell.sch with $command $kit $cell, do not edit"
+    set header "* $cell for $kit: netlisted by xschem from xschem/$drawing.sch with $command $kit $cell, do not edit"
     write_atomic [file join $outdir $cell.spice] [join [linsert $body 0 $header] \n]\n
-    write_bench_params $kit $cell $outdir [relative $params_path]
+    if {[dict get $loaded variant] ne "bank"} {
+        write_bench_params $kit $cell $outdir [relative $params_path]
+    }
     return [file join $outdir $cell.spice]
 }
 

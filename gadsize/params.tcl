@@ -28,20 +28,34 @@ proc gadsize::read_variables {path what required {optional {}}} {
 
 # Reads a parameter file and checks every entry before use.
 proc gadsize::read_params {path} {
-    set result [read_variables $path "parameter file" {kit cell devices bench target} {variant cascode}]
+    set result [read_variables $path "parameter file" {kit cell devices bench target} \
+        {variant cascode schematic ""}]
+    set variant [dict get $result variant]
+    if {[dict get $result schematic] eq "" && [dict exists $gadsize::schematics $variant]} {
+        dict set result schematic [dict get $gadsize::schematics $variant]
+    }
     check_params $path $result
     return $result
 }
 
-# The roles of each variant of gm_cell. The folded variant sends the pair's
+# The roles of each variant. The folded variant of gm_cell sends the pair's
 # drain current into the PMOS load node and adds an NMOS sink under each
 # NMOS cascode, so one schematic draws both. cs is the MIM capacitor across
-# Rs that leads the phase of Gm.
+# Rs that leads the phase of Gm. The tuned variant (xschem/gm_tune.sch)
+# splits the pair into a fixed segment and five binary ones (seg0 to seg4),
+# each with a straight and a crossed cascode, and drives the cascode gates
+# through inverters (inv: from vdd, drv: from vcn). The bank (xschem/bank.sch)
+# is one side of one node: four fixed MIM squares, five binary branches c0 to
+# c4, and a T-switch of two sw devices and a pull-up for each branch.
 namespace eval gadsize {
     variable variants {
         cascode {tail pair ncascode pcascode load rs cs}
         folded  {tail pair ncascode pcascode load rs cs sink}
+        tuned   {tail segf seg0 seg1 seg2 seg3 seg4 cascf casc0 casc1 casc2 casc3 casc4
+                 pcascode load rs cs invn invp drvn drvp}
+        bank    {fixed c0 c1 c2 c3 c4 sw0 sw1 sw2 sw3 sw4 pull0 pull1 pull2 pull3 pull4}
     }
+    variable schematics {cascode gm_cell folded gm_cell tuned gm_tune bank bank}
 }
 
 proc gadsize::check_params {path params} {
@@ -89,6 +103,11 @@ proc gadsize::check_params {path params} {
         if {![dict exists $devices $role]} {
             error "gadsize: parameter file $path has no '$role', which the $variant variant needs"
         }
+    }
+    set schematic [dict get $params schematic]
+    if {$schematic ne [dict get $gadsize::schematics $variant]} {
+        error "gadsize: parameter file $path draws the $variant variant with xschem/$schematic.sch,\
+            not xschem/[dict get $gadsize::schematics $variant].sch"
     }
     foreach group {bench target} {
         set values [dict get $params $group]
@@ -148,6 +167,27 @@ proc gadsize::device {cell role} {
         error "gadsize: cell '$cell' has no device '$role'"
     }
     return [dict get $devices $role]
+}
+
+# The cell being netlisted, which xschem's preinit names. In the editor the
+# first loaded cell drawn by the open schematic stands in.
+proc gadsize::current_cell {} {
+    variable params
+    if {[info exists ::gadsize_cell]} {
+        return $::gadsize_cell
+    }
+    set schematic [file rootname [file tail [xschem get current_name]]]
+    foreach name [lsort [array names params]] {
+        if {[dict get $params($name) schematic] eq $schematic} {
+            return $name
+        }
+    }
+    error "gadsize: no parameters loaded for a cell drawn by xschem/$schematic.sch"
+}
+
+# device line of a role of the cell being netlisted
+proc gadsize::line {role} {
+    return [kit::line [current_cell] $role]
 }
 
 proc gadsize::variant {cell} {

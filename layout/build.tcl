@@ -1,5 +1,7 @@
-# Builds build/layout/<kit>/gm_cell.mag and .gds; run by Magic with the kit's magicrc.
-# GADSIZE_PARAMS and GADSIZE_OUT name another parameter file and output folder.
+# Builds build/layout/<kit>/<cell>.mag and .gds; run by Magic with the kit's magicrc.
+# GADSIZE_CELL names the cell (gm_cell by default), and GADSIZE_PARAMS and
+# GADSIZE_OUT another parameter file and output folder. The generator is the
+# one of the schematic that the parameter file names.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
@@ -8,6 +10,10 @@ package require gadsize
 set kit_name sky130
 if {[info exists ::env(GADSIZE_KIT)]} {
     set kit_name $::env(GADSIZE_KIT)
+}
+set cell gm_cell
+if {[info exists ::env(GADSIZE_CELL)]} {
+    set cell $::env(GADSIZE_CELL)
 }
 set params_path ""
 if {[info exists ::env(GADSIZE_PARAMS)]} {
@@ -21,11 +27,11 @@ if {[info exists ::env(GADSIZE_OUT)]} {
 if {[catch {
     gadsize::use_kit $kit_name
     source [file join $root layout $kit_name.tcl]
-    gadsize::load_params $kit_name gm_cell $params_path
-    source [file join $root layout gm_cell.tcl]
-    lassign [gm_cell::build $directory] width height
-    kit::magic_finish [file join $directory gm_cell.gds]
-    puts [format "gm_cell: %.3f x %.3f um" $width $height]
+    set schematic [dict get [gadsize::load_params $kit_name $cell $params_path] schematic]
+    source [file join $root layout $schematic.tcl]
+    lassign [${schematic}::build $directory $cell] width height
+    kit::magic_finish [file join $directory $cell.gds]
+    puts [format "%s: %.3f x %.3f um" $cell $width $height]
 }]} {
     puts stderr $::errorInfo
     exit 1

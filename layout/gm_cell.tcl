@@ -1,6 +1,7 @@
 # gm_cell layout: NMOS row over the degeneration resistor, PMOS row in an n-well
 
 namespace eval gm_cell {
+    variable cell gm_cell
     variable shift 0
     variable devices {}
     variable ports {outp outn inp inn vbn vcn vcp vcmc vdd vss}
@@ -224,7 +225,8 @@ proc gm_cell::check {role spec} {
 }
 
 proc gm_cell::spec {role} {
-    return [check $role [gadsize::device gm_cell $role]]
+    variable cell
+    return [check $role [gadsize::device $cell $role]]
 }
 
 # Finger counts of the two units of a device split for common centroid,
@@ -324,16 +326,17 @@ proc gm_cell::tie {device x y rail_y} {
     }
 }
 
-proc gm_cell::build {directory} {
+proc gm_cell::build {directory {name gm_cell}} {
     variable shift
+    variable cell $name
 
     drc off
-    cellname create gm_cell
-    load gm_cell
+    cellname create $cell
+    load $cell
     set shift 0
 
     # devices
-    set folded [expr {[gadsize::variant gm_cell] eq "folded"}]
+    set folded [expr {[gadsize::variant $cell] eq "folded"}]
     set roles {tail pair ncascode pcascode load}
     if {$folded} {
         lappend roles sink
@@ -341,7 +344,7 @@ proc gm_cell::build {directory} {
     foreach role $roles {
         spec $role
     }
-    set pair_fingers [dict get [gadsize::device gm_cell pair] nf]
+    set pair_fingers [dict get [gadsize::device $cell pair] nf]
     if {$pair_fingers % 2} {
         error "gm_cell: the pair needs an even finger count for two units, not $pair_fingers"
     }
@@ -603,7 +606,7 @@ proc gm_cell::build {directory} {
         foreach position {outer inner} net {1 2} {
             set x [expr {$side * [set ${position}_x]}]
             place $unit pair${net}_$index $x $nmos_y
-            set drain [gadsize::pair_drain gm_cell $net]
+            set drain [gadsize::pair_drain $cell $net]
             lappend reach($drain) {*}[strap $unit $x $nmos_y 0 $row($drain)]
             lappend reach(s$net) {*}[strap $unit $x $nmos_y 1 $row(s$net)]
         }
@@ -742,8 +745,8 @@ proc gm_cell::build {directory} {
     file mkdir $directory
     set here [pwd]
     cd $directory
-    writeall force gm_cell {*}[cellname list children gm_cell]
-    gds write gm_cell
+    writeall force $cell {*}[cellname list children $cell]
+    gds write $cell
     cd $here
     return [list [expr {2 * $half}] $height]
 }
