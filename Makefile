@@ -4,16 +4,18 @@ export PDK_ROOT ?= /opt/pdk
 
 KIT ?= sky130
 KITS := sky130 sg13g2
-CELLS := gm_cell
+# cells drawn and signed off, and cells netlisted for the filter
+CELLS := gm_cell gmq_tune gmg_tune bank
+NETLISTS := $(CELLS) gm_unit gmg
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all netlist lut size layout wiring report views test signoff clean print-kits
 
-# tables and sizing of gm_cell, then its views and figures in ngspice
+# tables and sizing of the filter's cells, then their views and figures in ngspice
 all: size netlist layout report
 
-netlist: $(foreach cell,$(CELLS),build/netlist/$(KIT)/$(cell).spice)
+netlist: $(foreach cell,$(NETLISTS),build/netlist/$(KIT)/$(cell).spice)
 
 build/netlist/$(KIT)/%.spice: params/$(KIT)/%.tcl $(wildcard xschem/*.sch) kits/$(KIT).tcl $(wildcard xschem/*.sym gadsize/*.tcl bench/*_bias.spice)
 	bin/gadsize netlist -out build/netlist/$(KIT) $(KIT) $*
@@ -28,12 +30,12 @@ wiring: layout
 	layout/wiring $(KIT)
 
 report: size netlist
-	cat build/params/$(KIT)/gm_cell.report
+	cat build/params/$(KIT)/gm_cell.report build/params/$(KIT)/if_biquad.report
 	bin/gadsize bench -netlist build/netlist/$(KIT) $(KIT) gm_cell
 
 # copy the freshly built parameters and netlists over the committed ones
 views: size
-	cp build/params/$(KIT)/gm_cell.tcl build/params/$(KIT)/gm_cell.report params/$(KIT)/
+	cp build/params/$(KIT)/*.tcl build/params/$(KIT)/*.report params/$(KIT)/
 	$(MAKE) KIT=$(KIT) netlist
 	cp build/netlist/$(KIT)/*.spice netlist/$(KIT)/
 
@@ -44,10 +46,14 @@ build/lut/%/lut.stamp: kits/%.tcl signoff/if_biquad_%.limits.toml gadsize/lut.tc
 	bin/gadsize lut -out build/lut/$* $*
 	touch $@
 
-size: build/params/$(KIT)/gm_cell.tcl
+size: build/params/$(KIT)/gm_cell.tcl build/params/$(KIT)/if_biquad.report
 
 build/params/$(KIT)/gm_cell.tcl: build/lut/$(KIT)/lut.stamp spec/gm_cell.tcl kits/$(KIT).tcl gadsize/size.tcl gadsize/lut.tcl
 	bin/gadsize size -out build/params/$(KIT) $(KIT)
+
+# the other cells of the filter, around the Gmf cell
+build/params/$(KIT)/if_biquad.report: build/params/$(KIT)/gm_cell.tcl spec/if_biquad.tcl gadsize/biquad.tcl
+	bin/gadsize size -out build/params/$(KIT) spec/if_biquad.tcl $(KIT)
 
 # the tests read the tables of both kits
 test: build/lut/sky130/lut.stamp build/lut/sg13g2/lut.stamp

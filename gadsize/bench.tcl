@@ -1,11 +1,13 @@
 namespace eval gadsize {}
 
-# Runs bench/BENCH.sp on the schematic netlist of a cell at one corner of
-# the specification and returns its figures as a dict. Every expected figure
-# must be printed once as "name = number"; a missing, repeated or unreadable
-# figure is an error.
-proc gadsize::bench {kit cell bench figures args} {
+# Runs bench/BENCH.sp on the schematic netlists of one cell or a list of
+# cells at one corner of the specification and returns its figures as a
+# dict. Every expected figure must be printed once as "name = number"; a
+# missing, repeated or unreadable figure is an error.
+proc gadsize::bench {kit cells bench figures args} {
     variable root
+    variable params
+    set cell [lindex $cells 0]
     set options [dict merge {corner tt netlist "" rundir ""} $args]
     set corner [corner $kit [dict get $options corner]]
     use_kit $kit
@@ -18,7 +20,15 @@ proc gadsize::bench {kit cell bench figures args} {
         set rundir [file join $root build bench $kit $cell.$bench.[dict get $corner name]]
     }
     set deck [file join $root bench $bench.sp]
-    foreach path [list $deck [file join $netlist $cell.spice] [file join $netlist ${cell}_bench.spice]] {
+    set includes {}
+    foreach name $cells {
+        lappend includes [file join $netlist $name.spice]
+        if {[info exists params($name)] && [dict get $params($name) variant] eq "bank"} {
+            continue
+        }
+        lappend includes [file join $netlist ${name}_bench.spice]
+    }
+    foreach path [list $deck {*}$includes] {
         if {![file exists $path]} {
             error "gadsize: $path does not exist"
         }
@@ -32,8 +42,8 @@ proc gadsize::bench {kit cell bench figures args} {
     set lines [split [fileutil::cat $deck] \n]
     set header [kit::spice_models [dict get $corner process] [dict get $corner res]]
     lappend header ".param vdd=[number [dict get $corner vdd]]" ".temp [number [dict get $corner temp]]"
-    foreach name [list $cell.spice ${cell}_bench.spice] {
-        lappend header ".include [file normalize [file join $netlist $name]]"
+    foreach path $includes {
+        lappend header ".include [file normalize $path]"
     }
     write_atomic [file join $rundir run.sp] [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
     write_atomic [file join $rundir .spiceinit] "[string trim $::kit::spiceinit]\nset num_threads=1\n"
@@ -44,9 +54,9 @@ proc gadsize::bench {kit cell bench figures args} {
     cd $here
     write_atomic [file join $rundir run.out] $output
     if {$status} {
-        error "gadsize: ngspice failed on $bench for $cell (see [file join $rundir run.out])"
+        error "gadsize: ngspice failed on $bench for [join $cells { and }] (see [file join $rundir run.out])"
     }
-    return [parse_figures $output $figures "$bench for $cell"]
+    return [parse_figures $output $figures "$bench for [join $cells { and }]"]
 }
 
 proc gadsize::parse_figures {output figures what} {
@@ -82,7 +92,8 @@ proc gadsize::parse_figures {output figures what} {
 # voltages, so that its operating point (VDSAT, gm) can be read on an
 # extracted netlist whose own devices are renumbered. The control block
 # gives the benches the kit's names of those operating-point vectors, and
-# bench/CELL_bias.spice follows with the benches' bias.
+# bench/gm_cell_bias.spice follows with the benches' bias, its names
+# prefixed with the cell's.
 proc gadsize::write_bench_params {kit cell outdir source} {
     variable params
     variable root
@@ -90,6 +101,14 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     set bias [dict get $design bench]
     set devices [dict get $design devices]
     set load [dict get $devices load]
+
+    # a tuned cell's pair and NMOS cascode are all their segments at once
+    if {[dict get $design variant] eq "tuned"} {
+        set fingers [tcl::mathop::+ {*}[lmap role {segf seg0 seg1 seg2 seg3 seg4} {
+            dict get $devices $role nf}]]
+        dict set devices pair [dict replace [dict get $devices seg0] nf $fingers]
+        dict set devices ncascode [dict replace [dict get $devices casc0] nf $fingers]
+    }
     foreach key {allowance vcn_offset replica_load replica_cascode iside itail iload} {
         if {![dict exists $bias $key]} {
             error "gadsize: the bench entry of $source has no '$key'"
@@ -142,11 +161,12 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     }
     lappend lines .endc
 
-    # the bias subcircuit of the benches
-    set bias_deck [file join $root bench ${cell}_bias.spice]
+    # the bias subcircuit of the benches, with the cell's own names
+    set bias_deck [file join $root bench gm_cell_bias.spice]
     if {![file exists $bias_deck]} {
         error "gadsize: $bias_deck does not exist"
     }
-    lappend lines {*}[split [string trimright [fileutil::cat $bias_deck] \n] \n]
+    set text [string map [list gm_cell_ ${cell}_] [fileutil::cat $bias_deck]]
+    lappend lines {*}[split [string trimright $text \n] \n]
     write_atomic [file join $outdir ${cell}_bench.spice] [join $lines \n]\n
 }

@@ -8,6 +8,6 @@ namespace eval gadsize {
     array set params {}
 }
 
-foreach part {params kit netlist bench lut size} {
+foreach part {params kit netlist bench lut size biquad} {
     source [file join [file dirname [info script]] $part.tcl]
 }

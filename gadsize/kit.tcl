@@ -44,17 +44,17 @@ proc gadsize::number {value} {
     return [format %.6g $value]
 }
 
-# The corners of the specification, read from the kit's copy of the locked
-# limits. Only the [[corner]] tables are read, and every one of their lines
-# must be a key with a string or a number.
-proc gadsize::corners {kit} {
+# Tables of one kind ("corner" or "spec") in the kit's copy of the locked
+# limits. Only those tables are read, and every one of their lines must be
+# a key with a string, a number or a truth value.
+proc gadsize::limit_tables {kit kind} {
     variable root
     use_kit $kit
     set path [file join $root $::kit::limits]
     if {![file exists $path]} {
         error "gadsize: the limits file $::kit::limits of $kit does not exist"
     }
-    set corners {}
+    set tables {}
     set current ""
     set number 0
     fileutil::foreachLine line $path {
@@ -65,23 +65,32 @@ proc gadsize::corners {kit} {
         }
         if {[string index $line 0] eq "\["} {
             if {$current ne ""} {
-                lappend corners $current
+                lappend tables $current
             }
-            set current [expr {$line eq "\[\[corner\]\]" ? {process tt res typ cap typ} : ""}]
+            set current ""
+            if {$line eq "\[\[$kind\]\]"} {
+                set current [expr {$kind eq "corner" ? {kind corner process tt res typ cap typ} : "kind $kind"}]
+            }
             continue
         }
         if {$current eq ""} {
             continue
         }
-        if {![regexp {^([a-z_]+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+))$} $line -> key text value]
-                || ($value ne "" && ![string is double -strict $value])} {
-            error "gadsize: $::kit::limits line $number is not a corner entry: $line"
+        if {![regexp {^([a-z_]+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+|true|false))$} $line -> key text value]
+                || ($value ne "" && ![string is double -strict $value] && ![string is boolean -strict $value])} {
+            error "gadsize: $::kit::limits line $number is not a $kind entry: $line"
         }
         dict set current $key [expr {$value eq "" ? $text : $value}]
     }
     if {$current ne ""} {
-        lappend corners $current
+        lappend tables $current
     }
+    return [lmap table $tables {dict remove $table kind}]
+}
+
+# The corners of the specification
+proc gadsize::corners {kit} {
+    set corners [limit_tables $kit corner]
     if {[llength $corners] == 0} {
         error "gadsize: $::kit::limits has no corners"
     }
@@ -93,6 +102,16 @@ proc gadsize::corners {kit} {
         }
     }
     return $corners
+}
+
+# limits of one row of the specification, as a dict with min and/or max
+proc gadsize::limit {kit row} {
+    foreach table [limit_tables $kit spec] {
+        if {[dict get $table name] eq $row} {
+            return [dict filter $table key min max]
+        }
+    }
+    error "gadsize: $::kit::limits has no row '$row'"
 }
 
 proc gadsize::corner {kit name} {

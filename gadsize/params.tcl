@@ -44,7 +44,9 @@ proc gadsize::read_params {path} {
 # Rs that leads the phase of Gm. The tuned variant (xschem/gm_tune.sch)
 # splits the pair into a fixed segment and five binary ones (seg0 to seg4),
 # each with a straight and a crossed cascode, and drives the cascode gates
-# through inverters (inv: from vdd, drv: from vcn). The bank (xschem/bank.sch)
+# through inverters (inv: from vdd, drv: from vcn). Its folded variant
+# steers each segment's drain to one load node or the other through two
+# PMOS switches (steer), driven by the vdd inverter. The bank (xschem/bank.sch)
 # is one side of one node: four fixed MIM squares, five binary branches c0 to
 # c4, and a T-switch of two sw devices and a pull-up for each branch.
 namespace eval gadsize {
@@ -53,9 +55,11 @@ namespace eval gadsize {
         folded  {tail pair ncascode pcascode load rs cs sink}
         tuned   {tail segf seg0 seg1 seg2 seg3 seg4 cascf casc0 casc1 casc2 casc3 casc4
                  pcascode load rs cs invn invp drvn drvp}
+        tuned_folded {tail segf seg0 seg1 seg2 seg3 seg4 steerf steer0 steer1 steer2 steer3 steer4
+                 pcascode load ncascode sink rs cs invn invp}
         bank    {fixed c0 c1 c2 c3 c4 sw0 sw1 sw2 sw3 sw4 pull0 pull1 pull2 pull3 pull4}
     }
-    variable schematics {cascode gm_cell folded gm_cell tuned gm_tune bank bank}
+    variable schematics {cascode gm_cell folded gm_cell tuned gm_tune tuned_folded gm_tune bank bank}
 }
 
 proc gadsize::check_params {path params} {

@@ -59,10 +59,15 @@ proc gadsize::size::device {kit type corner l w current vds vsb} {
             # A device squeezed into triode by a trial bias carries its current
             # at no VGS of the table. It is given the top of the VGS axis and a
             # VDSAT of 1 V, so that its margin reads about -1 V and the bias
-            # search moves away from it.
-            set top [lindex [dict get [gadsize::lut::table $kit $type $corner] grid vgs_V] end]
-            set op [gadsize::lut::op $kit $type $corner -l $l -vds $vds -vsb $vsb -vgs $top]
-            dict set op vdsat_V 1.0
+            # search moves away from it. A device that carries less than the
+            # table's least current (deep under threshold at a hot corner)
+            # is read at the bottom of the axis instead.
+            set axis [dict get [gadsize::lut::table $kit $type $corner] grid vgs_V]
+            set op [gadsize::lut::op $kit $type $corner -l $l -vds $vds -vsb $vsb -vgs [lindex $axis 0]]
+            if {[value $op idw] < $idw} {
+                set op [gadsize::lut::op $kit $type $corner -l $l -vds $vds -vsb $vsb -vgs [lindex $axis end]]
+                dict set op vdsat_V 1.0
+            }
         }
         set memo($key) $op
     }
@@ -538,6 +543,14 @@ proc gadsize::size::check_stack {margins limit} {
 proc gadsize::size::fingers {kit type total {even 0}} {
     set w [dict get [gadsize::lut::table $kit $type tt] w_um]
     set most [dict get $::kit::sizing max_fingers]
+    set least [expr {$even ? 2 : 1}]
+
+    # A device too small for the least count of table fingers gets narrower
+    # fingers, halved down to the kit's narrowest.
+    set narrowest [dict get $::kit::sizing narrowest]
+    while {$total / $w < $least - 0.5 && $w / 2.0 >= $narrowest} {
+        set w [expr {$w / 2.0}]
+    }
     if {$even} {
         set nf [expr {max(2, 2 * round($total / (2.0 * $w)))}]
     } else {
@@ -766,13 +779,16 @@ proc gadsize::size::resistor_for {kit spec evaluation} {
     }
     set rs [expr {2.0 / $conductance}]
     set w [dict get $::kit::sizing rs_width]
+    if {[dict exists $spec rs_width]} {
+        set w [dict get $spec rs_width]
+    }
     return [dict create type rpoly w $w l [resistor_length $kit $w $rs]]
 }
 
 # length of a resistor of width w with resistance r at tt, on a 10 nm grid
 proc gadsize::size::resistor_length {kit w r} {
     set short 0.5
-    set long 100.0
+    set long 1000.0
     if {[gadsize::lut::resistor $kit tt $w $short] > $r || [gadsize::lut::resistor $kit tt $w $long] < $r} {
         error [format "gadsize: no resistor of %g um width gives %.0f Ohm" $w $r]
     }
@@ -1143,6 +1159,9 @@ proc gadsize::size::complete_at {kit spec design gmid} {
     }
     if {![dict exists $design devices rs]} {
         dict set design devices rs [dict create type rpoly w [dict get $::kit::sizing rs_width] l 10]
+        if {[dict exists $spec rs_width]} {
+            dict set design devices rs w [dict get $spec rs_width]
+        }
         set design [balance $kit $design $spec]
         dict set design devices rs [resistor_for $kit $spec [evaluate $kit $design tt $spec]]
     }
@@ -1183,9 +1202,12 @@ proc gadsize::size::shortfalls {spec evaluations} {
 # candidates in the order that candidates gives; the first design that
 # closes is kept.
 proc gadsize::size::size {kit spec_path {tries 3}} {
+    return [size_with $kit [read_spec $spec_path] $tries]
+}
+
+proc gadsize::size::size_with {kit spec {tries 3}} {
     variable memo
     array unset memo
-    set spec [read_spec $spec_path]
     gadsize::use_kit $kit
     if {![info exists ::kit::sizing]} {
         error "gadsize: kits/$kit.tcl has no sizing rules"
@@ -1254,8 +1276,9 @@ proc gadsize::size::size_at {kit spec tries} {
 
 proc gadsize::size::params_text {design command} {
     set kit [dict get $design kit]
-    set lines [list "# gm_cell for $kit: written by $command, do not edit" \
-        "set kit $kit" "set cell gm_cell" "set variant [dict get $design variant]" "" "set devices \{"]
+    set cell [expr {[dict exists $design cell] ? [dict get $design cell] : "gm_cell"}]
+    set lines [list "# $cell for $kit: written by $command, do not edit" \
+        "set kit $kit" "set cell $cell" "set variant [dict get $design variant]" "" "set devices \{"]
     dict for {role device} [dict get $design devices] {
         set fields {}
         dict for {key value} $device {

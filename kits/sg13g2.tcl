@@ -188,5 +188,15 @@ namespace eval kit {
         pair_longest 2
         rs_width     1
         mim_side     {2 30}
+        narrowest    0.3
+    }
+}
+
+# Pelgrom coefficient of the threshold voltage (V um) from 200 samples of
+# doc/studies/pelgrom.tcl at tt, both types
+namespace eval kit {
+    variable mismatch {
+        nmos {avt 3.8e-3}
+        pmos {avt 2.24e-3}
     }
 }

@@ -105,7 +105,7 @@ proc kit::spice_models {process {res typ}} {
 namespace eval kit {
     variable lut_width 4
     variable lut_fingers 2
-    variable lut_lengths {0.35 0.5 0.75 1 1.5 2}
+    variable lut_lengths {0.15 0.35 0.5 0.75 1 1.5 2}
     variable lut_step 0.025
     variable lut_vgs {{0 0.3 0.05} {0.3 1.5 0.025} {1.5 2 0.05}}
     variable lut_vds {{0 0.6 0.025} {0.6 1.2 0.1} {1.2 2 0.4}}
@@ -215,5 +215,16 @@ namespace eval kit {
         pair_longest 2
         rs_width     1.41
         mim_side     {2 30}
+        narrowest    0.5
+    }
+}
+
+# Pelgrom coefficient of the threshold voltage (V um) from 200 samples of
+# doc/studies/pelgrom.tcl at tt, NMOS at 1 um2 (3.7 mV um at 4 um2, since the
+# kit scales the NMOS term by length and width)
+namespace eval kit {
+    variable mismatch {
+        nmos {avt 4.6e-3}
+        pmos {avt 6.1e-3}
     }
 }
