@@ -1,0 +1,184 @@
+# tests of the biquad step of gadsize
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc model_of {values} {
+    dict with values {}
+    return [dict create gmg [dict create gm $gmg tau 0] gmh [dict create gm $gmh tau 0] \
+        gmq [dict create gm $gmq tau 0] gmf1 [dict create gm $gmf1 tau $tau1] \
+        gmf2 [dict create gm $gmf2 tau $tau2] bp [dict create c $cbp g $gbp] lp [dict create c $clp g $glp]]
+}
+
+# By hand, with Gm the current into outp per differential volt and Cint
+# the differential capacitance of a node: w0 = Gmf/Cint, Q = Gmf/(Gmh - Gmq)
+# and H0 = Gmg/(Gmh - Gmq). Here f0 = 100 uS/(2 pi 1.5 pF) = 10.610 MHz,
+# Q = 100/(30 - 22) = 12.5 and H0 = 90/8 = 11.25.
+test biquad-hand "the ideal biquad reads the f0, Q and gain worked by hand" -body {
+    set values {cbp 1.5e-12 clp 1.5e-12 gbp 0 glp 0 gmg 90e-6 gmh 30e-6 gmq 22e-6
+        gmf1 100e-6 gmf2 100e-6 tau1 0 tau2 0}
+    set figures [gadsize::biquad::measure [model_of $values]]
+    set f0 [expr {100e-6 / (2 * acos(-1) * 1.5e-12)}]
+    concat [within_band [dict get $figures f0] $f0 1e-6 f0] [within_band [dict get $figures q] 12.5 1e-6 Q] \
+        [within_band [dict get $figures q_phase] 12.5 1e-6 "Q from the phase"] \
+        [within_band [dict get $figures gain] 11.25 1e-6 gain]
+} -result ""
+
+test biquad-spec-ideal "the spec's own ideal biquad sits at 10 MHz, Q 10 and 22 dB" -body {
+    set spec [gadsize::biquad::read_spec [file join $root spec if_biquad.tcl]]
+    set figures [gadsize::biquad::measure [gadsize::biquad::ideal $spec]]
+    concat [within_band [dict get $figures f0] 10e6 1e-6 f0] [within_band [dict get $figures q] 10 1e-6 Q] \
+        [within_band [dict get $figures gain] 12.6 1e-6 gain]
+} -result ""
+
+# The prediction against ngspice on a fully differential deck of ideal
+# elements (tests/cases/biquad/ideal.sp): 80 ps in each integrator of the
+# resonator, unequal node capacitors, and conductance on both nodes.
+proc ideal_run {name values} {
+    set out [scratch $name]
+    set lines [split [fileutil::cat [file join $::cases biquad ideal.sp]] \n]
+    set params [lmap {key value} $values {format ".param %s=%s" $key $value}]
+    gadsize::write_atomic [file join $out run.sp] [join [concat [lrange $lines 0 0] $params [lrange $lines 1 end]] \n]
+    gadsize::write_atomic [file join $out .spiceinit] "set num_threads=1\n"
+    set here [pwd]
+    cd $out
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $name: [lindex [split $output \n] end]"
+    }
+    return [gadsize::parse_figures $output {f0_hz q gain} $name]
+}
+
+test biquad-delay-deck "the predicted Q of a biquad with delays and unequal nodes is within 2 % of ngspice" -body {
+    set values {cbp 2.1e-12 clp 1.9e-12 gbp 0.5e-6 glp 0.2e-6 gmg 150e-6 gmh 40e-6 gmq 27e-6
+        gmf1 125.66e-6 gmf2 125.66e-6 tau1 80e-12 tau2 80e-12}
+    set simulated [ideal_run biquad-delay-deck $values]
+    set predicted [gadsize::biquad::measure [model_of $values]]
+    concat [within_band [dict get $predicted q] [dict get $simulated q] 0.02 Q] \
+        [within_band [dict get $predicted f0] [dict get $simulated f0_hz] 0.005 f0] \
+        [within_band [dict get $predicted gain] [dict get $simulated gain] 0.02 gain]
+} -result ""
+
+# The delays raise Q: without them the same biquad has Q = 10.07, with them
+# 10.66, so a prediction that dropped them would miss by 6 %.
+test biquad-delay-matters "the delays move Q by more than the 2 % band" -body {
+    set values {cbp 2.1e-12 clp 1.9e-12 gbp 0.5e-6 glp 0.2e-6 gmg 150e-6 gmh 40e-6 gmq 27e-6
+        gmf1 125.66e-6 gmf2 125.66e-6 tau1 80e-12 tau2 80e-12}
+    set with [dict get [gadsize::biquad::measure [model_of $values]] q]
+    set without [dict get [gadsize::biquad::measure [model_of [dict replace $values tau1 0 tau2 0]]] q]
+    expr {$with / $without - 1 > 0.04 ? "" : "Q $with with the delays, $without without"}
+} -result ""
+
+# fcal code of an ideal bank of 2 pF fixed and 100 fF steps: a need of
+# 5.1 pF is code 31 and 2.0 pF code 0, both at the ends, and one step in
+# from each is inside.
+foreach {name need result} {
+    past-top 5.1e-12 {gadsize: the bank needs fcal code 31*}
+    inside-top 5.0e-12 30
+    past-bottom 2.0e-12 {gadsize: the bank needs fcal code 0*}
+    inside-bottom 2.1e-12 1
+} {
+    test biquad-bank-$name "a side that needs [expr {1e12 * $need}] pF against a bank of codes 0 to 31" -body {
+        error_of {return [gadsize::biquad::bank_code $need 2e-12 1e-13 0.0]}
+    } -match glob -result $result
+}
+
+test biquad-bank-residual "the off switches' residual lifts code 0 by 31 residual steps" -body {
+    gadsize::biquad::bank_code [expr {2e-12 + 31 * 0.1 * 1e-13 + 10 * 0.9 * 1e-13}] 2e-12 1e-13 0.1
+} -result 10
+
+# The sizing's own checks on a result of hand-made figures
+proc check_case {fcal conductances margin} {
+    set spec [gadsize::biquad::read_spec [file join $::root spec if_biquad.tcl]]
+    set predictions {}
+    foreach corner {tt ss_hot ff_cold} conductance $conductances code $fcal {
+        dict set predictions $corner [dict create fcal $code bp_g $conductance]
+    }
+    set cells [dict create tt [dict create unit [dict create margin $margin gout 1e-7]] \
+        ss_hot [dict create unit [dict create margin 0.1 gout 1e-7]]]
+    return [error_of {gadsize::biquad::check sky130 [dict create spec $spec predictions $predictions cells $cells]}]
+}
+
+# The spread budget is 5 % of Gmf/Q, 0.6283 uS.
+foreach {name conductances result} {
+    spread-past-up {1.0e-6 1.5e-6 1.6293e-6} {gadsize: the bandpass node's conductance spreads by 0.629*}
+    spread-past-down {1.6293e-6 1.5e-6 1.0e-6} {gadsize: the bandpass node's conductance spreads by 0.629*}
+    spread-inside-up {1.0e-6 1.5e-6 1.6273e-6} {no error}
+    spread-inside-down {1.6273e-6 1.5e-6 1.0e-6} {no error}
+} {
+    test biquad-$name "the conductance spread over corners in both orders" -body {
+        check_case {16 10 20} $conductances 0.1
+    } -match glob -result $result
+}
+
+foreach {name fcal margin result} {
+    code-31 {16 31 20} 0.1 {gadsize: ss_hot needs fcal code 31*}
+    code-30 {16 30 20} 0.1 {no error}
+    code-0 {0 16 20} 0.1 {gadsize: tt needs fcal code 0*}
+    code-1 {1 16 20} 0.1 {no error}
+    margin-past {16 16 16} 0.0499 {gadsize: VDS - VDSAT in unit is 49.9 mV at tt}
+    margin-inside {16 16 16} 0.0501 {no error}
+} {
+    test biquad-check-$name "the sizing's check of fcal codes and margins" -body {
+        check_case $fcal {1e-6 1e-6 1e-6} $margin
+    } -match glob -result $result
+}
+
+# Failing inputs, each with nothing written
+test biquad-spec-garbled "a spec file with a text number fails and writes nothing" -body {
+    set out [scratch biquad-garbled]
+    file copy [file join $root params sky130 gm_cell.tcl] $out
+    list [error_of {gadsize::biquad::write sky130 [file join $cases biquad garbled.tcl] $out test}] \
+        [lsort [glob -nocomplain -tails -directory $out *]]
+} -match glob -result {{gadsize: 'q' in * is 'ten', not a number above zero} gm_cell.tcl}
+
+test biquad-spec-missing "a missing spec file fails" -body {
+    error_of {gadsize::biquad::read_spec [file join $cases biquad none.tcl]}
+} -match glob -result {gadsize: spec file * does not exist}
+
+test biquad-nokit "the kit name nokit fails and writes nothing" -body {
+    set out [scratch biquad-nokit]
+    list [error_of {gadsize::biquad::write nokit [file join $root spec if_biquad.tcl] $out test}] \
+        [glob -nocomplain -directory $out *]
+} -match glob -result {{gadsize: unknown kit 'nokit'*} {}}
+
+test biquad-no-table "sizing without tables fails and writes nothing" -body {
+    set out [scratch biquad-no-table]
+    file copy [file join $root params sky130 gm_cell.tcl] $out
+    set tables [scratch biquad-no-table-lut]
+    gadsize::lut::folder sky130 $tables
+    set message [error_of {gadsize::biquad::write sky130 [file join $root spec if_biquad.tcl] $out test}]
+    gadsize::lut::folder sky130 [file join $root build lut sky130]
+    list $message [lsort [glob -nocomplain -tails -directory $out *]]
+} -match glob -result {{*nmos.tt*} gm_cell.tcl}
+
+test biquad-no-gmf "sizing without the Gmf cell's parameters fails and writes nothing" -body {
+    set out [scratch biquad-no-gmf]
+    list [error_of {gadsize::biquad::write sky130 [file join $root spec if_biquad.tcl] $out test}] \
+        [glob -nocomplain -directory $out *]
+} -match glob -result {{gadsize: * does not exist; size gm_cell first*} {}}
+
+# The tuned cells on the cell bench against the Gm that gadsize predicts,
+# Gm_full (F + 2 code - 31)/(F + 31) with F fixed units, at codes 0, 16
+# and 31
+foreach kit {sky130 sg13g2} {
+    test biquad-tuned-$kit "the tuned cells' Gm at codes 0, 16 and 31 within 5 % of the prediction on $kit" -body {
+        set cells {gmq_tune gmg_tune}
+        foreach cell $cells {
+            gadsize::load_params $kit $cell
+        }
+        set figures [gadsize::bench $kit $cells gm_tune {q_gm0_us q_gm16_us q_gm31_us g_gm0_us g_gm16_us g_gm31_us} \
+            rundir [file join [scratch biquad-tuned-$kit] run]]
+        set result {}
+        foreach cell $cells prefix {q g} {
+            set target [dict get $gadsize::params($cell) target]
+            set full [dict get $target gm_us]
+            set fixed [dict get $target fixed]
+            set units [dict get $target units]
+            foreach code {0 16 31} {
+                set predicted [expr {$full * ($fixed + 2 * $code - 31) / double($units)}]
+                lappend result {*}[within_band [dict get $figures ${prefix}_gm${code}_us] $predicted 0.05 "$cell code $code"]
+            }
+        }
+        set result
+    } -result ""
+}

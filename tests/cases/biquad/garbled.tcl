@@ -1,0 +1,44 @@
+# if_biquad spec with a garbled Q, for the tests
+
+set block if_biquad
+
+# Centre frequency, Q and peak gain at the mid code (16) of the Q word, and
+# the aims of Q at codes 0 and 31. Gm is the current into outp per
+# differential volt and Cint the differential node capacitance (Cg/2 of
+# each side), so Gmf = 2 pi f0 Cint.
+set f0 10e6
+set q ten
+set gain 12.6
+set q_low 7
+set q_high 17
+set cint 2e-12
+
+# Gmh over Gmf/Q. Gmh and the fixed part of Gmq are built from one unit
+# cell, three and two of them.
+set gmh_ratio 3
+
+# output load on each side, least and most; the lowpass node carries a
+# capacitor of half the most on each side
+set load {0 200e-15}
+
+# peak differential swing on the nodes, and the supply current of the
+# whole block
+set swing 0.18
+set current 1e-3
+
+# Tuned cells: fixed units beside the 31 steered ones, and the least
+# mismatch margin of the step at the most significant bit in sigmas
+set fixed_units 4
+set step_sigmas 3
+
+# Capacitor bank: codes kept free at each end of the 5-bit word at the
+# extreme corners, phase error of a switched branch at f0, and an allowance
+# of wiring capacitance on each side of each node
+set bank_margin 2
+set branch_phase 0.5e-3
+set wiring 50e-15
+
+# budgets of the node conductances: their spread over corners against
+# Gmf/Q, and the stack margin of every device
+set gout_spread 0.05
+set margin 0.05
