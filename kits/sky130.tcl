@@ -196,11 +196,15 @@ namespace eval kit {
         mim_bottom_space 0.50
         mim_top_space  1.45
         mim_metal_space 1.40
+        metal1_space   0.14
     }
 
     # The pfet generator moves its gate contacts further out than the
     # kit's rule set says.
     variable magic_gate_offset {nmos 0.275 pmos 0.32}
+
+    # shortest gate that magic_mos models
+    variable magic_mos_limits {l 0.15}
 }
 
 # Sizing rules of gadsize size: the most fingers of a device, the shortest gate,

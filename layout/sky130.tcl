@@ -13,9 +13,15 @@ proc kit::magic_mos {type w l nf gate} {
     set extension [dict get $rules diff_extension]
     set poly_surround [dict get $rules poly_surround]
     set shortest [expr {$contact + 2 * $poly_surround}]
-    if {$l < $shortest} {
+    variable magic_mos_limits
+    if {$l < [dict get $magic_mos_limits l] - 1e-9} {
+        error "kit: sky130 has no gate shorter than [dict get $magic_mos_limits l] um, not $l"
+    }
+    # A single finger keeps its strips where they are under a dogbone gate
+    # contact; several fingers would get staggered contacts.
+    if {$l < $shortest && $nf > 1} {
         error [format "kit: gates shorter than %.2f um get dogbone contacts,\
-            which magic_mos does not model" $shortest]
+            which magic_mos models on single fingers only" $shortest]
     }
 
     set top [expr {$gate eq "top"}]
