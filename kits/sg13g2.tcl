@@ -170,6 +170,7 @@ namespace eval kit {
         mim_bottom_space 0.40
         mim_top_space  1.70
         mim_metal_space 0.60
+        metal1_space   0.18
     }
 
     # shortest gate and narrowest finger that magic_mos models

@@ -112,6 +112,25 @@ proc gm_tune::slim_strap {device x centre index y} {
     return $strip
 }
 
+# Dummy tied to a rail under one plate of first metal from its gate bar
+# to a short across its far edge. On narrow fingers a plate and a short
+# apart would leave a notch between them.
+proc gm_tune::tie {device x y rail_y} {
+    set strip_width [rule strip_width]
+    set strips [lmap strip [dict get $device strips] {expr {$x + $strip}}]
+    set sign [expr {[dict get $device gate_y] > 0 ? 1 : -1}]
+    set far [expr {$y - $sign * [dict get $device w] / 2.0}]
+    set x0 [expr {[lindex $strips 0] - $strip_width / 2.0}]
+    set x1 [expr {[lindex $strips end] + $strip_width / 2.0}]
+    set gate_y [gate_bar $device $x0 $x1 $y]
+    set edge [expr {$far - $sign * $strip_width}]
+    set bar [expr {$gate_y + $sign * [rule gate_height] / 2.0}]
+    paint metal1 $x0 [expr {min($edge, $bar)}] $x1 [expr {max($edge, $bar)}]
+    foreach strip $strips {
+        drop $strip $far $rail_y
+    }
+}
+
 # Port label on a second-metal track, between two of its vias, or on a
 # stub beyond its last via where they sit too close
 proc gm_tune::port_label {name xs y} {
@@ -594,6 +613,8 @@ proc gm_tune::build {directory name} {
             slim_strap $n $x $upper_y 0 $vss_y
             set drain_x [slim_strap $n $x $upper_y 1 [dict get $level a0]]
             slim_strap $p $x $pmos_y 1 [dict get $plevel out]
+            landing $drain_x [dict get $level a0]
+            landing $drain_x [dict get $plevel out]
             if {$supply eq "vdd"} {
                 set strip [expr {$x + [lindex [dict get $p strips] 0]}]
                 drop $strip [expr {$pmos_y + [dict get $p strip_half]}] $vdd_y
