@@ -188,7 +188,6 @@ proc gm_tune::build {directory name} {
     set clearance [expr {max([rule riser_width], 2 * $via_reach, [rule stack_pad]) + [rule track_space]}]
 
     # devices
-    set gate_side {}
     foreach group {f 0 1 2 3 4} {
         set seg [dict get $specs seg$group]
         set casc [dict get $specs casc$group]
@@ -307,10 +306,7 @@ proc gm_tune::build {directory name} {
             + [rule riser_width] / 2.0}]]
     }
     set rise_x [snap [free_x $terminal_x $clearance $keep_out $spans]]
-    set output_x [snap $pcascode_x]
-    if {[free_x $output_x $clearance [concat $keep_out $rise_x] $spans] != $output_x} {
-        error "gm_tune: the output risers at $output_x um meet the capacitor or the resistor's risers"
-    }
+    set output_x [snap [free_x $pcascode_x $clearance $keep_out $spans]]
 
     # bit logic: three inverters a bit, each an NMOS over its PMOS
     set logic_width 0
@@ -355,18 +351,21 @@ proc gm_tune::build {directory name} {
     }
     set nmos_y [expr {[dict get $level vbn] + $track_width / 2.0 + $channel_space - [min_of $nmos bottom]}]
 
-    # Band over the pair: sources and supply first, then the segment
-    # drains that the cascodes share, then the outputs.
+    # Band over the pair: sources first, then the segment drains that the
+    # cascodes share, then the outputs between empty levels, and the
+    # supply last. outn then sees the last drain track three levels away
+    # and outp sees vss two levels away, which leaves their wiring within
+    # a few per cent of each other.
     set drains {}
     foreach group [lrange $order 1 end] {
         lappend drains a1$group a2$group
     }
-    set band_names [concat s1 s2 vss a0 $drains outn outp]
+    set band_names [concat s1 s2 a0 $drains far near outn outp above vss]
     set band_first [expr {$nmos_y + [max_of $nmos top] + $channel_space + $track_width / 2.0}]
     set level [dict merge $level [levels $band_names $band_first $track_pitch]]
     dict set level a10 [dict get $level a0]
     dict set level a20 [dict get $level a0]
-    set band_top [expr {[dict get $level outp] + $track_width / 2.0}]
+    set band_top [expr {[dict get $level vss] + $track_width / 2.0}]
 
     set upper {}
     foreach group {f 0 1 2 3 4} {
@@ -656,6 +655,11 @@ proc gm_tune::build {directory name} {
     # tracks; pairs of nets mirrored about the axis
     foreach {one two} [concat s1 s2 outn outp {*}[lmap group [lrange $order 1 end] {list a1$group a2$group}]] {
         lassign [mirrored $reach($one) $reach($two)] reach($one) reach($two)
+    }
+    # The gate tracks that run to the bit logic cross the outp riser, so
+    # they reach as far past the outn riser.
+    foreach net [lrange $channel_names 0 end-2] {
+        lappend reach($net) [expr {-$output_x - $clearance}]
     }
     lappend reach(vss) [expr {-$ring_left - $tap_width / 2.0}] [expr {$ring_right + $tap_width / 2.0}]
     foreach x [lrange $reach(vss) end-1 end] {
