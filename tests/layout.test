@@ -43,6 +43,54 @@ foreach {kit shortest} {sky130 0.35 sg13g2 0.13} {
     } -result 24
 }
 
+# limits of gm_tune, on copies of gmq_tune's parameters with one role changed
+
+source [file join $root layout gm_tune.tcl]
+
+proc tune_specs {kit role key value} {
+    set folder [scratch layout-tune-$kit]
+    set path [file join $folder gmq_tune.tcl]
+    set text [fileutil::cat [file join $::root params $kit gmq_tune.tcl]]
+    if {![regexp "\n\\s+$role\\s+\\{(\[^\}\]*)\\}" $text -> device]} {
+        error "no $role in the parameters of gmq_tune for $kit"
+    }
+    set changed [dict replace $device $key $value]
+    set text [regsub "(\n\\s+$role\\s+)\\{\[^\}\]*\\}" $text "\\1{$changed}"]
+    fileutil::writeFile $path $text
+    gadsize::load_params $kit gmq_tune $path
+    return [gm_tune::specs gmq_tune]
+}
+
+foreach {kit shortest drawn} {sky130 0.35 0.15 sg13g2 0.13 0.13} {
+    test layout-tune-shortest-$kit "a segment just shorter than $kit sizes fails" -body {
+        error_of {tune_specs $kit seg4 l [expr {$shortest - 0.005}]}
+    } -match glob -result "gm_tune: the gate of seg4 is * um long, shorter than the $shortest um that $kit allows for it"
+
+    test layout-tune-shortest-inside-$kit "a segment as short as $kit sizes passes" -body {
+        dict get [tune_specs $kit seg4 l $shortest] seg4 l
+    } -result $shortest
+
+    test layout-tune-logic-$kit "a logic gate just shorter than $kit draws fails" -body {
+        error_of {tune_specs $kit invn l [expr {$drawn - 0.005}]}
+    } -match glob -result "gm_tune: the gate of invn is * um long, shorter than the $drawn um that $kit allows for it"
+
+    test layout-tune-logic-inside-$kit "a logic gate as short as $kit draws passes" -body {
+        dict get [tune_specs $kit invn l $drawn] invn l
+    } -result $drawn
+
+    test layout-tune-fingers-$kit "one finger more than gm_tune draws fails" -body {
+        error_of {tune_specs $kit seg4 nf 49}
+    } -result "gm_tune: seg4 has 49 fingers, more than the 48 that gm_tune draws"
+
+    test layout-tune-fingers-inside-$kit "the most fingers that gm_tune draws pass" -body {
+        dict get [tune_specs $kit tail nf 48] tail nf
+    } -result 48
+}
+
+test layout-tune-split "a cascode of one finger cannot be split" -body {
+    error_of {gm_tune::split casc1 1}
+} -result "gm_tune: casc1 needs at least 2 fingers to be split in two, not 1"
+
 test layout-grid "a width off the kit's grid fails" -setup {
     gadsize::use_kit sky130
 } -body {
