@@ -56,17 +56,20 @@ proc gm_tune::specs {name} {
     return $result
 }
 
-# Finger counts of the two halves of a split device, the larger first
-proc gm_tune::split {role fingers} {
-    if {$fingers < 2} {
-        error "gm_tune: $role needs at least 2 fingers to be split in two, not $fingers"
-    }
+# Finger counts of the two halves of a split device, the larger first. A
+# single finger stays whole in the first half.
+proc gm_tune::split {fingers} {
     set small [expr {$fingers / 2}]
     return [list [expr {$fingers - $small}] $small]
 }
 
+# A generated device, shared by every use of the same size; none for
+# an empty half
 proc gm_tune::mos {spec fingers gate} {
     variable devices
+    if {$fingers == 0} {
+        return {}
+    }
     set key [list [dict get $spec type] [dict get $spec w] [dict get $spec l] $fingers $gate]
     if {![dict exists $devices $key]} {
         dict set devices $key [kit::magic_mos {*}$key]
@@ -191,12 +194,13 @@ proc gm_tune::build {directory name} {
     foreach group {f 0 1 2 3 4} {
         set seg [dict get $specs seg$group]
         set casc [dict get $specs casc$group]
-        if {$group eq "0"} {
+        set whole($group) [expr {$group eq "0" || [dict get $seg nf] == 1}]
+        if {$whole($group)} {
             set halves [list [dict get $seg nf] [dict get $seg nf]]
             set chalves [list [dict get $casc nf] [dict get $casc nf]]
         } else {
-            set halves [split seg$group [dict get $seg nf]]
-            set chalves [split casc$group [dict get $casc nf]]
+            set halves [split [dict get $seg nf]]
+            set chalves [split [dict get $casc nf]]
         }
         foreach count $halves part {big small} {
             set segment($group,$part) [mos $seg $count bottom]
@@ -206,12 +210,14 @@ proc gm_tune::build {directory name} {
         }
     }
     set pair_dummy [mos [dict get $specs seg0] [dict get $specs seg0 nf] bottom]
-    lassign [split tail [dict get $specs tail nf]] big small
+    lassign [split [dict get $specs tail nf]] big small
     set tail_big [mos [dict get $specs tail] $big bottom]
     set tail_small [mos [dict get $specs tail] $small bottom]
-    lassign [split load [dict get $specs load nf]] big small
+    set tail_dummy [mos [dict get $specs tail] [expr {max($small, 1)}] bottom]
+    lassign [split [dict get $specs load nf]] big small
     set load_big [mos [dict get $specs load] $big bottom]
     set load_small [mos [dict get $specs load] $small bottom]
+    set load_dummy [mos [dict get $specs load] [expr {max($small, 1)}] bottom]
     set pcascode [mos [dict get $specs pcascode] [dict get $specs pcascode nf] bottom]
     foreach role {invn drvn} {
         set logic($role) [mos [dict get $specs $role] [dict get $specs $role nf] top]
@@ -227,15 +233,16 @@ proc gm_tune::build {directory name} {
     }
 
     # Pair columns from the axis outwards, the same on both sides. Segment
-    # 0 has one finger group per side and straddles the axis. Every other
-    # group is split in halves, and side 1 and side 2 take the inner and
-    # outer columns in turn, so each side's centroid lies on the axis.
-    # The larger half of an odd split goes left on side 1 and right on
-    # side 2.
+    # 0 has one finger group per side and straddles the axis, as does any
+    # segment of a single finger. Every other group is split in halves, and
+    # side 1 and side 2 take the inner and outer columns in turn, so each
+    # side's centroid lies on the axis. The larger half of an odd split
+    # goes left on side 1 and right on side 2, and a cascode of a single
+    # finger stays in that half.
     set order {0 4 3 2 1 f}
     set slots {}
     foreach group $order index {0 1 2 3 4 5} {
-        if {$group eq "0"} {
+        if {$whole($group)} {
             lappend slots [list $group {1 2}]
             continue
         }
@@ -250,7 +257,10 @@ proc gm_tune::build {directory name} {
         set width 0
         foreach part {big small} {
             set seg_width [dict get $segment($group,$part) width]
-            set casc_width [dict get $cascode($group,$part) width]
+            set casc_width 0
+            if {$cascode($group,$part) ne ""} {
+                set casc_width [dict get $cascode($group,$part) width]
+            }
             if {$group ne "f"} {
                 set casc_width [expr {2 * $casc_width + $unit_space}]
             }
@@ -262,7 +272,7 @@ proc gm_tune::build {directory name} {
     set pair_dummy_x [expr {$column_edge + [dict get $pair_dummy width] / 2.0}]
     set tail_edge [expr {$column_edge + [dict get $pair_dummy width] + $device_space}]
     set tail_slot [dict get $tail_big width]
-    set tail_dummy_width [dict get $tail_small width]
+    set tail_dummy_width [dict get $tail_dummy width]
     set tail_dummy_inner_x [expr {$tail_edge + $tail_dummy_width / 2.0}]
     set tail_inner_x [expr {$tail_edge + $tail_dummy_width + $unit_space + $tail_slot / 2.0}]
     set tail_outer_x [expr {$tail_inner_x + $tail_slot + $unit_space}]
@@ -271,7 +281,7 @@ proc gm_tune::build {directory name} {
 
     # PMOS columns: loads in common centroid at the centre, a dummy, the cascode
     set load_slot [dict get $load_big width]
-    set load_dummy_width [dict get $load_small width]
+    set load_dummy_width [dict get $load_dummy width]
     set load_inner_x [expr {$unit_space / 2.0 + $load_slot / 2.0}]
     set load_outer_x [expr {$load_inner_x + $load_slot + $unit_space}]
     set load_dummy_x [expr {$load_outer_x + $load_slot / 2.0 + $unit_space + $load_dummy_width / 2.0}]
@@ -345,7 +355,7 @@ proc gm_tune::build {directory name} {
     set lower_tap [expr {$rs_top + [rule res_space]}]
     set level [levels {inp inn vbn} [expr {$lower_tap + $tap_width + $channel_space + $wire_reach}] \
         $track_pitch]
-    set nmos [list $pair_dummy $tail_big $tail_small]
+    set nmos [list $pair_dummy $tail_big $tail_dummy]
     foreach group {f 0 1 2 3 4} {
         lappend nmos $segment($group,big) $segment($group,small)
     }
@@ -369,7 +379,11 @@ proc gm_tune::build {directory name} {
 
     set upper {}
     foreach group {f 0 1 2 3 4} {
-        lappend upper $cascode($group,big) $cascode($group,small)
+        foreach part {big small} {
+            if {$cascode($group,$part) ne ""} {
+                lappend upper $cascode($group,$part)
+            }
+        }
     }
     lappend upper $logic(invn) $logic(drvn)
     set upper_y [expr {$band_top + $channel_space - [min_of $upper bottom]}]
@@ -386,7 +400,7 @@ proc gm_tune::build {directory name} {
         dict set level qb$bit [dict get $level vcmc]
     }
 
-    set pmos [list $load_big $load_small $pcascode $logic(invp) $logic(drvp)]
+    set pmos [list $load_big $load_dummy $pcascode $logic(invp) $logic(drvp)]
     set ntap_bottom [expr {[dict get $level vcmc] + $track_width / 2.0 + $channel_space}]
     set pmos_y [expr {$ntap_bottom + $tap_width + $tap_space - [min_of $pmos bottom]}]
     set pband_first [expr {$pmos_y + [max_of $pmos top] + $channel_space + $track_width / 2.0}]
@@ -433,7 +447,7 @@ proc gm_tune::build {directory name} {
             lassign $slot group sides
             set half [expr {$side == -1 ? 1 : 2}]
             set owner [lindex $sides [expr {$half - 1}]]
-            if {$group eq "0"} {
+            if {$whole($group)} {
                 set part big
             } else {
                 set part [expr {($owner == 1) == ($side == -1) ? "big" : "small"}]
@@ -461,11 +475,14 @@ proc gm_tune::build {directory name} {
                 set stack [list [list gs$group $straight] [list gx$group $crossed]]
             }
             set device $cascode($group,$part)
+            if {$device eq ""} {
+                set stack {}
+            }
             set count [llength $stack]
-            set span [expr {$count * [dict get $device width] + ($count - 1) * $unit_space}]
             set k 0
             foreach entry $stack {
                 lassign $entry gate_net out
+                set span [expr {$count * [dict get $device width] + ($count - 1) * $unit_space}]
                 set offset [expr {-$span / 2.0 + ($k + 0.5) * [dict get $device width] + $k * $unit_space}]
                 set cx [expr {$x + $side * $offset}]
                 place $device casc${group}_${owner}_${half}_$k $cx $upper_y
@@ -478,6 +495,7 @@ proc gm_tune::build {directory name} {
                 lappend reach($gate_net) $cx
                 incr k
             }
+
             # The segment's drains and its cascodes' sources meet on a bar of
             # first metal, and only the segment's strips take vias, because
             # vias from above and below would crowd each other.
@@ -495,15 +513,17 @@ proc gm_tune::build {directory name} {
         set x [expr {$side * $pair_dummy_x}]
         place $pair_dummy pair_dummy$index $x $nmos_y
         tie $pair_dummy $x $nmos_y $vss_y
-        foreach strip [strips $pair_dummy $x 0] {
-            via 1 $strip $vss_y
-        }
-        foreach strip [strips $pair_dummy $x 1] {
-            via 1 $strip $vss_y
+        foreach parity {0 1} {
+            foreach strip [strips $pair_dummy $x $parity] {
+                via 1 $strip $vss_y
+            }
         }
         set first [expr {$side == -1 ? $tail_small : $tail_big}]
         set second [expr {$side == -1 ? $tail_big : $tail_small}]
         foreach device [list $first $second] position {inner outer} net {2 1} {
+            if {$device eq ""} {
+                continue
+            }
             set x [expr {$side * [set tail_${position}_x]}]
             place $device tail${net}_$index $x $nmos_y
             strap $device $x $nmos_y 0 $vss_y
@@ -515,10 +535,10 @@ proc gm_tune::build {directory name} {
         }
         foreach position {inner outer} {
             set x [expr {$side * [set tail_dummy_${position}_x]}]
-            place $tail_small tail_dummy${position}_$index $x $nmos_y
-            tie $tail_small $x $nmos_y $vss_y
+            place $tail_dummy tail_dummy${position}_$index $x $nmos_y
+            tie $tail_dummy $x $nmos_y $vss_y
             foreach parity {0 1} {
-                foreach strip [strips $tail_small $x $parity] {
+                foreach strip [strips $tail_dummy $x $parity] {
                     via 1 $strip $vss_y
                 }
             }
@@ -554,6 +574,9 @@ proc gm_tune::build {directory name} {
         set first [expr {$side == -1 ? $load_small : $load_big}]
         set second [expr {$side == -1 ? $load_big : $load_small}]
         foreach device [list $first $second] position {inner outer} net {2 1} {
+            if {$device eq ""} {
+                continue
+            }
             set x [expr {$side * [set load_${position}_x]}]
             place $device load${net}_$index $x $pmos_y
             foreach strip [strips $device $x 0] {
@@ -567,8 +590,8 @@ proc gm_tune::build {directory name} {
             lappend via_crossings $x
         }
         set x [expr {$side * $load_dummy_x}]
-        place $load_small load_dummy$index $x $pmos_y
-        tie $load_small $x $pmos_y $vdd_y
+        place $load_dummy load_dummy$index $x $pmos_y
+        tie $load_dummy $x $pmos_y $vdd_y
 
         set x [expr {$side * $pcascode_x}]
         place $pcascode pcascode$index $x $pmos_y

@@ -87,9 +87,13 @@ foreach {kit shortest drawn} {sky130 0.35 0.15 sg13g2 0.13 0.13} {
     } -result 48
 }
 
-test layout-tune-split "a cascode of one finger cannot be split" -body {
-    error_of {gm_tune::split casc1 1}
-} -result "gm_tune: casc1 needs at least 2 fingers to be split in two, not 1"
+test layout-tune-split-odd "an odd count puts the extra finger in the first half" -body {
+    gm_tune::split 5
+} -result {3 2}
+
+test layout-tune-split-one "a single finger stays whole in the first half" -body {
+    gm_tune::split 1
+} -result {1 0}
 
 test layout-grid "a width off the kit's grid fails" -setup {
     gadsize::use_kit sky130
