@@ -1,6 +1,4 @@
-# gm_tune layout: pair segments and tails over the degeneration resistor,
-# steering cascodes above their segments, PMOS row in an n-well, bit logic
-# at the right end
+# gm_tune layout: pair segments and steering cascodes over Rs, PMOS row and bit logic in an n-well
 
 source [file join [file dirname [info script]] gm_cell.tcl]
 
@@ -666,7 +664,7 @@ proc gm_tune::build {directory name} {
     tap ptap -$left $lower_tap $right [expr {$lower_tap + $tap_width}]
     tap ptap -$left $upper_tap $right [expr {$upper_tap + $tap_width}] $crossings
 
-    # n-well taps; the gates cross the lower one
+    # n-well taps, the lower one crossed by the gates
     set crossings [lmap x $via_crossings {list [expr {$x - $via_half}] [expr {$x + $via_half}]}]
     set ntap_outer_left [expr {$ntap_left + $tap_width}]
     set ntap_outer_right [expr {$ntap_right + $tap_width}]
@@ -675,7 +673,7 @@ proc gm_tune::build {directory name} {
     tap ntap -$ntap_outer_left $ntap_bottom [expr {-$ntap_left}] [expr {$ntap_top + $tap_width}]
     tap ntap $ntap_right $ntap_bottom $ntap_outer_right [expr {$ntap_top + $tap_width}]
 
-    # tracks; pairs of nets mirrored about the axis
+    # tracks, with pairs of nets mirrored about the axis
     foreach {one two} [concat s1 s2 outn outp {*}[lmap group [lrange $order 1 end] {list a1$group a2$group}]] {
         lassign [mirrored $reach($one) $reach($two)] reach($one) reach($two)
     }
@@ -705,6 +703,7 @@ proc gm_tune::build {directory name} {
     foreach net {outn outp} {
         port_label $net $output_reach($net) [dict get $plevel out]
     }
+
     # supplies on the edge of the tap metal, clear of its contacts
     set edge [expr {$strip_width / 2.0 - 0.01}]
     label_at vdd metal1 0 [expr {$vdd_y + $edge}] 1
