@@ -75,8 +75,7 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
     }
     set header "* $cell for $kit: netlisted by xschem from xschem/$drawing.sch with $command $kit $cell, do not edit"
     write_atomic [file join $outdir $cell.spice] [join [linsert $body 0 $header] \n]\n
-    # The bank and the tuned cells have no bench bias of their own yet.
-    if {[dict get $loaded variant] ni {bank tuned}} {
+    if {[dict get $loaded variant] ne "bank"} {
         write_bench_params $kit $cell $outdir [relative $params_path]
     }
     return [file join $outdir $cell.spice]
