@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 
 KIT ?= sky130
 KITS := sky130 sg13g2
-CELLS := gm_cell
+CELLS := gm_cell bank
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -1,8 +1,8 @@
 # Magic drawing procedures of the SG13G2 kit, read after kits/sg13g2.tcl
 
 # Draws one MOS device with the kit's generator, gate contacts on one
-# side only and no vias, and returns its geometry relative to the
-# diffusion centre. The generator centres the outline, which includes
+# side (gate top or bottom) or on both, and no vias, and returns its
+# geometry relative to the diffusion centre. The generator centres the outline, which includes
 # the gate contact row, so the diffusion sits off the cell origin.
 proc kit::magic_mos {type w l nf gate} {
     variable magic_generators
@@ -22,8 +22,9 @@ proc kit::magic_mos {type w l nf gate} {
     set metal_surround [dict get $rules metal_surround]
 
     set top [expr {$gate eq "top"}]
+    set both [expr {$gate eq "both"}]
     set cell [magic::gencell_makecell [dict get $magic_generators $type] \
-        w $w l $l nf $nf m 1 guard 0 topc $top botc [expr {!$top}] \
+        w $w l $l nf $nf m 1 guard 0 topc [expr {$top || $both}] botc [expr {!$top || $both}] \
         viasrc 0 viadrn 0 viagate 0]
     set pitch [expr {$l + 2 * $offset}]
     set head [expr {$contact / 2.0 + $diff_surround}]
@@ -32,15 +33,15 @@ proc kit::magic_mos {type w l nf gate} {
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {-$width / 2.0 + $head + $k * $pitch}]
     }
-    set sign [expr {$top ? 1 : -1}]
+    set sign [expr {$top || $both ? 1 : -1}]
     set gate_y [expr {$sign * ($w / 2.0 + [dict get $rules gate_to_polycont])}]
     set pad [expr {max($l - 2 * $poly_surround, $contact) / 2.0 + $metal_surround}]
     set first [expr {[lindex $strips 0] + $offset + $l / 2.0}]
     set last [expr {[lindex $strips end] - $offset - $l / 2.0}]
     set gate_edge [expr {abs($gate_y) + $contact / 2.0 + $poly_surround}]
     set far_edge [expr {$w / 2.0 + [dict get $rules gate_extension]}]
-    set upper [expr {$top ? $gate_edge : $far_edge}]
-    set lower [expr {$top ? -$far_edge : -$gate_edge}]
+    set upper [expr {$top || $both ? $gate_edge : $far_edge}]
+    set lower [expr {$top && !$both ? -$far_edge : -$gate_edge}]
     return [dict create cell $cell width $width w [expr {double($w)}] strips $strips \
         strip_half [expr {$w / 2.0 - $diff_surround}] gate_y $gate_y \
         gate_x0 [expr {$first - $pad}] gate_x1 [expr {$last + $pad}] \

@@ -1,41 +1,53 @@
 # Magic drawing procedures of the SKY130 kit, read after kits/sky130.tcl
 
 # Draws one MOS device with the kit's generator, gate contacts on one
-# side only, and returns its geometry relative to the diffusion centre.
-# The generator centres the device's outline, not its diffusion, so the
-# cell origin sits off the diffusion centre by origin.
+# side (gate top or bottom) or on both, and returns its geometry relative
+# to the diffusion centre. The generator centres the device's outline, not
+# its diffusion, so the cell origin sits off the diffusion centre by origin.
+# Several gates shorter than a poly contact take their contacts on
+# alternate sides, so they must be drawn with gate both.
 proc kit::magic_mos {type w l nf gate} {
     variable magic_generators
     variable magic_gate_offset
+    variable magic_grid
     set rules $::sky130::ruleset
     set contact [dict get $rules contact_size]
     set offset [dict get $rules gate_to_diffcont]
     set extension [dict get $rules diff_extension]
     set poly_surround [dict get $rules poly_surround]
     set shortest [expr {$contact + 2 * $poly_surround}]
-    if {$l < $shortest} {
-        error [format "kit: gates shorter than %.2f um get dogbone contacts,\
-            which magic_mos does not model" $shortest]
+    set both [expr {$gate eq "both"}]
+    if {$l < $shortest && $nf > 1 && !$both} {
+        error [format "kit: several gates shorter than %.2f um get dogbone contacts on\
+            alternate sides, which magic_mos models only with gate contacts on both sides" $shortest]
     }
 
     set top [expr {$gate eq "top"}]
     set cell [magic::gencell_makecell [dict get $magic_generators $type] \
-        w $w l $l nf $nf m 1 guard 0 topc $top botc [expr {!$top}]]
-    set pitch [expr {$l + 2 * $offset}]
+        w $w l $l nf $nf m 1 guard 0 topc [expr {$top || $both}] botc [expr {!$top || $both}]]
+
+    # The generator stretches the finger pitch of gates under 0.185 um
+    # (its min_effl), rounding the half length up to the grid.
+    set length $l
+    if {$nf > 1} {
+        set half [expr {ceil(0.185 / 2.0 / $magic_grid - 1e-6) * $magic_grid}]
+        set length [expr {max($l, 2 * $half)}]
+    }
+    set pitch [expr {$length + 2 * $offset}]
     set width [expr {$nf * $pitch + 2 * ($extension - $offset)}]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend strips [expr {-$width / 2.0 + $extension - $offset + $k * $pitch}]
     }
-    set sign [expr {$top ? 1 : -1}]
+    set sign [expr {$top || $both ? 1 : -1}]
     set gate_y [expr {$sign * ($w / 2.0 + [dict get $magic_gate_offset $type])}]
     set pad [expr {max($l - 2 * $poly_surround, $contact) / 2.0 + 0.06}]
-    set first [expr {[lindex $strips 0] + $offset + $l / 2.0}]
-    set last [expr {[lindex $strips end] - $offset - $l / 2.0}]
+    set first [expr {[lindex $strips 0] + $pitch / 2.0}]
+    set last [expr {[lindex $strips end] - $pitch / 2.0}]
     set gate_edge [expr {abs($gate_y) + $contact / 2.0 + $poly_surround}]
     set far_edge [expr {$w / 2.0 + [dict get $rules gate_extension]}]
-    set upper [expr {$top ? $gate_edge : $far_edge}]
-    set lower [expr {$top ? -$far_edge : -$gate_edge}]
+    set upper [expr {$top || $both ? $gate_edge : $far_edge}]
+    set lower [expr {$top && !$both ? -$far_edge : -$gate_edge}]
     return [dict create cell $cell width $width w [expr {double($w)}] strips $strips \
         strip_half [expr {$w / 2.0}] gate_y $gate_y \
         gate_x0 [expr {$first - $pad}] gate_x1 [expr {$last + $pad}] \
