@@ -27,10 +27,12 @@ if {[info exists ::env(GADSIZE_OUT)]} {
 if {[catch {
     gadsize::use_kit $kit_name
     source [file join $root layout $kit_name.tcl]
-    set schematic [dict get [gadsize::load_params $kit_name $cell $params_path] schematic]
+    set loaded [gadsize::load_params $kit_name $cell $params_path]
+    set schematic [dict get $loaded schematic]
     source [file join $root layout $schematic.tcl]
     lassign [${schematic}::build $directory $cell] width height
-    kit::magic_finish [file join $directory $cell.gds]
+    set types [lmap device [dict values [dict get $loaded devices]] {dict get $device type}]
+    kit::magic_finish [file join $directory $cell.gds] [expr {"rpoly" in $types}]
     puts [format "%s: %.3f x %.3f um" $cell $width $height]
 }]} {
     puts stderr $::errorInfo

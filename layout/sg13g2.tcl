@@ -141,7 +141,11 @@ proc kit::magic_tap {type x0 y0 x1 y1 {clear {}}} {
 # Magic writes rppd without its EXTBlock (111/0), without which neither
 # the deck nor extraction sees a resistor. The layer is added to the GDS
 # over every poly resistor, body and heads, grown by 0.18 um (Rppd.d).
-proc kit::magic_finish {gds} {
+# A cell whose parameters name no resistor is left as it is.
+proc kit::magic_finish {gds {resistors 1}} {
+    if {!$resistors} {
+        return $gds
+    }
     set python python3
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
         set python $::env(PYTHON_EXE)

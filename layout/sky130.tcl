@@ -134,6 +134,6 @@ proc kit::magic_tap {type x0 y0 x1 y1 {clear {}}} {
 }
 
 # The GDS that Magic writes needs no fix-up on this kit.
-proc kit::magic_finish {gds} {
+proc kit::magic_finish {gds {resistors 1}} {
     return $gds
 }
