@@ -18,7 +18,13 @@ proc gadsize::bench {kit cell bench figures args} {
         set rundir [file join $root build bench $kit $cell.$bench.[dict get $corner name]]
     }
     set deck [file join $root bench $bench.sp]
-    foreach path [list $deck [file join $netlist $cell.spice] [file join $netlist ${cell}_bench.spice]] {
+
+    # the bank has no bias include
+    set includes [list $cell.spice]
+    if {[variant $cell] ne "bank"} {
+        lappend includes ${cell}_bench.spice
+    }
+    foreach path [list $deck {*}[lmap name $includes {file join $netlist $name}]] {
         if {![file exists $path]} {
             error "gadsize: $path does not exist"
         }
@@ -32,7 +38,7 @@ proc gadsize::bench {kit cell bench figures args} {
     set lines [split [fileutil::cat $deck] \n]
     set header [kit::spice_models [dict get $corner process] [dict get $corner res]]
     lappend header ".param vdd=[number [dict get $corner vdd]]" ".temp [number [dict get $corner temp]]"
-    foreach name [list $cell.spice ${cell}_bench.spice] {
+    foreach name $includes {
         lappend header ".include [file normalize [file join $netlist $name]]"
     }
     write_atomic [file join $rundir run.sp] [join [concat [lrange $lines 0 0] $header [lrange $lines 1 end]] \n]
