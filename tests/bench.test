@@ -115,3 +115,73 @@ foreach {side high1 high2} {1 0.17 0.35 2 0.35 0.17} {
         expr {[dict get $figures pmos_rest_mv] > 0 && [dict get $figures pmos_swing_mv] < 0 ? "" : $figures}
     } -result ""
 }
+
+# The bank bench on a stand-in of ideal elements (tests/cases/bench) against
+# its admittance worked by hand. A branch of C in series with R has
+# Y = (w^2 C^2 R + j w C)/(1 + (w C R)^2), and the switch adds its ron or
+# roff to R.
+set bank_figures {bank_c0_pf bank_c16_pf bank_c31_pf bank_span bank_phase_mrad bank_goff_us}
+
+proc bank_by_hand {} {
+    set omega [expr {2 * acos(-1) * 10e6}]
+    set results {}
+    foreach code {0 16 31} {
+        set real [expr {1 / 25e6}]
+        set imaginary [expr {$omega * 2e-12}]
+        for {set k 0} {$k < 5} {incr k} {
+            set capacitance [expr {0.1e-12 * (1 << $k)}]
+            set resistance [expr {160.0 / (1 << $k) + ($code >> $k & 1 ? 1e-3 : 1e12)}]
+            set a [expr {$omega * $capacitance}]
+            set b [expr {$a * $resistance}]
+            set real [expr {$real + $a * $b / (1 + $b * $b)}]
+            set imaginary [expr {$imaginary + $a / (1 + $b * $b)}]
+        }
+        dict set results bank_c${code}_pf [expr {1e12 * $imaginary / $omega}]
+        if {$code == 0} {
+            dict set results bank_goff_us [expr {1e6 * $real}]
+        }
+        if {$code == 31} {
+            dict set results bank_phase_mrad [expr {1e3 * abs(acos(-1) / 2 - atan2($imaginary, $real))}]
+        }
+    }
+    dict set results bank_span [expr {[dict get $results bank_c31_pf] / [dict get $results bank_c0_pf]}]
+    return $results
+}
+
+proc bank_stand_in_run {name} {
+    set out [scratch $name]
+    file copy [file join $::cases bench ideal_bank.spice] [file join $out bank.spice]
+    gadsize::use_kit sky130
+    gadsize::load_params sky130 bank
+    return [gadsize::bench sky130 bank bank $::bank_figures netlist $out rundir [file join $out run]]
+}
+
+test bank-by-hand "the bank bench reads every figure of an ideal bank within 1 % of the hand values" -body {
+    set figures [bank_stand_in_run bank-by-hand]
+    set misses {}
+    dict for {name expected} [bank_by_hand] {
+        set message [within_band [dict get $figures $name] $expected 0.01 $name]
+        if {$message ne ""} {
+            lappend misses $message
+        }
+    }
+    join $misses "; "
+} -result ""
+
+test bank-hand-values "the hand values are those of the stand-in: 2 pF at code 0, 0.04 uS, about 0.74 mrad" -body {
+    set values [bank_by_hand]
+    list [format %.3f [dict get $values bank_c0_pf]] [format %.4f [dict get $values bank_goff_us]] \
+        [format %.2f [dict get $values bank_phase_mrad]]
+} -result {2.000 0.0400 0.74}
+
+test bank-missing "a bank bench output without its off conductance fails" -body {
+    set text [fileutil::cat [file join $root build tests-work bank-by-hand run run.out]]
+    set text [join [lsearch -all -inline -not -glob [split $text \n] "bank_goff_us*"] \n]
+    error_of {gadsize::parse_figures $text $bank_figures bank}
+} -result "gadsize: bank printed no bank_goff_us"
+
+test bank-garbled "a bank bench output with a garbled phase fails" -body {
+    set text [fileutil::cat [file join $root build tests-work bank-by-hand run run.out]]
+    regsub -line {^bank_phase_mrad = .*$} $text {bank_phase_mrad = 0.7.3} text
+    error_of {gadsize::parse_figures $text $bank_figures bank}
+} -result "gadsize: bank printed bank_phase_mrad = '0.7.3', not a number"
