@@ -158,14 +158,14 @@ proc bank_stand_in_run {name} {
 
 test bank-by-hand "the bank bench reads every figure of an ideal bank within 1 % of the hand values" -body {
     set figures [bank_stand_in_run bank-by-hand]
-    set misses {}
+    set outside {}
     dict for {name expected} [bank_by_hand] {
         set message [within_band [dict get $figures $name] $expected 0.01 $name]
         if {$message ne ""} {
-            lappend misses $message
+            lappend outside $message
         }
     }
-    join $misses "; "
+    join $outside "; "
 } -result ""
 
 test bank-hand-values "the hand values are those of the stand-in: 2 pF at code 0, 0.04 uS, about 0.74 mrad" -body {
