@@ -8,6 +8,12 @@ namespace eval bank {
     # The node bus and its taps are drawn 2 um wide, which also meets
     # SG13G2's TopMetal1 minimum of 1.64 um.
     variable node_width 2.0
+
+    # The fixed plates and the switch sources return to a 3 um fourth-metal
+    # vss bus, because a second-metal track across the cell adds tens of
+    # ohms in series with the far capacitors.
+    variable vss_level 4
+    variable vss_width 3.0
 }
 
 proc bank::rule {name} {
@@ -215,6 +221,8 @@ proc bank::build {directory {name bank}} {
     variable cell $name
     variable generated {}
     variable node_width
+    variable vss_level
+    variable vss_width
 
     drc off
     cellname create $cell
@@ -230,6 +238,7 @@ proc bank::build {directory {name bank}} {
     set gap [rule track_space]
     set via_reach [expr {[rule via1_size] / 2.0 + [rule via_pad]}]
     set stack_half [expr {[rule stack_pad] / 2.0}]
+    set riser_reach [expr {max([rule riser_width] / 2.0, [rule via2_size] / 2.0 + [rule via_pad])}]
     set stack_pitch [expr {[rule stack_pad] + [rule track_space]}]
     set bottom [rule mim_bottom]
     set top [expr {$bottom + 1}]
@@ -248,16 +257,18 @@ proc bank::build {directory {name bank}} {
 
     # Branch columns about the gap between the switch pair: first switch
     # (bk to mk) on the left, second (mk to vss) on the right, the link of
-    # its two gate bars beyond it, and the pull-up under the gap.
+    # its two gate bars and the riser from the pull-up beyond it, and the
+    # pull-up under the gap.
     for {set k 0} {$k < 5} {incr k} {
         set device $switch($k)
         set half_width [expr {[dict get $device width] / 2.0}]
         set first_x($k) [expr {-$unit_space / 2.0 - $half_width}]
         set second_x($k) [expr {$unit_space / 2.0 + $half_width}]
         set link_x($k) [expr {$second_x($k) + $half_width + $gap + $wire_width / 2.0}]
+        set riser_x($k) [expr {$link_x($k) + $wire_width / 2.0 + $gap + $riser_reach}]
         set pull_half [expr {[dict get $pull($k) width] / 2.0}]
         set left [expr {min($first_x($k) - $half_width, -$pull_half)}]
-        set right [expr {max($link_x($k) + $wire_width / 2.0, $pull_half)}]
+        set right [expr {max($riser_x($k) + $riser_reach, $pull_half)}]
         lassign [plate_size $capacitor($k)] plate_width
         set cap_x($k) [expr {($left + $right) / 2.0}]
         set extent(c$k) [list [expr {min($left, $cap_x($k) - $plate_width / 2.0)}] \
@@ -306,7 +317,10 @@ proc bank::build {directory {name bank}} {
     set row(vss) $switch_y
     set row(bk) [expr {$switch_y + $track_pitch}]
     set row_tap_y0 [snap [expr {$switch_y + $switch_top + $tap_space}]]
-    set plate_top [snap [expr {$row_tap_y0 + $tap_width + [rule mim_metal_space] + $plate_height}]]
+    set vss_y0 [snap [expr {$row_tap_y0 + $tap_width + $gap}]]
+    set vss_y1 [expr {$vss_y0 + $vss_width}]
+    set vss_y [expr {($vss_y0 + $vss_y1) / 2.0}]
+    set plate_top [snap [expr {$vss_y1 + [rule mim_metal_space] + $plate_height}]]
     set bus_y0 [expr {$plate_top + 1.0}]
     set bus_y1 [expr {$bus_y0 + $node_width}]
     set height [snap [expr {$bus_y1 + [rule ring_space] + $tap_width}]]
@@ -329,6 +343,7 @@ proc bank::build {directory {name bank}} {
         via 1 $x $row(vss)
     }
     track $row(vss) $ring_xs
+    paint metal$vss_level $tap_width $vss_y0 [expr {$width - $tap_width}] $vss_y1
 
     # capacitors, top edges of the plates in line under the node bus
     set node_xs {}
@@ -375,6 +390,9 @@ proc bank::build {directory {name bank}} {
             [expr {[lindex $stacks end] + $stack_half}] [expr {$plate_y0 + 0.1}]
         foreach stack_x $stacks {
             stack $stack_x $row($net) 2 $bottom
+            if {$net eq "vss"} {
+                stack $stack_x $vss_y [expr {min($bottom, $vss_level)}] [expr {max($bottom, $vss_level)}]
+            }
         }
         if {$net eq "bk"} {
             set bk_xs($k) $stacks
@@ -402,6 +420,16 @@ proc bank::build {directory {name bank}} {
         set mk [concat [strap $device $first 0 $row(mk)] [strap $device $second 0 $row(mk)]]
         strap $device $second 1 $row(vss)
 
+        # second switch's sources up to the vss bus
+        set half_width [expr {[dict get $device width] / 2.0}]
+        set stacks [spread [expr {$second - $half_width + $stack_half}] \
+            [expr {$second + $half_width - $stack_half}] $stack_pitch]
+        foreach stack_x $stacks {
+            stack $stack_x $row(vss) 2 $vss_level
+        }
+        paint metal$vss_level [expr {[lindex $stacks 0] - $stack_half}] [expr {$row(vss) - $stack_half}] \
+            [expr {[lindex $stacks end] + $stack_half}] $vss_y1
+
         # gate bars on both sides of both switches, joined beyond the second
         set bar_x0 [expr {$first + [dict get $device gate_x0]}]
         set bar_x1 [expr {$link + $wire_width / 2.0}]
@@ -411,18 +439,18 @@ proc bank::build {directory {name bank}} {
         }
         drop $link [expr {$switch_y - $gate_y}] [expr {$switch_y + $gate_y}] $wire_width
 
-        # pull-up: sources down to the n-well tap, drains to a riser under
+        # pull-up: sources down to the n-well tap, drains to a riser beyond
         # the second switch
         set device $pull($k)
         place $device pull$k $x $pull_y
         foreach strip [strips $device $x 0] {
             drop $strip $pull_y $ntap_y $strip_width
         }
-        set riser_x [snap $second]
+        set riser [snap [expr {$x + $riser_x($k)}]]
         set middle [strap $device $x 1 $pull_y]
-        track $pull_y [concat $middle $riser_x]
-        riser $riser_x $pull_y $row(mk)
-        track $row(mk) [concat $mk $riser_x]
+        track $pull_y [concat $middle $riser]
+        riser $riser $pull_y $row(mk)
+        track $row(mk) [concat $mk $riser]
 
         # gate link from the pull-up up to the switches
         set pull_gate [expr {$pull_y + [dict get $device gate_y]}]
@@ -433,7 +461,7 @@ proc bank::build {directory {name bank}} {
     }
 
     label_at vdd metal1 [expr {$ntap_x0 + $tap_width}] $ntap_y
-    label_at vss metal2 [expr {$tap_width + $tap_space}] $row(vss)
+    label_at vss metal$vss_level [expr {$width / 2.0}] $vss_y
 
     # outputs
     file mkdir $directory
