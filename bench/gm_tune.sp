@@ -1,26 +1,22 @@
 tuned transconductor bench: Gm of gmq_tune and gmg_tune over the Q word, its straightness and monotonicity, and their output conductance
 
 * Each cell has its bias from bench/gm_cell_bias.spice under its own names,
-* its own supply, its outputs held at its common mode and a load servo that
-* acts at DC only, as in bench/gm.sp. Both cells take the same word q[4:0];
+* its outputs held at its common mode and a load servo that acts at DC
+* only, as in bench/gm.sp. Both cells take the same word q[4:0];
 * in the filter gmg_tune's outputs are crossed, which steps it by the
-* complement. The word runs from 0 to 31, each code with its own operating
-* point, and Gm is read at 100 kHz. The straight line runs through codes 0
-* and 31, and its step is the LSB.
+* complement. The straight line runs through codes 0 and 31, and its step
+* is the LSB.
 
 Vdd vdd 0 {vdd}
 Vbias vbias 0 {vdd}
-* each bit of the word is set as 0 or 1 on a source and driven at vdd
-Vbit0 bit0 0 0
-Vbit1 bit1 0 0
-Vbit2 bit2 0 0
-Vbit3 bit3 0 0
-Vbit4 bit4 0 0
-Bq0 q0 0 V = v(bit0)*v(vdd)
-Bq1 q1 0 V = v(bit1)*v(vdd)
-Bq2 q2 0 V = v(bit2)*v(vdd)
-Bq3 q3 0 V = v(bit3)*v(vdd)
-Bq4 q4 0 V = v(bit4)*v(vdd)
+* The word comes from one source, code, as whole numbers, and each bit
+* drives its input at 0 V or vdd.
+Vcode code 0 0
+Bq0 q0 0 V = v(vdd)*(floor(v(code) + 0.25) - 2*floor((v(code) + 0.25)/2))
+Bq1 q1 0 V = v(vdd)*(floor((v(code) + 0.25)/2) - 2*floor((v(code) + 0.25)/4))
+Bq2 q2 0 V = v(vdd)*(floor((v(code) + 0.25)/4) - 2*floor((v(code) + 0.25)/8))
+Bq3 q3 0 V = v(vdd)*(floor((v(code) + 0.25)/8) - 2*floor((v(code) + 0.25)/16))
+Bq4 q4 0 V = v(vdd)*(floor((v(code) + 0.25)/16) - 2*floor((v(code) + 0.25)/32))
 Vid vid 0 0 ac 1
 
 * gmq_tune
@@ -33,6 +29,8 @@ Vqon qoutn qocm 0 ac 0
 Bqload qxcm 0 V = max(0, min({vdd}, {vdd} - 1.2 + 1e6*(i(Vqop) + i(Vqon))))
 Rqload qxcm qcmc 1
 Cqload qcmc 0 1
+Vqhold qhold 0 0
+Rqhold qhold qcmc 1e15
 Xq qoutp qoutn qinp qinn qbn qcn qcp qcmc q0 q1 q2 q3 q4 vdd 0 gmq_tune
 
 * gmg_tune
@@ -45,56 +43,58 @@ Vgon goutn gocm 0 ac 0
 Bgload gxcm 0 V = max(0, min({vdd}, {vdd} - 1.2 + 1e6*(i(Vgop) + i(Vgon))))
 Rgload gxcm gcmc 1
 Cgload gcmc 0 1
+Vghold ghold 0 0
+Rghold ghold gcmc 1e15
 Xg goutp goutn ginp ginn gbn gcn gcp gcmc q0 q1 q2 q3 q4 vdd 0 gmg_tune
 
 .control
-* results first, in the constant plot, since each op and ac makes a plot
+* results first, in the constant plot, since every analysis makes a plot
+* of its own
 let q_gm = vector(32)
 let g_gm = vector(32)
 let q_gout = vector(3)
 let g_gout = vector(3)
+let slot = 0
+
+* The servo sets the load gates once, at code 0, and sources hold them
+* there, since the DC current into each output does not move with the
+* code and the servo's loop is slow to converge.
+op
+let gate = v(qcmc)
+alter Vqhold dc = gate
+alter Rqhold = 1
+alter Rqload = 1e15
+let gate = v(gcmc)
+alter Vghold dc = gate
+alter Rghold = 1
+alter Rgload = 1e15
+
+* Gm of every code from DC steps of 2 mV of the input
+dc Vid -1m 1m 2m Vcode 0 31 1
+let q_current = i(Vqop)
+let g_current = i(Vgop)
 let code = 0
-let index = 0
+while code < 32
+  let q_gm[code] = 1e6*(q_current[2*code + 1] - q_current[2*code])/2m
+  let g_gm[code] = 1e6*(g_current[2*code + 1] - g_current[2*code])/2m
+  let code = code + 1
+end
 
-foreach b4 0 1
-  alter Vbit4 dc = $b4
-  foreach b3 0 1
-    alter Vbit3 dc = $b3
-    foreach b2 0 1
-      alter Vbit2 dc = $b2
-      foreach b1 0 1
-        alter Vbit1 dc = $b1
-        foreach b0 0 1
-          alter Vbit0 dc = $b0
-          op
-          ac lin 1 100k 100k
-          let q_gm[code] = 1e6*real(i(Vqop))
-          let g_gm[code] = 1e6*real(i(Vgop))
-
-          * output conductance at codes 0, 16 and 31
-          if code = 0 | code = 16 | code = 31
-            alter Vid acmag = 0
-            alter Vqop acmag = 0.5
-            alter Vqon acmag = 0.5
-            alter Vqon acphase = 180
-            alter Vgop acmag = 0.5
-            alter Vgon acmag = 0.5
-            alter Vgon acphase = 180
-            ac lin 1 100k 100k
-            let q_gout[index] = -1e6*real(i(Vqop))
-            let g_gout[index] = -1e6*real(i(Vgop))
-            let index = index + 1
-            alter Vid acmag = 1
-            alter Vqop acmag = 0
-            alter Vqon acmag = 0
-            alter Vgop acmag = 0
-            alter Vgon acmag = 0
-          end
-          let code = code + 1
-        end
-      end
-    end
-  end
+* output conductance at codes 0, 16 and 31, from the outputs moved apart
+alter Vid acmag = 0
+alter Vqop acmag = 0.5
+alter Vqon acmag = 0.5
+alter Vqon acphase = 180
+alter Vgop acmag = 0.5
+alter Vgon acmag = 0.5
+alter Vgon acphase = 180
+foreach word 0 16 31
+  alter Vcode dc = $word
+  op
+  ac lin 1 100k 100k
+  let q_gout[slot] = -1e6*real(i(Vqop))
+  let g_gout[slot] = -1e6*real(i(Vgop))
+  let slot = slot + 1
 end
 
 * straight line through codes 0 and 31, monotonicity
@@ -132,6 +132,8 @@ foreach cell q g
   echo "{$cell}_gout16_us = $&value"
   let value = gouts[2]
   echo "{$cell}_gout31_us = $&value"
+  let value = vecmax(gouts)
+  echo "{$cell}_gout_max_us = $&value"
 end
 .endc
 

@@ -1144,3 +1144,29 @@ proc gadsize::biquad::check {kit result} {
         }
     }
 }
+
+# A tuned cell's parameters as the cascoded or folded design that
+# gadsize::size::evaluate reads, its segments joined into one pair (and
+# one NMOS cascode), and the spec that goes with it
+proc gadsize::biquad::evaluable {params} {
+    set devices [dict get $params devices]
+    set fingers [tcl::mathop::+ {*}[lmap role {segf seg0 seg1 seg2 seg3 seg4} {dict get $devices $role nf}]]
+    set design [dict create bench [dict get $params bench] devices [dict create \
+        pair [dict replace [dict get $devices seg0] nf $fingers]]]
+    if {[dict get $params variant] eq "tuned_folded"} {
+        dict set design variant folded
+        foreach role {tail load pcascode ncascode sink rs cs} {
+            dict set design devices $role [dict get $devices $role]
+        }
+    } else {
+        dict set design variant cascode
+        dict set design devices ncascode [dict replace [dict get $devices casc0] nf $fingers]
+        foreach role {tail load pcascode rs cs} {
+            dict set design devices $role [dict get $devices $role]
+        }
+    }
+    set target [dict get $params target]
+    set spec [dict create gm [expr {1e-6 * [dict get $target gm_us]}] swing [dict get $target swing] \
+        output_swing [dict get $target output_swing] frequency 10e6]
+    return [list $design $spec]
+}

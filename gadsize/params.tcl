@@ -98,6 +98,10 @@ proc gadsize::check_params {path params} {
         if {[dict exists $device nf] && ![string is integer -strict [dict get $device nf]]} {
             error "gadsize: device '$role' in $path has a fractional finger count"
         }
+        if {[dict exists $device pieces] && (![string is integer -strict [dict get $device pieces]]
+                || [dict get $device pieces] < 1)} {
+            error "gadsize: device '$role' in $path has '[dict get $device pieces]' pieces, not a whole number above zero"
+        }
     }
     set variant [dict get $params variant]
     if {![dict exists $gadsize::variants $variant]} {

@@ -270,7 +270,7 @@ proc gadsize::size::evaluate {kit design corner_name spec} {
     set vcn [expr {$vcm + [dict get $bias vcn_offset]}]
     set vcp [vcp_replica $kit $corner_name $design $vdd]
     set rs_device [dict get $devices rs]
-    set rs [gadsize::lut::resistor $kit $corner_name [dict get $rs_device w] [dict get $rs_device l]]
+    set rs [resistance $kit $corner_name $rs_device]
     set roles [dict keys [dict remove $devices rs cs]]
     set across [expr {[dict exists $devices cs] ? [capacitance $kit $corner_name [dict get $devices cs]] : 0.0}]
     foreach role $roles {
@@ -782,19 +782,49 @@ proc gadsize::size::resistor_for {kit spec evaluation} {
     if {[dict exists $spec rs_width]} {
         set w [dict get $spec rs_width]
     }
-    return [dict create type rpoly w $w l [resistor_length $kit $w $rs]]
+    set l [resistor_length $kit $w $rs]
+    set device [dict create type rpoly w $w l $l]
+    set count [pieces $l]
+    if {$count > 1} {
+        dict set device pieces $count
+    }
+    return $device
 }
 
-# length of a resistor of width w with resistance r at tt, on a 10 nm grid
+# Pieces in series of a resistor of length l as the layout draws it: one
+# up to the kit's longest piece, else an even count of equal pieces
+proc gadsize::size::pieces {l} {
+    set longest [dict get $::kit::sizing rs_piece]
+    if {$l <= $longest + 1e-9} {
+        return 1
+    }
+    return [expr {2 * int(ceil($l / (2.0 * $longest) - 1e-9))}]
+}
+
+# Resistance of a resistor device at a corner: each piece in series brings
+# the contact heads of the table's fit, the offset of its line.
+proc gadsize::size::resistance {kit corner device} {
+    set count [expr {[dict exists $device pieces] ? [dict get $device pieces] : 1}]
+    set w [dict get $device w]
+    set l [dict get $device l]
+    set head [expr {2 * [gadsize::lut::resistor $kit $corner $w $l] - [gadsize::lut::resistor $kit $corner $w [expr {2 * $l}]]}]
+    return [expr {[gadsize::lut::resistor $kit $corner $w $l] + ($count - 1) * $head}]
+}
+
+# length of a resistor of width w with resistance r at tt as the layout
+# draws it, on a 10 nm grid
 proc gadsize::size::resistor_length {kit w r} {
     set short 0.5
     set long 1000.0
-    if {[gadsize::lut::resistor $kit tt $w $short] > $r || [gadsize::lut::resistor $kit tt $w $long] < $r} {
-        error [format "gadsize: no resistor of %g um width gives %.0f Ohm" $w $r]
+    foreach {length sense} [list $short 1 $long -1] {
+        set device [dict create w $w l $length pieces [pieces $length]]
+        if {$sense * ([resistance $kit tt $device] - $r) > 0} {
+            error [format "gadsize: no resistor of %g um width gives %.0f Ohm" $w $r]
+        }
     }
     for {set k 0} {$k < 40} {incr k} {
         set middle [expr {($short + $long) / 2.0}]
-        if {[gadsize::lut::resistor $kit tt $w $middle] < $r} {
+        if {[resistance $kit tt [dict create w $w l $middle pieces [pieces $middle]]] < $r} {
             set short $middle
         } else {
             set long $middle

@@ -190,6 +190,7 @@ namespace eval kit {
         rs_width     1
         mim_side     {2 30}
         narrowest    0.3
+        rs_piece     20
     }
 }
 

@@ -220,6 +220,7 @@ namespace eval kit {
         rs_width     1.41
         mim_side     {2 30}
         narrowest    0.5
+        rs_piece     20
     }
 }
 

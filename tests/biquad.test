@@ -159,7 +159,8 @@ test biquad-no-gmf "sizing without the Gmf cell's parameters fails and writes no
 
 # The tuned cells on the cell bench against the Gm that gadsize predicts,
 # Gm_full (F + 2 code - 31)/(F + 31) with F fixed units, at codes 0, 16
-# and 31
+# and 31. The schematic draws Rs in one piece where the layout may draw
+# several, so Gm_full is predicted here for one piece.
 foreach kit {sky130 sg13g2} {
     test biquad-tuned-$kit "the tuned cells' Gm at codes 0, 16 and 31 within 5 % of the prediction on $kit" -body {
         set cells {gmq_tune gmg_tune}
@@ -171,7 +172,9 @@ foreach kit {sky130 sg13g2} {
         set result {}
         foreach cell $cells prefix {q g} {
             set target [dict get $gadsize::params($cell) target]
-            set full [dict get $target gm_us]
+            lassign [gadsize::biquad::evaluable $gadsize::params($cell)] design spec
+            dict set design devices rs [dict remove [dict get $design devices rs] pieces]
+            set full [expr {1e6 * [dict get [gadsize::size::evaluate $kit $design tt $spec] gm]}]
             set fixed [dict get $target fixed]
             set units [dict get $target units]
             foreach code {0 16 31} {

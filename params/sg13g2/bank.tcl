@@ -1,31 +1,34 @@
-# bank for sg13g2: placeholder written by hand for the layout generator, to be replaced by bin/gadsize size spec/if_biquad.tcl sg13g2
+# bank for sg13g2: written by bin/gadsize size spec/if_biquad.tcl sg13g2, do not edit
 set kit sg13g2
 set cell bank
 set variant bank
 
 set devices {
-    fixed     {type mim w 18 l 18}
-    c0        {type mim w 6.5 l 6.5}
-    c1        {type mim w 9.2 l 9.2}
-    c2        {type mim w 13 l 13}
-    c3        {type mim w 18.3 l 18.3}
-    c4        {type mim w 25.9 l 25.9}
-    sw0       {type nmos w 4 l 0.13 nf 2}
-    sw1       {type nmos w 4 l 0.13 nf 4}
-    sw2       {type nmos w 4 l 0.13 nf 8}
-    sw3       {type nmos w 4 l 0.13 nf 16}
-    sw4       {type nmos w 4 l 0.13 nf 32}
-    pull0     {type pmos w 1 l 0.13 nf 1}
-    pull1     {type pmos w 1 l 0.13 nf 1}
-    pull2     {type pmos w 1 l 0.13 nf 1}
-    pull3     {type pmos w 1 l 0.13 nf 1}
-    pull4     {type pmos w 1 l 0.13 nf 1}
+    fixed     {type mim w 18.45 l 18.45}
+    c0        {type mim w 7.5 l 7.5}
+    c1        {type mim w 10.63 l 10.63}
+    c2        {type mim w 15.06 l 15.06}
+    c3        {type mim w 21.32 l 21.32}
+    c4        {type mim w 21.32 l 21.32}
+    sw0       {type nmos w 4 l 0.13 nf 7}
+    sw1       {type nmos w 4 l 0.13 nf 14}
+    sw2       {type nmos w 4 l 0.13 nf 28}
+    sw3       {type nmos w 8 l 0.13 nf 28}
+    sw4       {type nmos w 12 l 0.13 nf 37}
+    pull0     {type pmos w 0.3 l 0.13 nf 1}
+    pull1     {type pmos w 0.3 l 0.13 nf 1}
+    pull2     {type pmos w 0.3 l 0.13 nf 1}
+    pull3     {type pmos w 0.3 l 0.13 nf 1}
+    pull4     {type pmos w 0.3 l 0.13 nf 1}
 }
 
 set bench {
-    step_ff 84
+    step_ff    85.6494
+    fixed_ff   2053.14
+    residual   0.174214
 }
 
 set target {
-    span 1.87
+    least_ff 2656.9
+    most_ff 4566.8
 }

@@ -1,44 +1,46 @@
-# gmq_tune for sg13g2: placeholder sizes for the layout generator, to be replaced by bin/gadsize size spec/if_biquad.tcl sg13g2
+# gmq_tune for sg13g2: written by bin/gadsize size spec/if_biquad.tcl sg13g2, do not edit
 set kit sg13g2
 set cell gmq_tune
-set variant tuned
+set variant tuned_folded
 
 set devices {
-    tail      {type nmos w 1 l 1 nf 2}
-    segf      {type nmos w 0.6 l 2 nf 4}
-    seg0      {type nmos w 0.6 l 2 nf 1}
-    seg1      {type nmos w 0.6 l 2 nf 2}
-    seg2      {type nmos w 0.6 l 2 nf 4}
-    seg3      {type nmos w 0.6 l 2 nf 8}
-    seg4      {type nmos w 0.6 l 2 nf 16}
-    cascf     {type nmos w 0.6 l 0.5 nf 4}
-    casc0     {type nmos w 0.6 l 0.5 nf 1}
-    casc1     {type nmos w 0.6 l 0.5 nf 2}
-    casc2     {type nmos w 0.6 l 0.5 nf 4}
-    casc3     {type nmos w 0.6 l 0.5 nf 8}
-    casc4     {type nmos w 0.6 l 0.5 nf 16}
-    pcascode  {type pmos w 2 l 0.5 nf 2}
-    load      {type pmos w 2 l 1 nf 2}
-    rs        {type rpoly w 1 l 150}
+    tail      {type nmos w 2.12 l 1 nf 1}
+    segf      {type nmos w 1 l 2 nf 4}
+    seg0      {type nmos w 1 l 2 nf 1}
+    seg1      {type nmos w 1 l 2 nf 2}
+    seg2      {type nmos w 1 l 2 nf 4}
+    seg3      {type nmos w 1 l 2 nf 8}
+    seg4      {type nmos w 1 l 2 nf 16}
+    steerf    {type pmos w 0.6 l 0.13 nf 4}
+    steer0    {type pmos w 0.6 l 0.13 nf 1}
+    steer1    {type pmos w 0.6 l 0.13 nf 2}
+    steer2    {type pmos w 0.6 l 0.13 nf 4}
+    steer3    {type pmos w 0.6 l 0.13 nf 8}
+    steer4    {type pmos w 0.6 l 0.13 nf 16}
+    pcascode  {type pmos w 3.66 l 0.3 nf 1}
+    load      {type pmos w 4.24 l 0.5 nf 1}
+    ncascode  {type nmos w 1.74 l 1 nf 1}
+    sink      {type nmos w 1.16 l 1 nf 1}
+    rs        {type rpoly w 0.5 l 235.8 pieces 12}
     cs        {type mim w 2 l 2}
     invn      {type nmos w 0.3 l 0.13 nf 1}
     invp      {type pmos w 0.6 l 0.13 nf 1}
-    drvn      {type nmos w 0.3 l 0.13 nf 1}
-    drvp      {type pmos w 0.6 l 0.13 nf 1}
 }
 
 set bench {
-    allowance  0.3
-    vcn_offset 0.4
-    replica_load 1
+    allowance  0.325
+    vcn_offset -0.024
+    replica_load 9
     replica_cascode 1
-    iside      3e-06
-    itail      3e-06
-    iload      3e-06
+    iside      3.72478e-06
+    itail      2.41015e-06
+    iload      3.72478e-06
 }
 
 set target {
-    gm_us 6
-    swing 0.2
-    output_swing 0.3
+    gm_us 6.22094
+    swing 0.1
+    output_swing 0.1
+    units 35
+    fixed 4
 }

@@ -23,12 +23,12 @@ set devices {
 }
 
 set bench {
-    step_ff    93.7658
-    fixed_ff   2312.24
-    residual   0.120613
+    step_ff    93.7692
+    fixed_ff   2312.2
+    residual   0.120609
 }
 
 set target {
-    least_ff 2827.55
-    most_ff 5054.05
+    least_ff 2827.52
+    most_ff 5054.11
 }

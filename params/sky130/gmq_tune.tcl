@@ -19,7 +19,7 @@ set devices {
     casc4     {type nmos w 0.5 l 0.35 nf 16}
     pcascode  {type pmos w 2.45 l 0.35 nf 1}
     load      {type pmos w 2.45 l 0.5 nf 1}
-    rs        {type rpoly w 0.35 l 108.68}
+    rs        {type rpoly w 0.35 l 103.84 pieces 6}
     cs        {type mim w 2 l 2}
     drvn      {type nmos w 0.5 l 0.35 nf 1}
     drvp      {type pmos w 1 l 0.35 nf 1}
