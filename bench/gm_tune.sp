@@ -1,10 +1,9 @@
-tuned transconductor bench: Gm of gmq_tune and gmg_tune over the Q word, its straightness and monotonicity, and their output conductance
+tuned transconductor bench: Gm of gmq_tune over the Q word, its straightness and monotonicity, and its output conductance
 
-* Each cell has its bias from bench/gm_cell_bias.spice under its own names,
+* The cell has its bias from bench/gm_cell_bias.spice under its own names,
 * its outputs held at its common mode and a load servo that acts at DC
-* only, as in bench/gm.sp. Both cells take the same word q[4:0];
-* in the filter gmg_tune's outputs are crossed, which steps it by the
-* complement. The straight line runs through codes 0 and 31, and its step
+* only, as in bench/gm.sp. bench/gm_tune_gain.sp is the same bench for
+* gmg_tune. The straight line runs through codes 0 and 31, and its step
 * is the LSB.
 
 Vdd vdd 0 {vdd}
@@ -33,27 +32,11 @@ Vqhold qhold 0 0
 Rqhold qhold qcmc 1e15
 Xq qoutp qoutn qinp qinn qbn qcn qcp qcmc q0 q1 q2 q3 q4 vdd 0 gmq_tune
 
-* gmg_tune
-Xgbias vbias gcm gbn gcp gcn gmg_tune_bias
-Egip ginp gcm vid 0 0.5
-Egin ginn gcm vid 0 -0.5
-Egcm gocm 0 gcm 0 1
-Vgop goutp gocm 0 ac 0
-Vgon goutn gocm 0 ac 0
-Bgload gxcm 0 V = max(0, min({vdd}, {vdd} - 1.2 + 1e6*(i(Vgop) + i(Vgon))))
-Rgload gxcm gcmc 1
-Cgload gcmc 0 1
-Vghold ghold 0 0
-Rghold ghold gcmc 1e15
-Xg goutp goutn ginp ginn gbn gcn gcp gcmc q0 q1 q2 q3 q4 vdd 0 gmg_tune
-
 .control
 * results first, in the constant plot, since every analysis makes a plot
 * of its own
 let q_gm = vector(32)
-let g_gm = vector(32)
 let q_gout = vector(3)
-let g_gout = vector(3)
 let slot = 0
 
 * The servo sets the load gates once, at code 0, and sources hold them
@@ -64,19 +47,13 @@ let gate = v(qcmc)
 alter Vqhold dc = gate
 alter Rqhold = 1
 alter Rqload = 1e15
-let gate = v(gcmc)
-alter Vghold dc = gate
-alter Rghold = 1
-alter Rgload = 1e15
 
 * Gm of every code from DC steps of 2 mV of the input
 dc Vid -1m 1m 2m Vcode 0 31 1
 let q_current = i(Vqop)
-let g_current = i(Vgop)
 let code = 0
 while code < 32
   let q_gm[code] = 1e6*(q_current[2*code + 1] - q_current[2*code])/2m
-  let g_gm[code] = 1e6*(g_current[2*code + 1] - g_current[2*code])/2m
   let code = code + 1
 end
 
@@ -85,20 +62,16 @@ alter Vid acmag = 0
 alter Vqop acmag = 0.5
 alter Vqon acmag = 0.5
 alter Vqon acphase = 180
-alter Vgop acmag = 0.5
-alter Vgon acmag = 0.5
-alter Vgon acphase = 180
 foreach word 0 16 31
   alter Vcode dc = $word
   op
   ac lin 1 100k 100k
   let q_gout[slot] = -1e6*real(i(Vqop))
-  let g_gout[slot] = -1e6*real(i(Vgop))
   let slot = slot + 1
 end
 
 * straight line through codes 0 and 31, monotonicity
-foreach cell q g
+foreach cell q
   let gms = {$cell}_gm
   let lsb = (gms[31] - gms[0])/31
   let worst = 0

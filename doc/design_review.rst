@@ -71,8 +71,14 @@ Findings of the first review
      - major
      - Gmq and Gmg step linearly in Gm by steering binary-weighted current
        fractions.
-     - Not covered yet. The gain and Q prediction test comes with
-       ``gadsize size`` of the tuned cells, then gain per code in the ac
+     - The tuned cells gmq_tune and gmg_tune steer segments of 1 to 16
+       units between the outputs (``doc/if_biquad_sizing.rst``). gadsize
+       predicts gain and Q at all 32 codes at every corner (22.0 dB within
+       0.02 dB over the codes at tt on both kits). ``tests/biquad.test``
+       biquad-tuned-KIT holds the cell bench's Gm at codes 0, 16 and 31
+       within 5 % of the prediction, and the rows tune_q_inl and
+       tune_g_inl hold the extracted cells within half an LSB of a straight
+       line at every corner. Gain per code on the filter comes with the ac
        bench.
    * - R5
      - Sized with the ideal equation, Q(0) = 8.26 and Q(16) = 11.3 at tt,
@@ -81,17 +87,25 @@ Findings of the first review
      - gadsize predicts Q from output conductance, excess phase and both
        node capacitances, and centres Q(16) on 10.
      - Partly. gadsize size predicts the lag of each cell, and
-       size-lag-KIT holds it within 30 % of ngspice at tt (2 % on SKY130,
-       19 % high on SG13G2 in the last run). The Q prediction test against
-       an ideal biquad deck comes with the biquad sizing, q_low and q_bw
-       with the ac bench.
+       size-lag-KIT holds it within 30 % of ngspice at tt. The biquad step
+       predicts Q from every cell's output conductance and lag and both
+       node capacitances, and centres Q(16) and Q(0) on 10 and 7.
+       ``tests/biquad.test`` biquad-delay-deck holds the predicted Q within
+       2 % of ngspice on a fully differential deck with 80 ps in each
+       resonator integrator and unequal nodes (it agrees to 1e-5), and
+       biquad-delay-matters shows that the delays move Q by 6 %. q_low and
+       q_bw come with the ac bench.
    * - R6
      - Single NMOS bank switches leak about 0.66 uS per node when off at
        ff_hot on SG13G2.
      - major
      - T-switches, and their off conductance in the node budget.
-     - Not covered yet. Comes with the capacitor bank and its ac run at
-       ff_hot.
+     - The bank (``doc/bank.rst``) switches each branch with a T-switch,
+       and gadsize counts each off branch's conductance and junction in the
+       node model. The bank bench prints the conductance of one side with
+       every switch off on the extracted cell, and the row bank_goff holds
+       it at or under 0.05 uS at every corner. q_bw at ff_hot comes with the
+       ac bench.
    * - R7
      - A poly refresh resistor of 10 MOhm is an RC line with about 1 uS of
        input conductance at 10 MHz, which the lumped model hides.
@@ -104,16 +118,24 @@ Findings of the first review
        f0 is 10.69 MHz.
      - major
      - The bank is sized from the kits' corner spreads with margin.
-     - Not covered yet. Comes with the capacitor bank (a gadsize check that
-       no corner needs code 0 or 31) and the f0 row.
+     - gadsize sizes the bank from the capacitance each corner needs, so
+       that codes 2 to 29 cover every corner (SKY130 ff_cold and ss_cold at
+       code 29), and fails a design where a corner needs code 0 or 31.
+       ``tests/biquad.test`` biquad-bank-past-top, -inside-top, -past-bottom
+       and -inside-bottom check that rule one step either side of each end,
+       and biquad-check-code-31 and -code-0 the sizing's own check. The f0
+       row comes with the ac bench.
    * - R9
      - Widening only the Gmq pair moves Q to 10.9 to 11.2, and a fault
        without a build step reuses the old layout.
      - major
      - The fault doubles every device of Gmq in the committed parameters
        and rebuilds netlist and layout without re-sizing.
-     - Not covered yet. Comes with the Gmq cell, as the fault entry
-       q_tuning_widened on both kits.
+     - Partly. ``tests/faults/q_tuning_widened.patch`` and
+       ``q_pair_widened.patch`` come with the Gmq cells, and
+       ``doc/if_biquad_sizing.rst`` works Q(16) under each by hand (about
+       8.2 and 9.3 on SKY130). Their fault entries come with the ac bench,
+       which measures Q.
    * - R10
      - The CI time was not shown to fit 60 minutes on 2 cores.
      - major
@@ -167,9 +189,11 @@ Cases of the second review
        cascode of the SKY130 gm_cell (tt, schematic) into a straight and a
        crossed part: the differential output conductance is 0.13 uS at
        a = 1, 3.5 uS at a = 0.75 and 4.5 uS at a = 0.5, which is 2a(1-a) gds
-       with the cascode's gds of about 9 uS. The tuned cells are not built
-       yet, and will bring a run of the output conductance at codes 0, 16
-       and 31.
+       with the cascode's gds of about 9 uS. The tuned cells give every
+       segment a drain of its own. The gm_tune bench prints their output
+       conductance at codes 0, 16 and 31, and the rows tune_q_gout and
+       tune_g_gout hold the extracted cells within their budget at every
+       corner.
    * - S2
      - No bench excites the common mode, so a ringing or unstable
        common-mode loop at ff_cold can pass every row.
@@ -206,9 +230,12 @@ Findings of the review of the first cell
        ss_cold and ff_cold.
      - major
      - gadsize sizes the bank from the kits' R and C spreads at every corner.
-     - Not covered yet. Comes with the capacitor bank and the biquad step of
-       gadsize, whose test needs a corner at code 0 or 31 to fail. The kits
-       now carry their MIM densities per corner, which that step will use.
+     - gadsize's biquad step sizes the bank from each corner's need with
+       the kits' R and C corners and MIM densities, and predicts the
+       calibrated f0 within 10.11 MHz on SKY130 and 10.08 MHz on SG13G2
+       (``doc/if_biquad_sizing.rst``). The bank tests of R8 cover a corner
+       that needs code 0 or 31. The f0 row with its untrimmed value comes
+       with the ac bench.
    * - F2
      - A cascoded SG13G2 cell has its cascode in triode at ff_hot, and its
        output conductance spoils Q and gain there and at ss_hot.
@@ -263,7 +290,11 @@ Findings of the review of the first cell
        a positive MSB step at 3 sigma.
      - Rs is 1.41 um wide on SKY130. Row gm_cell_gm_sigma (30 samples at tt,
        sigma/mean at most 0.6 %, derived in ``doc/gm_cell.rst``): 0.44 % on
-       SKY130 and 0.31 % on SG13G2. The MSB step comes with the tuned cells.
+       SKY130 and 0.31 % on SG13G2. The tuned cells' units get the area
+       for a positive MSB step at 3 sigma from the kits' A_VT
+       (``doc/studies/pelgrom.tcl``, ``doc/if_biquad_sizing.rst``), and the
+       row tune_q_monotonic_mismatch runs gmq_tune over 30 mismatch samples
+       at tt.
    * - F7
      - Loads and tails are 22 um apart without dummies.
      - minor

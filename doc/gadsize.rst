@@ -3,8 +3,9 @@ gadsize
 
 gadsize sizes the transconductors of the IF filter from gm/ID tables of each
 kit's core devices. It is a Tcl package (``gadsize/``) with a command line,
-``bin/gadsize``. Today it builds the tables and sizes ``gm_cell``; the biquad
-step, the xschem step and the CACE datasheet follow.
+``bin/gadsize``. Today it builds the tables, sizes ``gm_cell``, and sizes the
+filter's other cells around it (``doc/if_biquad_sizing.rst``); the xschem
+step and the CACE datasheet follow.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +18,11 @@ step, the xschem step and the CACE datasheet follow.
    * - ``gadsize size KIT``
      - sizes gm_cell for ``spec/gm_cell.tcl`` and writes
        ``build/params/KIT/gm_cell.tcl`` and ``gm_cell.report``
+   * - ``gadsize size spec/if_biquad.tcl KIT``
+     - sizes gm_unit, gmg, gmq_tune, gmg_tune and bank around the Gmf cell
+       and writes their parameter files and ``if_biquad.report``
    * - ``gadsize netlist KIT CELL``
-     - netlists ``xschem/CELL.sch`` with xschem for the kit
+     - netlists the cell's schematic with xschem for the kit
    * - ``gadsize bench KIT CELL``
      - runs ``bench/gm.sp`` on a schematic netlist at tt
 

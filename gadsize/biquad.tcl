@@ -892,7 +892,7 @@ proc gadsize::biquad::size {kit spec_path outdir {longer 1}} {
         bank_code $need [dict get $bank fixed] [dict get $bank step] [dict get $bank rho]
     }
 
-    return [dict create spec $spec designs $designs specs $specs cells $cells bank $bank \
+    return [dict create spec $spec designs $designs specs $specs cells $cells bank $bank longer $longer \
         gmf_design $gmf_design predictions [predict $spec $cells $bank]]
 }
 
@@ -1021,7 +1021,12 @@ proc gadsize::biquad::report_text {kit result command} {
         [expr {2e6 * $qtune / $units}]]
     lappend lines [format "Gmg %.2f uS fixed (gmg) and %.3f uS per code, by the complement (gmg_tune, outputs crossed)" \
         [expr {1e6 * [dict get $cells tt gmg gm]}] [expr {2e6 * $gtune / $units}]]
-    lappend lines "tuned cells: $units units each, [dict get $spec fixed_units] fixed and 31 steered" ""
+    lappend lines "tuned cells: $units units each, [dict get $spec fixed_units] fixed and 31 steered"
+    if {[dict get $result longer] > 1} {
+        lappend lines "gm_unit and gmg: loads, cascodes and sinks [dict get $result longer] times longer than the Gmf cell's,\
+            for the spread of the node's conductance"
+    }
+    lappend lines ""
 
     # cells
     lappend lines [format "%-9s %9s %9s %9s %9s %9s  %s" cell "Gm uS" "gout uS" "lag mrad" "idd uA" "margin mV" "worst corner of the margin"]

@@ -163,14 +163,11 @@ test biquad-no-gmf "sizing without the Gmf cell's parameters fails and writes no
 # several, so Gm_full is predicted here for one piece.
 foreach kit {sky130 sg13g2} {
     test biquad-tuned-$kit "the tuned cells' Gm at codes 0, 16 and 31 within 5 % of the prediction on $kit" -body {
-        set cells {gmq_tune gmg_tune}
-        foreach cell $cells {
-            gadsize::load_params $kit $cell
-        }
-        set figures [gadsize::bench $kit $cells gm_tune {q_gm0_us q_gm16_us q_gm31_us g_gm0_us g_gm16_us g_gm31_us} \
-            rundir [file join [scratch biquad-tuned-$kit] run]]
         set result {}
-        foreach cell $cells prefix {q g} {
+        foreach cell {gmq_tune gmg_tune} prefix {q g} bench {gm_tune gm_tune_gain} {
+            gadsize::load_params $kit $cell
+            set figures [gadsize::bench $kit $cell $bench [list ${prefix}_gm0_us ${prefix}_gm16_us ${prefix}_gm31_us] \
+                rundir [file join [scratch biquad-tuned-$kit-$cell] run]]
             set target [dict get $gadsize::params($cell) target]
             lassign [gadsize::biquad::evaluable $gadsize::params($cell)] design spec
             dict set design devices rs [dict remove [dict get $design devices rs] pieces]

@@ -1,0 +1,112 @@
+gain cell bench: Gm of gmg_tune over its word, its straightness and monotonicity, and its output conductance
+
+* The same bench as bench/gm_tune.sp, for gmg_tune. The cell takes the word
+* as it is here; in the filter its outputs are crossed, which steps it by
+* the complement. The straight line runs through codes 0 and 31, and its step
+* is the LSB.
+
+Vdd vdd 0 {vdd}
+Vbias vbias 0 {vdd}
+* The word comes from one source, code, as whole numbers, and each bit
+* drives its input at 0 V or vdd.
+Vcode code 0 0
+Bq0 q0 0 V = v(vdd)*(floor(v(code) + 0.25) - 2*floor((v(code) + 0.25)/2))
+Bq1 q1 0 V = v(vdd)*(floor((v(code) + 0.25)/2) - 2*floor((v(code) + 0.25)/4))
+Bq2 q2 0 V = v(vdd)*(floor((v(code) + 0.25)/4) - 2*floor((v(code) + 0.25)/8))
+Bq3 q3 0 V = v(vdd)*(floor((v(code) + 0.25)/8) - 2*floor((v(code) + 0.25)/16))
+Bq4 q4 0 V = v(vdd)*(floor((v(code) + 0.25)/16) - 2*floor((v(code) + 0.25)/32))
+Vid vid 0 0 ac 1
+
+* gmg_tune
+Xgbias vbias gcm gbn gcp gcn gmg_tune_bias
+Egip ginp gcm vid 0 0.5
+Egin ginn gcm vid 0 -0.5
+Egcm gocm 0 gcm 0 1
+Vgop goutp gocm 0 ac 0
+Vgon goutn gocm 0 ac 0
+Bgload gxcm 0 V = max(0, min({vdd}, {vdd} - 1.2 + 1e6*(i(Vgop) + i(Vgon))))
+Rgload gxcm gcmc 1
+Cgload gcmc 0 1
+Vghold ghold 0 0
+Rghold ghold gcmc 1e15
+Xg goutp goutn ginp ginn gbn gcn gcp gcmc q0 q1 q2 q3 q4 vdd 0 gmg_tune
+
+.control
+* results first, in the constant plot, since every analysis makes a plot
+* of its own
+let g_gm = vector(32)
+let g_gout = vector(3)
+let slot = 0
+
+* The servo sets the load gates once, at code 0, and sources hold them
+* there, since the DC current into each output does not move with the
+* code and the servo's loop is slow to converge.
+op
+let gate = v(gcmc)
+alter Vghold dc = gate
+alter Rghold = 1
+alter Rgload = 1e15
+
+* Gm of every code from DC steps of 2 mV of the input
+dc Vid -1m 1m 2m Vcode 0 31 1
+let g_current = i(Vgop)
+let code = 0
+while code < 32
+  let g_gm[code] = 1e6*(g_current[2*code + 1] - g_current[2*code])/2m
+  let code = code + 1
+end
+
+* output conductance at codes 0, 16 and 31, from the outputs moved apart
+alter Vid acmag = 0
+alter Vgop acmag = 0.5
+alter Vgon acmag = 0.5
+alter Vgon acphase = 180
+foreach word 0 16 31
+  alter Vcode dc = $word
+  op
+  ac lin 1 100k 100k
+  let g_gout[slot] = -1e6*real(i(Vgop))
+  let slot = slot + 1
+end
+
+* straight line through codes 0 and 31, monotonicity
+foreach cell g
+  let gms = {$cell}_gm
+  let lsb = (gms[31] - gms[0])/31
+  let worst = 0
+  let rising = 1
+  let step = 1
+  while step < 32
+    let line = gms[0] + step*lsb
+    let worst = max(worst, abs(gms[step] - line)/abs(lsb))
+    if gms[step] <= gms[step - 1]
+      let rising = 0
+    end
+    let step = step + 1
+  end
+  let value = gms[0]
+  echo "{$cell}_gm0_us = $&value"
+  let value = gms[1]
+  echo "{$cell}_gm1_us = $&value"
+  let value = gms[15]
+  echo "{$cell}_gm15_us = $&value"
+  let value = gms[16]
+  echo "{$cell}_gm16_us = $&value"
+  let value = gms[31]
+  echo "{$cell}_gm31_us = $&value"
+  echo "{$cell}_lsb_us = $&lsb"
+  echo "{$cell}_inl_lsb = $&worst"
+  echo "{$cell}_monotonic = $&rising"
+  let gouts = {$cell}_gout
+  let value = gouts[0]
+  echo "{$cell}_gout0_us = $&value"
+  let value = gouts[1]
+  echo "{$cell}_gout16_us = $&value"
+  let value = gouts[2]
+  echo "{$cell}_gout31_us = $&value"
+  let value = vecmax(gouts)
+  echo "{$cell}_gout_max_us = $&value"
+end
+.endc
+
+.end

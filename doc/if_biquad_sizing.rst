@@ -1,0 +1,253 @@
+Biquad sizing and tuned cells
+=============================
+
+``bin/gadsize size spec/if_biquad.tcl KIT`` turns the filter's targets into
+cells. It starts from the Gmf cell that ``bin/gadsize size KIT`` sized
+(``gm_cell``, 126 uS), predicts the filter from the figures of every cell at
+every corner, and writes one parameter file per cell and a report,
+``params/KIT/if_biquad.report``. Nothing in ``spec/if_biquad.tcl`` is
+kit-specific: f0, Q(16), H0, the aims of Q(0) and Q(31), Cint, the output
+load of 0 to 200 fF, the swing and the current budget.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - transconductor
+     - cells
+     - how it is sized
+   * - Gmf1, Gmf2
+     - ``gm_cell``
+     - by ``spec/gm_cell.tcl``, Gmf = 2 pi f0 Cint
+   * - Gmh
+     - three ``gm_unit``
+     - the Gmf cell scaled to the unit's Gm
+   * - Gmq
+     - two ``gm_unit`` and ``gmq_tune``
+     - the unit as for Gmh, the tuned part below
+   * - Gmg
+     - ``gmg`` and ``gmg_tune`` with its outputs crossed
+     - the Gmf cell scaled, and the tuned part
+
+Gmh and the fixed part of Gmq are instances of one unit cell, so their
+ratio is set by counting, and a unit of Gm = Gu gives Gmh - Gmq(fixed) = Gu.
+``gm_unit`` and ``gmg`` are the Gmf cell scaled in width at its own current
+density. Every bias voltage and stack margin is then that of the Gmf cell,
+and one bias block serves them all. Where the bandpass node's conductance
+spreads too far over the corners, the loads, cascodes and sinks of the
+scaled cells are drawn longer (twice on SG13G2), since the lags of Gmh, Gmq
+and Gmg only move f0.
+
+The tuned cells have 35 units: 4 fixed and 31 steered in binary segments of
+1, 2, 4, 8 and 16. Bit k steers segment k to the straight output when it is
+1 and to the crossed output when it is 0, so with F fixed units
+
+    Gm(code) = Gm_full (F + 2 code - 31) / (F + 31)
+
+which is linear in the code, and the DC current into each output does not
+depend on the code. Gmg_tune gets the same word with its outputs crossed,
+which is the complement, so Gmg falls by H0 times the step by which Gmq
+rises and H0 = Gmg/(Gmh - Gmq) holds at every code. On SKY130 each segment's
+drain has a straight and a crossed NMOS cascode whose gates come from
+inverters supplied from vcn. On SG13G2 the cascoded stack does not close at
+1.08 V, so the tuned cells are folded like the SG13G2 gm_cell, and each
+segment reaches one load node or the other through a PMOS switch.
+
+Mismatch of the tuned part
+--------------------------
+
+The segments of one side share their gate and source, so only the segment
+devices split the current. With a unit's share off by e (standard deviation
+eps), the step at the most significant bit, code 15 to 16, is
+2 g (1 + 16 e16 - e8 8 - e4 4 - e2 2 - e1) with g = Gm_full/35, and a
+segment of k units has eps/sqrt(k). The two sides average, so
+
+    sigma(step) = 2 g eps sqrt(31/2)
+
+and three sigma stay below the nominal step when eps < 1/(3 sqrt(15.5)) =
+8.5 %. gadsize gives each unit the area for eps = (gm/ID) A_VT / sqrt(W L)
+within that, with A_VT from ``doc/studies/pelgrom.tcl`` (4.6 mV um for
+nfet_01v8 near 1 um2, 3.8 mV um for sg13_lv_nmos). At the current the Gm
+target allows, a unit is 1.01 x 2 um at gm/ID 23 on SKY130 (eps 7.4 %) and
+1 x 2 um at gm/ID 28 on SG13G2 (eps 7.4 %). The row tune_q_monotonic_mismatch
+runs gmq_tune's bench over 30 mismatch samples.
+
+The large, slow units give gmq_tune a lag of about 0.4 rad at 10 MHz on
+SKY130 (0.14 rad on SG13G2). It moves f0 by about 1 %, which the bank
+absorbs, and it leaves the step's real part about 8 % smaller than its DC
+value, which the Q prediction does not yet model (it gives Gmq the unit's
+lag).
+
+Prediction
+----------
+
+The filter model is the node equations of the plan in the project's
+conventions, with each Gm a pure delay of its own lag and each node's
+capacitance and conductance the sum of its cells' (output, and the input of
+every cell whose gate is on it), the bank (on branches through their switch
+resistance, off branches through the switch junction), the wiring allowance
+and the load. Q is read as the ac bench will read it: the geometric mean of
+the -3 dB points for f0, f0 over the bandwidth for Q, and the +-45 degree
+points about the phase at the peak. ``tests/biquad.test`` holds it to hand
+calculations and, with 80 ps in each resonator integrator, unequal node
+capacitors and node conductance, to ngspice on ``tests/cases/biquad/ideal.sp``
+within 2 % (it agrees to 1e-5).
+
+At tt with the bank at its need and 100 fF of load, gadsize solves Gu for
+Q(16) = 10, the tuned step for Q(0) = 7, and Gmg for 22 dB. Each cell is then
+sized, the targets are solved again from the sized cells' figures, and Rs of
+each cell is set for its new target.
+
+Capacitor bank
+--------------
+
+For each corner gadsize solves the side capacitance that puts f0 at 10 MHz
+at Q code 16 with 200 fF of load, and refers it to the MIM at tt. The least
+and the most of these needs set the bank: code 2 meets the least and code 29
+the most, so no corner needs code 0 or 31. The switches of branch k are
+sized so that w Ron Ck stays within 80 % of 0.5 mrad at the worst corner,
+and an off branch keeps the share Cj/(Ck + Cj) of its capacitance through
+the switch junction, which the fixed part gives back. The largest branch is
+two squares of the next branch's size, because one square would pass the
+kits' largest MIM side of 30 um. The bank cell is described in
+``doc/bank.rst``.
+
+Predicted figures
+-----------------
+
+From ``params/KIT/if_biquad.report`` (``bin/gadsize size spec/if_biquad.tcl
+KIT`` at commit dd315f5). Q is the reading at code 16 furthest from 10 of the
+no-load and 200 fF cases.
+
+.. list-table:: SKY130
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - untrimmed f0 (MHz)
+     - 9.372
+     - 7.301
+     - 12.438
+     - 12.414
+     - 7.306
+   * - fcal code
+     - 13
+     - 2
+     - 29
+     - 29
+     - 2
+   * - calibrated f0 (MHz)
+     - 9.952
+     - 10.062
+     - 9.994
+     - 10.011
+     - 10.112
+   * - Q(16)
+     - 9.87
+     - 9.61
+     - 10.22
+     - 10.20
+     - 9.50
+   * - Q(0), Q(31)
+     - 7.08, 16.89
+     - 6.97, 16.24
+     - 7.13, 17.23
+     - 7.02, 17.71
+     - 7.01, 15.48
+   * - gain over the codes (dB)
+     - 21.98 to 22.00
+     - 21.54 to 21.84
+     - 22.07 to 22.29
+     - 22.03 to 22.20
+     - 21.46 to 21.79
+
+.. list-table:: SG13G2
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+   * - untrimmed f0 (MHz)
+     - 9.506
+     - 7.645
+     - 12.104
+     - 11.811
+     - 7.708
+   * - fcal code
+     - 13
+     - 2
+     - 29
+     - 27
+     - 3
+   * - calibrated f0 (MHz)
+     - 10.015
+     - 10.080
+     - 9.993
+     - 10.038
+     - 9.947
+   * - Q(16)
+     - 9.89
+     - 9.48
+     - 10.20
+     - 10.17
+     - 9.33
+   * - Q(0), Q(31)
+     - 7.08, 16.84
+     - 6.90, 15.73
+     - 7.12, 17.14
+     - 7.11, 17.08
+     - 6.82, 15.27
+   * - gain over the codes (dB)
+     - 21.97 to 21.99
+     - 21.19 to 21.67
+     - 22.14 to 22.32
+     - 21.96 to 22.00
+     - 21.20 to 21.65
+
+The bank asks for 2.83 to 5.05 pF a side on SKY130 (fixed 2.31 pF, step
+93.8 fF, off residual 12 %) and 2.66 to 4.57 pF on SG13G2 (fixed 2.05 pF,
+step 85.7 fF, residual 17 %). The cells draw 0.45 mA on SKY130 and 0.70 mA
+on SG13G2 at tt, before the common-mode loops and the bias. The bandpass
+node's conductance spreads by 0.12 uS over the corners on SKY130 and 0.56 uS
+on SG13G2, against 0.63 uS (5 % of Gmf/Q). These are predictions. The q_*,
+gain and f0 rows of the specification are measured by the filter's ac bench,
+which is not built yet.
+
+Planted faults
+--------------
+
+``tests/faults/q_tuning_widened.patch`` doubles the width of every
+transistor in the parameter files that Gmq is drawn from, ``gm_unit`` and
+``gmq_tune``, lengths and resistors unchanged. Because Gmh is three
+instances of the same unit, it widens with Gmq. The filter's bias mirrors
+each tail from a reference of its own, so a doubled tail carries twice the
+current at the same density, gm doubles and so does N = gm Rs/2, and
+
+    Gm' = Gm 2 (1 + N) / (1 + 2 N)
+
+With N = 1.83 for the unit and 3.02 for gmq_tune on SKY130, the unit grows
+from 13.17 to 16.00 uS and gmq_tune's Gm at code 16 (5 of 35 units) from
+0.86 to 0.98 uS. Gmh - Gmq(16) grows by 2.83 - 0.12 = 2.71 uS, so the
+node's damping goes from 12.57 to 15.28 uS and Q(16) from 10 to about 8.2,
+under q_bw's 9. On SG13G2 the same figures from gadsize's model (N = 2.08
+and 3.87) take the unit from 12.37 to 15.60 uS and Q(16) to about 8.1. If the
+patched netlists were biased from their own replicas, as the cell benches
+do, the currents would not change and the unit would grow by only 6 %
+(Q(16) about 9.5 on SG13G2).
+
+``tests/faults/q_pair_widened.patch`` widens the pair devices alone by 4 at
+the same current. gm rises with gm/ID, and the degeneration takes most of
+it back: gadsize's model gives the unit 14.13 uS on SKY130 (13.53 on
+SG13G2) and moves Q(16) to about 9.3 (9.2), inside q_bw at tt. It is the
+weaker fault, which stays in as a listed miss if the filter does not catch
+it. Both patches are written by ``tests/faults/widen.tcl`` from the
+committed parameters, and their ``[[fault]]`` entries come with the ac bench.

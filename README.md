@@ -17,20 +17,22 @@ gets the cascoded variant, and SG13G2 the folded variant at a reduced swing
 | part | state |
 | --- | --- |
 | gm/ID tables | `gadsize lut` sweeps NMOS, PMOS and the poly resistor in ngspice at every corner of both kits |
-| sizing | `gadsize size` sizes gm_cell for Gm = 126 uS and writes `params/KIT/gm_cell.tcl` with its report |
+| sizing | `gadsize size KIT` sizes gm_cell for Gm = 126 uS, and `gadsize size spec/if_biquad.tcl KIT` sizes the other cells of the filter around it, with a prediction of f0, Q and gain at every code and corner (`params/KIT/if_biquad.report`, design note "Biquad sizing and tuned cells") |
 | gm_cell views | netlist, Magic layout, DRC, LVS and parasitic extraction on both kits |
-| capacitor bank | `bank`, one side of one node's 5-bit bank: netlist, Magic layout, DRC, LVS and extraction on both kits from placeholder sizes, and `bench/bank.sp` in sign-off (design note "bank") |
+| tuned cells | `gmq_tune` and `gmg_tune`, the steered parts of Gmq and Gmg: netlist, Magic layout, DRC, LVS and extraction on both kits, and `bench/gm_tune.sp` over the Q word in sign-off |
+| capacitor bank | `bank`, one side of one node's 5-bit bank: netlist, Magic layout, DRC, LVS and extraction on both kits, and `bench/bank.sp` in sign-off (design note "bank") |
+| scaled cells | `gm_unit` (three make Gmh, two the fixed part of Gmq) and `gmg`: parameters and netlists |
 | cell benches | `gadsize bench` runs `bench/gm.sp` (Gm, its phase lag, gout, supply and tail current, PMOS margins) and `bench/lin.sp` (HD3 at 200 mV, the input at which the pair leaves saturation) on the netlist; sign-off runs both on the extracted cell at every corner |
 
-Still to come, in this order: the tuned cells, the sized capacitor bank, the
-common-mode loops, the reference and bias, the filter and its benches, the
-Q-locked loop and the sixth-order filter.
+Still to come, in this order: the common-mode loops, the reference and bias,
+the layouts of gm_unit and gmg, the filter and its benches, the Q-locked loop
+and the sixth-order filter.
 
 ## Getting started
 
 Two commands do the set-up on a fresh machine:
 
-    make          # gm/ID tables and sizing on SKY130, then gm_cell's netlist, layout and bench figures
+    make          # gm/ID tables and sizing on SKY130, then the cells' netlists and layouts, and gm_cell's bench figures
     make test     # the tcltest suites on both kits, ending in "N passed, N failed"
 
 `make KIT=sg13g2` does the same on SG13G2. `PDK_ROOT` defaults to `/opt/pdk`,
@@ -66,7 +68,7 @@ line is SIGNOFF PASS is signed off. Every row not yet met is listed in
 | --- | --- |
 | `bin/`, `gadsize/` | the command line and the Tcl package |
 | `kits/` | kit tables: device names, models, supply, layout rules |
-| `spec/` | what the sizing must meet, kit-neutral (`gm_cell.tcl`) |
+| `spec/` | what the sizing must meet, kit-neutral (`gm_cell.tcl`, `if_biquad.tcl`) |
 | `params/KIT/` | cell sizes and sizing reports, the single source of schematic and layout |
 | `xschem/` | device symbols, cell schematics and `xschemrc` |
 | `netlist/KIT/` | committed netlists, written by `make views` |
@@ -77,5 +79,8 @@ line is SIGNOFF PASS is signed off. Every row not yet met is listed in
 | `doc/` | design notes and the design review table |
 
 Each device in a schematic carries an attribute such as
-`device="tcleval([kit::line gm_cell pair])"`, and the kit table returns the
-line for that kit (for example `sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4`).
+`device="tcleval([gadsize::line pair])"`, and the kit table returns the
+line of that role of the cell being netlisted (for example
+`sky130_fd_pr__nfet_01v8 L=0.35 W=16 nf=4`). A parameter file names its
+variant, and the variant its schematic, so gm_unit and gmg are drawn by
+`xschem/gm_cell.sch` and both tuned cells by `xschem/gm_tune.sch`.
