@@ -1,0 +1,85 @@
+* gm_unit bench bias for sky130: written by bin/gadsize netlist sky130 gm_unit from params/sky130/gm_unit.tcl, do not edit
+.param gm_unit_allowance=0.278 gm_unit_vcn_offset=0.512 gm_unit_replica_load=10 gm_unit_replica_cascode=1 gm_unit_iside=5.15306e-06 gm_unit_itail=5.15306e-06 gm_unit_iload=5.15306e-06 gm_unit_ireplica=5.15306e-05
+.subckt gm_unit_pair d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.35 W=1.64 nf=2
+.ends
+.subckt gm_unit_tail d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=2.47 nf=1
+.ends
+.subckt gm_unit_replica_load d g s b
+XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.5 W=53.6 nf=10
+.ends
+.subckt gm_unit_replica_cascode d g s b
+XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.35 W=5.36 nf=1
+.ends
+.subckt gm_unit_resistor p m
+XR1 p m 0 sky130_fd_pr__res_high_po_1p41 L=177.12
+.ends
+.subckt gm_unit_pair_probe g s d p
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed copy 0 d 0 1
+Vcurrent copy drain 0
+XM1 drain gate source 0 sky130_fd_pr__nfet_01v8 L=0.35 W=1.64 nf=2
+.ends
+.subckt gm_unit_load_probe g s d
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed drain 0 d 0 1
+XM1 drain gate source source sky130_fd_pr__pfet_01v8 L=0.5 W=5.36 nf=1
+.ends
+.subckt gm_unit_pcascode_probe g s d b
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed drain 0 d 0 1
+Eb bulk 0 b 0 1
+XM1 drain gate source bulk sky130_fd_pr__pfet_01v8 L=0.35 W=5.36 nf=1
+.ends
+.control
+set gm_unit_allowance = 0.278
+set gm_unit_vcn_offset = 0.512
+set gm_unit_replica_load = 10
+set gm_unit_replica_cascode = 1
+set gm_unit_iside = 5.15306e-06
+set gm_unit_itail = 5.15306e-06
+set gm_unit_iload = 5.15306e-06
+set gm_unit_nmos_saturation_head = "@m.x"
+set gm_unit_nmos_saturation_tail = ".xm1.msky130_fd_pr__nfet_01v8[vdsat]"
+set gm_unit_nmos_gm_head = "@m.x"
+set gm_unit_nmos_gm_tail = ".xm1.msky130_fd_pr__nfet_01v8[gm]"
+set gm_unit_nmos_gmb_head = "@m.x"
+set gm_unit_nmos_gmb_tail = ".xm1.msky130_fd_pr__nfet_01v8[gmbs]"
+set gm_unit_pmos_saturation_head = "@m.x"
+set gm_unit_pmos_saturation_tail = ".xm1.msky130_fd_pr__pfet_01v8[vdsat]"
+set gm_unit_pmos_gm_head = "@m.x"
+set gm_unit_pmos_gm_tail = ".xm1.msky130_fd_pr__pfet_01v8[gm]"
+set gm_unit_pmos_gmb_head = "@m.x"
+set gm_unit_pmos_gmb_tail = ".xm1.msky130_fd_pr__pfet_01v8[gmbs]"
+.endc
+* Bias of the gm_cell benches, from the replicas and parameters that
+* bin/gadsize netlist writes beside it: the common mode (icm), the tail gate
+* (vbn) and both cascode gates (vcp, vcn), drawn from vbias.
+.subckt gm_unit_bias vbias icm vbn vcp vcn
+
+* common-mode reference
+Irep vbias icm {gm_unit_itail}
+Vallow allow 0 {gm_unit_allowance}
+Xrep icm icm allow 0 gm_unit_pair
+
+* Tail mirror. An amplifier that acts at DC only holds the diode's drain at
+* the tails' VDS, which a pair replica at the common mode and the tail
+* current gives, because at 1.08 V a cascode over the diode has no room.
+Iref vbias mirror {gm_unit_itail}
+Xmirror mirror vbn 0 0 gm_unit_tail
+Xmatch vbias icm match 0 gm_unit_pair
+Imatch match 0 {gm_unit_itail}
+Bmatch xbn 0 V = max(0, min({vdd}, 0.5 + 1e3*(v(mirror) - v(match))))
+Rmatch xbn vbn 1
+Cmatch vbn 0 1
+
+* cascode gates
+Xrload top vcp vbias vbias gm_unit_replica_load
+Xrcascode vcp vcp top vbias gm_unit_replica_cascode
+Ircascode vcp 0 {gm_unit_ireplica}
+Vcn vcn icm {gm_unit_vcn_offset}
+.ends

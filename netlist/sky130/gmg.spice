@@ -1,0 +1,16 @@
+* gmg for sky130: netlisted by xschem from xschem/gm_cell.sch with bin/gadsize netlist sky130 gmg, do not edit
+.subckt gmg outp outn inp inn vbn vcn vcp vcmc vdd vss
+*.PININFO outp:O outn:O inp:I inn:I vbn:I vcn:I vcp:I vcmc:I vdd:B vss:B
+XMPL1 p1 vcmc vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=70.2 nf=18
+XMPC1 outn vcp p1 vdd sky130_fd_pr__pfet_01v8 L=0.35 W=70.2 nf=18
+XMC1 outn vcn d1 vss sky130_fd_pr__nfet_01v8 L=0.35 W=5.41 nf=1
+XM1 d1 inp s1 vss sky130_fd_pr__nfet_01v8 L=0.35 W=21.6 nf=6
+XMT1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=32.4 nf=8
+XMPL2 p2 vcmc vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=70.2 nf=18
+XMPC2 outp vcp p2 vdd sky130_fd_pr__pfet_01v8 L=0.35 W=70.2 nf=18
+XMC2 outp vcn d2 vss sky130_fd_pr__nfet_01v8 L=0.35 W=5.41 nf=1
+XM2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 L=0.35 W=21.6 nf=6
+XMT2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=32.4 nf=8
+XRS s1 s2 vss sky130_fd_pr__res_high_po_1p41 L=13.22
+XCS s1 s2 sky130_fd_pr__cap_mim_m3_1 W=2.32 L=2.32 MF=1
+.ends
