@@ -45,7 +45,7 @@ written by the kit's ``kit::device_line``, as in the schematic netlists.
      - nfet_01v8, pfet_01v8, W = 4 um per finger, nf = 2
      - sg13_lv_nmos, sg13_lv_pmos, w = 4 um per finger, ng = 2
    * - L (um)
-     - 0.35 0.5 0.75 1 1.5 2
+     - 0.15 0.35 0.5 0.75 1 1.5 2
      - 0.13 0.2 0.3 0.5 0.75 1 1.5 2
    * - sweep step
      - 25 mV, 0 to 2 V
@@ -60,7 +60,7 @@ written by the kit's ``kit::device_line``, as in the schematic netlists.
      - 0 to 0.4 V by 0.1 V, 0.6, 0.8 and 1 V (8)
      - 0 to 0.6 V by 0.15 V, and 0.9 V (6)
    * - rows per table
-     - 102,960
+     - 120,120
      - 57,408
    * - resistor
      - res_high_po 0.35, 0.69, 1.41 and 2.85 um wide
@@ -89,7 +89,7 @@ For example::
     # model: sky130_fd_pr__pfet_01v8
     # w_um: 4
     # nf: 1
-    # axis l_um: 0.35 0.5 0.75 1 1.5 2
+    # axis l_um: 0.15 0.35 0.5 0.75 1 1.5 2
     ...
     # columns: l_um vsb_V vgs_V vds_V id_A gm_S gds_S gmb_S cgg_F cgs_F cgd_F cdd_F vth_V vdsat_V
 
@@ -173,7 +173,9 @@ Run time
 
 Each kit was built once from an empty folder with
 ``bin/gadsize lut -jobs 2 -out DIR KIT`` on this machine, held to two of its
-8 cores with ``taskset``, on 2026-12-21 with the two-finger decks.
+8 cores with ``taskset``: SG13G2 on 2026-12-21 with the two-finger decks, and
+SKY130 again on 2026-12-22 after the 0.15 um length was added for the bank
+switches, with helpers sharing the other cores.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +186,7 @@ Each kit was built once from an empty folder with
      - tables
    * - sky130
      - 10
-     - 46.4 s
+     - 60.2 s
      - 15
    * - sg13g2
      - 10

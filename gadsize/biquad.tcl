@@ -1060,7 +1060,10 @@ proc gadsize::biquad::report_text {kit result command} {
     lappend lines "  [join $branches {, }]"
     lappend lines [format "  need over corners %.1f to %.1f fF a side (MIM at tt), codes %d to %d kept free of the ends" \
         [expr {1e15 * [dict get $bank least]}] [expr {1e15 * [dict get $bank most]}] [dict get $spec bank_margin] \
-        [expr {31 - [dict get $spec bank_margin]}]] ""
+        [expr {31 - [dict get $spec bank_margin]}]]
+    set lowpass [expr {[lindex [dict get $spec load] 1] / 2.0}]
+    lappend lines [format "lowpass node: %.0f fF a side to match half the most load (a %.2f um MIM square), Cint %.2f pF" \
+        [expr {1e15 * $lowpass}] [mim_square $kit $lowpass] [expr {1e12 * [dict get $spec cint]}]] ""
 
     # predictions against the specification
     set rows {f0 {f0 1e-6 "%.3f"} q_bw {q_mid 1 "%.2f"} q_phase {q_phase 1 "%.2f"} gain_min {gain_min 1 "%.2f"} \
