@@ -96,9 +96,12 @@ C {lab_pin.sym} 420 50 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 80 0 0 {name=l62 sig_type=std_logic lab=fcal3}
 C {lab_pin.sym} 420 80 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 110 0 1 {name=l64 sig_type=std_logic lab=m3}
-C {mim.sym} 560 -160 0 0 {name=C4 spiceprefix=X device="tcleval([gadsize::line c4])"}
+C {mim.sym} 560 -160 0 0 {name=C4A spiceprefix=X device="tcleval([gadsize::line c4])"}
 C {lab_pin.sym} 560 -190 0 0 {name=l65 sig_type=std_logic lab=node}
 C {lab_pin.sym} 560 -130 0 0 {name=l66 sig_type=std_logic lab=b4}
+C {mim.sym} 480 -160 0 0 {name=C4B spiceprefix=X device="tcleval([gadsize::line c4])"}
+C {lab_pin.sym} 480 -190 0 0 {name=l79 sig_type=std_logic lab=node}
+C {lab_pin.sym} 480 -130 0 0 {name=l80 sig_type=std_logic lab=b4}
 C {nmos.sym} 540 -40 0 0 {name=MA4 spiceprefix=X device="tcleval([gadsize::line sw4])"}
 C {lab_pin.sym} 560 -70 0 1 {name=l67 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 520 -40 0 0 {name=l68 sig_type=std_logic lab=fcal4}
