@@ -141,6 +141,30 @@ proc bank::strap {device x parity y} {
     return $xs
 }
 
+# Via from the drains of a pull-up placed at (x, y) to second metal; returns
+# the via's y. A finger too short for the via's pad takes the via just
+# below its contact, on a pad that reaches down to the kit's least metal
+# area, because the gate contacts above leave no room for a pad there.
+proc bank::drain_via {device x y} {
+    set half [expr {[rule via1_size] / 2.0}]
+    set reach [expr {$half + [rule via_pad]}]
+    set strip_half [dict get $device strip_half]
+    if {$strip_half >= $reach - 1e-9} {
+        strap $device $x 1 $y
+        return $y
+    }
+    set top [expr {$y + $strip_half}]
+    set via_y [snap [expr {$top - $reach}]]
+    set bottom [expr {$top - max(2 * $reach, [rule metal_area] / (2 * $reach))}]
+    foreach strip [strips $device $x 1] {
+        set strip [snap $strip]
+        paint metal1 [expr {$strip - $reach}] $bottom [expr {$strip + $reach}] $top
+        paint metal2 [expr {$strip - $reach}] [expr {$via_y - $reach}] [expr {$strip + $reach}] [expr {$via_y + $reach}]
+        paint via1 [expr {$strip - $half}] [expr {$via_y - $half}] [expr {$strip + $half}] [expr {$via_y + $half}]
+    }
+    return $via_y
+}
+
 # gate bar over every finger of a device placed at x
 proc bank::gate_bar {device x y} {
     set half [expr {[rule gate_height] / 2.0}]
@@ -201,6 +225,12 @@ proc bank::device {role {gate both}} {
     return [dict get $generated $key]
 }
 
+# MIM squares of branch k: c4 is two squares of c3's size in parallel,
+# because one square of its size passes the kits' largest MIM side
+proc bank::squares {k} {
+    return [expr {$k == 4 ? 2 : 1}]
+}
+
 proc bank::plate_size {capacitor} {
     lassign [dict get $capacitor plate] x0 y0 x1 y1
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
@@ -258,7 +288,9 @@ proc bank::build {directory {name bank}} {
     # Branch columns about the gap between the switch pair: first switch
     # (bk to mk) on the left, second (mk to vss) on the right, the link of
     # its two gate bars and the riser from the pull-up beyond it, and the
-    # pull-up under the gap.
+    # pull-up under the gap. The two squares of c4 are centred over the
+    # first switch, so the bottom-plate drop there reaches both.
+    set column_space [expr {max([rule mim_metal_space], $device_space) + $gap}]
     for {set k 0} {$k < 5} {incr k} {
         set device $switch($k)
         set half_width [expr {[dict get $device width] / 2.0}]
@@ -270,9 +302,15 @@ proc bank::build {directory {name bank}} {
         set left [expr {min($first_x($k) - $half_width, -$pull_half)}]
         set right [expr {max($riser_x($k) + $riser_reach, $pull_half)}]
         lassign [plate_size $capacitor($k)] plate_width
-        set cap_x($k) [expr {($left + $right) / 2.0}]
-        set extent(c$k) [list [expr {min($left, $cap_x($k) - $plate_width / 2.0)}] \
-            [expr {max($right, $cap_x($k) + $plate_width / 2.0)}]]
+        set plate_pitch($k) [expr {$plate_width + $column_space}]
+        set group [expr {[squares $k] * $plate_pitch($k) - $column_space}]
+        if {[squares $k] > 1} {
+            set cap_x($k) $first_x($k)
+        } else {
+            set cap_x($k) [expr {($left + $right) / 2.0}]
+        }
+        set extent(c$k) [list [expr {min($left, $cap_x($k) - $group / 2.0)}] \
+            [expr {max($right, $cap_x($k) + $group / 2.0)}]]
     }
     lassign [plate_size $fixed] plate_width
     set extent(fixed) [list [expr {-$plate_width / 2.0}] [expr {$plate_width / 2.0}]]
@@ -280,7 +318,6 @@ proc bank::build {directory {name bank}} {
     # Columns from the left, two fixed capacitors at each end. Plates of
     # neighbouring columns keep the MIM's space to other metal of its level.
     set columns {f0 f1 c0 c1 c2 c3 c4 f2 f3}
-    set column_space [expr {max([rule mim_metal_space], $device_space) + $gap}]
     set well_x0 [expr {$tap_width + [rule well_space]}]
     set x [expr {$well_x0 + [rule well_enclosure] + $tap_width + $tap_space}]
     foreach column $columns {
@@ -351,27 +388,40 @@ proc bank::build {directory {name bank}} {
         set x $centre($column)
         if {[string index $column 0] eq "f"} {
             set capacitor_device $fixed
-            set plate_x $x
+            set plate_xs [list $x]
         } else {
             set k [string index $column 1]
             set capacitor_device $capacitor($k)
-            set plate_x [expr {$x + $cap_x($k)}]
+            set plate_xs {}
+            for {set square 0} {$square < [squares $k]} {incr square} {
+                lappend plate_xs [expr {$x + $cap_x($k) + ($square - ([squares $k] - 1) / 2.0) * $plate_pitch($k)}]
+            }
         }
         lassign [dict get $capacitor_device plate] x0 y0 x1 y1
-        set origin_x [expr {$plate_x - ($x0 + $x1) / 2.0}]
-        set origin_y [expr {$plate_top - $y1}]
-        place $capacitor_device cap_$column $origin_x $origin_y
-        set plate_x0 [expr {$origin_x + $x0}]
-        set plate_x1 [expr {$origin_x + $x1}]
-        set plate_y0 [expr {$origin_y + $y0}]
-
-        # top plate up to the node bus
         lassign [dict get $capacitor_device contact] cx0 cy0 cx1 cy1
-        set contact_x [expr {$origin_x + ($cx0 + $cx1) / 2.0}]
+        set origin_y [expr {$plate_top - $y1}]
+        set plate_y0 [expr {$origin_y + $y0}]
         set tap_half [expr {$node_width / 2.0}]
-        paint metal$top [expr {$contact_x - $tap_half}] [expr {$origin_y + $cy0}] \
-            [expr {$contact_x + $tap_half}] $bus_y1
-        lappend node_xs $contact_x
+        set square 0
+        foreach plate_x $plate_xs {
+            set origin_x [expr {$plate_x - ($x0 + $x1) / 2.0}]
+            set name cap_$column
+            if {[llength $plate_xs] > 1} {
+                append name _$square
+            }
+            place $capacitor_device $name $origin_x $origin_y
+            incr square
+            if {$square == 1} {
+                set plate_x0 [expr {$origin_x + $x0}]
+            }
+            set plate_x1 [expr {$origin_x + $x1}]
+
+            # top plate up to the node bus
+            set contact_x [expr {$origin_x + ($cx0 + $cx1) / 2.0}]
+            paint metal$top [expr {$contact_x - $tap_half}] [expr {$origin_y + $cy0}] \
+                [expr {$contact_x + $tap_half}] $bus_y1
+            lappend node_xs $contact_x
+        }
 
         # bottom plate down to its track, through a row of via stacks
         if {[string index $column 0] eq "f"} {
@@ -447,9 +497,9 @@ proc bank::build {directory {name bank}} {
             drop $strip $pull_y $ntap_y $strip_width
         }
         set riser [snap [expr {$x + $riser_x($k)}]]
-        set middle [strap $device $x 1 $pull_y]
-        track $pull_y [concat $middle $riser]
-        riser $riser $pull_y $row(mk)
+        set drain_y [drain_via $device $x $pull_y]
+        track $drain_y [concat [strips $device $x 1] $riser]
+        riser $riser $drain_y $row(mk)
         track $row(mk) [concat $mk $riser]
 
         # gate link from the pull-up up to the switches
