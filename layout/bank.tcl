@@ -278,7 +278,8 @@ proc bank::build {directory {name bank}} {
     for {set k 0} {$k < 5} {incr k} {
         set capacitor($k) [device c$k]
         set switch($k) [device sw$k]
-        set pull($k) [device pull$k top]
+        set pull_gate_side($k) [expr {[dict get [spec pull$k] nf] > 1 ? "both" : "top"}]
+        set pull($k) [device pull$k $pull_gate_side($k)]
         if {[dict get $switch($k) strip_half] - $via_reach < $track_pitch - 1e-9} {
             error "bank: sw$k is [dict get [spec sw$k] w] um wide per finger, too narrow\
                 for three tracks at a [format %.2f $track_pitch] um pitch"
@@ -299,7 +300,11 @@ proc bank::build {directory {name bank}} {
         set link_x($k) [expr {$second_x($k) + $half_width + $gap + $wire_width / 2.0}]
         set riser_x($k) [expr {$link_x($k) + $wire_width / 2.0 + $gap + $riser_reach}]
         set pull_half [expr {[dict get $pull($k) width] / 2.0}]
-        set left [expr {min($first_x($k) - $half_width, -$pull_half)}]
+        set pull_left $pull_half
+        if {$pull_gate_side($k) eq "both"} {
+            set pull_left [expr {$pull_half + 2 * $gap + $wire_width + 2 * $via_reach}]
+        }
+        set left [expr {min($first_x($k) - $half_width, -$pull_left)}]
         set right [expr {max($riser_x($k) + $riser_reach, $pull_half)}]
         lassign [plate_size $capacitor($k)] plate_width
         set plate_pitch($k) [expr {$plate_width + $column_space}]
@@ -493,17 +498,39 @@ proc bank::build {directory {name bank}} {
         # the second switch
         set device $pull($k)
         place $device pull$k $x $pull_y
-        foreach strip [strips $device $x 0] {
-            drop $strip $pull_y $ntap_y $strip_width
+        set pull_gate [expr {$pull_y + [dict get $device gate_y]}]
+        if {$pull_gate_side($k) eq "top"} {
+            foreach strip [strips $device $x 0] {
+                drop $strip $pull_y $ntap_y $strip_width
+            }
+            set drain_y [drain_via $device $x $pull_y]
+        } else {
+            # Gate contacts on both sides close the way down, so the sources
+            # leave on a track of their own to a drop left of the gate link.
+            set drain_y [expr {$pull_y + $track_pitch / 2.0}]
+            set source_y [expr {$pull_y - $track_pitch / 2.0}]
+            strap $device $x 1 $drain_y
+            set sources [strap $device $x 0 $source_y]
+            set pull_link [expr {$x - [dict get $device width] / 2.0 - $gap - $wire_width / 2.0}]
+            set source_x [snap [expr {$pull_link - $wire_width / 2.0 - $gap - $via_reach}]]
+            via 1 $source_x $source_y
+            track $source_y [concat $sources $source_x]
+            drop $source_x $source_y $ntap_y $strip_width
+
+            set pull_bar [expr {$pull_y - [dict get $device gate_y]}]
+            gate_bar $device $x $pull_bar
+            foreach y [list $pull_gate $pull_bar] {
+                paint metal1 [expr {$pull_link - $wire_width / 2.0}] [expr {$y - $gate_half}] \
+                    [expr {$x + [dict get $device gate_x0]}] [expr {$y + $gate_half}]
+            }
+            drop $pull_link $pull_bar $pull_gate $wire_width
         }
         set riser [snap [expr {$x + $riser_x($k)}]]
-        set drain_y [drain_via $device $x $pull_y]
         track $drain_y [concat [strips $device $x 1] $riser]
         riser $riser $drain_y $row(mk)
         track $row(mk) [concat $mk $riser]
 
         # gate link from the pull-up up to the switches
-        set pull_gate [expr {$pull_y + [dict get $device gate_y]}]
         gate_bar $device $x $pull_gate
         set switch_bar [expr {$switch_y - $gate_y}]
         drop $x $pull_gate $switch_bar $wire_width
