@@ -13,7 +13,7 @@ namespace eval gadsize::biquad {
 
 proc gadsize::biquad::read_spec {path} {
     set names {block f0 q gain q_low q_high cint gmh_ratio load swing current fixed_units step_sigmas
-        bank_margin branch_phase wiring gout_spread margin}
+        bank_margin branch_phase pull_loss wiring gout_spread margin}
     set spec [gadsize::read_variables $path "spec file" $names]
     dict for {name value} $spec {
         if {$name in {block load}} {
@@ -759,12 +759,39 @@ proc gadsize::biquad::bank_for {kit spec needs} {
             set widen [expr {int(ceil($fingers / 48.0))}]
             set fingers [expr {int(ceil(double($fingers) / $widen))}]
             dict set devices sw$k [dict create type nmos w [expr {$widen * $finger}] l $l nf $fingers]
-            dict set devices pull$k [dict create type pmos w [dict get $::kit::sizing narrowest] l $l nf 1]
             set cj [expr {$widen * $fingers * [dict get [switch_finger $kit tt $l] cj]}]
             set residual [expr {$residual + $c * $cj / ($c + $cj)}]
         }
         set rho [expr {$residual / (31 * $step)}]
     }
+
+    # Pull-ups. An off switch couples bk to mk through the drain-source
+    # capacitance of its drawn fingers, so the pull-up's on-resistance Rp
+    # shows at the node as a loss of about (w Cc)^2 Rp. Pull-ups in
+    # proportion to their switches give the least total width for a given
+    # loss, and the proportion keeps the five within pull_loss at the
+    # worst corner.
+    set switch_width 0.0
+    foreach k {0 1 2 3 4} {
+        set switch_width [expr {$switch_width + [dict get $devices sw$k w] * [dict get $devices sw$k nf]}]
+    }
+    set pull_ohm_um 0.0
+    dict for {corner unused} $needs {
+        set vdd [dict get [gadsize::corner $kit $corner] vdd]
+        set on [gadsize::lut::op $kit pmos $corner -l $l -vds 0.025 -vsb 0 -vgs $vdd]
+        set pull_ohm_um [expr {max($pull_ohm_um, [gadsize::size::value $on w_um] / [gadsize::size::value $on gds])}]
+    }
+    set coupling [dict get $::kit::sizing switch_coupling]
+    set share [expr {($w * $coupling) ** 2 * $pull_ohm_um * $switch_width / [dict get $spec pull_loss]}]
+    set narrowest [dict get $::kit::sizing narrowest]
+    set pull_finger [dict get [gadsize::lut::table $kit pmos tt] w_um]
+    foreach k {0 1 2 3 4} {
+        set width [expr {max($narrowest, $share * [dict get $devices sw$k w] * [dict get $devices sw$k nf])}]
+        set fingers [expr {int(ceil($width / $pull_finger - 1e-9))}]
+        set finger_width [expr {max($narrowest, ceil(100.0 * $width / $fingers) / 100.0)}]
+        dict set devices pull$k [dict create type pmos w $finger_width l $l nf $fingers]
+    }
+
     set fixed_side [mim_square $kit [expr {$fixed / 4.0}]]
     set ordered [dict create fixed [dict create type mim w $fixed_side l $fixed_side]]
     foreach prefix {c sw pull} {

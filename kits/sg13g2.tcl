@@ -180,6 +180,8 @@ namespace eval kit {
 # Sizing rules of gadsize size: the most fingers of a device, the shortest gate,
 # the lengths of tails, loads and sinks, the longest cascode, the length of tails and loads, and the
 # width of the degeneration resistor
+# switch_coupling is the drain-to-source capacitance per um of finger width
+# that Magic extracts from the bank's drawn switches (F/um).
 namespace eval kit {
     variable sizing {
         max_fingers  24
@@ -190,6 +192,7 @@ namespace eval kit {
         rs_width     1
         mim_side     {2 30}
         narrowest    0.3
+        switch_coupling 0.16e-15
         rs_piece     20
     }
 }

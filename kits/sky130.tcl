@@ -210,6 +210,8 @@ namespace eval kit {
 # Sizing rules of gadsize size: the most fingers of a device, the shortest gate,
 # the lengths of tails, loads and sinks, the longest cascode it draws without dogbone contacts, the
 # length of tails and loads, and the width of the degeneration resistor
+# switch_coupling is the drain-to-source capacitance per um of finger width
+# that Magic extracts from the bank's drawn switches (F/um).
 namespace eval kit {
     variable sizing {
         max_fingers  24
@@ -220,6 +222,7 @@ namespace eval kit {
         rs_width     1.41
         mim_side     {2 30}
         narrowest    0.5
+        switch_coupling 0.17e-15
         rs_piece     20
     }
 }

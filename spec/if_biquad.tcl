@@ -32,10 +32,12 @@ set fixed_units 4
 set step_sigmas 3
 
 # Capacitor bank: codes kept free at each end of the 5-bit word at the
-# extreme corners, phase error of a switched branch at f0, and an allowance
-# of wiring capacitance on each side of each node
+# extreme corners, phase error of a switched branch at f0, loss of one side
+# through its pull-ups with every switch off, and an allowance of wiring
+# capacitance on each side of each node
 set bank_margin 2
 set branch_phase 0.5e-3
+set pull_loss 0.02e-6
 set wiring 50e-15
 
 # budgets of the node conductances: their spread over corners against

@@ -15,11 +15,11 @@ set devices {
     sw2       {type nmos w 4 l 0.13 nf 28}
     sw3       {type nmos w 8 l 0.13 nf 28}
     sw4       {type nmos w 12 l 0.13 nf 37}
-    pull0     {type pmos w 0.3 l 0.13 nf 1}
-    pull1     {type pmos w 0.3 l 0.13 nf 1}
-    pull2     {type pmos w 0.3 l 0.13 nf 1}
-    pull3     {type pmos w 0.3 l 0.13 nf 1}
-    pull4     {type pmos w 0.3 l 0.13 nf 1}
+    pull0     {type pmos w 0.37 l 0.13 nf 1}
+    pull1     {type pmos w 0.73 l 0.13 nf 1}
+    pull2     {type pmos w 1.46 l 0.13 nf 1}
+    pull3     {type pmos w 2.92 l 0.13 nf 1}
+    pull4     {type pmos w 2.89 l 0.13 nf 2}
 }
 
 set bench {

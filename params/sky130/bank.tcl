@@ -15,11 +15,11 @@ set devices {
     sw2       {type nmos w 4 l 0.15 nf 34}
     sw3       {type nmos w 8 l 0.15 nf 33}
     sw4       {type nmos w 12 l 0.15 nf 44}
-    pull0     {type pmos w 0.5 l 0.15 nf 1}
-    pull1     {type pmos w 0.5 l 0.15 nf 1}
-    pull2     {type pmos w 0.5 l 0.15 nf 1}
-    pull3     {type pmos w 0.5 l 0.15 nf 1}
-    pull4     {type pmos w 0.5 l 0.15 nf 1}
+    pull0     {type pmos w 0.85 l 0.15 nf 1}
+    pull1     {type pmos w 1.59 l 0.15 nf 1}
+    pull2     {type pmos w 3.18 l 0.15 nf 1}
+    pull3     {type pmos w 3.09 l 0.15 nf 2}
+    pull4     {type pmos w 3.09 l 0.15 nf 4}
 }
 
 set bench {
