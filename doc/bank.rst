@@ -7,6 +7,10 @@ node, so the filter places four identical instances. The cell holds a fixed
 capacitance of four equal MIM capacitors from ``node`` to ``vss`` and five
 binary-weighted MIM branches c0 to c4. The bottom plate of branch k (net bk)
 reaches ``vss`` through a T-switch, and fcalk = 1 switches the branch in.
+Branch c4 is two MIM squares of c3's size in parallel (instances C4A and
+C4B, both from ``node`` to b4). A single square of that capacitance would
+need a side of about 30 um on SG13G2, the largest that the kits' MIM
+generators draw, and both kits share one schematic.
 Trimming capacitance rather than Gmf leaves Q and the mid-band gain alone,
 because neither depends on the node capacitance.
 
@@ -38,22 +42,45 @@ Ports
      - fixed bottom plates, switch sources and the only substrate connection
 
 Sizes come from ``params/KIT/bank.tcl`` through ``gadsize::line ROLE``, so the
-schematic ``xschem/bank.sch`` is the same on both kits. The committed
-parameter files are placeholders with the roles and format that
-``bin/gadsize size spec/if_biquad.tcl KIT`` will write. Neither the schematic
-nor the layout generator depends on their numbers.
+schematic ``xschem/bank.sch`` is the same on both kits. The parameter files
+are written by ``bin/gadsize size spec/if_biquad.tcl KIT``, and neither the
+schematic nor the layout generator depends on their numbers. The generated
+sizes are listed below.
+
+.. list-table:: Generated sizes
+   :header-rows: 1
+
+   * - role
+     - SKY130
+     - SG13G2
+   * - fixed (4 squares)
+     - 16.85 um
+     - 18.45 um
+   * - c0, c1, c2
+     - 6.70, 9.53, 13.55 um
+     - 7.50, 10.63, 15.06 um
+   * - c3, each square of c4
+     - 19.22 um
+     - 21.32 um
+   * - sw0 to sw4 (fingers x width)
+     - 9 x 4, 17 x 4, 34 x 4, 33 x 8, 44 x 12 um, L 0.15 um
+     - 7 x 4, 14 x 4, 28 x 4, 28 x 8, 37 x 12 um, L 0.13 um
+   * - pull0 to pull4 (fingers x width)
+     - 1 x 0.85, 1 x 1.59, 1 x 3.18, 2 x 3.09, 4 x 3.09 um
+     - 1 x 0.37, 1 x 0.73, 1 x 1.46, 1 x 2.92, 2 x 2.89 um
 
 Switch sizing
 -------------
 
 A switch of on-resistance Ron in series with its branch capacitor Ck leads
-the branch current by ω Ron Ck. We keep that below 0.5 mrad at 10 MHz for
-every branch, counting both NMOS of the T-switch in Ron. Ck doubles from one
-bit to the next, so the switch width doubles with it and every branch has
-the same ω Ron Ck. The phase error of the whole bank at code 31 is then the
-branch value weighted by the switched share of the capacitance, which the
-fixed part dilutes. For example, c4 of the SKY130 placeholder is 25.9 um
-square, about 1.36 pF, and needs Ron below 5.9 Ohm for the pair.
+the branch current by ω Ron Ck. gadsize keeps that within 80 % of 0.5 mrad
+at 10 MHz for every branch at the worst corner of its device tables,
+counting both NMOS of the T-switch in Ron. Ck doubles from one bit to the
+next, so the switch width roughly doubles with it. The phase error of the
+whole bank at code 31 is then the branch value weighted by the switched
+share of the capacitance, which the fixed part dilutes. For example, c4 on
+SKY130 is two 19.22 um squares, about 1.50 pF, and needs Ron below 4.2 Ohm
+for the pair, which takes 44 fingers of 12 um in each NMOS.
 
 The bench reads the phase error as 1000 (π/2 - arg Y) of the bank's
 admittance at code 31, so it also holds the off branches and the wiring
@@ -73,11 +100,26 @@ or below bk, its source. The device at vss then carries its leakage from
 vdd, not from the node. The off conductance is part of the node budget and
 is checked at every corner with every switch off (code 0).
 
+The pull-up must also hold mk at AC ground. The fingers of an off switch
+couple bk to mk through the capacitance between their drain and source
+strips, about 0.17 fF per um of switch width on SKY130 and 0.16 fF/um on
+SG13G2 as extracted, so a pull-up of on-resistance Rp adds a loss of about
+(ω Cc)² Rp at bk. With the narrowest pull-up this loss was 0.20 uS at
+ss_hot on SKY130, four times the off conductance row. gadsize now makes each
+pull-up a fixed share of its switch's width, which costs the least total
+width for a given loss, and chooses the share so that the five pull-ups
+together stay within ``pull_loss`` (0.02 uS in ``spec/if_biquad.tcl``) at
+the corner where the PMOS is weakest. The coupling per um is the kit's
+``switch_coupling`` sizing rule. The node model of the biquad step does not
+carry this loss yet.
+
 Layout
 ------
 
-``layout/bank.tcl`` draws one column per capacitor, two fixed capacitors at
-each end and c0 to c4 between them. The top edges of all plates are in line
+``layout/bank.tcl`` draws one column per branch, two fixed capacitors at
+each end and c0 to c4 between them. The two squares of c4 sit side by side
+and are centred over c4's first switch, so the bottom-plate drop over that
+switch reaches both plates. The top edges of all plates are in line
 under a 2 um node bus on the top-plate metal (metal4 on SKY130, TopMetal1 on
 SG13G2), and each top plate joins it by a 2 um tap straight up, so every
 plate sees the same kind of short connection. Bottom plates drop on their
@@ -95,7 +137,13 @@ gate contacts on both sides, joined beyond the second switch. This is needed
 on SKY130, where several gates shorter than a poly contact take their
 contacts on alternate sides. On SG13G2 every gate is then contacted at both
 ends.
-The pull-up's drains reach mk through a third-metal riser. A substrate tap
+The pull-up's drains reach mk through a third-metal riser. A pull-up of
+several fingers has its gate contacted on both sides (needed on SKY130 for
+the same reason as the switches), so its sources leave on a second-metal
+track to a first-metal drop beside the device, left of the link between its
+two gate bars. On SG13G2 the single-finger pull-ups are too short for a via
+pad on the drain, so the via sits just below the drain contact on a pad of
+the least first-metal area. A substrate tap
 runs over the switch row, because the n-well parts the switches from the
 guard ring below and Magic's latch-up rule on SKY130 wants a tap within 15 um
 of every N diffusion.
@@ -135,9 +183,15 @@ SG13G2, design review F1).
 Results
 -------
 
-The figures below are from the extracted cells of the committed placeholder
-parameters, from runs of 2026-12-22 of ``signoff run signoff/if_biquad_KIT.toml``
-on both kits (the bank run folders under ``build/signoff/if_biquad_KIT/spec``).
+The figures below are from the extracted cells of the generated sizes at
+commit cd3f625 of branch ``bank2``, from runs of
+``signoff run signoff/if_biquad_KIT.toml --only drc,lvs,pex,spec`` on a copy
+of each configuration whose ``spice.include`` lists only
+``gm_cell_bench.spice``. The committed configurations also include the bench
+netlists of the tuned cells, which do not exist on this branch yet, and
+every bench then stops before it runs. The cell passes DRC, LVS and
+extraction on both kits, at 12020 um² on SKY130 (245.3 x 48.7 um) and
+11624 um² on SG13G2 (229.3 x 50.6 um).
 
 .. list-table:: SKY130, extracted
    :header-rows: 1
@@ -150,40 +204,40 @@ on both kits (the bank run folders under ``build/signoff/if_biquad_KIT/spec``).
      - phase (mrad)
      - off conductance (uS)
    * - tt
-     - 3.031
-     - 4.324
-     - 5.547
-     - 1.830
-     - 0.534
-     - 0.0077
+     - 3.203
+     - 4.398
+     - 5.490
+     - 1.714
+     - 0.155
+     - 0.0098
    * - ss_hot
-     - 3.380
-     - 4.832
-     - 6.216
-     - 1.839
-     - 0.849
-     - 0.0107
+     - 3.555
+     - 4.911
+     - 6.156
+     - 1.732
+     - 0.245
+     - 0.0152
    * - ff_cold
-     - 2.703
-     - 3.844
-     - 4.916
-     - 1.819
-     - 0.311
-     - 0.0062
+     - 2.871
+     - 3.915
+     - 4.863
+     - 1.694
+     - 0.078
+     - 0.0076
    * - ss_cold
-     - 2.729
-     - 3.857
-     - 4.916
-     - 1.802
-     - 0.472
-     - 0.0096
+     - 2.939
+     - 3.948
+     - 4.863
+     - 1.655
+     - 0.135
+     - 0.0111
    * - ff_hot
-     - 3.351
-     - 4.818
-     - 6.216
-     - 1.855
-     - 0.699
-     - 0.0087
+     - 3.480
+     - 4.873
+     - 6.156
+     - 1.769
+     - 0.213
+     - 0.0139
 
 .. list-table:: SG13G2, extracted
    :header-rows: 1
@@ -196,51 +250,64 @@ on both kits (the bank run folders under ``build/signoff/if_biquad_KIT/spec``).
      - phase (mrad)
      - off conductance (uS)
    * - tt
-     - 2.207
-     - 3.108
-     - 3.957
-     - 1.793
-     - 0.316
-     - 0.0033
+     - 2.700
+     - 3.770
+     - 4.757
+     - 1.762
+     - 0.133
+     - 0.0076
    * - ss_hot
-     - 2.406
-     - 3.406
-     - 4.347
-     - 1.807
-     - 0.480
-     - 0.0047
+     - 2.924
+     - 4.121
+     - 5.226
+     - 1.788
+     - 0.200
+     - 0.0112
    * - ff_cold
-     - 2.010
-     - 2.811
-     - 3.566
-     - 1.775
-     - 0.229
-     - 0.0022
+     - 2.481
+     - 3.421
+     - 4.288
+     - 1.728
+     - 0.097
+     - 0.0050
    * - ss_cold
-     - 2.013
-     - 2.813
-     - 3.566
-     - 1.772
-     - 0.329
-     - 0.0038
+     - 2.491
+     - 3.425
+     - 4.288
+     - 1.721
+     - 0.135
+     - 0.0086
    * - ff_hot
-     - 2.401
-     - 3.404
-     - 4.347
-     - 1.811
-     - 0.438
-     - 0.0041
+     - 2.910
+     - 4.114
+     - 5.226
+     - 1.796
+     - 0.185
+     - 0.0100
+
+Both binding rows hold at every corner on both kits, the phase error with
+half of its 0.5 mrad to spare at ss_hot and the off conductance at a third
+of its 0.05 uS or less. The span row is met on SG13G2 and missed on SKY130
+(1.65 at ss_cold against 1.87). The extracted cell adds about 0.48 pF at
+code 0 on SKY130 over its schematic (2.72 pF at tt), of which 136 fF is
+wiring from node to vss and 134 fF from node to the bottom plates. That
+puts code 0 at 3.20 pF at tt, above the 2.83 pF a side that the lowest need
+of the SKY130 sizing report asks for, so the bank's own wiring must enter
+the sizing before the filter's f0 row can be met at the corners that need
+the least capacitance. On SG13G2 code 0 is 2.70 pF at tt against a lowest
+need of 2.66 pF.
 
 Wiring resistance
 -----------------
 
 Sign-off extracts capacitance only, so the figures above hold no wire
-resistance. We ran the bench once with ``parasitics = "rc"`` on the bank
-cell (``signoff sim`` on a copy of the SKY130 configuration, not committed)
-to see what the wiring adds. Every wire of the return path counts here,
-because the bench takes ``node`` and ``vss`` at their labels.
+resistance. On the earlier cell of placeholder sizes (about a quarter of
+today's switch width) we ran the bench once with ``parasitics = "rc"``
+(``signoff sim`` on a copy of the SKY130 configuration, not committed) to see
+what the wiring adds. Every wire of the return path counts here, because
+the bench takes ``node`` and ``vss`` at their labels.
 
-.. list-table:: SKY130, bench at tt, capacitance-only and RC extraction
+.. list-table:: SKY130 placeholder cell, bench at tt, capacitance-only and RC extraction
    :header-rows: 1
 
    * - layout
@@ -260,15 +327,8 @@ because the bench takes ``node`` and ``vss`` at their labels.
      - 0.53
      - 0.0077
 
-With the bus the off conductance is 0.060 uS at ss_hot, over the 0.05 uS
-row, and about half of the phase error at tt is wiring. Where the rest of
-the resistance sits (buses, via stacks, plates or substrate taps) has not
-been traced yet. Sign-off as configured does not judge it.
-
-On SG13G2 every bank row is met, the phase row with little margin at ss_hot
-(0.480 mrad). The placeholder switches miss the phase row on SKY130 at tt,
-ss_hot and ff_hot. They are about 1.7 times too narrow for ss_hot, which the sizing of
-``bin/gadsize size`` must take up. The row is listed in ``signoff/pending``.
-The extracted span is below the schematic's (1.93 at tt on SKY130) because
-the extracted cell adds about 0.29 pF at code 0, of which 0.14 pF is wiring
-from node to vss.
+The RC run has not been repeated on the generated sizes, and where the
+resistance sits has not been traced. Note that the generated c4 switch
+needs less than 4.2 Ohm for the pair, so a few ohms of track in the path of the
+branch current would use up what is left of the row. Sign-off as configured does not judge
+this.

@@ -19,12 +19,12 @@ gets the cascoded variant, and SG13G2 the folded variant at a reduced swing
 | gm/ID tables | `gadsize lut` sweeps NMOS, PMOS and the poly resistor in ngspice at every corner of both kits |
 | sizing | `gadsize size` sizes gm_cell for Gm = 126 uS and writes `params/KIT/gm_cell.tcl` with its report |
 | gm_cell views | netlist, Magic layout, DRC, LVS and parasitic extraction on both kits |
-| capacitor bank | `bank`, one side of one node's 5-bit bank: netlist, Magic layout, DRC, LVS and extraction on both kits from placeholder sizes, and `bench/bank.sp` in sign-off (design note "bank") |
+| capacitor bank | `bank`, one side of one node's 5-bit bank: netlist, Magic layout, DRC, LVS and extraction on both kits from the sizes of `gadsize size spec/if_biquad.tcl`, and `bench/bank.sp` in sign-off (design note "bank") |
 | cell benches | `gadsize bench` runs `bench/gm.sp` (Gm, its phase lag, gout, supply and tail current, PMOS margins) and `bench/lin.sp` (HD3 at 200 mV, the input at which the pair leaves saturation) on the netlist; sign-off runs both on the extracted cell at every corner |
 
-Still to come, in this order: the tuned cells, the sized capacitor bank, the
-common-mode loops, the reference and bias, the filter and its benches, the
-Q-locked loop and the sixth-order filter.
+Still to come, in this order: the tuned cells, the common-mode loops, the
+reference and bias, the filter and its benches, the Q-locked loop and the
+sixth-order filter.
 
 ## Getting started
 
