@@ -20,7 +20,7 @@ gets the cascoded variant, and SG13G2 the folded variant at a reduced swing
 | sizing | `gadsize size KIT` sizes gm_cell for Gm = 126 uS, and `gadsize size spec/if_biquad.tcl KIT` sizes the other cells of the filter around it, with a prediction of f0, Q and gain at every code and corner (`params/KIT/if_biquad.report`, design note "Biquad sizing and tuned cells") |
 | gm_cell views | netlist, Magic layout, DRC, LVS and parasitic extraction on both kits |
 | tuned cells | `gmq_tune` and `gmg_tune`, the steered parts of Gmq and Gmg: netlist, Magic layout, DRC, LVS and extraction on both kits, and `bench/gm_tune.sp` over the Q word in sign-off |
-| capacitor bank | `bank`, one side of one node's 5-bit bank: netlist, Magic layout, DRC, LVS and extraction on both kits, and `bench/bank.sp` in sign-off (design note "bank") |
+| capacitor bank | `bank`, one side of one node's 5-bit bank: netlist, Magic layout, DRC, LVS and extraction on both kits from the sizes of `gadsize size spec/if_biquad.tcl`, and `bench/bank.sp` in sign-off (design note "bank") |
 | scaled cells | `gm_unit` (three make Gmh, two the fixed part of Gmq) and `gmg`: parameters and netlists |
 | cell benches | `gadsize bench` runs `bench/gm.sp` (Gm, its phase lag, gout, supply and tail current, PMOS margins) and `bench/lin.sp` (HD3 at 200 mV, the input at which the pair leaves saturation) on the netlist; sign-off runs both on the extracted cell at every corner |
 
