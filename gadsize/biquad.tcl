@@ -310,6 +310,7 @@ proc gadsize::biquad::bank_side {bank corner f} {
             set z [add [list $r 0.0] $series]
         } else {
             set z [add [divide {1 0} [list $goff [expr {$w * $cj}]]] $series]
+            set y [add $y [list 0.0 [expr {$w * [dict get $at extra_off] * (1 << $k) / 31.0}]]]
         }
         set y [add $y [divide {1 0} $z]]
     }
@@ -730,10 +731,16 @@ proc gadsize::biquad::bank_for {kit spec needs} {
     set finger [dict get $table w_um]
     set l [lindex [dict get $table grid l_um] 0]
 
+    # The drawn bank adds capacitance of its own at every code (extra) and
+    # more on its off branches' bottom plates (extra_off at code 0), which
+    # the kit table gives from an extracted bank.
+    set extra [dict get $::kit::bank_parasitics fixed]
+    set extra_off [dict get $::kit::bank_parasitics off]
     set rho 0.0
+    set rho_drawn 0.0
     for {set round 0} {$round < 3} {incr round} {
         set step [expr {($most - $least) / ((31 - 2 * $margin) * (1 - $rho))}]
-        set fixed [expr {$least - $margin * (1 - $rho) * $step - 31 * $rho * $step}]
+        set fixed [expr {$least - $margin * (1 - $rho) * $step - 31 * $rho * $step - $extra}]
         if {$fixed <= 0} {
             error [format "gadsize: the bank's span of %.0f to %.0f fF a side leaves no fixed part" \
                 [expr {1e15 * $least}] [expr {1e15 * $most}]]
@@ -762,7 +769,8 @@ proc gadsize::biquad::bank_for {kit spec needs} {
             set cj [expr {$widen * $fingers * [dict get [switch_finger $kit tt $l] cj]}]
             set residual [expr {$residual + $c * $cj / ($c + $cj)}]
         }
-        set rho [expr {$residual / (31 * $step)}]
+        set rho_drawn [expr {$residual / (31 * $step)}]
+        set rho [expr {($residual + $extra_off) / (31 * $step)}]
     }
 
     # Pull-ups. An off switch couples bk to mk through the drain-source
@@ -813,11 +821,11 @@ proc gadsize::biquad::bank_for {kit spec needs} {
                 [expr {$nf * [dict get $figures goff]}]]
         }
         dict set corners $corner [dict create \
-            fixed [expr {4 * [gadsize::size::capacitance $kit $corner [dict get $devices fixed]]}] \
-            branches $branches]
+            fixed [expr {4 * [gadsize::size::capacitance $kit $corner [dict get $devices fixed]] + $extra}] \
+            extra_off $extra_off branches $branches]
     }
     return [dict create devices $devices corners $corners fixed $fixed step $step rho $rho \
-        drawn $drawn least $least most $most]
+        rho_drawn $rho_drawn extra $extra extra_off $extra_off drawn $drawn least $least most $most]
 }
 
 # Sizing of the filter
@@ -916,7 +924,7 @@ proc gadsize::biquad::size {kit spec_path outdir {longer 1}} {
     }
     set bank [bank_for $kit $spec $needs]
     dict for {corner need} [dict get $bank drawn] {
-        bank_code $need [dict get $bank fixed] [dict get $bank step] [dict get $bank rho]
+        bank_code $need [expr {[dict get $bank fixed] + [dict get $bank extra]}] [dict get $bank step] [dict get $bank rho]
     }
 
     return [dict create spec $spec designs $designs specs $specs cells $cells bank $bank longer $longer \
@@ -1076,9 +1084,11 @@ proc gadsize::biquad::report_text {kit result command} {
         [expr {1e3 * $idd}] [expr {1e3 * [dict get $spec current]}]] ""
 
     # bank
-    lappend lines [format "bank, each side of each node: fixed %.1f fF (4 squares of %.2f um), step %.2f fF, off residual %.1f %%" \
+    lappend lines [format "bank, each side of each node: fixed %.1f fF (4 squares of %.2f um), step %.2f fF, off residual %.1f %% (%.1f %% from the switches)" \
         [expr {1e15 * [dict get $bank fixed]}] [dict get $bank devices fixed w] [expr {1e15 * [dict get $bank step]}] \
-        [expr {100 * [dict get $bank rho]}]]
+        [expr {100 * [dict get $bank rho]}] [expr {100 * [dict get $bank rho_drawn]}]]
+    lappend lines [format "  with the drawn bank's own %.0f fF at every code and %.0f fF more at code 0 (kit table)" \
+        [expr {1e15 * [dict get $bank extra]}] [expr {1e15 * [dict get $bank extra_off]}]]
     set branches {}
     foreach k {0 1 2 3 4} {
         lappend branches [format "c%d %.2f um sw %d x %g/%g" $k [dict get $bank devices c$k w] \

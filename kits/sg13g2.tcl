@@ -193,7 +193,7 @@ namespace eval kit {
         mim_side     {2 30}
         narrowest    0.3
         switch_coupling 0.16e-15
-        rs_piece     20
+        rs_piece     25
     }
 }
 
@@ -204,4 +204,11 @@ namespace eval kit {
         nmos {avt 3.8e-3}
         pmos {avt 2.24e-3}
     }
+}
+
+# Capacitance that the drawn bank adds to one side over its schematic, at
+# every code (fixed) and more at code 0 (off), from the extracted bank at tt
+# (bench/bank.sp in the signoff run of commit cd3f625)
+namespace eval kit {
+    variable bank_parasitics {fixed 0.05e-12 off 0.14e-12}
 }

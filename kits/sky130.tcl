@@ -223,7 +223,7 @@ namespace eval kit {
         mim_side     {2 30}
         narrowest    0.5
         switch_coupling 0.17e-15
-        rs_piece     20
+        rs_piece     25
     }
 }
 
@@ -235,4 +235,11 @@ namespace eval kit {
         nmos {avt 4.6e-3}
         pmos {avt 6.1e-3}
     }
+}
+
+# Capacitance that the drawn bank adds to one side over its schematic, at
+# every code (fixed) and more at code 0 (off), from the extracted bank at tt
+# (bench/bank.sp in the signoff run of commit cd3f625)
+namespace eval kit {
+    variable bank_parasitics {fixed 0.27e-12 off 0.27e-12}
 }

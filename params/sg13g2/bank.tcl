@@ -4,31 +4,31 @@ set cell bank
 set variant bank
 
 set devices {
-    fixed     {type mim w 18.45 l 18.45}
-    c0        {type mim w 7.5 l 7.5}
-    c1        {type mim w 10.63 l 10.63}
-    c2        {type mim w 15.06 l 15.06}
-    c3        {type mim w 21.32 l 21.32}
-    c4        {type mim w 21.32 l 21.32}
-    sw0       {type nmos w 4 l 0.13 nf 7}
-    sw1       {type nmos w 4 l 0.13 nf 14}
-    sw2       {type nmos w 4 l 0.13 nf 28}
-    sw3       {type nmos w 8 l 0.13 nf 28}
-    sw4       {type nmos w 12 l 0.13 nf 37}
-    pull0     {type pmos w 0.37 l 0.13 nf 1}
-    pull1     {type pmos w 0.73 l 0.13 nf 1}
-    pull2     {type pmos w 1.46 l 0.13 nf 1}
-    pull3     {type pmos w 2.92 l 0.13 nf 1}
-    pull4     {type pmos w 2.89 l 0.13 nf 2}
+    fixed     {type mim w 17.46 l 17.46}
+    c0        {type mim w 7.73 l 7.73}
+    c1        {type mim w 10.96 l 10.96}
+    c2        {type mim w 15.52 l 15.52}
+    c3        {type mim w 21.97 l 21.97}
+    c4        {type mim w 21.97 l 21.97}
+    sw0       {type nmos w 4 l 0.13 nf 8}
+    sw1       {type nmos w 4 l 0.13 nf 15}
+    sw2       {type nmos w 4 l 0.13 nf 30}
+    sw3       {type nmos w 8 l 0.13 nf 30}
+    sw4       {type nmos w 12 l 0.13 nf 39}
+    pull0     {type pmos w 0.45 l 0.13 nf 1}
+    pull1     {type pmos w 0.84 l 0.13 nf 1}
+    pull2     {type pmos w 1.67 l 0.13 nf 1}
+    pull3     {type pmos w 3.33 l 0.13 nf 1}
+    pull4     {type pmos w 3.24 l 0.13 nf 2}
 }
 
 set bench {
-    step_ff    85.6494
-    fixed_ff   2053.14
-    residual   0.174214
+    step_ff    90.9259
+    fixed_ff   1839.57
+    residual   0.224308
 }
 
 set target {
-    least_ff 2656.9
+    least_ff 2656.91
     most_ff 4566.8
 }

@@ -10,7 +10,7 @@ set devices {
     sink      {type nmos w 4.46 l 2 nf 1}
     pair      {type nmos w 2.97 l 1 nf 2}
     pcascode  {type pmos w 4.41 l 0.75 nf 4}
-    rs        {type rpoly w 1 l 196.31 pieces 10}
+    rs        {type rpoly w 1 l 196.86 pieces 8}
     cs        {type mim w 2.87 l 2.87}
 }
 

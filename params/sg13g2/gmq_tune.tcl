@@ -21,7 +21,7 @@ set devices {
     load      {type pmos w 4.24 l 0.5 nf 1}
     ncascode  {type nmos w 1.74 l 1 nf 1}
     sink      {type nmos w 1.16 l 1 nf 1}
-    rs        {type rpoly w 0.5 l 235.8 pieces 12}
+    rs        {type rpoly w 0.5 l 236.35 pieces 10}
     cs        {type mim w 2 l 2}
     invn      {type nmos w 0.3 l 0.13 nf 1}
     invp      {type pmos w 0.6 l 0.13 nf 1}

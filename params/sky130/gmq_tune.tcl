@@ -38,7 +38,7 @@ set bench {
 }
 
 set target {
-    gm_us 6.02147
+    gm_us 6.02146
     swing 0.2
     output_swing 0.3
     units 35
