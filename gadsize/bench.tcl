@@ -102,12 +102,12 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     set devices [dict get $design devices]
     set load [dict get $devices load]
 
-    # a tuned cell's pair and NMOS cascode are all their segments at once
-    if {[dict get $design variant] eq "tuned"} {
+    # a tuned cell's pair is all its segments at once
+    set variant [dict get $design variant]
+    if {$variant in {tuned tuned_folded}} {
         set fingers [tcl::mathop::+ {*}[lmap role {segf seg0 seg1 seg2 seg3 seg4} {
             dict get $devices $role nf}]]
         dict set devices pair [dict replace [dict get $devices seg0] nf $fingers]
-        dict set devices ncascode [dict replace [dict get $devices casc0] nf $fingers]
     }
     foreach key {allowance vcn_offset replica_load replica_cascode iside itail iload} {
         if {![dict exists $bias $key]} {
@@ -132,7 +132,7 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     lappend lines ".subckt ${cell}_resistor p m" "XR1 p m 0 [kit::device_line [dict get $devices rs]]" ".ends"
 
     # probes
-    set drain [expr {[dict get $design variant] eq "folded" ? "p" : "d"}]
+    set drain [expr {$variant in {folded tuned_folded} ? "p" : "d"}]
     lappend lines ".subckt ${cell}_pair_probe g s d p" \
         "Eg gate 0 g 0 1" "Es source 0 s 0 1" "Ed copy 0 $drain 0 1" "Vcurrent copy drain 0" \
         "XM1 drain gate source 0 [kit::device_line [dict get $devices pair]]" ".ends"

@@ -217,3 +217,10 @@ proc gadsize::absent {cell role} {
     variable variants
     return [expr {$role in [dict get $variants [variant $cell]] ? "false" : "true"}]
 }
+
+# Net of a pin that only the devices of some variants reach. Where the
+# cell has no such role its label is tied to vss instead, because xschem
+# refuses to netlist a net that is left without a device.
+proc gadsize::role_net {cell role net} {
+    return [expr {[absent $cell $role] ? "vss" : $net}]
+}

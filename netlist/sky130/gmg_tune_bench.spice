@@ -1,0 +1,85 @@
+* gmg_tune bench bias for sky130: written by bin/gadsize netlist sky130 gmg_tune from params/sky130/gmg_tune.tcl, do not edit
+.param gmg_tune_allowance=0.403 gmg_tune_vcn_offset=0.435 gmg_tune_replica_load=10 gmg_tune_replica_cascode=1 gmg_tune_iside=2.96695e-05 gmg_tune_itail=2.96695e-05 gmg_tune_iload=2.96695e-05 gmg_tune_ireplica=3.70869e-05
+.subckt gmg_tune_pair d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 L=0.5 W=207.55 nf=35
+.ends
+.subckt gmg_tune_tail d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 L=1 W=14.24 nf=4
+.ends
+.subckt gmg_tune_replica_load d g s b
+XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.5 W=38.6 nf=10
+.ends
+.subckt gmg_tune_replica_cascode d g s b
+XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.35 W=3.86 nf=1
+.ends
+.subckt gmg_tune_resistor p m
+XR1 p m 0 sky130_fd_pr__res_high_po_0p35 L=7.77
+.ends
+.subckt gmg_tune_pair_probe g s d p
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed copy 0 d 0 1
+Vcurrent copy drain 0
+XM1 drain gate source 0 sky130_fd_pr__nfet_01v8 L=0.5 W=207.55 nf=35
+.ends
+.subckt gmg_tune_load_probe g s d
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed drain 0 d 0 1
+XM1 drain gate source source sky130_fd_pr__pfet_01v8 L=0.5 W=30.88 nf=8
+.ends
+.subckt gmg_tune_pcascode_probe g s d b
+Eg gate 0 g 0 1
+Es source 0 s 0 1
+Ed drain 0 d 0 1
+Eb bulk 0 b 0 1
+XM1 drain gate source bulk sky130_fd_pr__pfet_01v8 L=0.35 W=30.88 nf=8
+.ends
+.control
+set gmg_tune_allowance = 0.403
+set gmg_tune_vcn_offset = 0.435
+set gmg_tune_replica_load = 10
+set gmg_tune_replica_cascode = 1
+set gmg_tune_iside = 2.96695e-05
+set gmg_tune_itail = 2.96695e-05
+set gmg_tune_iload = 2.96695e-05
+set gmg_tune_nmos_saturation_head = "@m.x"
+set gmg_tune_nmos_saturation_tail = ".xm1.msky130_fd_pr__nfet_01v8[vdsat]"
+set gmg_tune_nmos_gm_head = "@m.x"
+set gmg_tune_nmos_gm_tail = ".xm1.msky130_fd_pr__nfet_01v8[gm]"
+set gmg_tune_nmos_gmb_head = "@m.x"
+set gmg_tune_nmos_gmb_tail = ".xm1.msky130_fd_pr__nfet_01v8[gmbs]"
+set gmg_tune_pmos_saturation_head = "@m.x"
+set gmg_tune_pmos_saturation_tail = ".xm1.msky130_fd_pr__pfet_01v8[vdsat]"
+set gmg_tune_pmos_gm_head = "@m.x"
+set gmg_tune_pmos_gm_tail = ".xm1.msky130_fd_pr__pfet_01v8[gm]"
+set gmg_tune_pmos_gmb_head = "@m.x"
+set gmg_tune_pmos_gmb_tail = ".xm1.msky130_fd_pr__pfet_01v8[gmbs]"
+.endc
+* Bias of the gm_cell benches, from the replicas and parameters that
+* bin/gadsize netlist writes beside it: the common mode (icm), the tail gate
+* (vbn) and both cascode gates (vcp, vcn), drawn from vbias.
+.subckt gmg_tune_bias vbias icm vbn vcp vcn
+
+* common-mode reference
+Irep vbias icm {gmg_tune_itail}
+Vallow allow 0 {gmg_tune_allowance}
+Xrep icm icm allow 0 gmg_tune_pair
+
+* Tail mirror. An amplifier that acts at DC only holds the diode's drain at
+* the tails' VDS, which a pair replica at the common mode and the tail
+* current gives, because at 1.08 V a cascode over the diode has no room.
+Iref vbias mirror {gmg_tune_itail}
+Xmirror mirror vbn 0 0 gmg_tune_tail
+Xmatch vbias icm match 0 gmg_tune_pair
+Imatch match 0 {gmg_tune_itail}
+Bmatch xbn 0 V = max(0, min({vdd}, 0.5 + 1e3*(v(mirror) - v(match))))
+Rmatch xbn vbn 1
+Cmatch vbn 0 1
+
+* cascode gates
+Xrload top vcp vbias vbias gmg_tune_replica_load
+Xrcascode vcp vcp top vbias gmg_tune_replica_cascode
+Ircascode vcp 0 {gmg_tune_ireplica}
+Vcn vcn icm {gmg_tune_vcn_offset}
+.ends
