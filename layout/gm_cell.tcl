@@ -358,6 +358,9 @@ proc gm_cell::build {directory {name gm_cell}} {
     set ncascode [mos ncascode top]
     set pcascode [mos pcascode bottom]
     set rs_spec [spec rs]
+    if {[dict exists $rs_spec pieces] && [dict get $rs_spec pieces] != 1} {
+        error "gm_cell: Rs comes in [dict get $rs_spec pieces] pieces, and gm_cell draws it in one"
+    }
     set resistor [kit::magic_resistor [dict get $rs_spec w] [dict get $rs_spec l]]
     set cs_spec [spec cs]
     set capacitor [kit::magic_capacitor [dict get $cs_spec w] [dict get $cs_spec l]]

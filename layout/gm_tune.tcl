@@ -1,4 +1,4 @@
-# gm_tune layout: pair segments and steering cascodes over Rs, PMOS row and bit logic in an n-well
+# gm_tune layout: pair segments over Rs, their steering cascodes or switches above, PMOS row and bit logic
 
 source [file join [file dirname [info script]] gm_cell.tcl]
 
@@ -8,7 +8,6 @@ namespace eval gm_tune {
     variable devices {}
     variable ports {outp outn inp inn vbn vcn vcp vcmc q0 q1 q2 q3 q4 vdd vss}
     variable most_fingers 48
-    variable rs_longest 20.0
     variable logic_roles {invn invp drvn drvp}
     variable bits {0 1 2 3 4}
 }
@@ -149,6 +148,19 @@ proc gm_tune::port_label {name xs y} {
     label_at $name metal2 [expr {$end + 0.3}] $y 1
 }
 
+# Pieces of Rs as sized, one where the entry names none. An odd count
+# above one would leave the terminals at opposite ends of the row.
+proc gm_tune::pieces {spec} {
+    set count 1
+    if {[dict exists $spec pieces]} {
+        set count [dict get $spec pieces]
+    }
+    if {$count > 1 && $count % 2} {
+        error "gm_tune: Rs comes in $count pieces; gm_tune draws one piece or an even count"
+    }
+    return $count
+}
+
 # Levels of a group of tracks, from first outwards by pitch
 proc gm_tune::levels {names first pitch} {
     set result {}
@@ -162,8 +174,8 @@ proc gm_tune::levels {names first pitch} {
 proc gm_tune::build {directory name} {
     variable cell $name
     variable ports
-    variable rs_longest
     variable bits
+    variable logic_roles
     set gm_cell::cell $name
     set gm_cell::ports $ports
     set gm_cell::shift 0
@@ -188,23 +200,30 @@ proc gm_tune::build {directory name} {
     set pad_half [expr {$via_half + [rule via_pad]}]
     set clearance [expr {max([rule riser_width], 2 * $via_reach, [rule stack_pad]) + [rule track_space]}]
 
-    # devices
+    # Devices. Each segment is steered by NMOS cascodes, or in the folded
+    # variant by PMOS switches, drawn in the same places over it.
+    set folded [expr {[gadsize::variant $cell] eq "tuned_folded"}]
+    set steer_role [expr {$folded ? "steer" : "casc"}]
+    set logic_present [lmap role $logic_roles {
+        if {![dict exists $specs $role]} continue
+        set role
+    }]
     foreach group {f 0 1 2 3 4} {
         set seg [dict get $specs seg$group]
-        set casc [dict get $specs casc$group]
+        set steer [dict get $specs $steer_role$group]
         set whole($group) [expr {$group eq "0" || [dict get $seg nf] == 1}]
         if {$whole($group)} {
             set halves [list [dict get $seg nf] [dict get $seg nf]]
-            set chalves [list [dict get $casc nf] [dict get $casc nf]]
+            set steer_halves [list [dict get $steer nf] [dict get $steer nf]]
         } else {
             set halves [split [dict get $seg nf]]
-            set chalves [split [dict get $casc nf]]
+            set steer_halves [split [dict get $steer nf]]
         }
         foreach count $halves part {big small} {
             set segment($group,$part) [mos $seg $count bottom]
         }
-        foreach count $chalves part {big small} {
-            set cascode($group,$part) [mos $casc $count top]
+        foreach count $steer_halves part {big small} {
+            set steering($group,$part) [mos $steer $count top]
         }
     }
     set pair_dummy [mos [dict get $specs seg0] [dict get $specs seg0 nf] bottom]
@@ -217,13 +236,11 @@ proc gm_tune::build {directory name} {
     set load_small [mos [dict get $specs load] $small bottom]
     set load_dummy [mos [dict get $specs load] [expr {max($small, 1)}] bottom]
     set pcascode [mos [dict get $specs pcascode] [dict get $specs pcascode nf] bottom]
-    foreach role {invn drvn} {
-        set logic($role) [mos [dict get $specs $role] [dict get $specs $role nf] top]
+    foreach role $logic_present {
+        set gate [expr {[dict get $specs $role type] eq "nmos" ? "top" : "bottom"}]
+        set logic($role) [mos [dict get $specs $role] [dict get $specs $role nf] $gate]
     }
-    foreach role {invp drvp} {
-        set logic($role) [mos [dict get $specs $role] [dict get $specs $role nf] bottom]
-    }
-    foreach role {invn invp drvn drvp} {
+    foreach role $logic_present {
         if {[dict get $specs $role nf] != 1} {
             error "gm_tune: $role has [dict get $specs $role nf] fingers; the bit logic is drawn\
                 with single fingers"
@@ -255,14 +272,14 @@ proc gm_tune::build {directory name} {
         set width 0
         foreach part {big small} {
             set seg_width [dict get $segment($group,$part) width]
-            set casc_width 0
-            if {$cascode($group,$part) ne ""} {
-                set casc_width [dict get $cascode($group,$part) width]
+            set steer_width 0
+            if {$steering($group,$part) ne ""} {
+                set steer_width [dict get $steering($group,$part) width]
             }
             if {$group ne "f"} {
-                set casc_width [expr {2 * $casc_width + $unit_space}]
+                set steer_width [expr {2 * $steer_width + $unit_space}]
             }
-            set width [expr {max($width, $seg_width, $casc_width)}]
+            set width [expr {max($width, $seg_width, $steer_width)}]
         }
         lappend columns [expr {$column_edge + $width / 2.0}]
         set column_edge [expr {$column_edge + $width + $unit_space}]
@@ -277,6 +294,16 @@ proc gm_tune::build {directory name} {
     set tail_dummy_outer_x [expr {$tail_outer_x + $tail_slot / 2.0 + $unit_space + $tail_dummy_width / 2.0}]
     set nmos_half [expr {$tail_dummy_outer_x + $tail_dummy_width / 2.0}]
 
+    # folded: a sink and the NMOS cascode over it beyond the tails, on each side
+    if {$folded} {
+        set sink [mos [dict get $specs sink] [dict get $specs sink nf] bottom]
+        set ncascode [mos [dict get $specs ncascode] [dict get $specs ncascode nf] bottom]
+        set sink_x [expr {$nmos_half + $device_space + [dict get $sink width] / 2.0}]
+        set ncascode_x [expr {$sink_x + [dict get $sink width] / 2.0 + $unit_space \
+            + [dict get $ncascode width] / 2.0}]
+        set nmos_half [expr {$ncascode_x + [dict get $ncascode width] / 2.0}]
+    }
+
     # PMOS columns: loads in common centroid at the centre, a dummy, the cascode
     set load_slot [dict get $load_big width]
     set load_dummy_width [dict get $load_dummy width]
@@ -287,15 +314,27 @@ proc gm_tune::build {directory name} {
         + [dict get $pcascode width] / 2.0}]
     set pmos_half [expr {$pcascode_x + [dict get $pcascode width] / 2.0}]
 
-    # degeneration resistor: an even count of equal segments side by side,
-    # joined at alternate ends, so that both terminals face the pair
+    # Degeneration resistor in the pieces that gadsize sized it for: one
+    # across the cell, or an even count side by side and joined at
+    # alternate ends, so that both terminals face the pair. The length of
+    # a piece is snapped to the grid.
     set rs_spec [dict get $specs rs]
-    set rs_length [dict get $rs_spec l]
-    set pieces [expr {2 * int(ceil($rs_length / (2.0 * $rs_longest)))}]
-    set piece [snap [expr {double($rs_length) / $pieces}]]
+    set pieces [pieces $rs_spec]
+    set piece [snap [expr {double([dict get $rs_spec l]) / $pieces}]]
     set resistor [kit::magic_resistor [dict get $rs_spec w] $piece]
-    set rs_pitch [expr {[dict get $resistor width] + [rule res_space]}]
-    set terminal_x [expr {($pieces - 1) * $rs_pitch / 2.0}]
+    if {$pieces == 1} {
+        set rs_pitch 0
+        set terminal_x [expr {([dict get $resistor pad_y0] + [dict get $resistor pad_y1]) / 2.0}]
+        set rs_half [expr {[dict get $resistor width] / 2.0}]
+        set terminal_offset 0
+        set rs_reach [expr {max($rs_half, $wire_reach)}]
+    } else {
+        set rs_pitch [expr {[dict get $resistor width] + [rule res_space]}]
+        set terminal_x [expr {($pieces - 1) * $rs_pitch / 2.0}]
+        set rs_half [expr {[dict get $resistor length] / 2.0}]
+        set terminal_offset [expr {([dict get $resistor pad_y0] + [dict get $resistor pad_y1]) / 2.0}]
+        set rs_reach [expr {max($rs_half, [dict get $resistor pad_y1] + $wire_reach)}]
+    }
 
     # capacitor across Rs, over the pair on the axis
     set cs_spec [dict get $specs cs]
@@ -314,17 +353,31 @@ proc gm_tune::build {directory name} {
             + [rule riser_width] / 2.0}]]
     }
     set rise_x [snap [free_x $terminal_x $clearance $keep_out $spans]]
-    set output_x [snap [free_x $pcascode_x $clearance $keep_out $spans]]
+    set output_start $pcascode_x
+    if {$folded} {
+        set output_start [expr {max($pcascode_x, $ncascode_x)}]
+    }
+    set output_x [snap [free_x $output_start $clearance $keep_out $spans]]
+
+    # Folded, the switches' sources rise to the load nodes just beyond the
+    # pair columns.
+    if {$folded} {
+        set fold_x [snap [free_x $column_edge $clearance \
+            [concat $keep_out $rise_x $output_x] $spans]]
+    }
 
     # bit logic: three inverters a bit, each an NMOS over its PMOS
     set logic_width 0
-    foreach role {invn invp drvn drvp} {
+    foreach role $logic_present {
         set logic_width [expr {max($logic_width, [dict get $logic($role) width])}]
     }
     set logic_pitch [expr {max($logic_width + $device_space, $clearance + $via_width)}]
     set vcn_x [expr {max($nmos_half, $pmos_half, $output_x + $clearance) + $device_space + $clearance / 2.0}]
     set logic_x [expr {$vcn_x + $clearance / 2.0 + $device_space + $logic_width / 2.0}]
     set stages {inv drive_straight drive_crossed}
+    if {$folded} {
+        set stages {inv}
+    }
     foreach bit $bits {
         foreach stage $stages {
             set stage_x($bit,$stage) [snap $logic_x]
@@ -340,65 +393,112 @@ proc gm_tune::build {directory name} {
     set well_right [expr {$ntap_right + $tap_width + [rule well_enclosure]}]
     set ring_left [expr {max($nmos_half + [rule ring_space], $well_left + [rule well_space], \
         $rise_x + $clearance)}]
+    if {$folded} {
+        set ring_left [expr {max($ring_left, $output_x + $clearance)}]
+    }
     set ring_right [expr {max($logic_end + [rule ring_space], $well_right + [rule well_space])}]
     set left [snap [expr {$ring_left + $tap_width}]]
     set right [snap [expr {$ring_right + $tap_width}]]
     set gm_cell::shift $left
 
     # rows from the bottom of the ring
-    set rs_y [expr {$tap_width + [rule res_space] + [dict get $resistor length] / 2.0}]
-    set terminal_y [expr {$rs_y + ([dict get $resistor pad_y0] + [dict get $resistor pad_y1]) / 2.0}]
-    set rs_top [expr {$rs_y + max([dict get $resistor length] / 2.0, \
-        [dict get $resistor pad_y1] + $wire_reach)}]
+    set rs_y [expr {$tap_width + [rule res_space] + $rs_half}]
+    set terminal_y [expr {$rs_y + $terminal_offset}]
+    set rs_top [expr {$rs_y + $rs_reach}]
     set lower_tap [expr {$rs_top + [rule res_space]}]
-    set level [levels {inp inn vbn} [expr {$lower_tap + $tap_width + $channel_space + $wire_reach}] \
+    set lower_names {inp inn vbn}
+    if {$folded} {
+        lappend lower_names vcn
+    }
+    set level [levels $lower_names [expr {$lower_tap + $tap_width + $channel_space + $wire_reach}] \
         $track_pitch]
     set nmos [list $pair_dummy $tail_big $tail_dummy]
     foreach group {f 0 1 2 3 4} {
         lappend nmos $segment($group,big) $segment($group,small)
     }
-    set nmos_y [expr {[dict get $level vbn] + $track_width / 2.0 + $channel_space - [min_of $nmos bottom]}]
+    if {$folded} {
+        lappend nmos $sink $ncascode
+    }
+    set nmos_y [expr {[dict get $level [lindex $lower_names end]] + $track_width / 2.0 + $channel_space \
+        - [min_of $nmos bottom]}]
 
     # Band over the pair: sources first, then the segment drains that the
     # cascodes share, then the outputs between empty levels, and the
     # supply last. outn then sees the last drain track three levels away
     # and outp sees vss two levels away, which leaves their wiring within
-    # a few per cent of each other.
+    # a few per cent of each other. Folded, the outputs and the sinks'
+    # drains only run beyond the tails, each side on the same level, and
+    # the switches' sources take the levels over the drains.
     set drains {}
     foreach group [lrange $order 1 end] {
         lappend drains a1$group a2$group
     }
     set band_names [concat s1 s2 a0 $drains far near outn outp above vss]
+    if {$folded} {
+        set band_names [concat s1 s2 a0 $drains d out p1 p2 vss]
+    }
     set band_first [expr {$nmos_y + [max_of $nmos top] + $channel_space + $track_width / 2.0}]
     set level [dict merge $level [levels $band_names $band_first $track_pitch]]
     dict set level a10 [dict get $level a0]
     dict set level a20 [dict get $level a0]
+    if {$folded} {
+        foreach net {d1 d2} {
+            dict set level $net [dict get $level d]
+        }
+        foreach net {outn outp} {
+            dict set level $net [dict get $level out]
+        }
+    }
     set band_top [expr {[dict get $level vss] + $track_width / 2.0}]
 
     set upper {}
+    set switches {}
     foreach group {f 0 1 2 3 4} {
         foreach part {big small} {
-            if {$cascode($group,$part) ne ""} {
-                lappend upper $cascode($group,$part)
+            if {$steering($group,$part) ne ""} {
+                lappend upper $steering($group,$part)
+                lappend switches $steering($group,$part)
             }
         }
     }
-    lappend upper $logic(invn) $logic(drvn)
-    set upper_y [expr {$band_top + $channel_space - [min_of $upper bottom]}]
-    set channel_names {vcn}
-    foreach bit $bits {
-        lappend channel_names gs$bit gx$bit
+    foreach role $logic_present {
+        if {[dict get $specs $role type] eq "nmos"} {
+            lappend upper $logic($role)
+        }
     }
-    lappend channel_names vcp vcmc
+    set upper_y [expr {$band_top + $channel_space - [min_of $upper bottom]}]
+
+    # Gate channel. Folded, the switch gates take both words across the
+    # pair, and the fixed switches' gates a vss track of their own (low).
+    if {$folded} {
+        set channel_names {}
+        foreach bit $bits {
+            lappend channel_names q$bit qb$bit
+        }
+        lappend channel_names low vcp vcmc
+    } else {
+        set channel_names {vcn}
+        foreach bit $bits {
+            lappend channel_names gs$bit gx$bit
+        }
+        lappend channel_names vcp vcmc
+    }
     set upper_tap [expr {$upper_y + [max_of $upper top] + $tap_space}]
     set channel_first [expr {$upper_tap + $tap_width + $channel_space + $wire_reach}]
     set level [dict merge $level [levels $channel_names $channel_first $track_pitch]]
-    foreach bit $bits {
-        dict set level q$bit [dict get $level vcp]
-        dict set level qb$bit [dict get $level vcmc]
+    if {!$folded} {
+        foreach bit $bits {
+            dict set level q$bit [dict get $level vcp]
+            dict set level qb$bit [dict get $level vcmc]
+        }
     }
 
-    set pmos [list $load_big $load_dummy $pcascode $logic(invp) $logic(drvp)]
+    set pmos [list $load_big $load_dummy $pcascode]
+    foreach role $logic_present {
+        if {[dict get $specs $role type] eq "pmos"} {
+            lappend pmos $logic($role)
+        }
+    }
     set ntap_bottom [expr {[dict get $level vcmc] + $track_width / 2.0 + $channel_space}]
     set pmos_y [expr {$ntap_bottom + $tap_width + $tap_space - [min_of $pmos bottom]}]
     set pband_first [expr {$pmos_y + [max_of $pmos top] + $channel_space + $track_width / 2.0}]
@@ -417,8 +517,19 @@ proc gm_tune::build {directory name} {
     tap ptap $ring_right 0 $right $height
     paint well -$well_left $well_bottom $well_right $well_top
 
+    # Folded, the switches sit in an n-well of their own over the pair,
+    # joined to the PMOS row's well across the gate channel.
+    if {$folded} {
+        set switch_well_bottom [expr {$upper_y + [min_of $switches bottom] - [rule well_enclosure]}]
+        set switch_well_half [expr {$column_edge + [rule well_enclosure]}]
+        paint well -$switch_well_half $switch_well_bottom $switch_well_half $well_bottom
+    }
+
     # degeneration resistor
-    for {set k 0} {$k < $pieces} {incr k} {
+    if {$pieces == 1} {
+        place $resistor rs0 0 $rs_y 90
+    }
+    for {set k 0} {$pieces > 1 && $k < $pieces} {incr k} {
         set x [expr {$k * $rs_pitch - $terminal_x}]
         place $resistor rs$k $x $rs_y
         if {$k + 1 < $pieces} {
@@ -464,15 +575,26 @@ proc gm_tune::build {directory name} {
             via 1 $x [dict get $level $input]
             lappend reach($input) $x
 
-            # straight and crossed cascodes, mirrored on the left
-            set straight [expr {$owner == 1 ? "outn" : "outp"}]
-            set crossed [expr {$owner == 1 ? "outp" : "outn"}]
-            if {$group eq "f"} {
-                set stack [list [list vcn $straight]]
+            # straight and crossed cascodes or switches, mirrored on the left
+            if {$folded} {
+                set straight p$owner
+                set crossed p[expr {3 - $owner}]
+                set fixed_gate low
+                set straight_gate qb$group
+                set crossed_gate q$group
             } else {
-                set stack [list [list gs$group $straight] [list gx$group $crossed]]
+                set straight [expr {$owner == 1 ? "outn" : "outp"}]
+                set crossed [expr {$owner == 1 ? "outp" : "outn"}]
+                set fixed_gate vcn
+                set straight_gate gs$group
+                set crossed_gate gx$group
             }
-            set device $cascode($group,$part)
+            if {$group eq "f"} {
+                set stack [list [list $fixed_gate $straight]]
+            } else {
+                set stack [list [list $straight_gate $straight] [list $crossed_gate $crossed]]
+            }
+            set device $steering($group,$part)
             if {$device eq ""} {
                 set stack {}
             }
@@ -494,7 +616,7 @@ proc gm_tune::build {directory name} {
                 incr k
             }
 
-            # The segment's drains and its cascodes' sources meet on a bar of
+            # The segment's drains and the strips over it meet on a bar of
             # first metal, and only the segment's strips take vias, because
             # vias from above and below would crowd each other.
             set joined [lsort -real $joined]
@@ -540,6 +662,34 @@ proc gm_tune::build {directory name} {
                     via 1 $strip $vss_y
                 }
             }
+        }
+    }
+
+    # Folded output stacks, each side the mirror image of the other. With
+    # an odd finger count that swaps the strips that take source and drain.
+    if {$folded} {
+        foreach side {-1 1} index {1 2} {
+            set out [expr {$side == -1 ? "outn" : "outp"}]
+            set net d$index
+            set x [expr {$side * $sink_x}]
+            set drain [expr {$side == -1 && [dict get $specs sink nf] % 2 ? 0 : 1}]
+            place $sink sink$index $x $nmos_y
+            strap $sink $x $nmos_y [expr {1 - $drain}] $vss_y
+            lappend reach($net) {*}[strap $sink $x $nmos_y $drain [dict get $level $net]]
+            set gate_y [gate $sink $x $nmos_y]
+            drop $x $gate_y [dict get $level vbn] $via_width
+            via 1 $x [dict get $level vbn]
+            lappend reach(vbn) $x
+
+            set x [expr {$side * $ncascode_x}]
+            set drain [expr {$side == -1 && [dict get $specs ncascode nf] % 2 ? 0 : 1}]
+            place $ncascode ncascode$index $x $nmos_y
+            lappend reach($net) {*}[strap $ncascode $x $nmos_y [expr {1 - $drain}] [dict get $level $net]]
+            lappend reach($out) {*}[strap $ncascode $x $nmos_y $drain [dict get $level $out]]
+            set gate_y [gate $ncascode $x $nmos_y]
+            drop $x $gate_y [dict get $level vcn] $via_width
+            via 1 $x [dict get $level vcn]
+            lappend reach(vcn) $x
         }
     }
 
@@ -608,6 +758,14 @@ proc gm_tune::build {directory name} {
         riser [expr {$side * $output_x}] [dict get $level $out] [dict get $plevel out]
         lappend reach($out) [expr {$side * $output_x}]
     }
+    if {$folded} {
+        foreach net {p1 p2} side {-1 1} {
+            set x [expr {$side * $fold_x}]
+            riser $x [dict get $level $net] [dict get $plevel $net]
+            lappend reach($net) $x
+            lappend preach($net) $x
+        }
+    }
     lassign [mirrored $preach(p1) $preach(p2)] preach(p1) preach(p2)
     foreach net {p1 p2} side {-1 1} {
         track [dict get $plevel $net] $preach($net)
@@ -653,16 +811,32 @@ proc gm_tune::build {directory name} {
             lappend reach($output) $drain_x
         }
     }
-    track [dict get $plevel p1] $vcn_reach
-    riser $vcn_x [dict get $level vcn] [dict get $plevel p1]
-    lappend reach(vcn) $vcn_x
+    if {!$folded} {
+        track [dict get $plevel p1] $vcn_reach
+        riser $vcn_x [dict get $level vcn] [dict get $plevel p1]
+        lappend reach(vcn) $vcn_x
+    }
 
     # Substrate taps under and over the NMOS rows keep every NMOS within
     # the kit's latch-up distance of a tap. The cascode gates cross the
     # upper one.
     set crossings [lmap x $upper_crossings {list [expr {$x - $via_half}] [expr {$x + $via_half}]}]
     tap ptap -$left $lower_tap $right [expr {$lower_tap + $tap_width}]
-    tap ptap -$left $upper_tap $right [expr {$upper_tap + $tap_width}] $crossings
+    if {$folded} {
+        # an n-well tap over the switches, and substrate on either side
+        set gap [expr {$switch_well_half + [rule well_space]}]
+        foreach piece [list [list ntap -$column_edge $column_edge] [list ptap -$left -$gap] \
+                [list ptap $gap $right]] {
+            lassign $piece type x0 x1
+            set clear [lmap span $crossings {
+                if {[lindex $span 1] < $x0 || [lindex $span 0] > $x1} continue
+                set span
+            }]
+            tap $type $x0 $upper_tap $x1 [expr {$upper_tap + $tap_width}] $clear
+        }
+    } else {
+        tap ptap -$left $upper_tap $right [expr {$upper_tap + $tap_width}] $crossings
+    }
 
     # n-well taps, the lower one crossed by the gates
     set crossings [lmap x $via_crossings {list [expr {$x - $via_half}] [expr {$x + $via_half}]}]
@@ -674,7 +848,11 @@ proc gm_tune::build {directory name} {
     tap ntap $ntap_right $ntap_bottom $ntap_outer_right [expr {$ntap_top + $tap_width}]
 
     # tracks, with pairs of nets mirrored about the axis
-    foreach {one two} [concat s1 s2 outn outp {*}[lmap group [lrange $order 1 end] {list a1$group a2$group}]] {
+    set pairs [concat s1 s2 outn outp {*}[lmap group [lrange $order 1 end] {list a1$group a2$group}]]
+    if {$folded} {
+        lappend pairs d1 d2 p1 p2
+    }
+    foreach {one two} $pairs {
         lassign [mirrored $reach($one) $reach($two)] reach($one) reach($two)
     }
     # The gate tracks that run to the bit logic cross the outp riser, so
@@ -686,11 +864,22 @@ proc gm_tune::build {directory name} {
     foreach x [lrange $reach(vss) end-1 end] {
         via 1 $x $vss_y
     }
+    if {$folded} {
+        foreach x [lrange $reach(vss) end-1 end] {
+            via 1 $x [dict get $level low]
+            lappend reach(low) $x
+        }
+    }
     foreach net [array names reach] {
         track [dict get $level $net] $reach($net)
     }
     foreach net {s1 s2} side {-1 1} {
         label_at $net metal2 [expr {$side * ($tail_edge - $device_space / 2.0)}] [dict get $level $net]
+    }
+    if {$folded} {
+        foreach net {d1 d2} side {-1 1} {
+            label_at $net metal2 [expr {$side * ($sink_x + $ncascode_x) / 2.0}] [dict get $level $net]
+        }
     }
 
     # ports

@@ -61,6 +61,14 @@ proc tune_specs {kit role key value} {
     return [gm_tune::specs gmq_tune]
 }
 
+# SKY130 draws the cascoded variant and SG13G2 the folded one, so the
+# cases below cover both.
+test layout-tune-variants "the tuned cells are cascoded on SKY130 and folded on SG13G2" -body {
+    lmap kit {sky130 sg13g2} {
+        dict get [gadsize::read_params [file join $root params $kit gmq_tune.tcl]] variant
+    }
+} -result {tuned tuned_folded}
+
 foreach {kit shortest drawn} {sky130 0.35 0.15 sg13g2 0.13 0.13} {
     test layout-tune-shortest-$kit "a segment just shorter than $kit sizes fails" -body {
         error_of {tune_specs $kit seg4 l [expr {$shortest - 0.005}]}
@@ -86,6 +94,42 @@ foreach {kit shortest drawn} {sky130 0.35 0.15 sg13g2 0.13 0.13} {
         dict get [tune_specs $kit tail nf 48] tail nf
     } -result 48
 }
+
+# the steering switches of the folded variant
+
+test layout-tune-steer-shortest-sg13g2 "a switch just shorter than sg13g2 sizes fails" -body {
+    error_of {tune_specs sg13g2 steer4 l 0.125}
+} -match glob -result "gm_tune: the gate of steer4 is * um long, shorter than the 0.13 um that sg13g2 allows for it"
+
+test layout-tune-steer-shortest-inside-sg13g2 "a switch as short as sg13g2 sizes passes" -body {
+    dict get [tune_specs sg13g2 steer4 l 0.13] steer4 l
+} -result 0.13
+
+test layout-tune-steer-fingers-sg13g2 "a switch with one finger more than gm_tune draws fails" -body {
+    error_of {tune_specs sg13g2 steer4 nf 49}
+} -result "gm_tune: steer4 has 49 fingers, more than the 48 that gm_tune draws"
+
+test layout-tune-steer-fingers-inside-sg13g2 "a fixed switch with the most fingers that gm_tune draws passes" -body {
+    dict get [tune_specs sg13g2 steerf nf 48] steerf nf
+} -result 48
+
+test layout-tune-sink-fingers-sg13g2 "a sink with one finger more than gm_tune draws fails" -body {
+    error_of {tune_specs sg13g2 sink nf 49}
+} -result "gm_tune: sink has 49 fingers, more than the 48 that gm_tune draws"
+
+# pieces of Rs
+
+test layout-tune-pieces-absent "an Rs entry without pieces is one piece" -body {
+    gm_tune::pieces {type rpoly w 0.5 l 18.54}
+} -result 1
+
+test layout-tune-pieces-even "an even count is drawn as sized" -body {
+    gm_tune::pieces {type rpoly w 0.5 l 235.8 pieces 12}
+} -result 12
+
+test layout-tune-pieces-odd "an odd count above one fails" -body {
+    error_of {gm_tune::pieces {type rpoly w 0.5 l 60 pieces 3}}
+} -result "gm_tune: Rs comes in 3 pieces; gm_tune draws one piece or an even count"
 
 test layout-tune-split-odd "an odd count puts the extra finger in the first half" -body {
     gm_tune::split 5
