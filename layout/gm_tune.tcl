@@ -366,7 +366,7 @@ proc gm_tune::build {directory name} {
             [concat $keep_out $rise_x $output_x] $spans]]
     }
 
-    # bit logic: three inverters a bit, each an NMOS over its PMOS
+    # bit logic: three inverters a bit (one when folded), each an NMOS over its PMOS
     set logic_width 0
     foreach role $logic_present {
         set logic_width [expr {max($logic_width, [dict get $logic($role) width])}]
