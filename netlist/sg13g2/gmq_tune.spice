@@ -29,7 +29,7 @@ XM1_4 a14 inp s1 vss sg13_lv_nmos w=16u l=2u ng=16
 XM2_4 a24 inn s2 vss sg13_lv_nmos w=16u l=2u ng=16
 XMIP4 qb4 q4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMIN4 qb4 q4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XRS s1 s2 vss rppd w=0.5u l=235.8u b=0
+XRS s1 s2 vss rppd w=0.5u l=236.35u b=0
 XCS s1 s2 cap_cmim w=2u l=2u
 XMC1 outn vcn d1 vss sg13_lv_nmos w=1.74u l=1u ng=1
 XMK1 d1 vbn vss vss sg13_lv_nmos w=1.16u l=1u ng=1

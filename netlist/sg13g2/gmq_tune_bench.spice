@@ -13,7 +13,7 @@ XM1 d g s b sg13_lv_pmos w=38.16u l=0.5u ng=9
 XM1 d g s b sg13_lv_pmos w=3.66u l=0.3u ng=1
 .ends
 .subckt gmq_tune_resistor p m
-XR1 p m 0 rppd w=0.5u l=235.8u b=0
+XR1 p m 0 rppd w=0.5u l=236.35u b=0
 .ends
 .subckt gmq_tune_pair_probe g s d p
 Eg gate 0 g 0 1
