@@ -118,7 +118,7 @@ Predicted figures
 -----------------
 
 From ``params/KIT/if_biquad.report`` (``bin/gadsize size spec/if_biquad.tcl
-KIT`` at commit dd315f5). Q is the reading at code 16 furthest from 10 of the
+KIT`` at commit 59bcee3). Q is the reading at code 16 furthest from 10 of the
 no-load and 200 fF cases.
 
 .. list-table:: SKY130
@@ -131,40 +131,40 @@ no-load and 200 fF cases.
      - ss_cold
      - ff_hot
    * - untrimmed f0 (MHz)
-     - 9.372
-     - 7.301
-     - 12.438
-     - 12.414
-     - 7.306
+     - 9.358
+     - 7.367
+     - 12.268
+     - 12.241
+     - 7.375
    * - fcal code
      - 13
-     - 2
+     - 3
+     - 28
      - 29
-     - 29
-     - 2
+     - 3
    * - calibrated f0 (MHz)
-     - 9.952
+     - 9.932
+     - 9.942
      - 10.062
-     - 9.994
-     - 10.011
-     - 10.112
+     - 9.936
+     - 9.995
    * - Q(16)
      - 9.87
      - 9.61
      - 10.22
-     - 10.20
+     - 10.19
      - 9.50
    * - Q(0), Q(31)
-     - 7.08, 16.89
-     - 6.97, 16.24
-     - 7.13, 17.23
-     - 7.02, 17.71
+     - 7.08, 16.88
+     - 6.97, 16.23
+     - 7.13, 17.22
+     - 7.02, 17.68
      - 7.01, 15.48
    * - gain over the codes (dB)
      - 21.98 to 22.00
      - 21.54 to 21.84
-     - 22.07 to 22.29
-     - 22.03 to 22.20
+     - 22.07 to 22.28
+     - 22.02 to 22.19
      - 21.46 to 21.79
 
 .. list-table:: SG13G2
@@ -177,50 +177,98 @@ no-load and 200 fF cases.
      - ss_cold
      - ff_hot
    * - untrimmed f0 (MHz)
-     - 9.506
-     - 7.645
-     - 12.104
-     - 11.811
-     - 7.708
+     - 9.495
+     - 7.658
+     - 12.05
+     - 11.757
+     - 7.721
    * - fcal code
      - 13
-     - 2
+     - 3
      - 29
      - 27
      - 3
    * - calibrated f0 (MHz)
-     - 10.015
-     - 10.080
-     - 9.993
-     - 10.038
-     - 9.947
+     - 10.012
+     - 9.898
+     - 9.979
+     - 10.020
+     - 9.989
    * - Q(16)
      - 9.89
-     - 9.48
+     - 9.47
      - 10.20
      - 10.17
-     - 9.33
+     - 9.32
    * - Q(0), Q(31)
      - 7.08, 16.84
-     - 6.90, 15.73
-     - 7.12, 17.14
-     - 7.11, 17.08
-     - 6.82, 15.27
+     - 6.89, 15.70
+     - 7.12, 17.13
+     - 7.10, 17.07
+     - 6.82, 15.25
    * - gain over the codes (dB)
-     - 21.97 to 21.99
-     - 21.19 to 21.67
+     - 21.96 to 21.99
+     - 21.18 to 21.67
      - 22.14 to 22.32
-     - 21.96 to 22.00
-     - 21.20 to 21.65
+     - 21.95 to 22.00
+     - 21.18 to 21.65
 
-The bank asks for 2.83 to 5.05 pF a side on SKY130 (fixed 2.31 pF, step
-93.8 fF, off residual 12 %) and 2.66 to 4.57 pF on SG13G2 (fixed 2.05 pF,
-step 85.7 fF, residual 17 %). The cells draw 0.45 mA on SKY130 and 0.70 mA
-on SG13G2 at tt, before the common-mode loops and the bias. The bandpass
-node's conductance spreads by 0.12 uS over the corners on SKY130 and 0.56 uS
-on SG13G2, against 0.63 uS (5 % of Gmf/Q). These are predictions. The q_*,
-gain and f0 rows of the specification are measured by the filter's ac bench,
-which is not built yet.
+The bank asks for 2.83 to 5.05 pF a side on SKY130 (fixed 1.74 pF, step
+103.5 fF, off residual 21 %) and 2.66 to 4.57 pF on SG13G2 (fixed 1.84 pF,
+step 90.9 fF, residual 22 %). Those include what the drawn bank adds over
+its schematic, which the kit tables give from an extracted bank (0.27 pF at
+every code and 0.27 pF more at code 0 on SKY130, 0.05 and 0.14 pF on
+SG13G2). The cells draw 0.45 mA on SKY130 and 0.70 mA on SG13G2 at tt,
+before the common-mode loops and the bias. The bandpass node's conductance
+spreads by 0.12 uS over the corners on SKY130 and 0.56 uS on SG13G2,
+against 0.63 uS (5 % of Gmf/Q). These are predictions. The q_*, gain and f0
+rows of the specification are measured by the filter's ac bench, which is
+not built yet.
+
+Tuned cells on their benches
+----------------------------
+
+``bench/gm_tune.sp`` and ``bench/gm_tune_gain.sp`` step the word from 0 to
+31 and read Gm from DC steps of 2 mV at the input. On the schematic netlists
+at tt (``tests/biquad.test`` biquad-tuned-KIT, 2026-12-22, commit 59bcee3),
+against gadsize's Gm_full (F + 2 code - 31)/(F + 31) for the schematic,
+whose Rs is one piece:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - code 0, predicted / simulated (uS)
+     - code 16
+     - code 31
+     - INL (LSB)
+   * - gmq_tune, SKY130
+     - -4.808 / -4.787
+     - 0.890 / 0.887
+     - 6.233 / 6.205
+     - 0.001
+   * - gmg_tune, SKY130
+     - -58.54 / -58.69
+     - 10.84 / 10.87
+     - 75.89 / 76.08
+     - 0.000
+   * - gmq_tune, SG13G2
+     - -4.752 / -4.735
+     - 0.880 / 0.862
+     - 6.161 / 6.214
+     - 0.25
+   * - gmg_tune, SG13G2
+     - -60.46 / -58.85
+     - 11.20 / 10.60
+     - 78.37 / 77.85
+     - 0.40
+
+The folded SG13G2 cells bow over the word: gmg_tune's step is 4.59 uS at
+the ends and 4.25 uS in the middle, so code 16 reads 5.3 % under the
+straight-line prediction, a listed miss of the suite. Four times wider
+steering switches leave the bow unchanged, so their resistance is not its
+cause. The extracted cells at every corner are in sign-off's rows
+tune_q_* and tune_g_*.
 
 Planted faults
 --------------

@@ -142,14 +142,15 @@ proc bank::strap {device x parity y} {
 }
 
 # Via from the drains of a pull-up placed at (x, y) to second metal; returns
-# the via's y. A finger too short for the via's pad takes the via just
-# below its contact, on a pad that reaches down to the kit's least metal
-# area, because the gate contacts above leave no room for a pad there.
+# the via's y. A finger too short for the via's pad, or for the kit's least
+# metal area under it, takes the via just below its contact, on a pad that
+# reaches down to that area, because the gate contacts above leave no room
+# for a pad there.
 proc bank::drain_via {device x y} {
     set half [expr {[rule via1_size] / 2.0}]
     set reach [expr {$half + [rule via_pad]}]
     set strip_half [dict get $device strip_half]
-    if {$strip_half >= $reach - 1e-9} {
+    if {$strip_half >= $reach - 1e-9 && 4 * $strip_half * $reach >= [rule metal_area] - 1e-9} {
         strap $device $x 1 $y
         return $y
     }
