@@ -267,7 +267,10 @@ The folded SG13G2 cells bow over the word: gmg_tune's step is 4.59 uS at
 the ends and 4.25 uS in the middle, so code 16 reads 5.3 % under the
 straight-line prediction, a listed miss of the suite. Four times wider
 steering switches leave the bow unchanged, so their resistance is not its
-cause. The extracted cells at every corner are in sign-off's rows
+cause. A likely cause, not checked yet, is that each segment of the folded
+cell sees the signal on the load node it is steered to, whose level grows
+with the net current that the code sends there, which the cascoded SKY130
+cells keep off their segments. The extracted cells at every corner are in sign-off's rows
 tune_q_* and tune_g_*.
 
 Planted faults

@@ -762,8 +762,10 @@ proc gadsize::biquad::bank_for {kit spec needs} {
             }
             dict set devices c$k $square
 
-            # wider fingers where the table's would pass 48
-            set widen [expr {int(ceil($fingers / 48.0))}]
+            # wider fingers where the table's would pass 48, up to the
+            # widest the kit keeps within reach of its substrate taps
+            set widest [expr {int([dict get $::kit::sizing switch_widest] / $finger)}]
+            set widen [expr {min($widest, int(ceil($fingers / 48.0)))}]
             set fingers [expr {int(ceil(double($fingers) / $widen))}]
             dict set devices sw$k [dict create type nmos w [expr {$widen * $finger}] l $l nf $fingers]
             set cj [expr {$widen * $fingers * [dict get [switch_finger $kit tt $l] cj]}]

@@ -211,7 +211,9 @@ namespace eval kit {
 # the lengths of tails, loads and sinks, the longest cascode it draws without dogbone contacts, the
 # length of tails and loads, and the width of the degeneration resistor
 # switch_coupling is the drain-to-source capacitance per um of finger width
-# that Magic extracts from the bank's drawn switches (F/um).
+# that Magic extracts from the bank's drawn switches (F/um), and
+# switch_widest the widest bank switch finger (um), since a 16 um finger
+# leaves its middle more than 15 um from a substrate tap (LU.2).
 namespace eval kit {
     variable sizing {
         max_fingers  24
@@ -222,6 +224,7 @@ namespace eval kit {
         rs_width     1.41
         mim_side     {2 30}
         narrowest    0.5
+        switch_widest 12
         switch_coupling 0.17e-15
         rs_piece     25
     }

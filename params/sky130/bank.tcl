@@ -4,28 +4,28 @@ set cell bank
 set variant bank
 
 set devices {
-    fixed     {type mim w 14.61 l 14.61}
+    fixed     {type mim w 14.62 l 14.62}
     c0        {type mim w 7.04 l 7.04}
     c1        {type mim w 10.02 l 10.02}
-    c2        {type mim w 14.24 l 14.24}
-    c3        {type mim w 20.2 l 20.2}
-    c4        {type mim w 20.2 l 20.2}
+    c2        {type mim w 14.23 l 14.23}
+    c3        {type mim w 20.19 l 20.19}
+    c4        {type mim w 20.19 l 20.19}
     sw0       {type nmos w 4 l 0.15 nf 10}
     sw1       {type nmos w 4 l 0.15 nf 19}
     sw2       {type nmos w 4 l 0.15 nf 37}
     sw3       {type nmos w 8 l 0.15 nf 37}
-    sw4       {type nmos w 16 l 0.15 nf 37}
-    pull0     {type pmos w 1.05 l 0.15 nf 1}
-    pull1     {type pmos w 1.99 l 0.15 nf 1}
-    pull2     {type pmos w 3.87 l 0.15 nf 1}
-    pull3     {type pmos w 3.87 l 0.15 nf 2}
-    pull4     {type pmos w 3.87 l 0.15 nf 4}
+    sw4       {type nmos w 12 l 0.15 nf 49}
+    pull0     {type pmos w 1.04 l 0.15 nf 1}
+    pull1     {type pmos w 1.98 l 0.15 nf 1}
+    pull2     {type pmos w 3.85 l 0.15 nf 1}
+    pull3     {type pmos w 3.85 l 0.15 nf 2}
+    pull4     {type pmos w 3.83 l 0.15 nf 4}
 }
 
 set bench {
-    step_ff    103.451
-    fixed_ff   1742.06
-    residual   0.206052
+    step_ff    103.357
+    fixed_ff   1744.97
+    residual   0.205853
 }
 
 set target {
