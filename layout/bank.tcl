@@ -1,6 +1,12 @@
 # bank layout: one column per MIM, T-switches of each branch under its capacitor
 
+# gm_cell's drawing procedures, drawn here with no shift
+source [file join [file dirname [info script]] gm_cell.tcl]
+
 namespace eval bank {
+    namespace import ::gm_cell::rule ::gm_cell::snap ::gm_cell::paint_layer ::gm_cell::paint \
+        ::gm_cell::tap ::gm_cell::via ::gm_cell::stack ::gm_cell::riser ::gm_cell::strips ::gm_cell::place
+
     variable cell bank
     variable ports {node fcal0 fcal1 fcal2 fcal3 fcal4 vdd vss}
     variable generated {}
@@ -14,61 +20,6 @@ namespace eval bank {
     # ohms in series with the far capacitors.
     variable vss_level 4
     variable vss_width 3.0
-}
-
-proc bank::rule {name} {
-    return [dict get $::kit::magic_rules $name]
-}
-
-proc bank::snap {value} {
-    set grid $::kit::magic_grid
-    return [expr {round($value / $grid) * $grid}]
-}
-
-proc bank::paint_layer {layer x0 y0 x1 y1} {
-    set box {}
-    foreach value [list $x0 $y0 $x1 $y1] {
-        lappend box [format %.3fum [snap $value]]
-    }
-    box values {*}$box
-    magic::paint $layer
-}
-
-proc bank::paint {layer x0 y0 x1 y1} {
-    paint_layer [dict get $::kit::magic_layers $layer] $x0 $y0 $x1 $y1
-}
-
-proc bank::tap {type x0 y0 x1 y1} {
-    foreach rectangle [kit::magic_tap $type $x0 $y0 $x1 $y1] {
-        paint_layer {*}$rectangle
-    }
-}
-
-proc bank::via {level x y} {
-    set x [snap $x]
-    set y [snap $y]
-    set half [expr {[rule via${level}_size] / 2.0}]
-    set lower [expr {$half + [rule via_pad]}]
-    set upper $lower
-    if {[dict exists $::kit::magic_rules via${level}_pad]} {
-        set upper [expr {$half + [rule via${level}_pad]}]
-    }
-    paint metal$level [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
-    paint metal[expr {$level + 1}] [expr {$x - $upper}] [expr {$y - $upper}] \
-        [expr {$x + $upper}] [expr {$y + $upper}]
-    paint via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Vias from metal from up to metal to at one point, with a pad of the
-# kit's least metal area on each metal between two vias
-proc bank::stack {x y from to} {
-    set half [expr {[rule stack_pad] / 2.0}]
-    for {set level $from} {$level < $to} {incr level} {
-        if {$level > $from} {
-            paint metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        }
-        via $level $x $y
-    }
 }
 
 # horizontal second-metal track through the given x positions
@@ -90,38 +41,6 @@ proc bank::track {y xs} {
 proc bank::drop {x y0 y1 width} {
     set half [expr {$width / 2.0}]
     paint metal1 [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
-}
-
-# vertical third-metal riser between two second-metal tracks
-proc bank::riser {x y0 y1} {
-    set x [snap $x]
-    set half [expr {[rule riser_width] / 2.0}]
-    via 2 $x $y0
-    via 2 $x $y1
-    paint metal3 [expr {$x - $half}] [expr {min($y0, $y1) - $half}] \
-        [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
-}
-
-proc bank::place {device name x y} {
-    if {[dict exists $device origin]} {
-        set y [expr {$y + [dict get $device origin]}]
-    }
-    getcell [dict get $device cell] child 0 0 \
-        parent [format %.3fum [snap $x]] [format %.3fum [snap $y]]
-    identify $name
-}
-
-# strip positions of a device placed at x, by parity of the strip index
-proc bank::strips {device x parity} {
-    set result {}
-    set k 0
-    foreach strip [dict get $device strips] {
-        if {$k % 2 == $parity} {
-            lappend result [expr {$x + $strip}]
-        }
-        incr k
-    }
-    return $result
 }
 
 # Vias from the strips of one parity to a track at y; returns their x.

@@ -1,6 +1,7 @@
 # gm_cell layout: NMOS row over the degeneration resistor, PMOS row in an n-well
 
 namespace eval gm_cell {
+    namespace export rule snap paint_layer paint tap via stack riser strips place
     variable cell gm_cell
     variable shift 0
     variable devices {}
