@@ -127,7 +127,10 @@ foreach {name fcal margin result} {
 test biquad-spec-garbled "a spec file with a text number fails and writes nothing" -body {
     set out [scratch biquad-garbled]
     file copy [file join $root params sky130 gm_cell.tcl] $out
-    list [error_of {gadsize::biquad::write sky130 [file join $cases biquad garbled.tcl] $out test}] \
+    set spec [file join [scratch biquad-garbled-spec] if_biquad.tcl]
+    set text [fileutil::cat [file join $root spec if_biquad.tcl]]
+    gadsize::write_atomic $spec [regsub -line {^set q 10$} $text {set q ten}]
+    list [error_of {gadsize::biquad::write sky130 $spec $out test}] \
         [lsort [glob -nocomplain -tails -directory $out *]]
 } -match glob -result {{gadsize: 'q' in * is 'ten', not a number above zero} gm_cell.tcl}
 
