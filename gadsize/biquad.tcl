@@ -523,16 +523,10 @@ proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit} {
                         set design [fit_resistor $kit $design $spec]
                         set evaluations [gadsize::size::evaluate_all $kit $design $spec]
                     } message]} {
-                        if {[info exists ::env(GADSIZE_TRACE)]} {
-                            puts stderr "$common $factor L $l N $n cascode $cascode_l: $::errorInfo"
-                        }
                         lappend reasons $message
                         continue
                     }
                     set failed [gadsize::size::shortfalls $spec $evaluations]
-                    if {[info exists ::env(GADSIZE_TRACE)]} {
-                        puts stderr "$common $factor L $l N $n cascode $cascode_l: [gadsize::size::least_of $evaluations] $failed"
-                    }
                     if {[llength $failed] == 0} {
                         return [list $design $evaluations $spec]
                     }
