@@ -183,15 +183,10 @@ SG13G2, design review F1).
 Results
 -------
 
-The figures below are from the extracted cells of the generated sizes at
-commit cd3f625 of branch ``bank2``, from runs of
-``signoff run signoff/if_biquad_KIT.toml --only drc,lvs,pex,spec`` on a copy
-of each configuration whose ``spice.include`` lists only
-``gm_cell_bench.spice``. The committed configurations also include the bench
-netlists of the tuned cells, which do not exist on this branch yet, and
-every bench then stops before it runs. The cell passes DRC, LVS and
-extraction on both kits, at 12020 um² on SKY130 (245.3 x 48.7 um) and
-11624 um² on SG13G2 (229.3 x 50.6 um).
+The figures below are from the extracted cells of the generated sizes, from
+the ``signoff run`` of both kits in a clean-clone CI run of commit 0ef7aa8
+(2026-12-22). The cell passes DRC, LVS and extraction on both kits, at
+12700 um² on SKY130 and 12085 um² on SG13G2.
 
 .. list-table:: SKY130, extracted
    :header-rows: 1
@@ -204,40 +199,40 @@ extraction on both kits, at 12020 um² on SKY130 (245.3 x 48.7 um) and
      - phase (mrad)
      - off conductance (uS)
    * - tt
-     - 3.203
-     - 4.398
-     - 5.490
-     - 1.714
-     - 0.155
+     - 2.694
+     - 4.007
+     - 5.209
+     - 1.933
+     - 0.179
      - 0.0098
    * - ss_hot
-     - 3.555
-     - 4.911
-     - 6.156
-     - 1.732
-     - 0.245
-     - 0.0152
+     - 2.984
+     - 4.472
+     - 5.843
+     - 1.958
+     - 0.282
+     - 0.0155
    * - ff_cold
-     - 2.871
-     - 3.915
-     - 4.863
-     - 1.694
-     - 0.078
+     - 2.421
+     - 3.569
+     - 4.614
+     - 1.905
+     - 0.090
      - 0.0076
    * - ss_cold
-     - 2.939
-     - 3.948
-     - 4.863
-     - 1.655
-     - 0.135
-     - 0.0111
+     - 2.497
+     - 3.606
+     - 4.614
+     - 1.847
+     - 0.156
+     - 0.0110
    * - ff_hot
-     - 3.480
-     - 4.873
-     - 6.156
-     - 1.769
-     - 0.213
-     - 0.0139
+     - 2.901
+     - 4.431
+     - 5.843
+     - 2.014
+     - 0.245
+     - 0.0143
 
 .. list-table:: SG13G2, extracted
    :header-rows: 1
@@ -250,52 +245,51 @@ extraction on both kits, at 12020 um² on SKY130 (245.3 x 48.7 um) and
      - phase (mrad)
      - off conductance (uS)
    * - tt
-     - 2.700
-     - 3.770
-     - 4.757
-     - 1.762
-     - 0.133
+     - 2.524
+     - 3.661
+     - 4.708
+     - 1.865
+     - 0.142
      - 0.0076
    * - ss_hot
-     - 2.924
-     - 4.121
-     - 5.226
-     - 1.788
-     - 0.200
+     - 2.727
+     - 4.000
+     - 5.172
+     - 1.896
+     - 0.214
      - 0.0112
    * - ff_cold
-     - 2.481
-     - 3.421
-     - 4.288
-     - 1.728
-     - 0.097
+     - 2.326
+     - 3.325
+     - 4.243
+     - 1.825
+     - 0.104
      - 0.0050
    * - ss_cold
-     - 2.491
-     - 3.425
-     - 4.288
-     - 1.721
-     - 0.135
+     - 2.336
+     - 3.330
+     - 4.243
+     - 1.817
+     - 0.144
      - 0.0086
    * - ff_hot
-     - 2.910
-     - 4.114
-     - 5.226
-     - 1.796
-     - 0.185
-     - 0.0100
+     - 2.713
+     - 3.993
+     - 5.172
+     - 1.907
+     - 0.198
+     - 0.0101
 
 Both binding rows hold at every corner on both kits, the phase error with
-half of its 0.5 mrad to spare at ss_hot and the off conductance at a third
-of its 0.05 uS or less. The span row is met on SG13G2 and missed on SKY130
-(1.65 at ss_cold against 1.87). The extracted cell adds about 0.48 pF at
-code 0 on SKY130 over its schematic (2.72 pF at tt), of which 136 fF is
-wiring from node to vss and 134 fF from node to the bottom plates. That
-puts code 0 at 3.20 pF at tt, above the 2.83 pF a side that the lowest need
-of the SKY130 sizing report asks for, so the bank's own wiring must enter
-the sizing before the filter's f0 row can be met at the corners that need
-the least capacitance. On SG13G2 code 0 is 2.70 pF at tt against a lowest
-need of 2.66 pF.
+more than 40 % of its 0.5 mrad to spare and the off conductance at a third
+of its 0.05 uS or less. The span row's 1.87 is met at every corner but
+SKY130's ss_cold (1.85). The sizing now counts what the drawn bank adds over
+its schematic (about 0.27 pF at every code and 0.27 pF more at code 0 on
+SKY130), so code 0 sits at 2.69 pF at tt, under the 2.83 pF a side of the
+lowest need. At tt the extracted bank spans 2.69 to 5.21 pF on SKY130,
+where the sizing report predicts 2.67 to 5.22 pF for a need of 2.83 to
+5.05 pF over the corners (MIM at tt), and 2.52 to 4.71 pF on SG13G2, where
+it predicts 2.52 to 4.71 pF for a need of 2.66 to 4.57 pF.
 
 Wiring resistance
 -----------------

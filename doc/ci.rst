@@ -6,10 +6,10 @@ sizing, netlists, layouts and wiring checks of both kits (one kit per core),
 and then runs ``signoff run`` on both kits at once. The architecture allows
 60 minutes on a 2-core machine.
 
-A run on a clean clone of commit a785de6, held to two cores with
-``taskset -c 0,1 bash .ci/run`` on 2026-12-21, took 12 minutes 29 seconds
-and ended with SIGNOFF OPEN on both kits. Sign-off's own log gives the
-longest checks:
+A run on a clean clone of commit 0ef7aa8, held to two cores with
+``taskset -c 0,1 bash .ci/run`` on 2026-12-22, took 37 minutes 39 seconds
+and ended with SIGNOFF OPEN on both kits. Each kit now signs off gm_cell,
+gmq_tune, gmg_tune and bank. Sign-off's own log gives the longest checks:
 
 .. list-table::
    :header-rows: 1
@@ -17,18 +17,21 @@ longest checks:
    * - check
      - SKY130
      - SG13G2
-   * - spec (benches gm and lin at five corners, 30 mismatch samples of gm)
-     - 150 s
-     - 341 s
+   * - spec (benches gm, lin, gm_tune, gm_tune_gain and bank at five
+       corners, 30 mismatch samples of gm and of gm_tune)
+     - 1618 s
+     - 1570 s
    * - drc
-     - 8 s
-     - 19 s
+     - 30 s
+     - 30 s
    * - lvs and pex
-     - 4 s
-     - 2 s
+     - 33 s
+     - 53 s
 
-The rest is the tests with their gm/ID tables (both kits' tables are built
-first, then 154 cases run) and the sizing, of which SG13G2 takes about
-2 minutes 20 seconds. The ac bench of the filter will dominate once it
-exists, and its solve time is to be measured on the first extracted netlist
-(design review R10).
+The tests (205 cases, with both kits' tables built first) and the sizing and
+views of both kits took about 14 minutes before sign-off began. The two
+sign-off runs share the two cores, so each spec check runs at about half
+speed. The ac bench of the filter will dominate once it exists, and its
+solve time is to be measured on the first extracted netlist (design review
+R10). An earlier run of commit a785de6, with gm_cell alone, took 12 minutes
+29 seconds.

@@ -142,8 +142,8 @@ Findings of the first review
      - One operating point and a narrow sweep per code, budgets by counts,
        solve time measured on the first extracted netlist.
      - Partly. ``doc/ci.rst`` records a clean-clone CI run held to 2 cores
-       (12 minutes 29 seconds with gm_cell on both kits). The ac bench's
-       solve time comes with the ac bench.
+       (37 minutes 39 seconds with gm_cell, the tuned cells and the bank on
+       both kits). The ac bench's solve time comes with the ac bench.
    * - R11
      - The swing of 0.5 V peak drives the tails below 0 V at ss_cold.
      - major

@@ -270,8 +270,94 @@ steering switches leave the bow unchanged, so their resistance is not its
 cause. A likely cause, not checked yet, is that each segment of the folded
 cell sees the signal on the load node it is steered to, whose level grows
 with the net current that the code sends there, which the cascoded SKY130
-cells keep off their segments. The extracted cells at every corner are in sign-off's rows
-tune_q_* and tune_g_*.
+cells keep off their segments.
+
+On the extracted cells, from the ``signoff run`` of both kits in the
+clean-clone CI run of commit 0ef7aa8:
+
+.. list-table:: SKY130, extracted
+   :header-rows: 1
+
+   * - corner
+     - gmq_tune INL (LSB)
+     - gmq_tune gout (uS)
+     - gmg_tune INL (LSB)
+     - gmg_tune gout (uS)
+     - monotonic
+   * - tt
+     - 8.5e-07
+     - 0.010
+     - 1.4e-06
+     - 0.158
+     - yes
+   * - ss_hot
+     - 6.7e-07
+     - 0.010
+     - 3.4e-07
+     - 0.159
+     - yes
+   * - ff_cold
+     - 5.3e-05
+     - 0.011
+     - 0.00011
+     - 0.176
+     - yes
+   * - ss_cold
+     - 1.1e-05
+     - 0.011
+     - 9.9e-06
+     - 0.170
+     - yes
+   * - ff_hot
+     - 7.8e-07
+     - 0.011
+     - 1.8e-07
+     - 0.188
+     - yes
+
+.. list-table:: SG13G2, extracted
+   :header-rows: 1
+
+   * - corner
+     - gmq_tune INL (LSB)
+     - gmq_tune gout (uS)
+     - gmg_tune INL (LSB)
+     - gmg_tune gout (uS)
+     - monotonic
+   * - tt
+     - 0.25
+     - 0.031
+     - 0.4
+     - 0.421
+     - yes
+   * - ss_hot
+     - 0.33
+     - 0.038
+     - 0.55
+     - 0.528
+     - yes
+   * - ff_cold
+     - 0.18
+     - 0.029
+     - 0.28
+     - 0.384
+     - yes
+   * - ss_cold
+     - 0.27
+     - 0.047
+     - 0.41
+     - 0.649
+     - yes
+   * - ff_hot
+     - 0.29
+     - 0.033
+     - 0.51
+     - 0.443
+     - yes
+
+gmq_tune rises with every code in all 30 mismatch samples on both kits
+(row tune_q_monotonic_mismatch). SG13G2's gmg_tune misses tune_g_inl at
+ss_hot and ff_hot, which stands in signoff/pending.
 
 Planted faults
 --------------
