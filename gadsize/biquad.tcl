@@ -1145,14 +1145,7 @@ proc gadsize::biquad::write {kit spec_path outdir command} {
     set report [report_text $kit $result $command]
     lappend files [file join $outdir if_biquad.report] $report
     file mkdir $outdir
-    foreach {path text} $files {
-        set file [open $path.partial w]
-        puts -nonewline $file $text
-        close $file
-    }
-    foreach {path text} $files {
-        file rename -force $path.partial $path
-    }
+    gadsize::write_together $files
     return $report
 }
 

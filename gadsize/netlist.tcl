@@ -1,5 +1,19 @@
 namespace eval gadsize {}
 
+# Writes a list of {path text ...} all or none: every text goes to a
+# partial file first, and the partial files are renamed only when all are
+# written.
+proc gadsize::write_together {files} {
+    foreach {path text} $files {
+        set file [open $path.partial w]
+        puts -nonewline $file $text
+        close $file
+    }
+    foreach {path text} $files {
+        file rename -force $path.partial $path
+    }
+}
+
 proc gadsize::write_atomic {path text} {
     file mkdir [file dirname $path]
     set partial $path.partial

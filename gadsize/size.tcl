@@ -1427,13 +1427,6 @@ proc gadsize::size::write {kit spec_path outdir command} {
     set report [report_text $design $evaluations $spec $command]
     file mkdir $outdir
     set files [list [file join $outdir gm_cell.tcl] $params [file join $outdir gm_cell.report] $report]
-    foreach {path text} $files {
-        set file [open $path.partial w]
-        puts -nonewline $file $text
-        close $file
-    }
-    foreach {path text} $files {
-        file rename -force $path.partial $path
-    }
+    gadsize::write_together $files
     return $report
 }
