@@ -22,19 +22,9 @@ namespace eval bank {
     variable vss_width 3.0
 }
 
-# horizontal second-metal track through the given x positions
+# gm_cell's second-metal track, ending far enough for a via of either level
 proc bank::track {y xs} {
-    set half [expr {[rule track_width] / 2.0}]
-    set reach [expr {max([rule via1_size], [rule via2_size]) / 2.0 + [rule via_pad]}]
-    set xs [lsort -real $xs]
-    set x0 [expr {[lindex $xs 0] - $reach}]
-    set x1 [expr {[lindex $xs end] + $reach}]
-    set short [expr {[rule metal_area] / [rule track_width] - ($x1 - $x0)}]
-    if {$short > 0} {
-        set x0 [expr {$x0 - $short / 2.0}]
-        set x1 [expr {$x1 + $short / 2.0}]
-    }
-    paint metal2 $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+    gm_cell::track $y $xs [expr {max([rule via1_size], [rule via2_size]) / 2.0 + [rule via_pad]}]
 }
 
 # vertical first-metal wire

@@ -86,11 +86,14 @@ proc gm_cell::landing {x y} {
     }
 }
 
-# Horizontal second-metal track through the given x positions, at least
-# as long as the kit's least metal area needs.
-proc gm_cell::track {y xs} {
+# Horizontal second-metal track through the given x positions, reaching
+# past the outer ones by a via's pad (a second-level via's by default), and
+# at least as long as the kit's least metal area needs.
+proc gm_cell::track {y xs {reach ""}} {
     set half [expr {[rule track_width] / 2.0}]
-    set reach [expr {[rule via2_size] / 2.0 + [rule via_pad]}]
+    if {$reach eq ""} {
+        set reach [expr {[rule via2_size] / 2.0 + [rule via_pad]}]
+    }
     set xs [lsort -real $xs]
     set x0 [expr {[lindex $xs 0] - $reach}]
     set x1 [expr {[lindex $xs end] + $reach}]
