@@ -39,14 +39,19 @@ let q_gm = vector(32)
 let q_gout = vector(3)
 let slot = 0
 
-* The servo sets the load gates once, at code 0, and sources hold them
-* there, since the DC current into each output does not move with the
-* code and the servo's loop is slow to converge.
+* The servos set the load gates and the tail gate once, at code 0, and
+* sources hold them there, since the DC current into each output does not
+* move with the code and the servos' loops make every later point restart
+* gmin stepping.
 op
 let gate = v(qcmc)
 alter Vqhold dc = gate
 alter Rqhold = 1
 alter Rqload = 1e15
+let bn = v(qbn)
+alter @v.xqbias.vhold[dc] = bn
+alter @r.xqbias.rhold[resistance] = 1
+alter @r.xqbias.rmatch[resistance] = 1e15
 
 * Gm of every code from DC steps of 2 mV of the input
 dc Vid -1m 1m 2m Vcode 0 31 1
