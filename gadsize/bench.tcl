@@ -3,12 +3,14 @@ namespace eval gadsize {}
 # Runs bench/BENCH.sp on the schematic netlists of one cell or a list of
 # cells at one corner of the specification and returns its figures as a
 # dict. Every expected figure must be printed once as "name = number"; a
-# missing, repeated or unreadable figure is an error.
+# missing, repeated or unreadable figure is an error. With the option
+# deck_cell, a bench written for that cell runs on the first cell instead,
+# every name of deck_cell in its text taken for the cell's.
 proc gadsize::bench {kit cells bench figures args} {
     variable root
     variable params
     set cell [lindex $cells 0]
-    set options [dict merge {corner tt netlist "" rundir ""} $args]
+    set options [dict merge {corner tt netlist "" rundir "" deck_cell ""} $args]
     set corner [corner $kit [dict get $options corner]]
     use_kit $kit
     set netlist [dict get $options netlist]
@@ -39,7 +41,11 @@ proc gadsize::bench {kit cells bench figures args} {
 
     file delete -force $rundir
     file mkdir $rundir
-    set lines [split [fileutil::cat $deck] \n]
+    set text [fileutil::cat $deck]
+    if {[dict get $options deck_cell] ne ""} {
+        set text [string map [list [dict get $options deck_cell] $cell] $text]
+    }
+    set lines [split $text \n]
     set header [kit::spice_models [dict get $corner process] [dict get $corner res]]
     lappend header ".param vdd=[number [dict get $corner vdd]]" ".temp [number [dict get $corner temp]]"
     foreach path $includes {

@@ -12,7 +12,7 @@ namespace eval gadsize::biquad {
 #   lp: (g + j w c) vlp = Gmf1 v
 
 proc gadsize::biquad::read_spec {path} {
-    set names {block f0 q gain q_low q_high cint gmh_ratio load swing current fixed_units step_sigmas
+    set names {block f0 q gain q_low q_high cint gmh_ratio load swing current fixed_units step_sigmas tune_lag
         bank_margin branch_phase pull_loss wiring gout_spread margin}
     set spec [gadsize::read_variables $path "spec file" $names]
     dict for {name value} $spec {
@@ -66,8 +66,16 @@ proc gadsize::biquad::divide {a b} {
     return [list [expr {($ar * $br + $ai * $bi) / $magnitude}] [expr {($ai * $br - $ar * $bi) / $magnitude}]]
 }
 
-# admittance of a transconductor with its delay at angular frequency w
+# admittance of a transconductor with its delay at angular frequency w; a
+# transconductor of several cells in parallel is {parts {{gm G tau T} ...}}
 proc gadsize::biquad::delayed {cell w} {
+    if {[dict exists $cell parts]} {
+        set sum {0.0 0.0}
+        foreach part [dict get $cell parts] {
+            set sum [add $sum [delayed $part $w]]
+        }
+        return $sum
+    }
     set gm [dict get $cell gm]
     set phase [expr {-$w * [dict get $cell tau]}]
     return [list [expr {$gm * cos($phase)}] [expr {$gm * sin($phase)}]]
@@ -213,8 +221,9 @@ proc gadsize::biquad::ideal {spec} {
 
 # spec of a cell of transconductance gm, from the Gmf cell's spec: the same
 # Gm per tail current and swing, an output conductance budget in proportion
-# (a quarter of Gmf's at least), and a loose lag, because the lags of Gmg,
-# Gmh and Gmq only move f0, which the bank absorbs
+# (a quarter of Gmf's at least), and a loose lag. A fixed cell's lag adds a
+# susceptance to the bandpass node, which the bank absorbs, and the node
+# model carries it; a tuned cell's lag is held by tune_lag.
 proc gadsize::biquad::cell_spec {base gm} {
     set ratio [expr {$gm / [dict get $base gm]}]
     dict set base gm $gm
@@ -252,37 +261,39 @@ proc gadsize::biquad::scaled {figures ratio} {
 # The transconductors and nodes of the filter at one corner, Q code, bank
 # side capacitance (or a sized bank and its fcal code) and output load.
 # cells holds, per corner, the figures of gmf, unit, gmg, qtune and gtune,
-# and the units of the tuned cells.
+# each with the correction that its bench gave where it has one. Gmq is
+# the fixed units in parallel with gmq_tune at the code, and Gmg is gmg
+# with gmg_tune at the code, crossed, each tuned cell with its own Gm at f0.
 proc gadsize::biquad::model_at {spec cells corner code bank load} {
     variable pi
+    set w [expr {2 * $pi * [dict get $spec f0]}]
+    set fixed [dict get $spec fixed_units]
     set at [dict get $cells $corner]
-    set units [expr {[dict get $spec fixed_units] + 31}]
-    set steer [expr {[dict get $spec fixed_units] + 2 * $code - 31}]
-    set unit [dict get $at unit]
-    set qtune [dict get $at qtune]
-    set gtune [dict get $at gtune]
-    set gmg [dict get $at gmg]
-    set gmf [dict get $at gmf]
+    set unit [corrected [dict get $at unit] $w]
+    set gmg [corrected [dict get $at gmg] $w]
+    set gmf [corrected [dict get $at gmf] $w]
+    lassign [tuned_at [dict get $at qtune] $code $fixed $w] q_gm q_gout
+    lassign [tuned_at [dict get $at gtune] $code $fixed $w] g_gm g_gout
     set ratio [dict get $spec gmh_ratio]
     set fixed_units [expr {$ratio - 1}]
 
-    set gm_q [expr {$fixed_units * [dict get $unit gm] + $steer * [dict get $qtune gm] / $units}]
-    set gm_g [expr {[dict get $gmg gm] - $steer * [dict get $gtune gm] / $units}]
     set model [dict create \
         gmf1 [dict create gm [dict get $gmf gm] tau [dict get $gmf tau]] \
         gmf2 [dict create gm [dict get $gmf gm] tau [dict get $gmf tau]] \
         gmh [dict create gm [expr {$ratio * [dict get $unit gm]}] tau [dict get $unit tau]] \
-        gmq [dict create gm $gm_q tau [dict get $unit tau]] \
-        gmg [dict create gm $gm_g tau [dict get $gmg tau]]]
+        gmq [dict create parts [list [dict create gm [expr {$fixed_units * [dict get $unit gm]}] tau [dict get $unit tau]] \
+            [as_delay $q_gm $w]]] \
+        gmg [dict create parts [list [dict create gm [dict get $gmg gm] tau [dict get $gmg tau]] \
+            [as_delay [multiply {-1 0} $g_gm] $w]]]]
 
     # each side of each node
     lassign [bank_side $bank $corner [dict get $spec f0]] bank_c bank_g
     set units_on_bp [expr {$ratio + $fixed_units}]
     set bp_c [expr {$load + [dict get $spec wiring] + $bank_c \
         + $units_on_bp * ([dict get $unit cout] + [dict get $unit cin]) \
-        + [dict get $qtune cout] + [dict get $qtune cin] + [dict get $gtune cout] \
+        + [dict get $at qtune cout] + [dict get $at qtune cin] + [dict get $at gtune cout] \
         + [dict get $gmg cout] + [dict get $gmf cout] + [dict get $gmf cin]}]
-    set bp_g [expr {$units_on_bp * [dict get $unit gout] + [dict get $qtune gout] + [dict get $gtune gout] \
+    set bp_g [expr {$units_on_bp * [dict get $unit gout] + $q_gout + $g_gout \
         + [dict get $gmg gout] + [dict get $gmf gout] + $bank_g / 2.0}]
     set lp_c [expr {[lindex [dict get $spec load] 1] / 2.0 + [dict get $spec wiring] + $bank_c \
         + [dict get $gmf cout] + [dict get $gmf cin]}]
@@ -406,13 +417,7 @@ proc gadsize::biquad::scale_cell {kit gmf_design spec {longer 1}} {
     dict for {role device} [dict get $gmf_design devices] {
         switch -- [dict get $device type] {
             nmos - pmos {
-                set scale $ratio
-                if {$longer > 1 && $role in {load pcascode ncascode sink}} {
-                    set l [longer_length $kit [dict get $device type] [expr {$longer * [dict get $device l]}]]
-                    set scale [expr {$ratio * $l / [dict get $device l]}]
-                    dict set device l $l
-                }
-                dict set design devices $role [scale_device $device $scale [expr {$role eq "pair"}]]
+                dict set design devices $role [lengthen $kit $role $device $ratio $longer]
             }
             default { dict set design devices $role $device }
         }
@@ -440,6 +445,18 @@ proc gadsize::biquad::fit_resistor {kit design spec} {
     return $design
 }
 
+# A device scaled by ratio in width; a device of one of roles is drawn
+# longer times as long, at its width over length
+proc gadsize::biquad::lengthen {kit role device ratio longer {roles {load pcascode ncascode sink}}} {
+    set scale $ratio
+    if {$longer > 1 && $role in $roles} {
+        set l [longer_length $kit [dict get $device type] [expr {$longer * [dict get $device l]}]]
+        set scale [expr {$ratio * $l / [dict get $device l]}]
+        dict set device l $l
+    }
+    return [scale_device $device $scale [expr {$role eq "pair"}]]
+}
+
 # the table's least length at or above l
 proc gadsize::biquad::longer_length {kit type l} {
     foreach length [dict get [gadsize::lut::table $kit $type tt] grid l_um] {
@@ -456,7 +473,7 @@ proc gadsize::biquad::longer_length {kit type l} {
 # each unit's share of the current, (gm/ID) A_VT / sqrt(W L), within
 # limit. The current ratio starts at that of Gm and rises in steps where
 # no unit fits or the stack does not close.
-proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit} {
+proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit {longer 1}} {
     set avt [dict get $::kit::mismatch nmos avt]
     set narrowest [dict get $::kit::sizing narrowest]
     set vdd [dict get [gadsize::corner $kit tt] vdd]
@@ -489,7 +506,7 @@ proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit} {
                     lappend reasons "unit mismatch over the limit"
                     continue
                 }
-                set design [tuned_base $kit $gmf_design $current]
+                set design [tuned_base $kit $gmf_design $current $longer]
                 set folded [expr {[dict get $design variant] eq "folded"}]
                 set cascode [dict get $design devices ncascode]
                 set cascode_w [expr {max($narrowest, round(100.0 * [gadsize::size::width $cascode] / $units) / 100.0)}]
@@ -542,7 +559,8 @@ proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit} {
 # The cascoded cell around a tuned pair, from the Gmf cell's devices at
 # their current densities for a tail current of current. A folded Gmf cell
 # gives its cascodes, which carry the folded current there, and its loads.
-proc gadsize::biquad::tuned_base {kit gmf_design current} {
+# Loads and PMOS cascodes are drawn longer times as long.
+proc gadsize::biquad::tuned_base {kit gmf_design current {longer 1}} {
     set bench [dict get $gmf_design bench]
     set devices [dict get $gmf_design devices]
     set itail [dict get $bench itail]
@@ -555,7 +573,7 @@ proc gadsize::biquad::tuned_base {kit gmf_design current} {
         set design [dict create variant folded devices {}]
         dict for {role device} $devices {
             if {[dict get $device type] in {nmos pmos}} {
-                dict set design devices $role [scale_device $device $ratio]
+                dict set design devices $role [lengthen $kit $role $device $ratio $longer {load pcascode}]
             }
         }
         dict set design devices rs [dict get $devices rs]
@@ -570,8 +588,8 @@ proc gadsize::biquad::tuned_base {kit gmf_design current} {
     set branch [expr {[dict get $gmf_design variant] eq "folded" ? $iload - $itail : $itail}]
     set design [dict create variant cascode devices [dict create \
         tail [scale_device [dict get $devices tail] [expr {$current / $itail}]] \
-        load [scale_device [dict get $devices load] [expr {$current / $iload}]] \
-        pcascode [scale_device [dict get $devices pcascode] [expr {$current / $branch}]] \
+        load [lengthen $kit load [dict get $devices load] [expr {$current / $iload}] $longer] \
+        pcascode [lengthen $kit pcascode [dict get $devices pcascode] [expr {$current / $branch}] $longer] \
         ncascode [scale_device [dict get $devices ncascode] [expr {$current / $branch}]] \
         rs [dict get $devices rs] \
         cs [dict create type mim w [lindex [dict get $::kit::sizing mim_side] 0] l [lindex [dict get $::kit::sizing mim_side] 0]]]]
@@ -845,7 +863,7 @@ proc gadsize::biquad::retarget {kit design spec gm frequency outputs} {
 # Sizes the filter's cells for one kit around the Gmf cell that `gadsize
 # size KIT` wrote into outdir. Returns a dict of the sized designs, the
 # bank, the per-corner figures and the predictions.
-proc gadsize::biquad::size {kit spec_path outdir {longer 1}} {
+proc gadsize::biquad::size {kit spec_path outdir {longer {1 1}}} {
     variable pi
     set spec [read_spec $spec_path]
     gadsize::use_kit $kit
@@ -888,19 +906,21 @@ proc gadsize::biquad::size {kit spec_path outdir {longer 1}} {
     foreach name {unit gmg qtune gtune} {
         dict set specs $name [cell_spec $gmf_spec [dict get $gm_of $name]]
     }
-    set unit_design [scale_cell $kit $gmf_design [dict get $specs unit] $longer]
-    set gmg_design [scale_cell $kit $gmf_design [dict get $specs gmg] $longer]
+    lassign $longer fixed_longer tuned_longer
+    set unit_design [scale_cell $kit $gmf_design [dict get $specs unit] $fixed_longer]
+    set gmg_design [scale_cell $kit $gmf_design [dict get $specs gmg] $fixed_longer]
     set limit [expr {1.0 / ([dict get $spec step_sigmas] * sqrt(15.5))}]
-    lassign [tuned_cell $kit $gmf_design [dict get $specs qtune] $units $limit] qtune_design unused qtune_spec
-    lassign [tuned_cell $kit $gmf_design [dict get $specs gtune] $units $limit] gtune_design unused gtune_spec
+    lassign [tuned_cell $kit $gmf_design [dict get $specs qtune] $units $limit $tuned_longer] qtune_design unused qtune_spec
+    lassign [tuned_cell $kit $gmf_design [dict get $specs gtune] $units $limit $tuned_longer] gtune_design unused gtune_spec
     dict set specs qtune $qtune_spec
     dict set specs gtune $gtune_spec
 
     # targets again with the sized cells' figures, and Rs set for them
     set designs [dict create unit $unit_design gmg $gmg_design qtune $qtune_design gtune $gtune_design]
     set outputs [dict create unit 1 gmg 1 qtune 2 gtune 2]
+    set corrections {}
     for {set round 0} {$round < 2} {incr round} {
-        set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs]
+        set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs $corrections]
         set cells [targets $spec $cells]
         set gm_of [cell_targets $cells]
         dict for {name design} $designs {
@@ -910,7 +930,52 @@ proc gadsize::biquad::size {kit spec_path outdir {longer 1}} {
             dict set specs $name $cell_spec
         }
     }
+
+    # The benches only raise the tables' output conductances, so a node
+    # whose tables already spread too far goes no further.
+    node_spread $spec $cells
+
+    # The tuned cells' lead capacitors and every cell's bench at every
+    # corner, in a folder beside the parameter files, and the targets once
+    # more with the benches' corrections
+    set workdir [file join $outdir .cells]
+    file delete -force $workdir
+    set fixed [dict get $spec fixed_units]
+    foreach name {qtune gtune} {
+        dict set designs $name [lead_capacitor $kit $name [dict get $designs $name] [dict get $specs $name] \
+            $fixed $workdir]
+    }
+    set views [dict create gmf $gmf_design]
+    dict for {name design} $designs {
+        dict set views $name [cell_view $kit $name $design [dict get $specs $name] $fixed]
+    }
     set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs]
+    set measured [measure_cells $kit $views $workdir]
+    dict for {corner at} $measured {
+        foreach name {qtune gtune} {
+            set phase [step_phase [dict get $at $name]]
+            if {abs($phase) > [dict get $spec tune_lag]} {
+                error [format "gadsize: %s's step turns by %.1f mrad at f0 at %s on its bench, more than %.1f mrad" \
+                    [dict get $views $name cell] [expr {1e3 * $phase}] $corner [expr {1e3 * [dict get $spec tune_lag]}]]
+            }
+        }
+    }
+    set corrections [corrections $spec $cells $measured]
+    for {set round 0} {$round < 2} {incr round} {
+        set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs $corrections]
+        set cells [targets $spec $cells]
+        set gm_of [cell_targets $cells]
+        dict for {name design} $designs {
+            lassign [retarget $kit $design [dict get $specs $name] [dict get $gm_of $name] $frequency \
+                [dict get $outputs $name]] retargeted unused cell_spec
+            if {$name in {qtune gtune}} {
+                set retargeted [keep_zero $kit $design $retargeted]
+            }
+            dict set designs $name $retargeted
+            dict set specs $name $cell_spec
+        }
+    }
+    set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs $corrections]
 
     # the bank, from each corner's need at code 16 and the most load
     set most [lindex [dict get $spec load] 1]
@@ -936,7 +1001,9 @@ proc gadsize::biquad::cell_targets {cells} {
     return $result
 }
 
-proc gadsize::biquad::assemble {kit gmf_figures designs specs frequency outputs} {
+# the cells' figures at every corner, each with its bench's correction
+# where corrections has one
+proc gadsize::biquad::assemble {kit gmf_figures designs specs frequency outputs {corrections {}}} {
     set cells {}
     dict for {corner figures} $gmf_figures {
         dict set cells $corner gmf $figures
@@ -945,6 +1012,11 @@ proc gadsize::biquad::assemble {kit gmf_figures designs specs frequency outputs}
         dict for {corner figures} [figures_of $kit $design [dict get $specs $name] $frequency \
                 [dict get $outputs $name]] {
             dict set cells $corner $name $figures
+        }
+    }
+    dict for {corner at} $corrections {
+        dict for {name correction} $at {
+            dict set cells $corner $name correction $correction
         }
     }
     return $cells
@@ -1005,22 +1077,10 @@ proc gadsize::biquad::cell_designs {kit result} {
     set designs [dict get $result designs]
     set specs [dict get $result specs]
     set fixed [dict get $spec fixed_units]
-    set units [expr {$fixed + 31}]
     set views {}
-    foreach {name cell} {unit gm_unit gmg gmg qtune gmq_tune gtune gmg_tune} {
-        set design [dict get $designs $name]
-        set cell_spec [dict get $specs $name]
-        dict set design kit $kit
-        dict set design cell $cell
-        dict set design target [dict create gm_us [expr {1e6 * [dict get $cell_spec gm]}] \
-            swing [dict get $cell_spec swing] output_swing [dict get $cell_spec output_swing]]
-        if {$name in {qtune gtune}} {
-            dict set design devices [tuned_devices $design $fixed]
-            dict set design variant [expr {[dict get $design variant] eq "folded" ? "tuned_folded" : "tuned"}]
-            dict set design target units $units
-            dict set design target fixed $fixed
-        }
-        dict set views $cell $design
+    foreach name {unit gmg qtune gtune} {
+        set view [cell_view $kit $name [dict get $designs $name] [dict get $specs $name] $fixed]
+        dict set views [dict get $view cell] $view
     }
     set bank [dict get $result bank]
     dict set views bank [dict create kit $kit cell bank variant bank devices [dict get $bank devices] \
@@ -1053,13 +1113,18 @@ proc gadsize::biquad::report_text {kit result command} {
     lappend lines [format "Gmg %.2f uS fixed (gmg) and %.3f uS per code, by the complement (gmg_tune, outputs crossed)" \
         [expr {1e6 * [dict get $cells tt gmg gm]}] [expr {2e6 * $gtune / $units}]]
     lappend lines "tuned cells: $units units each, [dict get $spec fixed_units] fixed and 31 steered"
-    if {[dict get $result longer] > 1} {
-        lappend lines "gm_unit and gmg: loads, cascodes and sinks [dict get $result longer] times longer than the Gmf cell's,\
+    lassign [dict get $result longer] fixed_longer tuned_longer
+    if {$fixed_longer > 1} {
+        lappend lines "gm_unit and gmg: loads, cascodes and sinks $fixed_longer times longer than the Gmf cell's,\
             for the spread of the node's conductance"
+    }
+    if {$tuned_longer > 1} {
+        lappend lines "gmq_tune and gmg_tune: loads and PMOS cascodes $tuned_longer times longer than the Gmf cell's"
     }
     lappend lines ""
 
     # cells
+    lappend lines "cells at tt from the tables:"
     lappend lines [format "%-9s %9s %9s %9s %9s %9s  %s" cell "Gm uS" "gout uS" "lag mrad" "idd uA" "margin mV" "worst corner of the margin"]
     set idd 0.0
     foreach {name cell count} [list gmf gm_cell 2 unit gm_unit [expr {2 * $ratio - 1}] gmg gmg 1 qtune gmq_tune 1 gtune gmg_tune 1] {
@@ -1078,6 +1143,36 @@ proc gadsize::biquad::report_text {kit result command} {
     }
     lappend lines [format "supply current of the cells: %.3f mA at tt (budget %.2f mA with the CM loops and bias)" \
         [expr {1e3 * $idd}] [expr {1e3 * [dict get $spec current]}]] ""
+
+    # the node model's cells, with their benches' corrections
+    set w [expr {2 * acos(-1) * [dict get $spec f0]}]
+    set fixed [dict get $spec fixed_units]
+    lappend lines "cells in the node model at f0, tables corrected by the cell benches (tuned cells at codes 0, 16 and 31):"
+    lappend lines [format "%-9s %-8s %9s %9s %9s %10s %9s %9s %9s" cell corner "re0 uS" "re16 uS" "re31 uS" \
+        "phase mrad" "gout0 uS" "gout16 uS" "gout31 uS"]
+    foreach {name cell} {qtune gmq_tune gtune gmg_tune} {
+        dict for {corner at} $cells {
+            set values {}
+            set gouts {}
+            foreach code {0 16 31} {
+                lassign [tuned_at [dict get $at $name] $code $fixed $w] value gout
+                lappend values $value
+                lappend gouts [expr {1e6 * $gout}]
+            }
+            lassign [add [lindex $values 2] [multiply {-1 0} [lindex $values 0]]] real imaginary
+            lappend lines [format "%-9s %-8s %9.4f %9.4f %9.4f %10.1f %9.4f %9.4f %9.4f" $cell $corner \
+                {*}[lmap value $values {expr {1e6 * [lindex $value 0]}}] [expr {1e3 * atan2($imaginary, $real)}] {*}$gouts]
+        }
+    }
+    lappend lines [format "%-9s %-8s %9s %10s %9s" cell corner "Gm uS" "phase mrad" "gout uS"]
+    foreach {name cell} {gmf gm_cell unit gm_unit gmg gmg} {
+        dict for {corner at} $cells {
+            set figures [corrected [dict get $at $name] $w]
+            lappend lines [format "%-9s %-8s %9.4f %10.1f %9.4f" $cell $corner [expr {1e6 * [dict get $figures gm]}] \
+                [expr {-1e3 * $w * [dict get $figures tau]}] [expr {1e6 * [dict get $figures gout]}]]
+        }
+    }
+    lappend lines ""
 
     # bank
     lappend lines [format "bank, each side of each node: fixed %.1f fF (4 squares of %.2f um), step %.2f fF, off residual %.1f %% (%.1f %% from the switches)" \
@@ -1129,11 +1224,19 @@ proc gadsize::biquad::report_text {kit result command} {
 # into outdir, all or none.
 proc gadsize::biquad::write {kit spec_path outdir command} {
     # Where the bandpass node's conductance spreads too far, the output
-    # devices of Gmh, Gmq and Gmg are drawn longer, since their lag only
-    # moves f0.
-    foreach longer {1 2 3} {
-        set result [size $kit $spec_path $outdir $longer]
-        if {![catch {check $kit $result} message] || ![string match "*spreads*" $message] || $longer == 3} {
+    # devices of Gmh, Gmq and Gmg are drawn longer, first those of the
+    # fixed cells and then the tuned cells' PMOS side, which alone isolates
+    # their segments from the output (design review G6). Their lag grows,
+    # which the node model carries, while Gmf keeps its short devices.
+    set steps {{1 1} {2 2} {2 3} {3 3}}
+    foreach longer $steps {
+        if {[catch {size $kit $spec_path $outdir $longer} result options]} {
+            if {![string match "*spreads*" $result] || $longer eq [lindex $steps end]} {
+                return -options $options $result
+            }
+            continue
+        }
+        if {![catch {check $kit $result} message] || ![string match "*spreads*" $message]} {
             break
         }
     }
@@ -1147,6 +1250,30 @@ proc gadsize::biquad::write {kit spec_path outdir command} {
     file mkdir $outdir
     gadsize::write_together $files
     return $report
+}
+
+# Fails where the cells' output conductance on the bandpass node at code
+# 16 spreads over the corners by more than gout_spread of Gmf/Q
+proc gadsize::biquad::node_spread {spec cells} {
+    variable pi
+    set w [expr {2 * $pi * [dict get $spec f0]}]
+    set fixed [dict get $spec fixed_units]
+    set units_on_bp [expr {2 * [dict get $spec gmh_ratio] - 1}]
+    set conductances {}
+    dict for {corner at} $cells {
+        set sum [expr {$units_on_bp * [dict get [corrected [dict get $at unit] $w] gout] \
+            + [dict get [corrected [dict get $at gmg] $w] gout] + [dict get [corrected [dict get $at gmf] $w] gout]}]
+        foreach name {qtune gtune} {
+            set sum [expr {$sum + [lindex [tuned_at [dict get $at $name] 16 $fixed $w] 1]}]
+        }
+        lappend conductances $sum
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$conductances] - [tcl::mathfunc::min {*}$conductances]}]
+    set budget [expr {[dict get $spec gout_spread] * [gmf $spec] / [dict get $spec q]}]
+    if {$spread > $budget} {
+        error [format "gadsize: the cells' conductance on the bandpass node spreads by %.3f uS over the corners, more than %.3f uS" \
+            [expr {1e6 * $spread}] [expr {1e6 * $budget}]]
+    }
 }
 
 # The budgets that fail the sizing: a corner that needs fcal code 0 or 31,

@@ -8,6 +8,6 @@ namespace eval gadsize {
     array set params {}
 }
 
-foreach part {params kit netlist bench lut size biquad} {
+foreach part {params kit netlist bench lut size biquad cells} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -45,7 +45,7 @@ proc kit::spice_models {process {res typ}} {
 namespace eval kit {
     variable lut_width 4
     variable lut_fingers 2
-    variable lut_lengths {0.13 0.2 0.3 0.5 0.75 1 1.5 2}
+    variable lut_lengths {0.13 0.2 0.3 0.5 0.75 1 1.5 2 3}
     variable lut_step 0.02
     variable lut_vgs {{0 0.2 0.04} {0.2 0.9 0.02} {0.9 1.34 0.04}}
     variable lut_vds {{0 0.1 0.02} {0.1 0.5 0.04} {0.5 1.34 0.12}}

@@ -31,6 +31,10 @@ set current 1e-3
 set fixed_units 4
 set step_sigmas 3
 
+# Lag of each tuned cell at f0, at most. A lagging step has a real part
+# that moves with the code, so Q(31) and the gain drift.
+set tune_lag 0.1
+
 # Capacitor bank: codes kept free at each end of the 5-bit word at the
 # extreme corners, phase error of a switched branch at f0, loss of one side
 # through its pull-ups with every switch off, and an allowance of wiring
