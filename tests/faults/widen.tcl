@@ -26,6 +26,21 @@ proc widen {text factor roles} {
     return [join $lines \n]
 }
 
+# Unified diff of two files. Read from a pipe, because exec appends its
+# own exit message to the output when diff exits 1 on a difference.
+proc difference {path before after} {
+    set channel [open |[list diff -u --label a/$path --label b/$path $before $after 2>@1] r]
+    set text [read $channel]
+    if {![catch {close $channel} message options]} {
+        error "widen: no difference for $path"
+    }
+    lassign [dict get $options -errorcode] class pid status
+    if {$class ne "CHILDSTATUS" || $status != 1 || ![string match "--- a/*" $text]} {
+        error "widen: diff failed on $path (exit $status): [string trim $text]"
+    }
+    return $text
+}
+
 proc patch {name header factor roles} {
     set text "[join $header \n]\n\n"
     foreach kit {sky130 sg13g2} {
@@ -34,12 +49,8 @@ proc patch {name header factor roles} {
             set before [fileutil::cat [file join $::root $path]]
             set scratch [fileutil::tempfile]
             fileutil::writeFile $scratch [widen $before $factor $roles]
-            catch {exec diff -u --label a/$path --label b/$path [file join $::root $path] $scratch} difference
+            append text [difference $path [file join $::root $path] $scratch]
             file delete $scratch
-            if {![string match "--- a/*" $difference]} {
-                error "widen: no difference for $path: $difference"
-            }
-            append text [string trimright $difference \n] \n
         }
     }
     fileutil::writeFile [file join $::root tests faults $name] $text
