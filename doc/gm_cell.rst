@@ -599,8 +599,8 @@ larger than the schematic's (0.3 %), because the extracted tails carry the
 drawn diffusion areas and the mirror's replica does not.
 
 The rows of the project's configurations hold Gm within the span that each
-kit's frequency bank must absorb (78 to 160 uS on SKY130, 105 to 155 uS on
-SG13G2), the output conductance at or below 1.1 uS (this cell's share of 25 %
+kit's sized bank can absorb with fcal 2 to 29 at every corner (107.2 to
+150.2 uS on SKY130, 108.7 to 147.1 uS on SG13G2, see Gm window below), the output conductance at or below 1.1 uS (this cell's share of 25 %
 of Gmf/Q over the 2.8 Gmf on the bandpass node), the supply current at or
 below 0.11 mA on SKY130 and 0.17 mA on SG13G2 (a Gmf cell's share of the
 1 mA block once the common-mode loops and bias take 0.15 mA, over about five
@@ -609,6 +609,50 @@ saturation input at or above 200 mV, both PMOS margins at or above 50 mV and
 the tail current within 2 % of 50 uA. A goal holds Gm at tt within 5 % of
 126 uS on both kits. Sign-off reports an area of 1322.1 um² for the SKY130
 cell and 3717.9 um² for the SG13G2 cell (``gm_cell.area_um2``, same runs).
+
+Gm window
+---------
+
+With w0 = Gmf/Cint and Cint half the side capacitance of a node, the bank
+sets which Gmf the calibration can bring to 10 MHz. The side capacitance is
+the bank plus the cells, the wiring and the load on the node, and gadsize's
+node model of the biquad sizing gives it at every corner and fcal code
+(200 fF of load, as the calibration runs). Where the two nodes differ we
+take the geometric mean. The table gives the Gmf that puts f0 on 10 MHz at
+codes 2 and 29 for the committed banks (SKY130 of commit 0ef7aa8, SG13G2 of
+commit 59bcee3), with the model's own lags of the other cells.
+
+.. list-table:: Gmf held by fcal 2 to 29 (uS)
+   :header-rows: 1
+
+   * - corner
+     - SKY130
+     - SG13G2
+   * - tt
+     - 98.5 to 168.2
+     - 101.5 to 161.5
+   * - ss_hot
+     - 107.2 to 187.4
+     - 108.7 to 175.9
+   * - ff_cold
+     - 90.3 to 150.2
+     - 94.4 to 147.1
+   * - ss_cold
+     - 91.5 to 150.6
+     - 95.3 to 147.7
+   * - ff_hot
+     - 106.3 to 187.1
+     - 108.5 to 175.8
+
+One window must serve every corner, so gm_cell_gm takes the narrowest ends:
+ss_hot's code 2 (Cint 1.71 pF on SKY130, 1.73 pF on SG13G2) and ff_cold's
+code 29 (2.39 and 2.35 pF). The extracted cell reads 109.1 to 149.5 uS on
+SKY130 and 109.5 to 146.3 uS on SG13G2 (``signoff sim -j 2 --samples 0``
+of the gm bench at every corner, commit 342f1fa), so it sits within 2 % of
+both ends, where the calibration needs codes 3 and 28 to 29. The
+model does not yet hold the node capacitance that the assembled filter
+showed over it (design review G3), which would move the whole window up by
+4.5 to 7 %.
 
 Mismatch
 --------
