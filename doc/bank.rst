@@ -9,8 +9,8 @@ binary-weighted MIM branches c0 to c4. The bottom plate of branch k (net bk)
 reaches ``vss`` through a T-switch, and fcalk = 1 switches the branch in.
 Branch c4 is two MIM squares of c3's size in parallel (instances C4A and
 C4B, both from ``node`` to b4). A single square of that capacitance would
-need a side of about 30 um on SG13G2, the largest that the kits' MIM
-generators draw, and both kits share one schematic.
+need a side of about 31 um on SG13G2, past the 30 um that the kits' MIM
+generators draw at most, and both kits share one schematic.
 Trimming capacitance rather than Gmf leaves Q and the mid-band gain alone,
 because neither depends on the node capacitance.
 
@@ -44,8 +44,9 @@ Ports
 Sizes come from ``params/KIT/bank.tcl`` through ``gadsize::line ROLE``, so the
 schematic ``xschem/bank.sch`` is the same on both kits. The parameter files
 are written by ``bin/gadsize size spec/if_biquad.tcl KIT``, and neither the
-schematic nor the layout generator depends on their numbers. The generated
-sizes are listed below.
+schematic nor the layout generator depends on their numbers. The sizes
+below are those of the committed parameter files, generated at commit
+0ef7aa8 on SKY130 and 59bcee3 on SG13G2.
 
 .. list-table:: Generated sizes
    :header-rows: 1
@@ -54,20 +55,20 @@ sizes are listed below.
      - SKY130
      - SG13G2
    * - fixed (4 squares)
-     - 16.85 um
-     - 18.45 um
+     - 14.62 um
+     - 17.46 um
    * - c0, c1, c2
-     - 6.70, 9.53, 13.55 um
-     - 7.50, 10.63, 15.06 um
+     - 7.04, 10.02, 14.23 um
+     - 7.73, 10.96, 15.52 um
    * - c3, each square of c4
-     - 19.22 um
-     - 21.32 um
+     - 20.19 um
+     - 21.97 um
    * - sw0 to sw4 (fingers x width)
-     - 9 x 4, 17 x 4, 34 x 4, 33 x 8, 44 x 12 um, L 0.15 um
-     - 7 x 4, 14 x 4, 28 x 4, 28 x 8, 37 x 12 um, L 0.13 um
+     - 10 x 4, 19 x 4, 37 x 4, 37 x 8, 49 x 12 um, L 0.15 um
+     - 8 x 4, 15 x 4, 30 x 4, 30 x 8, 39 x 12 um, L 0.13 um
    * - pull0 to pull4 (fingers x width)
-     - 1 x 0.85, 1 x 1.59, 1 x 3.18, 2 x 3.09, 4 x 3.09 um
-     - 1 x 0.37, 1 x 0.73, 1 x 1.46, 1 x 2.92, 2 x 2.89 um
+     - 1 x 1.04, 1 x 1.98, 1 x 3.85, 2 x 3.85, 4 x 3.83 um, L 0.15 um
+     - 1 x 0.45, 1 x 0.84, 1 x 1.67, 1 x 3.33, 2 x 3.24 um, L 0.13 um
 
 Switch sizing
 -------------
@@ -79,8 +80,9 @@ counting both NMOS of the T-switch in Ron. Ck doubles from one bit to the
 next, so the switch width roughly doubles with it. The phase error of the
 whole bank at code 31 is then the branch value weighted by the switched
 share of the capacitance, which the fixed part dilutes. For example, c4 on
-SKY130 is two 19.22 um squares, about 1.50 pF, and needs Ron below 4.2 Ohm
-for the pair, which takes 44 fingers of 12 um in each NMOS.
+SKY130 is two 20.19 um squares, 1.65 pF at tt and 1.86 pF at ss_hot, its
+worst corner, where it needs Ron below 3.4 Ohm for the pair. That takes 49
+fingers of 12 um in each NMOS.
 
 The bench reads the phase error as 1000 (π/2 - arg Y) of the bank's
 admittance at code 31, so it also holds the off branches and the wiring
@@ -176,17 +178,24 @@ stand-in of ideal capacitors, resistors and switched conductances and checks
 every figure within 1 % of its admittance worked by hand.
 
 Sign-off holds bank_phase_mrad to at most 0.5 mrad and bank_goff_us to at most
-0.05 uS at every corner on the extracted cell. bank_span is a stretch row
-against the span that the calibration needs (1.87 on SKY130 and 1.48 on
-SG13G2, design review F1).
+0.05 uS at every corner on the extracted cell. bank_span is a stretch row,
+printed against the spans that design review F1 estimated (1.87 on SKY130
+and 1.48 on SG13G2), and gates nothing. The calibration's own rule is fcal
+within 2 to 29 at every corner, which the sizing holds by construction.
 
 Results
 -------
 
-The figures below are from the extracted cells of the generated sizes, from
+The figures below are from the extracted cells of the committed sizes, from
 the ``signoff run`` of both kits in a clean-clone CI run of commit 0ef7aa8
-(2026-12-22). The cell passes DRC, LVS and extraction on both kits, at
-12700 um² on SKY130 and 12085 um² on SG13G2.
+(2026-12-22). In that run the cell passed DRC, LVS and extraction on both
+kits, at 12700 um² on SKY130 and 12085 um² on SG13G2. The cell has been
+redrawn since with gm_cell's drawing procedures (commits 82e0008 and
+0b835cc), to 250.5 x 50.4 um on SKY130 and 233.6 x 51.7 um on SG13G2 as
+``layout/build.tcl`` reports. The bank bench on that extraction
+(``signoff sim -j 2 --samples 0`` at every corner, commit 7212c01) gives
+every figure of both tables to the digits shown. DRC and LVS of the redrawn
+cell were not run again here.
 
 .. list-table:: SKY130, extracted
    :header-rows: 1
@@ -282,14 +291,18 @@ the ``signoff run`` of both kits in a clean-clone CI run of commit 0ef7aa8
 
 Both binding rows hold at every corner on both kits, the phase error with
 more than 40 % of its 0.5 mrad to spare and the off conductance at a third
-of its 0.05 uS or less. The span row's 1.87 is met at every corner but
-SKY130's ss_cold (1.85). The sizing now counts what the drawn bank adds over
+of its 0.05 uS or less. The stretch span of 1.87 is reached at every corner
+but SKY130's ss_cold (1.85), which costs nothing, because the codes that each
+corner needs stay within 2 to 29. The sizing now counts what the drawn bank adds over
 its schematic (about 0.27 pF at every code and 0.27 pF more at code 0 on
 SKY130), so code 0 sits at 2.69 pF at tt, under the 2.83 pF a side of the
 lowest need. At tt the extracted bank spans 2.69 to 5.21 pF on SKY130,
-where the sizing report predicts 2.67 to 5.22 pF for a need of 2.83 to
-5.05 pF over the corners (MIM at tt), and 2.52 to 4.71 pF on SG13G2, where
-it predicts 2.52 to 4.71 pF for a need of 2.66 to 4.57 pF.
+where gadsize's node model of the committed sizing gives 2.67 to 5.22 pF
+for a need of 2.83 to 5.05 pF over the corners (MIM at tt, from the sizing
+report), and 2.52 to 4.71 pF on SG13G2, where the model gives 2.52 to
+4.71 pF for a need of 2.66 to 4.57 pF. Over the corners the model's bank
+is within 2.1 % of the extracted one at codes 0, 16 and 31, the most at
+SKY130 ss_hot code 0 (2.92 against 2.98 pF).
 
 Wiring resistance
 -----------------
@@ -323,6 +336,6 @@ the bench takes ``node`` and ``vss`` at their labels.
 
 The RC run has not been repeated on the generated sizes, and where the
 resistance sits has not been traced. Note that the generated c4 switch
-needs less than 4.2 Ohm for the pair, so a few ohms of track in the path of the
+needs less than 3.4 Ohm for the pair at ss_hot, so a few ohms of track in the path of the
 branch current would use up what is left of the row. Sign-off as configured does not judge
 this.
