@@ -950,6 +950,25 @@ proc gadsize::biquad::assemble {kit gmf_figures designs specs frequency outputs}
     return $cells
 }
 
+# index of the f0 nearest target; a tie keeps the lower code
+proc gadsize::biquad::nearest_code {f0s target} {
+    if {[llength $f0s] == 0} {
+        error "gadsize: no f0 to pick a code from"
+    }
+    set best 0
+    for {set code 1} {$code < [llength $f0s]} {incr code} {
+        if {abs([lindex $f0s $code] - $target) < abs([lindex $f0s $best] - $target)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+# the reading of a and b further from target; a tie gives a
+proc gadsize::biquad::furthest {a b target} {
+    return [expr {abs($a - $target) >= abs($b - $target) ? $a : $b}]
+}
+
 # Every corner: fcal calibrated at Q code 16 with the most load (the code
 # whose f0 is nearest the spec's), f0 before (fcal 16) and after, Q at code
 # 16 with the least and the most load, and Q and gain at every code.
@@ -957,20 +976,14 @@ proc gadsize::biquad::predict {spec cells bank} {
     lassign [dict get $spec load] least most
     set result {}
     foreach corner [dict keys $cells] {
-        set best ""
-        set raw ""
+        set f0s {}
         for {set fcal 0} {$fcal < 32} {incr fcal} {
             set model [model_at $spec $cells $corner 16 [dict create design $bank code $fcal] $most]
-            set f0 [dict get [measure $model 0] f0]
-            if {$fcal == 16} {
-                set raw $f0
-            }
-            set error [expr {abs($f0 - [dict get $spec f0])}]
-            if {$best eq "" || $error < [lindex $best 1]} {
-                set best [list $fcal $error $f0]
-            }
+            lappend f0s [dict get [measure $model 0] f0]
         }
-        lassign $best fcal unused f0
+        set raw [lindex $f0s 16]
+        set fcal [nearest_code $f0s [dict get $spec f0]]
+        set f0 [lindex $f0s $fcal]
         set side [dict create design $bank code $fcal]
         set codes {}
         for {set code 0} {$code < 32} {incr code} {
@@ -987,7 +1000,7 @@ proc gadsize::biquad::predict {spec cells bank} {
         }
         set q16 [dict get [lindex $codes 16] q]
         set q_unloaded [dict get $unloaded q]
-        set furthest [expr {abs($q16 - [dict get $spec q]) >= abs($q_unloaded - [dict get $spec q]) ? $q16 : $q_unloaded}]
+        set furthest [furthest $q16 $q_unloaded [dict get $spec q]]
         dict set result $corner [dict create fcal $fcal f0_raw $raw f0 $f0 q_mid $furthest q16 $q16 \
             q16_unloaded $q_unloaded q_phase [dict get [lindex $codes 16] q_phase] \
             q0 [lindex $qs 0] q31 [lindex $qs 31] gain_min [tcl::mathfunc::min {*}$gains] \

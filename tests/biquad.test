@@ -58,15 +58,81 @@ test biquad-delay-deck "the predicted Q of a biquad with delays and unequal node
         [within_band [dict get $predicted gain] [dict get $simulated gain] 0.02 gain]
 } -result ""
 
-# The delays raise Q: without them the same biquad has Q = 10.07, with them
-# 10.66, so a prediction that dropped them would miss by 6 %.
-test biquad-delay-matters "the delays move Q by more than the 2 % band" -body {
+# The delays raise Q. ngspice on the same deck gives Q = 9.629 without them
+# and 10.662 with them (tau1 and tau2 at 0 and 80 ps, commit 4765ddc), 10.7 %
+# apart, so a prediction that dropped them would miss the 2 % band five
+# times over. Both readings must be within that band of ngspice's.
+test biquad-delay-matters "the delays move Q by far more than the 2 % band" -body {
     set values {cbp 2.1e-12 clp 1.9e-12 gbp 0.5e-6 glp 0.2e-6 gmg 150e-6 gmh 40e-6 gmq 27e-6
         gmf1 125.66e-6 gmf2 125.66e-6 tau1 80e-12 tau2 80e-12}
     set with [dict get [gadsize::biquad::measure [model_of $values]] q]
     set without [dict get [gadsize::biquad::measure [model_of [dict replace $values tau1 0 tau2 0]]] q]
-    expr {$with / $without - 1 > 0.04 ? "" : "Q $with with the delays, $without without"}
+    concat [within_band $without 9.629 0.02 "Q without the delays"] [within_band $with 10.662 0.02 "Q with the delays"]
 } -result ""
+
+# The measurement's failures on the hand biquad of biquad-hand. With no
+# delays the -3 dB points are f0 (sqrt(1 + 1/4Q^2) +- 1/2Q), a decade
+# either side of the peak at Q = 0.101, so Q = 0.1 (Gmh - Gmq = 1000 uS)
+# fails and Q = 0.102 (980 uS) passes. At Q = 0.12 the phase is 49.9
+# degrees off at a decade, and a lead on Gmg of 0.14 ns takes 4.9 degrees
+# of it back there without touching the magnitude.
+set hand {cbp 1.5e-12 clp 1.5e-12 gbp 0 glp 0 gmg 90e-6 gmh 30e-6 gmq 0 gmf1 100e-6 gmf2 100e-6 tau1 0 tau2 0}
+foreach {name changes lead result} {
+    decade-past {gmh 1000e-6} 0 {gadsize: the response does not fall 3 dB within a decade of its peak}
+    decade-inside {gmh 980e-6} 0 {no error}
+    phase-past {gmh 833.3e-6} -0.2e-9 {gadsize: the phase does not pass 45 degrees within a decade of the peak}
+    phase-inside {gmh 833.3e-6} -0.1e-9 {no error}
+    gmf1-zero {gmf1 0} 0 {gadsize: a biquad model needs positive*}
+    gmf1-negative {gmf1 -100e-6} 0 {gadsize: a biquad model needs positive*}
+    gmf2-zero {gmf2 0} 0 {gadsize: a biquad model needs positive*}
+    gmf2-negative {gmf2 -100e-6} 0 {gadsize: a biquad model needs positive*}
+    cbp-zero {cbp 0} 0 {gadsize: a biquad model needs positive*}
+    cbp-negative {cbp -1.5e-12} 0 {gadsize: a biquad model needs positive*}
+    clp-zero {clp 0} 0 {gadsize: a biquad model needs positive*}
+    clp-negative {clp -1.5e-12} 0 {gadsize: a biquad model needs positive*}
+} {
+    test biquad-measure-$name "the measurement with [join $changes { = }] and a lead of $lead s on Gmg" -body {
+        set model [model_of [dict merge $hand $changes]]
+        dict set model gmg tau $lead
+        error_of {gadsize::biquad::measure $model}
+    } -match glob -result $result
+}
+
+# fcal code nearest the target f0, in both orders and on both sides
+foreach {name f0s code} {
+    nearest-above-first {10.1 9.7 9.4} 0
+    nearest-above-last {9.4 9.7 10.1} 2
+    nearest-below-first {9.95 10.2 10.4} 0
+    nearest-below-last {10.4 10.2 9.95} 2
+    nearest-middle {10.3 9.98 9.6} 1
+    tie {9.5 10.5 11.0} 0
+    tie-reversed {11.0 10.5 9.5} 1
+    one {12.0} 0
+} {
+    test biquad-fcal-$name "the fcal pick among $f0s MHz for 10 MHz" -body {
+        gadsize::biquad::nearest_code $f0s 10.0
+    } -result $code
+}
+
+test biquad-fcal-empty "an fcal pick with no f0 fails" -body {
+    error_of {gadsize::biquad::nearest_code {} 10.0}
+} -result "gadsize: no f0 to pick a code from"
+
+# the Q reading furthest from the target, in both orders and on both sides
+foreach {name a b result} {
+    first-above 10.4 9.8 10.4
+    second-above 9.8 10.4 10.4
+    first-below 9.5 10.2 9.5
+    second-below 10.2 9.5 9.5
+    both-above 10.1 10.6 10.6
+    both-below 9.2 9.9 9.2
+    tie 10.5 9.5 10.5
+    tie-reversed 9.5 10.5 9.5
+} {
+    test biquad-furthest-$name "Q $a and $b, the one further from 10" -body {
+        gadsize::biquad::furthest $a $b 10.0
+    } -result $result
+}
 
 # fcal code of an ideal bank of 2 pF fixed and 100 fF steps: a need of
 # 5.1 pF is code 31 and 2.0 pF code 0, both at the ends, and one step in
