@@ -248,6 +248,23 @@ test layout-compare-limit "the limit holds at 5 % and fails just above" -body {
         [llength [lindex [balance::compare {a 1.0 b 1.051} {{a b}} {{a b}} 0.05] 1]]
 } -result {{} 1}
 
+# the cell's own pairs and limit, with d1 or p1 over its partner and the
+# other way round, just past and just inside 5 %
+foreach {name totals result} {
+    d1-past {d1 10.51 d2 10.0 p1 20.0 p2 20.0 s1 18.0 s2 18.0} {{d1 and d2 differ by 5.1 %, more than 5 %}}
+    d2-past {d1 10.0 d2 10.51 p1 20.0 p2 20.0 s1 18.0 s2 18.0} {{d1 and d2 differ by 5.1 %, more than 5 %}}
+    d1-inside {d1 10.49 d2 10.0 p1 20.0 p2 20.0 s1 18.0 s2 18.0} {}
+    d2-inside {d1 10.0 d2 10.49 p1 20.0 p2 20.0 s1 18.0 s2 18.0} {}
+    p1-past {d1 10.0 d2 10.0 p1 21.02 p2 20.0 s1 18.0 s2 18.0} {{p1 and p2 differ by 5.1 %, more than 5 %}}
+    p2-past {d1 10.0 d2 10.0 p1 20.0 p2 21.02 s1 18.0 s2 18.0} {{p1 and p2 differ by 5.1 %, more than 5 %}}
+    p1-inside {d1 10.0 d2 10.0 p1 20.98 p2 20.0 s1 18.0 s2 18.0} {}
+    p2-inside {d1 10.0 d2 10.0 p1 20.0 p2 20.98 s1 18.0 s2 18.0} {}
+} {
+    test layout-compare-$name "the cell's wiring check with $totals fF" -body {
+        lindex [balance::compare $totals] 1
+    } -result $result
+}
+
 test layout-compare-zero "a net without wiring fails" -body {
     error_of {balance::compare {a 0.0 b 1.0} {{a b}} {{a b}} 0.05}
 } -result "balance: net a has no wiring capacitance"

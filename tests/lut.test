@@ -179,6 +179,68 @@ test lut-outside-vsb "a negative VSB fails" -body {
     }
 } -match glob -result "gadsize: VSB = -0.001 V is outside *"
 
+# The other end of each axis, a small step past it (the tests above
+# cover L below, VSB below, VGS above and VDS above), and every end itself,
+# which must pass
+foreach {name option past label} {
+    l-above -l 1.001 L
+    vsb-above -vsb 0.201 VSB
+    vgs-below -vgs 0.399 VGS
+    vds-below -vds 0.199 VDS
+} {
+    test lut-outside-$name "$label just past the other end of its grid fails" -body {
+        set options [dict replace {-l 0.75 -vsb 0.1 -vgs 0.5 -vds 0.3} $option $past]
+        with_tables sky130 $exact {
+            error_of {gadsize::lut::op sky130 nmos tt {*}$options}
+        }
+    } -match glob -result "gadsize: $label = $past * is outside the table's *"
+}
+
+foreach {name option end} {
+    l-low -l 0.5 l-high -l 1 vsb-low -vsb 0 vsb-high -vsb 0.2
+    vgs-low -vgs 0.4 vgs-high -vgs 0.6 vds-low -vds 0.2 vds-high -vds 0.4
+} {
+    test lut-end-$name "the end $option $end of the grid passes" -body {
+        set options [dict replace {-l 0.75 -vsb 0.1 -vgs 0.5 -vds 0.3} $option $end]
+        with_tables sky130 $exact {
+            set lookup [gadsize::lut::op sky130 nmos tt {*}$options]
+        }
+        expr {[worst_error $lookup [known {*}[lmap key {-l -vsb -vgs -vds} {dict get $options $key}]]] < 1e-8}
+    } -result 1
+}
+
+# ID/W and gm/ID at the ends of the VGS grid (l 0.5, vsb 0, vds 0.3): the
+# end passes and a step of 0.1 % past it fails
+foreach {name vgs scale result} {
+    idw-low 0.4 1.0 0.4
+    idw-below 0.4 0.999 {gadsize: ID/W = * A/um is outside the table's *}
+    idw-high 0.6 1.0 0.6
+    idw-above 0.6 1.001 {gadsize: ID/W = * A/um is outside the table's *}
+} {
+    test lut-$name "an ID/W of $scale times that at VGS = $vgs V" -body {
+        with_tables sky130 $exact {
+            set end [dict get [gadsize::lut::op sky130 nmos tt -l 0.5 -vsb 0 -vgs $vgs -vds 0.3] idw]
+            set message [error_of {set lookup [gadsize::lut::op sky130 nmos tt -l 0.5 -vsb 0 \
+                -idw [expr {$end * $scale}] -vds 0.3]}]
+        }
+        expr {$message eq "no error" ? [format %.6f [dict get $lookup vgs]] + 0 : $message}
+    } -match glob -result $result
+}
+
+# gm/ID falls from 25 /V at VGS = 0.4 V to 16 /V at 0.6 V
+foreach {name gmid result} {
+    gmid-top 25 0.4
+    gmid-bottom 16 0.6
+    gmid-below 15.98 {gadsize: gm/ID = 15.98 /V is below the smallest on the VGS grid, 16 /V, in *}
+} {
+    test lut-$name "a gm/ID of $gmid /V" -body {
+        with_tables sky130 $exact {
+            set message [error_of {set lookup [gadsize::lut::op sky130 nmos tt -l 0.5 -vsb 0 -gmid $gmid -vds 0.3]}]
+        }
+        expr {$message eq "no error" ? [format %.6f [dict get $lookup vgs]] + 0 : $message}
+    } -match glob -result $result
+}
+
 test lut-gmid-round-trip "-gmid finds the VGS of that gm/ID" -body {
     with_tables sky130 $exact {
         set target [expr {25 * sqrt(0.8)}]
