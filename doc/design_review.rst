@@ -36,7 +36,8 @@ Findings of the first review
        the first formula misses by a factor of 2. In sign-off the ``gm``
        bench measures Gm on the extracted cell at every corner, and a goal
        holds it within 5 % of 126 uS at tt on both kits (125.8 and
-       125.4 uS).
+       125.4 uS in the sign-off runs of 2026-12-21, and the same in
+       ``signoff sim`` of the gm bench at commit 342f1fa).
    * - R2
      - Uncascoded pairs add Gm/A per drain, and 473 uS/A of extra damping
        drops Q(16) to 7.3 at A = 100.
@@ -49,7 +50,8 @@ Findings of the first review
      - size-bench-KIT-CORNER holds the simulated output conductance within
        5 % of gadsize's at tt and ss_cold on both kits. The row
        gm_cell_gout holds the extracted cell at or below 1.1 uS at every
-       corner (at most 0.209 uS on SKY130 and 0.734 uS on SG13G2). The node's conductance and q_bw come with the filter.
+       corner (at most 0.209 uS on SKY130 and 0.734 uS on SG13G2, same
+       runs). The node's conductance and q_bw come with the filter.
    * - R3
      - A VDD divider puts the node common mode at 0.495 V on SG13G2 at
        ss_cold, which leaves the tails in triode.
@@ -64,7 +66,8 @@ Findings of the first review
        over 50 mV, which must fail and pass the stack check. size-stack-past
        and -inside do the same on margins given directly. gadsize's least
        margin is 70.7 mV on SKY130 and 60.3 mV on SG13G2 (the PMOS cascode
-       at ss_hot on both). The op bench's cm_err comes with the filter.
+       at ss_hot on both, ``params/KIT/gm_cell.report`` of commit
+       a785de6). The op bench's cm_err comes with the filter.
    * - R4
      - Switched series degeneration makes 1/Gm linear in the code, and the
        gain then drifts by ±1.2 dB over the Q word.
@@ -73,8 +76,9 @@ Findings of the first review
        fractions.
      - The tuned cells gmq_tune and gmg_tune steer segments of 1 to 16
        units between the outputs (``doc/if_biquad_sizing.rst``). gadsize
-       predicts gain and Q at all 32 codes at every corner (22.0 dB within
-       0.02 dB over the codes at tt on both kits). ``tests/biquad.test``
+       predicts gain and Q at all 32 codes at every corner (at tt 21.98 to
+       22.00 dB over the codes on SKY130 and 21.96 to 21.99 dB on SG13G2,
+       ``params/KIT/if_biquad.report`` of commits 0ef7aa8 and 59bcee3). ``tests/biquad.test``
        biquad-tuned-KIT holds the cell bench's Gm at codes 0, 16 and 31
        within 5 % of the prediction, and the rows tune_q_inl and
        tune_g_inl hold the extracted cells within half an LSB of a straight
@@ -93,8 +97,9 @@ Findings of the first review
        ``tests/biquad.test`` biquad-delay-deck holds the predicted Q within
        2 % of ngspice on a fully differential deck with 80 ps in each
        resonator integrator and unequal nodes (it agrees to 1e-5), and
-       biquad-delay-matters shows that the delays move Q by 6 %. q_low and
-       q_bw come with the ac bench.
+       biquad-delay-matters holds both readings of that deck with and
+       without the delays, where ngspice gives Q = 10.66 and 9.63 (11 %
+       apart, run at commit 4765ddc). q_low and q_bw come with the ac bench.
    * - R6
      - Single NMOS bank switches leak about 0.66 uS per node when off at
        ff_hot on SG13G2.
@@ -119,8 +124,10 @@ Findings of the first review
      - major
      - The bank is sized from the kits' corner spreads with margin.
      - gadsize sizes the bank from the capacitance each corner needs, so
-       that codes 2 to 29 cover every corner (SKY130 ff_cold and ss_cold at
-       code 29), and fails a design where a corner needs code 0 or 31.
+       that codes 2 to 29 cover every corner (SKY130 ss_cold at code 29 and
+       ff_cold at 28, SG13G2 ff_cold at 29, the sizing reports of commits
+       0ef7aa8 and 59bcee3), and fails a design where a corner needs code 0
+       or 31.
        ``tests/biquad.test`` biquad-bank-past-top, -inside-top, -past-bottom
        and -inside-bottom check that rule one step either side of each end,
        and biquad-check-code-31 and -code-0 the sizing's own check. The f0
@@ -142,8 +149,8 @@ Findings of the first review
      - One operating point and a narrow sweep per code, budgets by counts,
        solve time measured on the first extracted netlist.
      - Partly. ``doc/ci.rst`` records a clean-clone CI run held to 2 cores
-       (37 minutes 39 seconds with gm_cell, the tuned cells and the bank on
-       both kits). The ac bench's solve time comes with the ac bench.
+       (37 minutes 39 seconds for commit 0ef7aa8, with gm_cell, the tuned
+       cells and the bank on both kits). The ac bench's solve time comes with the ac bench.
    * - R11
      - The swing of 0.5 V peak drives the tails below 0 V at ss_cold.
      - major
@@ -216,6 +223,11 @@ Cases of the second review
 Findings of the review of the first cell
 ----------------------------------------
 
+The extracted cells' figures below come from the ``signoff run`` of both
+kits on 2026-12-21. At commit 111323c the gm and lin benches (``signoff sim
+-j 2 --samples 0`` at every corner) and ``layout/wiring`` give the same
+figures. The 30-sample figures of F6 were not run again.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 27 30
@@ -232,8 +244,11 @@ Findings of the review of the first cell
      - gadsize sizes the bank from the kits' R and C spreads at every corner.
      - gadsize's biquad step sizes the bank from each corner's need with
        the kits' R and C corners and MIM densities, and predicts the
-       calibrated f0 within 10.11 MHz on SKY130 and 10.08 MHz on SG13G2
-       (``doc/if_biquad_sizing.rst``). The bank tests of R8 cover a corner
+       calibrated f0 at 9.93 to 10.06 MHz on SKY130 and 9.90 to 10.02 MHz
+       on SG13G2 (sizing reports of commits 0ef7aa8 and 59bcee3). The row
+       gm_cell_gm holds Gm within what the sized bank absorbs with fcal 2
+       to 29 at every corner (107.2 to 150.2 uS on SKY130, 108.7 to
+       147.1 uS on SG13G2). The bank tests of R8 cover a corner
        that needs code 0 or 31. The f0 row with its untrimmed value comes
        with the ac bench.
    * - F2

@@ -278,12 +278,12 @@ larger of d1 and d2, or of p1 and p2, exceeds the smaller by more than 5 %.
 s1 and s2 are printed only, because the two plates of the MIM capacitor differ.
 With the committed sizes it gives:
 
-======  ===========  ===========  ===========
-kit     d1, d2 (fF)  p1, p2 (fF)  s1, s2 (fF)
-======  ===========  ===========  ===========
-sky130  10.06, 10.39 22.79, 23.10 18.00, 19.78
-sg13g2  10.80, 11.03 39.48, 39.79 36.23, 36.13
-======  ===========  ===========  ===========
+======  ============  ============  ============
+kit     d1, d2 (fF)   p1, p2 (fF)   s1, s2 (fF)
+======  ============  ============  ============
+sky130  10.06, 10.39  22.79, 23.10  18.00, 19.78
+sg13g2  10.80, 11.03  39.48, 39.79  36.23, 36.13
+======  ============  ============  ============
 
 The SKY130 cell measures 65.6 x 19.8 um and the SG13G2 cell 194.9 x 18.9 um
 (``make KIT=KIT layout wiring``, run on 2026-12-21). On SKY130 the 18.7 um

@@ -118,7 +118,7 @@ Predicted figures
 -----------------
 
 From ``params/KIT/if_biquad.report`` (``bin/gadsize size spec/if_biquad.tcl
-KIT`` at commit 59bcee3). Q is the reading at code 16 furthest from 10 of the
+KIT`` at commit 0ef7aa8 on SKY130 and 59bcee3 on SG13G2). Q is the reading at code 16 furthest from 10 of the
 no-load and 200 fF cases.
 
 .. list-table:: SKY130
@@ -131,11 +131,11 @@ no-load and 200 fF cases.
      - ss_cold
      - ff_hot
    * - untrimmed f0 (MHz)
-     - 9.358
-     - 7.367
-     - 12.268
-     - 12.241
-     - 7.375
+     - 9.357
+     - 7.366
+     - 12.266
+     - 12.239
+     - 7.374
    * - fcal code
      - 13
      - 3
@@ -144,10 +144,10 @@ no-load and 200 fF cases.
      - 3
    * - calibrated f0 (MHz)
      - 9.932
-     - 9.942
-     - 10.062
-     - 9.936
-     - 9.995
+     - 9.938
+     - 10.063
+     - 9.937
+     - 9.991
    * - Q(16)
      - 9.87
      - 9.61
@@ -214,7 +214,7 @@ no-load and 200 fF cases.
      - 21.18 to 21.65
 
 The bank asks for 2.83 to 5.05 pF a side on SKY130 (fixed 1.74 pF, step
-103.5 fF, off residual 21 %) and 2.66 to 4.57 pF on SG13G2 (fixed 1.84 pF,
+103.4 fF, off residual 21 %) and 2.66 to 4.57 pF on SG13G2 (fixed 1.84 pF,
 step 90.9 fF, residual 22 %). Those include what the drawn bank adds over
 its schematic, which the kit tables give from an extracted bank (0.27 pF at
 every code and 0.27 pF more at code 0 on SKY130, 0.05 and 0.14 pF on
