@@ -6,6 +6,14 @@ if {$root ni $auto_path} {
 package require gadsize
 set cases [file join $root tests cases]
 
+# tcltest for a test file run on its own, which then ends with cleanupTests;
+# tests/all.tcl imports tcltest itself
+if {[info commands ::test] eq ""} {
+    package require tcltest
+    namespace import tcltest::*
+    set standalone 1
+}
+
 proc scratch {name} {
     set path [file join $::root build tests-work $name]
     file delete -force $path
