@@ -157,11 +157,28 @@ a 1 V AC signal, so the bank's admittance Y is the current out of that
 source. It sets the word with one source per bit and runs at 10 MHz at codes
 0, 16 and 31.
 
+Before the AC runs, the bench checks the operating point with every switch
+off. Each T-switch's middle node (``m0`` to ``m4``, which keep their names
+through extraction) must lie within 10 mV of vdd, and the bank must draw at
+most 10 uA from vdd either way. A bank outside either window prints
+``op_ok = 0`` and measures nothing more, and every figure starts at a value
+that fails its row, as in the cell benches. The worst clean readings, from
+``signoff sim signoff/if_biquad_KIT.toml bank --schematic`` at the five
+corners, are 0.47 mV and 2.8 uA on SG13G2 at ff_hot (the off switches'
+leakage), and 0.008 mV and 0.018 uA on SKY130 at ff_hot. With the pull-up of
+bit 2 held off (design review H4), its middle node sits 0.49 to 1.2 V below
+vdd at tt, ss_cold and ff_hot on both kits.
+
 .. list-table::
    :header-rows: 1
 
    * - figure
      - description
+   * - op_ok
+     - 1 when every middle node and the supply current lie inside their windows
+   * - op_middle_mv, op_idd_ua
+     - the furthest middle node from vdd, and the supply current, with every
+       switch off
    * - bank_c0_pf, bank_c16_pf, bank_c31_pf
      - capacitance Im(Y)/ω at codes 0, 16 and 31
    * - bank_span

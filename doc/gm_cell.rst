@@ -420,9 +420,60 @@ sources with copies of the cell's own terminal voltages (``s1``, ``d1``,
 ``p1`` and the ports), so that each probe sits at the operating point of the
 device it copies.
 
-``bench/lin.sp`` uses the same bias, with the load gate moved over to a
-fixed source at the servo's value once the operating point is found, because
-the servo's loop stalls the transient on SG13G2. It drives 200 mV peak
+Both benches check their operating point at rest before they measure
+anything, because where gmin and source stepping both fail ngspice falls back
+to a transient operating point, which can be wrong (with the tails off, for
+one). The check reads the tail current on the pair's probe, the common mode
+of the pair's sources against the source of the bias's pair replica (which
+carries the tail current at the common mode), and the load gate's distance
+from the nearer rail, and prints ``op_ok``. A bench whose operating point
+lies outside a window measures nothing more. Every figure starts at a value
+that fails its row (1e9 against a maximum, -1e9 against a minimum or a
+band) and is set only from vectors that exist, so that a renamed probe or a
+missing vector leaves the figure failing. After the check, the tail gate is
+held at its servo's value (``Vhold`` and ``Rhold`` in ``gm_cell_bias``).
+
+The windows below were chosen from ``signoff sim signoff/if_biquad_KIT.toml
+gm lin --schematic`` on the committed netlists of both kits, at the five
+corners and over 30 mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - reading
+     - window
+     - five corners, SKY130
+     - five corners, SG13G2
+     - 30 samples at tt, SKY130
+     - 30 samples at tt, SG13G2
+   * - op_tail_pct
+     - within 15 %
+     - -0.21 to -0.28
+     - -0.24 to -0.47
+     - -7.0 to 5.9
+     - -4.0 to 3.6
+   * - op_cm_mv
+     - within 25 mV
+     - -9.1 to -12.7
+     - -3.1 to -6.8
+     - -8.1 to -14.7
+     - -3.9 to -6.3
+   * - op_vcmc_room_mv
+     - at least 100 mV
+     - 428 to 820
+     - 366 to 523
+     - 733 to 738
+     - 447 to 450
+
+The tail window is wide because the probe is a device of its own. Its
+mismatch moves the reading by 3.2 % (one sigma) on SKY130, and a 5 % window
+would fail 3 of the 30 samples of gm_cell_gm_sigma. With the tails off, the
+reading is -100 % and the sources' common mode sits more than 0.5 V above
+the replica's.
+
+``bench/lin.sp`` uses the same bias and check, with the load gate also moved
+over to a fixed source at the servo's value once the operating point is
+found, because the servo's loop stalls the transient on SG13G2. It drives 200 mV peak
 differential at 1 MHz and reads HD3 from one period of the differential
 output current by a discrete Fourier sum, after one period of settling. It then sweeps the
 differential input from 0 to 1 V and reports the input at which VDS - VDSAT
@@ -433,6 +484,12 @@ of either pair device first falls below zero.
 
    * - figure
      - meaning
+   * - op_ok
+     - 1 when the operating point at rest lies inside every window
+   * - op_tail_pct, op_cm_mv, op_vcmc_room_mv
+     - the readings of that check: tail current off its target, the pair's
+       source common mode less the replica's source, and the load gate's
+       distance from the nearer rail
    * - gm_us
      - Gm at 100 kHz, real part of i(outp) per differential volt
    * - gm_lag_mrad
