@@ -951,15 +951,7 @@ proc gadsize::biquad::size {kit spec_path outdir {longer {1 1}}} {
     }
     set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs]
     set measured [measure_cells $kit $views $workdir]
-    dict for {corner at} $measured {
-        foreach name {qtune gtune} {
-            set phase [step_phase [dict get $at $name]]
-            if {abs($phase) > [dict get $spec tune_lag]} {
-                error [format "gadsize: %s's step turns by %.1f mrad at f0 at %s on its bench, more than %.1f mrad" \
-                    [dict get $views $name cell] [expr {1e3 * $phase}] $corner [expr {1e3 * [dict get $spec tune_lag]}]]
-            }
-        }
-    }
+    check_phases $spec $measured
     set corrections [corrections $spec $cells $measured]
     for {set round 0} {$round < 2} {incr round} {
         set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs $corrections]

@@ -80,6 +80,21 @@ proc gadsize::biquad::step_phase {figures} {
         [dict get $figures re31_us] - [dict get $figures re0_us])}]
 }
 
+# Fails where a tuned cell's step turns by more than tune_lag at f0 at
+# some corner of its bench, either way
+proc gadsize::biquad::check_phases {spec measured} {
+    variable cell_names
+    dict for {corner at} $measured {
+        foreach name {qtune gtune} {
+            set phase [step_phase [dict get $at $name]]
+            if {abs($phase) > [dict get $spec tune_lag]} {
+                error [format "gadsize: %s's step turns by %.1f mrad at f0 at %s on its bench, more than %.1f mrad" \
+                    [dict get $cell_names $name] [expr {1e3 * $phase}] $corner [expr {1e3 * [dict get $spec tune_lag]}]]
+            }
+        }
+    }
+}
+
 # The MIM square across Rs of a tuned cell that nulls the phase of its
 # step at f0 at tt on the cell bench. Its zero leads the pair's pole,
 # which at the unit's current and area lags a few hundred mrad. The tables

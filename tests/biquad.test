@@ -226,28 +226,275 @@ test biquad-no-gmf "sizing without the Gmf cell's parameters fails and writes no
         [glob -nocomplain -directory $out *]
 } -match glob -result {{gadsize: * does not exist; size gm_cell first*} {}}
 
-# The tuned cells on the cell bench against the Gm that gadsize predicts,
-# Gm_full (F + 2 code - 31)/(F + 31) with F fixed units, at codes 0, 16
-# and 31. The schematic draws Rs in one piece where the layout may draw
-# several, so Gm_full is predicted here for one piece.
-foreach kit {sky130 sg13g2} {
-    test biquad-tuned-$kit "the tuned cells' Gm at codes 0, 16 and 31 within 5 % of the prediction on $kit" -body {
-        set result {}
-        foreach cell {gmq_tune gmg_tune} prefix {q g} bench {gm_tune gm_tune_gain} {
-            gadsize::load_params $kit $cell
-            set figures [gadsize::bench $kit $cell $bench [list ${prefix}_gm0_us ${prefix}_gm16_us ${prefix}_gm31_us] \
-                rundir [file join [scratch biquad-tuned-$kit-$cell] run]]
-            set target [dict get $gadsize::params($cell) target]
-            lassign [gadsize::biquad::evaluable $gadsize::params($cell)] design spec
-            dict set design devices rs [dict remove [dict get $design devices rs] pieces]
-            set full [expr {1e6 * [dict get [gadsize::size::evaluate $kit $design tt $spec] gm]}]
-            set fixed [dict get $target fixed]
-            set units [dict get $target units]
-            foreach code {0 16 31} {
-                set predicted [expr {$full * ($fixed + 2 * $code - 31) / double($units)}]
-                lappend result {*}[within_band [dict get $figures ${prefix}_gm${code}_us] $predicted 0.05 "$cell code $code"]
+# Bench figures of a committed cell at one corner, run once per test file
+proc cell_run {kit cell corner} {
+    global cell_runs
+    if {![info exists cell_runs($kit,$cell,$corner)]} {
+        gadsize::load_params $kit $cell
+        set rundir [file join [scratch biquad-cell-$kit-$cell-$corner] run]
+        switch -- $cell {
+            gmq_tune - gmg_tune {
+                set prefix [expr {$cell eq "gmq_tune" ? "q_" : "g_"}]
+                set names {gm0_us gm16_us gm31_us re0_us re16_us re31_us im0_us im31_us gout0_us gout16_us gout31_us}
+                set figures [gadsize::bench $kit $cell [expr {$cell eq "gmq_tune" ? "gm_tune" : "gm_tune_gain"}] \
+                    [lmap name $names {string cat $prefix $name}] corner $corner rundir $rundir]
+                set result {}
+                foreach name $names {
+                    dict set result $name [dict get $figures $prefix$name]
+                }
+            }
+            default {
+                set result [gadsize::bench $kit $cell gm {gm_us gout_us} corner $corner rundir $rundir \
+                    deck_cell [expr {$cell eq "gm_cell" ? "" : "gm_cell"}]]
             }
         }
-        set result
-    } -result ""
+        set cell_runs($kit,$cell,$corner) $result
+    }
+    return $cell_runs($kit,$cell,$corner)
+}
+
+# The node model's cells in the committed report, {cell {corner {column value}}}
+proc report_cells {kit} {
+    set lines [split [fileutil::cat [file join $::root params $kit if_biquad.report]] \n]
+    set start [lsearch -glob $lines "cells in the node model at f0*"]
+    if {$start < 0} {
+        error "params/$kit/if_biquad.report has no table of the node model's cells"
+    }
+    set result {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        if {[string trim $line] eq ""} {
+            break
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [llength $fields] {
+            9 { set columns {re0 re16 re31 phase gout0 gout16 gout31} }
+            5 { set columns {gm phase gout} }
+            default { error "params/$kit/if_biquad.report: cannot read '$line'" }
+        }
+        lassign $fields cell corner
+        if {$corner eq "corner"} {
+            continue
+        }
+        foreach column $columns value [lrange $fields 2 end] {
+            if {![string is double -strict $value]} {
+                error "params/$kit/if_biquad.report: '$value' in '$line' is not a number"
+            }
+            dict set result $cell $corner $column $value
+        }
+    }
+    return $result
+}
+
+# the corner of a cell whose figure is greatest in size in the report
+proc worst_corner {figures column} {
+    set worst ""
+    dict for {corner values} $figures {
+        set value [expr {abs([dict get $values $column])}]
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $corner $value]
+        }
+    }
+    return [lindex $worst 0]
+}
+
+# The tuned cells' DC Gm on their bench against the tables' straight line,
+# Gm_full (F + 2 code - 31)/(F + 31) with F fixed units, at codes 0, 16
+# and 31, one case per cell and code. The schematic draws Rs in one piece
+# where the layout may draw several, so Gm_full is predicted here for one
+# piece.
+foreach kit {sky130 sg13g2} {
+    foreach cell {gmq_tune gmg_tune} {
+        foreach code {0 16 31} {
+            test biquad-tuned-$kit-$cell-$code "$cell's DC Gm at code $code within 5 % of the tables' line on $kit" -body {
+                set figures [cell_run $kit $cell tt]
+                gadsize::load_params $kit $cell
+                set target [dict get $gadsize::params($cell) target]
+                lassign [gadsize::biquad::evaluable $gadsize::params($cell)] design spec
+                dict set design devices rs [dict remove [dict get $design devices rs] pieces]
+                set full [expr {1e6 * [dict get [gadsize::size::evaluate $kit $design tt $spec] gm]}]
+                set predicted [expr {$full * ([dict get $target fixed] + 2 * $code - 31) / double([dict get $target units])}]
+                within_band [dict get $figures gm${code}_us] $predicted 0.05 "$cell code $code"
+            } -result ""
+        }
+    }
+}
+
+# The node model's cells against their benches on the committed netlists:
+# the real part of each tuned cell's Gm at f0 at codes 0, 16 and 31 within
+# 2 %, and every cell's output conductance within 10 %, at tt and at the
+# corner where the report puts the tuned step's phase (or the output
+# conductance) furthest from zero
+foreach kit {sky130 sg13g2} {
+    foreach cell {gmq_tune gmg_tune} {
+        foreach which {tt worst} {
+            foreach code {0 16 31} {
+                test biquad-f0-$kit-$cell-$which-$code "$cell's real Gm at f0 at code $code, $which corner, within 2 % of its bench on $kit" -body {
+                    set predicted [dict get [report_cells $kit] $cell]
+                    set corner [expr {$which eq "tt" ? "tt" : [worst_corner $predicted phase]}]
+                    within_band [dict get [cell_run $kit $cell $corner] re${code}_us] \
+                        [dict get $predicted $corner re$code] 0.02 "$cell at $corner, code $code"
+                } -result ""
+                test biquad-gout-$kit-$cell-$which-$code "$cell's output conductance at code $code, $which corner, within 10 % of its bench on $kit" -body {
+                    set predicted [dict get [report_cells $kit] $cell]
+                    set corner [expr {$which eq "tt" ? "tt" : [worst_corner $predicted gout$code]}]
+                    within_band [dict get [cell_run $kit $cell $corner] gout${code}_us] \
+                        [dict get $predicted $corner gout$code] 0.10 "$cell at $corner, code $code"
+                } -result ""
+            }
+        }
+    }
+    foreach cell {gm_cell gm_unit gmg} {
+        foreach which {tt worst} {
+            test biquad-gout-$kit-$cell-$which "$cell's output conductance, $which corner, within 10 % of its bench on $kit" -body {
+                set predicted [dict get [report_cells $kit] $cell]
+                set corner [expr {$which eq "tt" ? "tt" : [worst_corner $predicted gout]}]
+                within_band [dict get [cell_run $kit $cell $corner] gout_us] [dict get $predicted $corner gout] 0.10 \
+                    "$cell at $corner"
+            } -result ""
+        }
+    }
+}
+
+# The straight line of a tuned cell by hand: with Gm_full 35 uS over 35
+# units (4 fixed) and 1 ns of delay, code c gives (2 c - 27) uS turned by
+# -62.83 mrad at 10 MHz: -27 uS at code 0, 5 uS at 16 and 35 uS at 31.
+test biquad-tuned-line "a tuned cell without a bench follows the tables' straight line and delay" -body {
+    set w [expr {2 * acos(-1) * 10e6}]
+    set figures [dict create gm 35e-6 tau 1e-9 gout 1e-8]
+    set result {}
+    foreach code {0 16 31} unit {-27 5 35} {
+        lassign [gadsize::biquad::tuned_at $figures $code 4 $w] value gout
+        lassign $value real imaginary
+        lappend result [format "%.4f %.4f %.0e" [expr {1e6 * $real}] [expr {1e6 * $imaginary}] $gout]
+    }
+    set result
+} -result [list [format "%.4f %.4f 1e-08" [expr {-27 * cos(0.0628319)}] [expr {27 * sin(0.0628319)}]] \
+    [format "%.4f %.4f 1e-08" [expr {5 * cos(0.0628319)}] [expr {-5 * sin(0.0628319)}]] \
+    [format "%.4f %.4f 1e-08" [expr {35 * cos(0.0628319)}] [expr {-35 * sin(0.0628319)}]]]
+
+# A bench at codes 0, 16 and 31 (bowed, with a lead) gives back its own
+# figures there through the corrections, and scales with the tables' Gm.
+# Halfway between, at code 8, the step's line plus 8 x 23/240 of the bow.
+proc tuned_case {gm} {
+    set spec [dict create f0 10e6 fixed_units 4]
+    set measured [dict create tt [dict create qtune [dict create re0_us -4.6 im0_us -0.2 re16_us 0.95 im16_us 0.01 \
+        re31_us 6.0 im31_us 0.3 gout0_us 0.008 gout16_us 0.012 gout31_us 0.006]]]
+    set cells [dict create tt [dict create qtune [dict create gm 6e-6 tau 1e-9 gout 0.01e-6]]]
+    set correction [dict get [gadsize::biquad::corrections $spec $cells $measured] tt qtune]
+    set figures [dict create gm $gm tau 1e-9 gout 0.01e-6 correction $correction]
+    set w [expr {2 * acos(-1) * 10e6}]
+    return [lmap code {0 8 16 31} {
+        lassign [gadsize::biquad::tuned_at $figures $code 4 $w] value gout
+        format "%.4f %.4f %.4f" [expr {1e6 * [lindex $value 0]}] [expr {1e6 * [lindex $value 1]}] [expr {1e6 * $gout}]
+    }]
+}
+
+test biquad-tuned-bench "the corrections give back the bench's Gm at f0 and output conductance at codes 0, 16 and 31" -body {
+    set result [tuned_case 6e-6]
+    list [lindex $result 0] [lindex $result 2] [lindex $result 3]
+} -result {{-4.6000 -0.2000 0.0080} {0.9500 0.0100 0.0120} {6.0000 0.3000 0.0060}}
+
+test biquad-tuned-bow "between the bench's codes the step's line carries the bow" -body {
+    set step [expr {(6.0 + 4.6) / 31}]
+    set bow [expr {0.95 - (-4.6 + 16 * $step)}]
+    set expected [expr {-4.6 + 8 * $step + $bow * 8 * 23 / 240.0}]
+    format %.4f [expr {[lindex [tuned_case 6e-6] 1 0] - $expected}]
+} -result 0.0000
+
+test biquad-tuned-scale "the bench's figures scale with the tables' Gm and keep their phase" -body {
+    lrange [lindex [tuned_case 3e-6] 3] 0 1
+} -result {3.0000 0.1500}
+
+test biquad-quadratic "the parabola through three points gives them back and 16 x 15/240 between" -body {
+    list [gadsize::biquad::quadratic {0 16 31} {1.0 5.0 2.0} 0] [gadsize::biquad::quadratic {0 16 31} {1.0 5.0 2.0} 16] \
+        [gadsize::biquad::quadratic {0 16 31} {1.0 5.0 2.0} 31] [gadsize::biquad::quadratic {0 16 31} {0.0 1.0 0.0} 8]
+} -result [list 1.0 5.0 2.0 [expr {8.0 * 23 / (16 * 15)}]]
+
+# A Gm at f0 as a delay, either sign: -4 + 1j uS is -4.123 uS lagging by
+# atan(1/4) = 245.0 mrad, a delay of 3.899 ns at 10 MHz, and so is 4 - 1j.
+test biquad-as-delay "a complex Gm keeps the sign of its real part and its phase as a delay" -body {
+    set w [expr {2 * acos(-1) * 10e6}]
+    lmap value {{-4e-6 1e-6} {4e-6 -1e-6}} {
+        set cell [gadsize::biquad::as_delay $value $w]
+        format "%.3f %.3f" [expr {1e6 * [dict get $cell gm]}] [expr {1e9 * [dict get $cell tau]}]
+    }
+} -result {{-4.123 3.899} {4.123 3.899}}
+
+test biquad-parts "a transconductor of parts is the sum of their admittances" -body {
+    set w [expr {2 * acos(-1) * 10e6}]
+    set whole [gadsize::biquad::delayed [dict create parts [list [dict create gm 10e-6 tau 1e-9] \
+        [dict create gm -3e-6 tau 5e-9]]] $w]
+    set first [gadsize::biquad::delayed [dict create gm 10e-6 tau 1e-9] $w]
+    set second [gadsize::biquad::delayed [dict create gm -3e-6 tau 5e-9] $w]
+    expr {abs([lindex $whole 0] - [lindex $first 0] - [lindex $second 0]) < 1e-18
+        && abs([lindex $whole 1] - [lindex $first 1] - [lindex $second 1]) < 1e-18}
+} -result 1
+
+# The filter's cells at one corner without benches: Gmq must rise and Gmg
+# fall with the Q word, since Gmg is gmg_tune crossed
+proc sense_cells {} {
+    set cell [dict create gm 10e-6 tau 0 gout 1e-8 cin 1e-14 cout 1e-14]
+    return [dict create tt [dict create gmf [dict replace $cell gm 125e-6] unit $cell gmg [dict replace $cell gm 170e-6] \
+        qtune [dict replace $cell gm 6e-6] gtune [dict replace $cell gm 75e-6]]]
+}
+
+test biquad-sense "Gmq rises and Gmg falls with the code, by the tuned cells' steps" -body {
+    set spec [gadsize::biquad::read_spec [file join $root spec if_biquad.tcl]]
+    set w [expr {2 * acos(-1) * 10e6}]
+    lmap code {0 31} {
+        set model [gadsize::biquad::model_at $spec [sense_cells] tt $code 4e-12 0]
+        format "%.3f %.3f" [expr {1e6 * [lindex [gadsize::biquad::delayed [dict get $model gmq] $w] 0]}] \
+            [expr {1e6 * [lindex [gadsize::biquad::delayed [dict get $model gmg] $w] 0]}]
+    }
+} -result {{15.371 227.857} {26.000 95.000}}
+
+# The step's phase from the bench, and the check against tune_lag (100
+# mrad), either way and on either cell
+test biquad-step-phase "the step from -1 to 1 + 0.1j uS turns by atan(0.1/2), a lead" -body {
+    format %.3f [expr {1e3 * [gadsize::biquad::step_phase [dict create re0_us -1 im0_us 0 re31_us 1 im31_us 0.1]]}]
+} -result 49.958
+
+proc phases_case {cell phase} {
+    set spec [dict create tune_lag 0.1]
+    set figures [dict create re0_us -1 im0_us 0 re31_us 1 im31_us 0]
+    set turned [dict create re0_us -1 im0_us 0 re31_us [expr {-1 + 2 * cos($phase)}] im31_us [expr {2 * sin($phase)}]]
+    set at [dict create qtune $figures gtune $figures]
+    dict set at $cell $turned
+    return [error_of {gadsize::biquad::check_phases $spec [dict create tt [dict create qtune $figures gtune $figures] ss_cold $at]}]
+}
+
+foreach {name cell phase result} {
+    q-lead-inside qtune 0.0999 {no error}
+    q-lead-past qtune 0.1001 {gadsize: gmq_tune's step turns by 100.1 mrad at f0 at ss_cold*}
+    q-lag-inside qtune -0.0999 {no error}
+    q-lag-past qtune -0.1001 {gadsize: gmq_tune's step turns by -100.1 mrad at f0 at ss_cold*}
+    g-lag-past gtune -0.1001 {gadsize: gmg_tune's step turns by -100.1 mrad at f0 at ss_cold*}
+} {
+    test biquad-phases-$name "a tuned step turned by [expr {1e3 * $phase}] mrad against 100 mrad" -body {
+        phases_case $cell $phase
+    } -match glob -result $result
+}
+
+# The cells' conductance on the bandpass node at code 16: 5 units, gmg,
+# Gmf and both tuned cells. With every cell at 0.1 uS but gmg, the spread
+# is gmg's, against 5 % of Gmf/Q (0.6283 uS), in both orders of corners.
+proc spread_case {first second} {
+    set spec [gadsize::biquad::read_spec [file join $::root spec if_biquad.tcl]]
+    set cells {}
+    foreach corner {tt ss_cold} gout [list $first $second] {
+        set cell [dict create gm 10e-6 tau 0 gout 0.1e-6]
+        dict set cells $corner [dict create gmf $cell unit $cell qtune $cell gtune $cell gmg [dict replace $cell gout $gout]]
+    }
+    return [error_of {gadsize::biquad::node_spread $spec $cells}]
+}
+
+foreach {name first second result} {
+    past-up 0.1e-6 0.7284e-6 {gadsize: the cells' conductance on the bandpass node spreads by 0.628*}
+    past-down 0.7284e-6 0.1e-6 {gadsize: the cells' conductance on the bandpass node spreads by 0.628*}
+    inside-up 0.1e-6 0.7282e-6 {no error}
+    inside-down 0.7282e-6 0.1e-6 {no error}
+} {
+    test biquad-node-spread-$name "the cells' conductance spread against its budget, $name" -body {
+        spread_case $first $second
+    } -match glob -result $result
 }
