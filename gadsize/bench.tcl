@@ -1,14 +1,14 @@
 namespace eval gadsize {}
 
-# Runs bench/BENCH.sp on the schematic netlists of one cell or a list of
-# cells at one corner of the specification and returns its figures as a
-# dict. Every expected figure must be printed once as "name = number"; a
-# missing, repeated or unreadable figure is an error.
+# Runs bench/BENCH.sp (or the deck given) on the schematic netlists of one
+# cell or a list of cells at one corner of the specification and returns its
+# figures as a dict. Every expected figure must be printed once as
+# "name = number"; a missing, repeated or unreadable figure is an error.
 proc gadsize::bench {kit cells bench figures args} {
     variable root
     variable params
     set cell [lindex $cells 0]
-    set options [dict merge {corner tt netlist "" rundir ""} $args]
+    set options [dict merge {corner tt netlist "" rundir "" deck ""} $args]
     set corner [corner $kit [dict get $options corner]]
     use_kit $kit
     set netlist [dict get $options netlist]
@@ -19,7 +19,10 @@ proc gadsize::bench {kit cells bench figures args} {
     if {$rundir eq ""} {
         set rundir [file join $root build bench $kit $cell.$bench.[dict get $corner name]]
     }
-    set deck [file join $root bench $bench.sp]
+    set deck [dict get $options deck]
+    if {$deck eq ""} {
+        set deck [file join $root bench $bench.sp]
+    }
     set includes {}
     foreach name $cells {
         lappend includes [file join $netlist $name.spice]

@@ -4,6 +4,10 @@ if {$root ni $auto_path} {
     lappend auto_path $root
 }
 package require gadsize
+package require tcltest
+if {[info commands ::test] eq ""} {
+    namespace import tcltest::*
+}
 set cases [file join $root tests cases]
 
 proc scratch {name} {
