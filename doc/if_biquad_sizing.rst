@@ -359,6 +359,63 @@ gmq_tune rises with every code in all 30 mismatch samples on both kits
 (row tune_q_monotonic_mismatch). SG13G2's gmg_tune misses tune_g_inl at
 ss_hot and ff_hot, which stands in signoff/pending.
 
+Before it measures, each tuned bench checks the cell's operating point: at
+the first operating point, at every point of the sweep and before each ac
+analysis. The cell's current is sensed in series with its vss pin and must
+lie within 30 % of twice the side current (two tails, plus the two sinks of
+the folded SG13G2 cell). The mean of the pair's sources (s1 and s2) must lie
+within 25 mV of the source of the bias's pair replica, which runs at the
+tail current, and the load gate must keep 50 mV from either rail. When a
+check fails the bench prints q_op_ok = 0 (g_op_ok for gmg_tune), and every
+other figure reads failing, so the rows tune_q_op and tune_g_op name the
+cause. On the clean schematic cells at all five corners the current is
+within 0.15 % on SKY130 and 2.5 to 7.6 % on SG13G2, the sources within
+2.4 to 8.8 mV, and the gate keeps at least 364 mV. The current window is
+wide because each tail is one small device: over 30 mismatch samples at
+tt the current of gmq_tune on SKY130 moves by up to 19.5 % (4.3 % sigma)
+and the sources by up to 11.4 mV.
+
+At codes 0, 16 and 31 the benches also read Gm at 10 MHz, with the input
+driven and the outputs held, and the lag of the tuned step,
+-atan((Im Gm(31) - Im Gm(0))/(Re Gm(31) - Re Gm(0))). gmq_tune's row
+tune_q_lag allows 100 mrad and the cell misses it at every corner (design
+review G7). The lags below come from ``signoff sim --samples 0`` of both
+tuned benches at commit 58e1469, on the schematic and on the extracted cells:
+
+.. list-table:: Lag of the tuned step at 10 MHz (mrad), schematic / extracted
+   :header-rows: 1
+
+   * - corner
+     - gmq_tune, SKY130
+     - gmg_tune, SKY130
+     - gmq_tune, SG13G2
+     - gmg_tune, SG13G2
+   * - tt
+     - 295 / 428
+     - 51 / 69
+     - 204 / 707
+     - 54 / 102
+   * - ss_hot
+     - 311 / 462
+     - 55 / 76
+     - 243 / 788
+     - 62 / 121
+   * - ff_cold
+     - 285 / 406
+     - 48 / 62
+     - 166 / 599
+     - 45 / 82
+   * - ss_cold
+     - 287 / 422
+     - 45 / 63
+     - 187 / 663
+     - 47 / 88
+   * - ff_hot
+     - 308 / 435
+     - 58 / 75
+     - 238 / 753
+     - 63 / 118
+
 Planted faults
 --------------
 
