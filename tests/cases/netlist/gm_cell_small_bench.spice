@@ -77,6 +77,12 @@ Bmatch xbn 0 V = max(0, min({vdd}, 0.5 + 1e3*(v(mirror) - v(match))))
 Rmatch xbn vbn 1
 Cmatch vbn 0 1
 
+* Hold of the tail gate. After its first operating point a bench moves vbn
+* over to Vhold at the servo's value and opens Rmatch, because the servo's
+* loop makes ngspice restart gmin stepping at every later point.
+Vhold hold 0 0
+Rhold hold vbn 1e15
+
 * cascode gates
 Xrload top vcp vbias vbias gm_cell_replica_load
 Xrcascode vcp vcp top vbias gm_cell_replica_cascode
