@@ -378,8 +378,8 @@ and the sources by up to 11.4 mV.
 At codes 0, 16 and 31 the benches also read Gm at 10 MHz, with the input
 driven and the outputs held, and the lag of the tuned step,
 -atan((Im Gm(31) - Im Gm(0))/(Re Gm(31) - Re Gm(0))). gmq_tune's row
-tune_q_lag allows 100 mrad and the cell misses it at every corner (design
-review G7). The lags below come from ``signoff sim --samples 0`` of both
+tune_q_lag allows 100 mrad of lag or lead, and the cell misses it at every
+corner (design review G7). The lags below come from ``signoff sim --samples 0`` of both
 tuned benches at commit 58e1469, on the schematic and on the extracted cells:
 
 .. list-table:: Lag of the tuned step at 10 MHz (mrad), schematic / extracted
