@@ -13,7 +13,7 @@ namespace eval gadsize::biquad {
 
 proc gadsize::biquad::read_spec {path} {
     set names {block f0 q gain q_low q_high cint gmh_ratio load swing current fixed_units step_sigmas tune_lag
-        bank_margin branch_phase pull_loss wiring gout_spread margin}
+        tune_fold_least bank_margin branch_phase pull_loss wiring gout_spread margin}
     set spec [gadsize::read_variables $path "spec file" $names]
     dict for {name value} $spec {
         if {$name in {block load}} {
@@ -473,7 +473,7 @@ proc gadsize::biquad::longer_length {kit type l} {
 # each unit's share of the current, (gm/ID) A_VT / sqrt(W L), within
 # limit. The current ratio starts at that of Gm and rises in steps where
 # no unit fits or the stack does not close.
-proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit {longer 1}} {
+proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit {longer 1} {fold_least 0}} {
     set avt [dict get $::kit::mismatch nmos avt]
     set narrowest [dict get $::kit::sizing narrowest]
     set vdd [dict get [gadsize::corner $kit tt] vdd]
@@ -506,7 +506,7 @@ proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit {longer 1}} {
                     lappend reasons "unit mismatch over the limit"
                     continue
                 }
-                set design [tuned_base $kit $gmf_design $current $longer]
+                set design [tuned_base $kit $gmf_design $current $longer $fold_least]
                 set folded [expr {[dict get $design variant] eq "folded"}]
                 set cascode [dict get $design devices ncascode]
                 set cascode_w [expr {max($narrowest, round(100.0 * [gadsize::size::width $cascode] / $units) / 100.0)}]
@@ -558,9 +558,12 @@ proc gadsize::biquad::tuned_cell {kit gmf_design spec units limit {longer 1}} {
 
 # The cascoded cell around a tuned pair, from the Gmf cell's devices at
 # their current densities for a tail current of current. A folded Gmf cell
-# gives its cascodes, which carry the folded current there, and its loads.
-# Loads and PMOS cascodes are drawn longer times as long.
-proc gadsize::biquad::tuned_base {kit gmf_design current {longer 1}} {
+# gives its cascodes, which carry the folded current there, and its loads;
+# the folded current is the Gmf cell's share or fold_least, whichever is
+# more, because the fold nodes carry the wiring of every segment and their
+# pole is the PMOS cascode's gm over it. Loads and PMOS cascodes are drawn
+# longer times as long.
+proc gadsize::biquad::tuned_base {kit gmf_design current {longer 1} {fold_least 0}} {
     set bench [dict get $gmf_design bench]
     set devices [dict get $gmf_design devices]
     set itail [dict get $bench itail]
@@ -570,17 +573,26 @@ proc gadsize::biquad::tuned_base {kit gmf_design current {longer 1}} {
     # whose segments are steered between the load nodes by switches.
     if {[dict get $gmf_design variant] eq "folded"} {
         set ratio [expr {$current / $itail}]
+        set fold [expr {$iload - $itail}]
+        set fold_gain [expr {max(1.0, $fold_least / ($ratio * $fold))}]
+        set load_ratio [expr {$ratio * ($itail + $fold_gain * $fold) / $iload}]
         set design [dict create variant folded devices {}]
         dict for {role device} $devices {
             if {[dict get $device type] in {nmos pmos}} {
-                dict set design devices $role [lengthen $kit $role $device $ratio $longer {load pcascode}]
+                switch -- $role {
+                    sink - ncascode - pcascode { set scale $fold_gain }
+                    load { set scale [expr {$load_ratio / $ratio}] }
+                    default { set scale 1.0 }
+                }
+                dict set design devices $role [lengthen $kit $role $device [expr {$ratio * $scale}] $longer {load pcascode}]
             }
         }
         dict set design devices rs [dict get $devices rs]
         set side [lindex [dict get $::kit::sizing mim_side] 0]
         dict set design devices cs [dict create type mim w $side l $side]
-        foreach key {iside itail iload} {
-            dict set bench $key [expr {[dict get $bench $key] * $ratio}]
+        dict set bench itail [expr {$itail * $ratio}]
+        foreach key {iside iload} {
+            dict set bench $key [expr {$ratio * ($itail + $fold_gain * $fold)}]
         }
         dict set design bench $bench
         return $design
@@ -910,8 +922,11 @@ proc gadsize::biquad::size {kit spec_path outdir {longer {1 1}}} {
     set unit_design [scale_cell $kit $gmf_design [dict get $specs unit] $fixed_longer]
     set gmg_design [scale_cell $kit $gmf_design [dict get $specs gmg] $fixed_longer]
     set limit [expr {1.0 / ([dict get $spec step_sigmas] * sqrt(15.5))}]
-    lassign [tuned_cell $kit $gmf_design [dict get $specs qtune] $units $limit $tuned_longer] qtune_design unused qtune_spec
-    lassign [tuned_cell $kit $gmf_design [dict get $specs gtune] $units $limit $tuned_longer] gtune_design unused gtune_spec
+    set fold [dict get $spec tune_fold_least]
+    lassign [tuned_cell $kit $gmf_design [dict get $specs qtune] $units $limit $tuned_longer $fold] \
+        qtune_design unused qtune_spec
+    lassign [tuned_cell $kit $gmf_design [dict get $specs gtune] $units $limit $tuned_longer $fold] \
+        gtune_design unused gtune_spec
     dict set specs qtune $qtune_spec
     dict set specs gtune $gtune_spec
 
@@ -1152,21 +1167,24 @@ proc gadsize::biquad::report_text {kit result command} {
     # the node model's cells, with their benches' corrections
     set w [expr {2 * acos(-1) * [dict get $spec f0]}]
     set fixed [dict get $spec fixed_units]
-    lappend lines "cells in the node model at f0, tables corrected by the cell benches (tuned cells at codes 0, 16 and 31):"
-    lappend lines [format "%-9s %-8s %9s %9s %9s %10s %9s %9s %9s" cell corner "re0 uS" "re16 uS" "re31 uS" \
-        "phase mrad" "gout0 uS" "gout16 uS" "gout31 uS"]
+    lappend lines "cells in the node model at f0, tables corrected by the cell benches (tuned cells at codes 0, 16 and 31,"
+    lappend lines "on the schematic, and the phase of the drawn step with the kit table's lag of the drawing):"
+    lappend lines [format "%-9s %-8s %9s %9s %9s %10s %9s %9s %9s %10s" cell corner "re0 uS" "re16 uS" "re31 uS" \
+        "phase mrad" "gout0 uS" "gout16 uS" "gout31 uS" "drawn mrad"]
     foreach {name cell} {qtune gmq_tune gtune gmg_tune} {
         dict for {corner at} $cells {
             set values {}
             set gouts {}
             foreach code {0 16 31} {
-                lassign [tuned_at [dict get $at $name] $code $fixed $w] value gout
+                lassign [tuned_at [dict get $at $name] $code $fixed $w 1] value gout
                 lappend values $value
                 lappend gouts [expr {1e6 * $gout}]
             }
             lassign [add [lindex $values 2] [multiply {-1 0} [lindex $values 0]]] real imaginary
-            lappend lines [format "%-9s %-8s %9.4f %9.4f %9.4f %10.1f %9.4f %9.4f %9.4f" $cell $corner \
-                {*}[lmap value $values {expr {1e6 * [lindex $value 0]}}] [expr {1e3 * atan2($imaginary, $real)}] {*}$gouts]
+            set phase [expr {atan2($imaginary, $real)}]
+            lappend lines [format "%-9s %-8s %9.4f %9.4f %9.4f %10.1f %9.4f %9.4f %9.4f %10.1f" $cell $corner \
+                {*}[lmap value $values {expr {1e6 * [lindex $value 0]}}] [expr {1e3 * $phase}] {*}$gouts \
+                [expr {1e3 * ($phase - [drawn_lag $name])}]]
         }
     }
     lappend lines [format "%-9s %-8s %9s %10s %9s" cell corner "Gm uS" "phase mrad" "gout uS"]

@@ -80,30 +80,41 @@ proc gadsize::biquad::step_phase {figures} {
         [dict get $figures re31_us] - [dict get $figures re0_us])}]
 }
 
-# Fails where a tuned cell's step turns by more than tune_lag at f0 at
-# some corner of its bench, either way
+# Fails where a tuned cell's drawn step turns by more than tune_lag at f0
+# at some corner, either way: its bench's phase less the drawing's lag
 proc gadsize::biquad::check_phases {spec measured} {
     variable cell_names
     dict for {corner at} $measured {
         foreach name {qtune gtune} {
-            set phase [step_phase [dict get $at $name]]
+            set phase [expr {[step_phase [dict get $at $name]] - [drawn_lag $name]}]
             if {abs($phase) > [dict get $spec tune_lag]} {
-                error [format "gadsize: %s's step turns by %.1f mrad at f0 at %s on its bench, more than %.1f mrad" \
+                error [format "gadsize: %s's drawn step turns by %.1f mrad at f0 at %s, more than %.1f mrad" \
                     [dict get $cell_names $name] [expr {1e3 * $phase}] $corner [expr {1e3 * [dict get $spec tune_lag]}]]
             }
         }
     }
 }
 
+# The lag at f0 that a tuned cell's drawing adds over its schematic, from
+# the kit table
+proc gadsize::biquad::drawn_lag {name} {
+    if {![info exists ::kit::tuned_drawn_lag] || ![dict exists $::kit::tuned_drawn_lag $name]} {
+        error "gadsize: the kit table has no drawn lag of the tuned cell '$name'"
+    }
+    return [dict get $::kit::tuned_drawn_lag $name]
+}
+
 # The MIM square across Rs of a tuned cell that nulls the phase of its
-# step at f0 at tt on the cell bench. Its zero leads the pair's pole,
-# which at the unit's current and area lags a few hundred mrad. The tables
-# miss that lag by a third either way, so the square is found on the bench
-# by the secant method on the capacitance, at most six runs.
+# drawn step at f0 at tt, so that on the cell bench the schematic leads by
+# the drawing's own lag. Its zero leads the pair's pole, which at the
+# unit's current and area lags a few hundred mrad. The tables miss that lag
+# by a third either way, so the square is found on the bench by the secant
+# method on the capacitance, at most six runs.
 proc gadsize::biquad::lead_capacitor {kit name design cell_spec fixed workdir} {
     lassign [dict get $::kit::sizing mim_side] smallest largest
     set least [gadsize::size::capacitance $kit tt [dict create w $smallest l $smallest]]
     set most [gadsize::size::capacitance $kit tt [dict create w $largest l $largest]]
+    set aim [drawn_lag $name]
     set tried {}
     set best ""
     set c $least
@@ -111,7 +122,7 @@ proc gadsize::biquad::lead_capacitor {kit name design cell_spec fixed workdir} {
         set side [mim_square $kit [expr {max($least, min($most, $c))}]]
         dict set design devices cs [dict create type mim w $side l $side]
         set folder [netlist_view $kit [cell_view $kit $name $design $cell_spec $fixed] $workdir]
-        set phase [step_phase [bench_view $kit $name $folder tt]]
+        set phase [expr {[step_phase [bench_view $kit $name $folder tt]] - $aim}]
         set c [gadsize::size::capacitance $kit tt [dict get $design devices cs]]
         lappend tried $c $phase
         if {$best eq "" || abs($phase) < abs([lindex $best 0])} {
@@ -188,6 +199,7 @@ proc gadsize::biquad::corrections {spec cells measured} {
                 set step [multiply [add $g31 [multiply {-1 0} $g0]] [list [expr {1 / 31.0}] 0.0]]
                 set bow [divide [add $g16 [multiply {-1 0} [add $g0 [multiply $step {16 0}]]]] $step]
                 dict set result $corner $name [dict create zero $g0 step $step bow $bow gm [dict get $table gm] \
+                    drawn [drawn_lag $name] \
                     gout_ratios [lmap code {0 16 31} {
                         expr {1e-6 * [dict get $figures gout${code}_us] / [dict get $table gout]}}]]
             } else {
@@ -216,8 +228,9 @@ proc gadsize::biquad::corrected {figures w} {
 
 # A tuned cell at a code of its own word: its complex Gm at w as
 # {real imaginary}, and its output conductance. Without a bench the cell
-# is the table's straight line with the table's delay.
-proc gadsize::biquad::tuned_at {figures code fixed w} {
+# is the table's straight line with the table's delay. With one it is the
+# bench's, turned by the drawing's own lag unless schematic is set.
+proc gadsize::biquad::tuned_at {figures code fixed w {schematic 0}} {
     set gout [dict get $figures gout]
     if {[dict exists $figures correction]} {
         set correction [dict get $figures correction]
@@ -225,6 +238,10 @@ proc gadsize::biquad::tuned_at {figures code fixed w} {
             [list [expr {$code * (31 - $code) / 240.0}] 0.0]]]
         set value [add [dict get $correction zero] [multiply [dict get $correction step] $along]]
         set value [multiply $value [list [expr {[dict get $figures gm] / [dict get $correction gm]}] 0.0]]
+        if {!$schematic} {
+            set drawn [dict get $correction drawn]
+            set value [multiply $value [list [expr {cos(-$drawn)}] [expr {sin(-$drawn)}]]]
+        }
         set ratio [quadratic {0 16 31} [dict get $correction gout_ratios] $code]
         return [list $value [expr {$gout * $ratio}]]
     }

@@ -215,3 +215,11 @@ namespace eval kit {
 namespace eval kit {
     variable bank_parasitics {fixed 0.05e-12 off 0.14e-12}
 }
+
+# Lag at f0 that the drawn tuned cells add to their step over their
+# schematics, at tt, from the extracted cells (bench/gm_tune.sp and
+# bench/gm_tune_gain.sp in signoff sim, with gmq_tune's fold current at
+# 5 uA). It comes from the wiring on the fold nodes, about 100 fF each.
+namespace eval kit {
+    variable tuned_drawn_lag {qtune 0.083 gtune 0.046}
+}

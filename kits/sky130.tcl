@@ -246,3 +246,11 @@ namespace eval kit {
 namespace eval kit {
     variable bank_parasitics {fixed 0.27e-12 off 0.27e-12}
 }
+
+# Lag at f0 that the drawn tuned cells add to their step over their
+# schematics, at tt, from the extracted cells (bench/gm_tune.sp and
+# bench/gm_tune_gain.sp in signoff sim). It comes from the wiring on the
+# segments' cascode nodes, 40 to 56 fF each, which carry tens of nA.
+namespace eval kit {
+    variable tuned_drawn_lag {qtune 0.136 gtune 0.012}
+}

@@ -35,6 +35,12 @@ set step_sigmas 3
 # that moves with the code, so Q(31) and the gain drift.
 set tune_lag 0.1
 
+# Least folded current of a folded tuned cell, each side. The fold nodes
+# carry the wiring of every segment, and at its share of the Gmf cell's
+# current alone (about 1.3 uA in gmq_tune) their pole lags the step by
+# about 0.5 rad.
+set tune_fold_least 5e-6
+
 # Capacitor bank: codes kept free at each end of the 5-bit word at the
 # extreme corners, phase error of a switched branch at f0, loss of one side
 # through its pull-ups with every switch off, and an allowance of wiring

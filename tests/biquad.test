@@ -260,21 +260,22 @@ proc report_cells {kit} {
     if {$start < 0} {
         error "params/$kit/if_biquad.report has no table of the node model's cells"
     }
+    set start [lsearch -start $start -glob $lines "cell *"]
     set result {}
     foreach line [lrange $lines [expr {$start + 1}] end] {
         if {[string trim $line] eq ""} {
             break
         }
         set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] eq "cell"} {
+            continue
+        }
         switch -- [llength $fields] {
-            9 { set columns {re0 re16 re31 phase gout0 gout16 gout31} }
+            10 { set columns {re0 re16 re31 phase gout0 gout16 gout31 drawn} }
             5 { set columns {gm phase gout} }
             default { error "params/$kit/if_biquad.report: cannot read '$line'" }
         }
         lassign $fields cell corner
-        if {$corner eq "corner"} {
-            continue
-        }
         foreach column $columns value [lrange $fields 2 end] {
             if {![string is double -strict $value]} {
                 error "params/$kit/if_biquad.report: '$value' in '$line' is not a number"
@@ -375,7 +376,8 @@ test biquad-tuned-line "a tuned cell without a bench follows the tables' straigh
 # A bench at codes 0, 16 and 31 (bowed, with a lead) gives back its own
 # figures there through the corrections, and scales with the tables' Gm.
 # Halfway between, at code 8, the step's line plus 8 x 23/240 of the bow.
-proc tuned_case {gm} {
+proc tuned_case {gm {schematic 1}} {
+    gadsize::use_kit sky130
     set spec [dict create f0 10e6 fixed_units 4]
     set measured [dict create tt [dict create qtune [dict create re0_us -4.6 im0_us -0.2 re16_us 0.95 im16_us 0.01 \
         re31_us 6.0 im31_us 0.3 gout0_us 0.008 gout16_us 0.012 gout31_us 0.006]]]
@@ -384,7 +386,7 @@ proc tuned_case {gm} {
     set figures [dict create gm $gm tau 1e-9 gout 0.01e-6 correction $correction]
     set w [expr {2 * acos(-1) * 10e6}]
     return [lmap code {0 8 16 31} {
-        lassign [gadsize::biquad::tuned_at $figures $code 4 $w] value gout
+        lassign [gadsize::biquad::tuned_at $figures $code 4 $w $schematic] value gout
         format "%.4f %.4f %.4f" [expr {1e6 * [lindex $value 0]}] [expr {1e6 * [lindex $value 1]}] [expr {1e6 * $gout}]
     }]
 }
@@ -404,6 +406,12 @@ test biquad-tuned-bow "between the bench's codes the step's line carries the bow
 test biquad-tuned-scale "the bench's figures scale with the tables' Gm and keep their phase" -body {
     lrange [lindex [tuned_case 3e-6] 3] 0 1
 } -result {3.0000 0.1500}
+
+# In the filter the drawn cell lags the schematic by the kit table's lag
+# (136 mrad for gmq_tune on SKY130): 6 + 0.3j uS turns to 5.9853 - 0.5163j.
+test biquad-tuned-drawn "the node model turns the bench's step by the drawing's own lag" -body {
+    lrange [lindex [tuned_case 6e-6 0] 3] 0 1
+} -result {5.9853 -0.5163}
 
 test biquad-quadratic "the parabola through three points gives them back and 16 x 15/240 between" -body {
     list [gadsize::biquad::quadratic {0 16 31} {1.0 5.0 2.0} 0] [gadsize::biquad::quadratic {0 16 31} {1.0 5.0 2.0} 16] \
@@ -448,27 +456,37 @@ test biquad-sense "Gmq rises and Gmg falls with the code, by the tuned cells' st
     }
 } -result {{15.371 227.857} {26.000 95.000}}
 
-# The step's phase from the bench, and the check against tune_lag (100
-# mrad), either way and on either cell
+# The step's phase from the bench, and the check of the drawn step against
+# tune_lag (100 mrad), either way and on either cell
 test biquad-step-phase "the step from -1 to 1 + 0.1j uS turns by atan(0.1/2), a lead" -body {
     format %.3f [expr {1e3 * [gadsize::biquad::step_phase [dict create re0_us -1 im0_us 0 re31_us 1 im31_us 0.1]]}]
 } -result 49.958
 
+# bench figures of a step from -1 uS at code 0 turned by phase
+proc turned_step {phase} {
+    return [dict create re0_us -1 im0_us 0 re31_us [expr {-1 + 2 * cos($phase)}] im31_us [expr {2 * sin($phase)}]]
+}
+
+# Each cell's bench leads by the drawing's own lag from the SKY130 kit
+# table, and one cell at ss_cold by phase more.
 proc phases_case {cell phase} {
+    gadsize::use_kit sky130
     set spec [dict create tune_lag 0.1]
-    set figures [dict create re0_us -1 im0_us 0 re31_us 1 im31_us 0]
-    set turned [dict create re0_us -1 im0_us 0 re31_us [expr {-1 + 2 * cos($phase)}] im31_us [expr {2 * sin($phase)}]]
-    set at [dict create qtune $figures gtune $figures]
-    dict set at $cell $turned
-    return [error_of {gadsize::biquad::check_phases $spec [dict create tt [dict create qtune $figures gtune $figures] ss_cold $at]}]
+    set at {}
+    foreach name {qtune gtune} {
+        dict set at $name [turned_step [gadsize::biquad::drawn_lag $name]]
+    }
+    set turned $at
+    dict set turned $cell [turned_step [expr {[gadsize::biquad::drawn_lag $cell] + $phase}]]
+    return [error_of {gadsize::biquad::check_phases $spec [dict create tt $at ss_cold $turned]}]
 }
 
 foreach {name cell phase result} {
     q-lead-inside qtune 0.0999 {no error}
-    q-lead-past qtune 0.1001 {gadsize: gmq_tune's step turns by 100.1 mrad at f0 at ss_cold*}
+    q-lead-past qtune 0.1001 {gadsize: gmq_tune's drawn step turns by 100.1 mrad at f0 at ss_cold*}
     q-lag-inside qtune -0.0999 {no error}
-    q-lag-past qtune -0.1001 {gadsize: gmq_tune's step turns by -100.1 mrad at f0 at ss_cold*}
-    g-lag-past gtune -0.1001 {gadsize: gmg_tune's step turns by -100.1 mrad at f0 at ss_cold*}
+    q-lag-past qtune -0.1001 {gadsize: gmq_tune's drawn step turns by -100.1 mrad at f0 at ss_cold*}
+    g-lag-past gtune -0.1001 {gadsize: gmg_tune's drawn step turns by -100.1 mrad at f0 at ss_cold*}
 } {
     test biquad-phases-$name "a tuned step turned by [expr {1e3 * $phase}] mrad against 100 mrad" -body {
         phases_case $cell $phase

@@ -13,6 +13,6 @@ XMC2 outp vcn d2 vss sg13_lv_nmos w=6.68u l=2u ng=2
 XM2 p2 inn s2 vss sg13_lv_nmos w=5.94u l=1u ng=2
 XMT2 s2 vbn vss vss sg13_lv_nmos w=4.09u l=1u ng=1
 XMS2 d2 vbn vss vss sg13_lv_nmos w=4.46u l=2u ng=1
-XRS s1 s2 vss rppd w=1u l=196.86u b=0
+XRS s1 s2 vss rppd w=1u l=205.04u b=0
 XCS s1 s2 cap_cmim w=2.87u l=2.87u
 .ends

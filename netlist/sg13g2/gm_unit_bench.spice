@@ -13,7 +13,7 @@ XM1 d g s b sg13_lv_pmos w=36.81u l=1u ng=9
 XM1 d g s b sg13_lv_pmos w=4.41u l=0.75u ng=1
 .ends
 .subckt gm_unit_resistor p m
-XR1 p m 0 rppd w=1u l=196.86u b=0
+XR1 p m 0 rppd w=1u l=205.04u b=0
 .ends
 .subckt gm_unit_pair_probe g s d p
 Eg gate 0 g 0 1

@@ -13,6 +13,6 @@ XMC2 outp vcn d2 vss sg13_lv_nmos w=99.5u l=2u ng=25
 XM2 p2 inn s2 vss sg13_lv_nmos w=88.44u l=1u ng=22
 XMT2 s2 vbn vss vss sg13_lv_nmos w=60.9u l=1u ng=15
 XMS2 d2 vbn vss vss sg13_lv_nmos w=66.3u l=2u ng=17
-XRS s1 s2 vss rppd w=1u l=13.78u b=0
+XRS s1 s2 vss rppd w=1u l=14.46u b=0
 XCS s1 s2 cap_cmim w=11.08u l=11.08u
 .ends

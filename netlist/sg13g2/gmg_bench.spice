@@ -13,7 +13,7 @@ XM1 d g s b sg13_lv_pmos w=35.91u l=1u ng=9
 XM1 d g s b sg13_lv_pmos w=3.98u l=0.75u ng=1
 .ends
 .subckt gmg_resistor p m
-XR1 p m 0 rppd w=1u l=13.78u b=0
+XR1 p m 0 rppd w=1u l=14.46u b=0
 .ends
 .subckt gmg_pair_probe g s d p
 Eg gate 0 g 0 1

@@ -1,10 +1,10 @@
 * gmg_tune for sg13g2: netlisted by xschem from xschem/gm_tune.sch with bin/gadsize netlist sg13g2 gmg_tune, do not edit
 .subckt gmg_tune outp outn inp inn vbn vcn vcp vcmc q0 q1 q2 q3 q4 vdd vss
 *.PININFO outp:O outn:O inp:I inn:I vbn:I vcn:I vcp:I vcmc:I q0:I q1:I q2:I q3:I q4:I vdd:B vss:B
-XMPL1 p1 vcmc vdd vdd sg13_lv_pmos w=53.43u l=0.5u ng=13
-XMPC1 outn vcp p1 vdd sg13_lv_pmos w=46.2u l=0.3u ng=12
-XMPL2 p2 vcmc vdd vdd sg13_lv_pmos w=53.43u l=0.5u ng=13
-XMPC2 outp vcp p2 vdd sg13_lv_pmos w=46.2u l=0.3u ng=12
+XMPL1 p1 vcmc vdd vdd sg13_lv_pmos w=160.4u l=1.5u ng=40
+XMPC1 outn vcp p1 vdd sg13_lv_pmos w=153.9u l=1u ng=38
+XMPL2 p2 vcmc vdd vdd sg13_lv_pmos w=160.4u l=1.5u ng=40
+XMPC2 outp vcp p2 vdd sg13_lv_pmos w=153.9u l=1u ng=38
 XMF1 a1f inp s1 vss sg13_lv_nmos w=16.48u l=0.5u ng=4
 XMT1 s1 vbn vss vss sg13_lv_nmos w=26.74u l=1u ng=7
 XMF2 a2f inn s2 vss sg13_lv_nmos w=16.48u l=0.5u ng=4
@@ -29,8 +29,8 @@ XM1_4 a14 inp s1 vss sg13_lv_nmos w=65.92u l=0.5u ng=16
 XM2_4 a24 inn s2 vss sg13_lv_nmos w=65.92u l=0.5u ng=16
 XMIP4 qb4 q4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMIN4 qb4 q4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XRS s1 s2 vss rppd w=0.5u l=18.54u b=0
-XCS s1 s2 cap_cmim w=2u l=2u
+XRS s1 s2 vss rppd w=0.5u l=20.18u b=0
+XCS s1 s2 cap_cmim w=16.34u l=16.34u
 XMC1 outn vcn d1 vss sg13_lv_nmos w=21.85u l=1u ng=5
 XMK1 d1 vbn vss vss sg13_lv_nmos w=14.56u l=1u ng=4
 XMC2 outp vcn d2 vss sg13_lv_nmos w=21.85u l=1u ng=5

@@ -1,5 +1,5 @@
 * gmg_tune bench bias for sg13g2: written by bin/gadsize netlist sg13g2 gmg_tune from params/sg13g2/gmg_tune.tcl, do not edit
-.param gmg_tune_allowance=0.287 gmg_tune_vcn_offset=-0.024 gmg_tune_replica_load=9 gmg_tune_replica_cascode=1 gmg_tune_iside=4.69322e-05 gmg_tune_itail=3.03679e-05 gmg_tune_iload=4.69322e-05 gmg_tune_ireplica=3.24915e-05
+.param gmg_tune_allowance=0.287 gmg_tune_vcn_offset=-0.024 gmg_tune_replica_load=9 gmg_tune_replica_cascode=1 gmg_tune_iside=4.69322e-05 gmg_tune_itail=3.03679e-05 gmg_tune_iload=4.69322e-05 gmg_tune_ireplica=1.05597e-05
 .subckt gmg_tune_pair d g s b
 XM1 d g s b sg13_lv_nmos w=144.2u l=0.5u ng=35
 .ends
@@ -7,13 +7,13 @@ XM1 d g s b sg13_lv_nmos w=144.2u l=0.5u ng=35
 XM1 d g s b sg13_lv_nmos w=26.74u l=1u ng=7
 .ends
 .subckt gmg_tune_replica_load d g s b
-XM1 d g s b sg13_lv_pmos w=36.99u l=0.5u ng=9
+XM1 d g s b sg13_lv_pmos w=36.09u l=1.5u ng=9
 .ends
 .subckt gmg_tune_replica_cascode d g s b
-XM1 d g s b sg13_lv_pmos w=3.85u l=0.3u ng=1
+XM1 d g s b sg13_lv_pmos w=4.05u l=1u ng=1
 .ends
 .subckt gmg_tune_resistor p m
-XR1 p m 0 rppd w=0.5u l=18.54u b=0
+XR1 p m 0 rppd w=0.5u l=20.18u b=0
 .ends
 .subckt gmg_tune_pair_probe g s d p
 Eg gate 0 g 0 1
@@ -26,14 +26,14 @@ XM1 drain gate source 0 sg13_lv_nmos w=144.2u l=0.5u ng=35
 Eg gate 0 g 0 1
 Es source 0 s 0 1
 Ed drain 0 d 0 1
-XM1 drain gate source source sg13_lv_pmos w=53.43u l=0.5u ng=13
+XM1 drain gate source source sg13_lv_pmos w=160.4u l=1.5u ng=40
 .ends
 .subckt gmg_tune_pcascode_probe g s d b
 Eg gate 0 g 0 1
 Es source 0 s 0 1
 Ed drain 0 d 0 1
 Eb bulk 0 b 0 1
-XM1 drain gate source bulk sg13_lv_pmos w=46.2u l=0.3u ng=12
+XM1 drain gate source bulk sg13_lv_pmos w=153.9u l=1u ng=38
 .ends
 .control
 set gmg_tune_allowance = 0.287

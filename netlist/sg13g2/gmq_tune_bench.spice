@@ -1,5 +1,5 @@
 * gmq_tune bench bias for sg13g2: written by bin/gadsize netlist sg13g2 gmq_tune from params/sg13g2/gmq_tune.tcl, do not edit
-.param gmq_tune_allowance=0.325 gmq_tune_vcn_offset=-0.024 gmq_tune_replica_load=9 gmq_tune_replica_cascode=1 gmq_tune_iside=3.72478e-06 gmq_tune_itail=2.41015e-06 gmq_tune_iload=3.72478e-06 gmq_tune_ireplica=3.3523e-05
+.param gmq_tune_allowance=0.325 gmq_tune_vcn_offset=-0.022 gmq_tune_replica_load=9 gmq_tune_replica_cascode=1 gmq_tune_iside=7.41015e-06 gmq_tune_itail=2.41015e-06 gmq_tune_iload=7.41015e-06 gmq_tune_ireplica=1.11152e-05
 .subckt gmq_tune_pair d g s b
 XM1 d g s b sg13_lv_nmos w=35u l=2u ng=35
 .ends
@@ -7,13 +7,13 @@ XM1 d g s b sg13_lv_nmos w=35u l=2u ng=35
 XM1 d g s b sg13_lv_nmos w=2.12u l=1u ng=1
 .ends
 .subckt gmq_tune_replica_load d g s b
-XM1 d g s b sg13_lv_pmos w=38.16u l=0.5u ng=9
+XM1 d g s b sg13_lv_pmos w=37.98u l=1.5u ng=9
 .ends
 .subckt gmq_tune_replica_cascode d g s b
-XM1 d g s b sg13_lv_pmos w=3.66u l=0.3u ng=1
+XM1 d g s b sg13_lv_pmos w=3.87u l=1u ng=1
 .ends
 .subckt gmq_tune_resistor p m
-XR1 p m 0 rppd w=0.5u l=236.35u b=0
+XR1 p m 0 rppd w=0.5u l=263.64u b=0
 .ends
 .subckt gmq_tune_pair_probe g s d p
 Eg gate 0 g 0 1
@@ -26,23 +26,23 @@ XM1 drain gate source 0 sg13_lv_nmos w=35u l=2u ng=35
 Eg gate 0 g 0 1
 Es source 0 s 0 1
 Ed drain 0 d 0 1
-XM1 drain gate source source sg13_lv_pmos w=4.24u l=0.5u ng=1
+XM1 drain gate source source sg13_lv_pmos w=25.32u l=1.5u ng=6
 .ends
 .subckt gmq_tune_pcascode_probe g s d b
 Eg gate 0 g 0 1
 Es source 0 s 0 1
 Ed drain 0 d 0 1
 Eb bulk 0 b 0 1
-XM1 drain gate source bulk sg13_lv_pmos w=3.66u l=0.3u ng=1
+XM1 drain gate source bulk sg13_lv_pmos w=46.44u l=1u ng=12
 .ends
 .control
 set gmq_tune_allowance = 0.325
-set gmq_tune_vcn_offset = -0.024
+set gmq_tune_vcn_offset = -0.022
 set gmq_tune_replica_load = 9
 set gmq_tune_replica_cascode = 1
-set gmq_tune_iside = 3.72478e-06
+set gmq_tune_iside = 7.41015e-06
 set gmq_tune_itail = 2.41015e-06
-set gmq_tune_iload = 3.72478e-06
+set gmq_tune_iload = 7.41015e-06
 set gmq_tune_nmos_saturation_head = "@n.x"
 set gmq_tune_nmos_saturation_tail = ".xm1.nsg13_lv_nmos[vdss]"
 set gmq_tune_nmos_gm_head = "@n.x"

@@ -1,10 +1,10 @@
 * bank for sky130: netlisted by xschem from xschem/bank.sch with bin/gadsize netlist sky130 bank, do not edit
 .subckt bank node fcal0 fcal1 fcal2 fcal3 fcal4 vdd vss
 *.PININFO node:B fcal0:I fcal1:I fcal2:I fcal3:I fcal4:I vdd:B vss:B
-XCF0 node vss sky130_fd_pr__cap_mim_m3_1 W=14.62 L=14.62 MF=1
-XCF1 node vss sky130_fd_pr__cap_mim_m3_1 W=14.62 L=14.62 MF=1
-XCF2 node vss sky130_fd_pr__cap_mim_m3_1 W=14.62 L=14.62 MF=1
-XCF3 node vss sky130_fd_pr__cap_mim_m3_1 W=14.62 L=14.62 MF=1
+XCF0 node vss sky130_fd_pr__cap_mim_m3_1 W=14.61 L=14.61 MF=1
+XCF1 node vss sky130_fd_pr__cap_mim_m3_1 W=14.61 L=14.61 MF=1
+XCF2 node vss sky130_fd_pr__cap_mim_m3_1 W=14.61 L=14.61 MF=1
+XCF3 node vss sky130_fd_pr__cap_mim_m3_1 W=14.61 L=14.61 MF=1
 XC0 node b0 sky130_fd_pr__cap_mim_m3_1 W=7.04 L=7.04 MF=1
 XMA0 b0 fcal0 m0 vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=10
 XMB0 m0 fcal0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=10

@@ -11,6 +11,6 @@ XMPC2 outp vcp p2 vdd sky130_fd_pr__pfet_01v8 L=0.35 W=5.36 nf=1
 XMC2 outp vcn d2 vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 nf=1
 XM2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 L=0.35 W=1.64 nf=2
 XMT2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.47 nf=1
-XRS s1 s2 vss sky130_fd_pr__res_high_po_1p41 L=179.53
+XRS s1 s2 vss sky130_fd_pr__res_high_po_1p41 L=184.49
 XCS s1 s2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 .ends

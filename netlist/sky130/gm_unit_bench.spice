@@ -13,7 +13,7 @@ XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.5 W=53.6 nf=10
 XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.35 W=5.36 nf=1
 .ends
 .subckt gm_unit_resistor p m
-XR1 p m 0 sky130_fd_pr__res_high_po_1p41 L=179.53
+XR1 p m 0 sky130_fd_pr__res_high_po_1p41 L=184.49
 .ends
 .subckt gm_unit_pair_probe g s d p
 Eg gate 0 g 0 1

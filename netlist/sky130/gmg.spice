@@ -11,6 +11,6 @@ XMPC2 outp vcp p2 vdd sky130_fd_pr__pfet_01v8 L=0.35 W=70.2 nf=18
 XMC2 outp vcn d2 vss sky130_fd_pr__nfet_01v8 L=0.35 W=5.41 nf=1
 XM2 d2 inn s2 vss sky130_fd_pr__nfet_01v8 L=0.35 W=21.6 nf=6
 XMT2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=32.4 nf=8
-XRS s1 s2 vss sky130_fd_pr__res_high_po_1p41 L=13.22
+XRS s1 s2 vss sky130_fd_pr__res_high_po_1p41 L=13.47
 XCS s1 s2 sky130_fd_pr__cap_mim_m3_1 W=2.32 L=2.32 MF=1
 .ends

@@ -71,6 +71,6 @@ XMDSP4 gs4 qb4 vcn vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1
 XMDSN4 gs4 qb4 vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 nf=1
 XMDXP4 gx4 q4 vcn vdd sky130_fd_pr__pfet_01v8 L=0.35 W=1 nf=1
 XMDXN4 gx4 q4 vss vss sky130_fd_pr__nfet_01v8 L=0.35 W=0.5 nf=1
-XRS s1 s2 vss sky130_fd_pr__res_high_po_0p35 L=103.84
-XCS s1 s2 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+XRS s1 s2 vss sky130_fd_pr__res_high_po_0p35 L=134.34
+XCS s1 s2 sky130_fd_pr__cap_mim_m3_1 W=6.57 L=6.57 MF=1
 .ends

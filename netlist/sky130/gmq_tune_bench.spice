@@ -13,7 +13,7 @@ XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.5 W=24.5 nf=10
 XM1 d g s b sky130_fd_pr__pfet_01v8 L=0.35 W=2.45 nf=1
 .ends
 .subckt gmq_tune_resistor p m
-XR1 p m 0 sky130_fd_pr__res_high_po_0p35 L=103.84
+XR1 p m 0 sky130_fd_pr__res_high_po_0p35 L=134.34
 .ends
 .subckt gmq_tune_pair_probe g s d p
 Eg gate 0 g 0 1

@@ -10,7 +10,7 @@ set devices {
     sink      {type nmos w 4.46 l 2 nf 1}
     pair      {type nmos w 2.97 l 1 nf 2}
     pcascode  {type pmos w 4.41 l 0.75 nf 4}
-    rs        {type rpoly w 1 l 196.86 pieces 8}
+    rs        {type rpoly w 1 l 205.04 pieces 10}
     cs        {type mim w 2.87 l 2.87}
 }
 
@@ -25,7 +25,7 @@ set bench {
 }
 
 set target {
-    gm_us 12.3734
+    gm_us 12.0418
     swing 0.1
     output_swing 0.1
 }

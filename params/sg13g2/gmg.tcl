@@ -10,7 +10,7 @@ set devices {
     sink      {type nmos w 3.9 l 2 nf 17}
     pair      {type nmos w 4.02 l 1 nf 22}
     pcascode  {type pmos w 3.98 l 0.75 nf 66}
-    rs        {type rpoly w 1 l 13.78}
+    rs        {type rpoly w 1 l 14.46}
     cs        {type mim w 11.08 l 11.08}
 }
 
@@ -25,7 +25,7 @@ set bench {
 }
 
 set target {
-    gm_us 178.68
+    gm_us 173.309
     swing 0.1
     output_swing 0.1
 }

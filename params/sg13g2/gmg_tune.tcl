@@ -17,12 +17,12 @@ set devices {
     steer2    {type pmos w 0.6 l 0.13 nf 4}
     steer3    {type pmos w 0.6 l 0.13 nf 8}
     steer4    {type pmos w 0.6 l 0.13 nf 16}
-    pcascode  {type pmos w 3.85 l 0.3 nf 12}
-    load      {type pmos w 4.11 l 0.5 nf 13}
+    pcascode  {type pmos w 4.05 l 1 nf 38}
+    load      {type pmos w 4.01 l 1.5 nf 40}
     ncascode  {type nmos w 4.37 l 1 nf 5}
     sink      {type nmos w 3.64 l 1 nf 4}
-    rs        {type rpoly w 0.5 l 18.54}
-    cs        {type mim w 2 l 2}
+    rs        {type rpoly w 0.5 l 20.18}
+    cs        {type mim w 16.34 l 16.34}
     invn      {type nmos w 0.3 l 0.13 nf 1}
     invp      {type pmos w 0.6 l 0.13 nf 1}
 }
@@ -38,7 +38,7 @@ set bench {
 }
 
 set target {
-    gm_us 78.3838
+    gm_us 75.2325
     swing 0.1
     output_swing 0.1
     units 35

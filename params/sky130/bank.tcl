@@ -4,7 +4,7 @@ set cell bank
 set variant bank
 
 set devices {
-    fixed     {type mim w 14.62 l 14.62}
+    fixed     {type mim w 14.61 l 14.61}
     c0        {type mim w 7.04 l 7.04}
     c1        {type mim w 10.02 l 10.02}
     c2        {type mim w 14.23 l 14.23}
@@ -23,12 +23,12 @@ set devices {
 }
 
 set bench {
-    step_ff    103.357
-    fixed_ff   1744.97
-    residual   0.205853
+    step_ff    103.334
+    fixed_ff   1742.96
+    residual   0.205897
 }
 
 set target {
-    least_ff 2827.52
-    most_ff 5054.11
+    least_ff 2825.44
+    most_ff 5051.41
 }

@@ -9,7 +9,7 @@ set devices {
     pcascode  {type pmos w 5.36 l 0.35 nf 1}
     pair      {type nmos w 0.82 l 0.35 nf 2}
     ncascode  {type nmos w 0.5 l 0.35 nf 1}
-    rs        {type rpoly w 1.41 l 179.53 pieces 8}
+    rs        {type rpoly w 1.41 l 184.49 pieces 8}
     cs        {type mim w 2 l 2}
 }
 
@@ -24,7 +24,7 @@ set bench {
 }
 
 set target {
-    gm_us 13.1734
+    gm_us 12.9489
     swing 0.2
     output_swing 0.3
 }

@@ -9,7 +9,7 @@ set devices {
     pcascode  {type pmos w 3.9 l 0.35 nf 18}
     pair      {type nmos w 3.6 l 0.35 nf 6}
     ncascode  {type nmos w 5.41 l 0.35 nf 1}
-    rs        {type rpoly w 1.41 l 13.22}
+    rs        {type rpoly w 1.41 l 13.47}
     cs        {type mim w 2.32 l 2.32}
 }
 
@@ -24,7 +24,7 @@ set bench {
 }
 
 set target {
-    gm_us 172.503
+    gm_us 170.571
     swing 0.2
     output_swing 0.3
 }

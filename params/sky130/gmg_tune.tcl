@@ -19,8 +19,8 @@ set devices {
     casc4     {type nmos w 0.5 l 0.35 nf 16}
     pcascode  {type pmos w 3.86 l 0.35 nf 8}
     load      {type pmos w 3.86 l 0.5 nf 8}
-    rs        {type rpoly w 0.35 l 7.77}
-    cs        {type mim w 2 l 2}
+    rs        {type rpoly w 0.35 l 10.22}
+    cs        {type mim w 7.8 l 7.8}
     drvn      {type nmos w 0.5 l 0.35 nf 1}
     drvp      {type pmos w 1 l 0.35 nf 1}
     invn      {type nmos w 0.5 l 0.35 nf 1}
@@ -38,7 +38,7 @@ set bench {
 }
 
 set target {
-    gm_us 75.8705
+    gm_us 62.5767
     swing 0.2
     output_swing 0.3
     units 35

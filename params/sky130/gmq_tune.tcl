@@ -19,8 +19,8 @@ set devices {
     casc4     {type nmos w 0.5 l 0.35 nf 16}
     pcascode  {type pmos w 2.45 l 0.35 nf 1}
     load      {type pmos w 2.45 l 0.5 nf 1}
-    rs        {type rpoly w 0.35 l 103.84 pieces 6}
-    cs        {type mim w 2 l 2}
+    rs        {type rpoly w 0.35 l 134.34 pieces 6}
+    cs        {type mim w 6.57 l 6.57}
     drvn      {type nmos w 0.5 l 0.35 nf 1}
     drvp      {type pmos w 1 l 0.35 nf 1}
     invn      {type nmos w 0.5 l 0.35 nf 1}
@@ -38,7 +38,7 @@ set bench {
 }
 
 set target {
-    gm_us 6.02146
+    gm_us 4.9664
     swing 0.2
     output_swing 0.3
     units 35

@@ -17,12 +17,12 @@ gets the cascoded variant, and SG13G2 the folded variant at a reduced swing
 | part | state |
 | --- | --- |
 | gm/ID tables | `gadsize lut` sweeps NMOS, PMOS and the poly resistor in ngspice at every corner of both kits |
-| sizing | `gadsize size KIT` sizes gm_cell for Gm = 126 uS, and `gadsize size spec/if_biquad.tcl KIT` sizes the other cells of the filter around it, with a prediction of f0, Q and gain at every code and corner (`params/KIT/if_biquad.report`, design note "Biquad sizing and tuned cells") |
+| sizing | `gadsize size KIT` sizes gm_cell for Gm = 126 uS, and `gadsize size spec/if_biquad.tcl KIT` sizes the other cells of the filter around it. It runs each cell's own bench in ngspice at every corner, takes the tuned cells' Gm at 10 MHz and every cell's output conductance from them, and predicts f0, Q and gain at every code and corner (`params/KIT/if_biquad.report`, design note "Biquad sizing and tuned cells") |
 | gm_cell views | netlist, Magic layout, DRC, LVS and parasitic extraction on both kits |
-| tuned cells | `gmq_tune` and `gmg_tune`, the steered parts of Gmq and Gmg: netlist, Magic layout, DRC, LVS and extraction on both kits, and `bench/gm_tune.sp` over the Q word in sign-off |
+| tuned cells | `gmq_tune` and `gmg_tune`, the steered parts of Gmq and Gmg: netlist, Magic layout, DRC, LVS and extraction on both kits, and `bench/gm_tune.sp` over the Q word in sign-off (Gm at DC and at 10 MHz, the lag of the tuned step, output conductance, operating point) |
 | capacitor bank | `bank`, one side of one node's 5-bit bank: netlist, Magic layout, DRC, LVS and extraction on both kits from the sizes of `gadsize size spec/if_biquad.tcl`, and `bench/bank.sp` in sign-off (design note "bank") |
 | scaled cells | `gm_unit` (three make Gmh, two the fixed part of Gmq) and `gmg`: parameters and netlists |
-| cell benches | `gadsize bench` runs `bench/gm.sp` (Gm, its phase lag, gout, supply and tail current, PMOS margins) and `bench/lin.sp` (HD3 at 200 mV, the input at which the pair leaves saturation) on the netlist; sign-off runs both on the extracted cell at every corner |
+| cell benches | `gadsize bench` runs `bench/gm.sp` (Gm, its phase lag, gout, supply and tail current, PMOS margins) and `bench/lin.sp` (HD3 at 200 mV, the input at which the pair leaves saturation) on the netlist; sign-off runs both on the extracted cell at every corner. Every bench checks its operating point before it measures, and every figure starts at a value that fails its row |
 
 Still to come, in this order: the common-mode loops, the reference and bias,
 the layouts of gm_unit and gmg, the filter and its benches, the Q-locked loop
