@@ -247,8 +247,8 @@ figures. The 30-sample figures of F6 were not run again.
        calibrated f0 at 9.93 to 10.06 MHz on SKY130 and 9.90 to 10.02 MHz
        on SG13G2 (sizing reports of commits 0ef7aa8 and 59bcee3). The row
        gm_cell_gm holds Gm within what the sized bank absorbs with fcal 2
-       to 29 at every corner (107.2 to 150.2 uS on SKY130, 108.7 to
-       147.1 uS on SG13G2). The bank tests of R8 cover a corner
+       to 29 at every corner (107.2 to 150.1 uS on SKY130, 108.7 to
+       146.6 uS on SG13G2, sizing of commit 068ae73). The bank tests of R8 cover a corner
        that needs code 0 or 31. The f0 row with its untrimmed value comes
        with the ac bench.
    * - F2

@@ -657,7 +657,7 @@ drawn diffusion areas and the mirror's replica does not.
 
 The rows of the project's configurations hold Gm within the span that each
 kit's sized bank can absorb with fcal 2 to 29 at every corner (107.2 to
-150.2 uS on SKY130, 108.7 to 147.1 uS on SG13G2, see Gm window below), the output conductance at or below 1.1 uS (this cell's share of 25 %
+150.1 uS on SKY130, 108.7 to 146.6 uS on SG13G2, see Gm window below), the output conductance at or below 1.1 uS (this cell's share of 25 %
 of Gmf/Q over the 2.8 Gmf on the bandpass node), the supply current at or
 below 0.11 mA on SKY130 and 0.17 mA on SG13G2 (a Gmf cell's share of the
 1 mA block once the common-mode loops and bias take 0.15 mA, over about five
@@ -674,10 +674,9 @@ With w0 = Gmf/Cint and Cint half the side capacitance of a node, the bank
 sets which Gmf the calibration can bring to 10 MHz. The side capacitance is
 the bank plus the cells, the wiring and the load on the node, and gadsize's
 node model of the biquad sizing gives it at every corner and fcal code
-(200 fF of load, as the calibration runs). Where the two nodes differ we
-take the geometric mean. The table gives the Gmf that puts f0 on 10 MHz at
-codes 2 and 29 for the committed banks (SKY130 of commit 0ef7aa8, SG13G2 of
-commit 59bcee3), with the model's own lags of the other cells.
+(200 fF of load, as the calibration runs). The table gives the Gmf that
+puts f0 on 10 MHz at codes 2 and 29 for the committed banks of commit
+068ae73, with the model's other cells corrected by their own benches.
 
 .. list-table:: Gmf held by fcal 2 to 29 (uS)
    :header-rows: 1
@@ -686,30 +685,31 @@ commit 59bcee3), with the model's own lags of the other cells.
      - SKY130
      - SG13G2
    * - tt
-     - 98.5 to 168.2
-     - 101.5 to 161.5
+     - 98.3 to 168.0
+     - 100.9 to 160.7
    * - ss_hot
-     - 107.2 to 187.4
-     - 108.7 to 175.9
+     - 107.0 to 187.2
+     - 108.0 to 174.9
    * - ff_cold
-     - 90.3 to 150.2
-     - 94.4 to 147.1
+     - 90.1 to 150.1
+     - 94.0 to 146.6
    * - ss_cold
-     - 91.5 to 150.6
-     - 95.3 to 147.7
+     - 91.3 to 150.4
+     - 95.0 to 147.2
    * - ff_hot
-     - 106.3 to 187.1
-     - 108.5 to 175.8
+     - 106.2 to 187.0
+     - 107.7 to 174.8
 
 One window must serve every corner, so gm_cell_gm takes the narrowest ends:
-ss_hot's code 2 (Cint 1.71 pF on SKY130, 1.73 pF on SG13G2) and ff_cold's
-code 29 (2.39 and 2.35 pF). The extracted cell reads 109.1 to 149.5 uS on
-SKY130 and 109.5 to 146.3 uS on SG13G2 (``signoff sim -j 2 --samples 0``
-of the gm bench at every corner, commit 342f1fa), so it sits within 2 % of
-both ends, where the calibration needs codes 3 and 28 to 29. The
-model does not yet hold the node capacitance that the assembled filter
-showed over it (design review G3), which would move the whole window up by
-4.5 to 7 %.
+ss_hot's code 2 and ff_cold's code 29. An earlier bank (commit 0ef7aa8 on
+SKY130, 59bcee3 on SG13G2) gave lower ends of 107.2 and 108.7 uS, and the
+rows keep those, since a limit is never loosened. The extracted cell reads
+109.1 to 149.5 uS on SKY130 and 109.5 to 146.3 uS on SG13G2 (``signoff sim
+-j 2 --samples 0`` of the gm bench at every corner, commit 342f1fa), so it
+sits within 2 % of both ends, where the calibration needs codes 3 and 28 to
+29. The model does not yet hold the node capacitance that the assembled
+filter showed over it (design review G3), which would move the whole window
+up by 4.5 to 7 %.
 
 Mismatch
 --------
