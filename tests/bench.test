@@ -286,13 +286,13 @@ set gm_figures {op_ok op_tail_pct op_cm_mv op_vcmc_room_mv idd_ma tail_ua tail_e
     pmos_swing_mv pair_gm_us pair_gmb_us rs_kohm vcp_v gm_us gm_lag_mrad gout_us}
 set lin_figures {op_ok op_tail_pct op_cm_mv op_vcmc_room_mv hd3_db sat_in_mv}
 
-test rows-read "the rows of the SKY130 configuration read for the gm bench hold Gm from 78 to 160 uS" -body {
+test rows-read "the rows of the SKY130 configuration read for the gm bench hold Gm from 107.2 to 150.1 uS" -body {
     lsearch -inline [bench_rows gm] {figure gm_us *}
-} -result {figure gm_us min 78 max 160}
+} -result {figure gm_us min 107.2 max 150.1}
 
 test rows-meeting "a figure on the failing side of a lone min, of a lone max and of a band is not meeting" -body {
-    list [meeting_rows gm {gm_us 77.9 gout_us 1.2 pmos_rest_mv 49} {gm_us gout_us pmos_rest_mv}] \
-        [meeting_rows gm {gm_us 160.1 gout_us 1.0 pmos_rest_mv 51} {gm_us gout_us pmos_rest_mv}]
+    list [meeting_rows gm {gm_us 107.1 gout_us 1.2 pmos_rest_mv 49} {gm_us gout_us pmos_rest_mv}] \
+        [meeting_rows gm {gm_us 150.2 gout_us 1.0 pmos_rest_mv 51} {gm_us gout_us pmos_rest_mv}]
 } -result {{} {{gout_us = 1.0} {pmos_rest_mv = 51}}}
 
 test rows-unjudged "a figure that no row judges fails the row check" -body {
