@@ -46,7 +46,7 @@ schematic ``xschem/bank.sch`` is the same on both kits. The parameter files
 are written by ``bin/gadsize size spec/if_biquad.tcl KIT``, and neither the
 schematic nor the layout generator depends on their numbers. The sizes
 below are those of the committed parameter files, generated at commit
-0ef7aa8 on SKY130 and 59bcee3 on SG13G2.
+068ae73 on both kits.
 
 .. list-table:: Generated sizes
    :header-rows: 1
@@ -55,20 +55,20 @@ below are those of the committed parameter files, generated at commit
      - SKY130
      - SG13G2
    * - fixed (4 squares)
-     - 14.62 um
-     - 17.46 um
+     - 14.61 um
+     - 17.2 um
    * - c0, c1, c2
      - 7.04, 10.02, 14.23 um
-     - 7.73, 10.96, 15.52 um
+     - 7.71, 10.92, 15.47 um
    * - c3, each square of c4
      - 20.19 um
-     - 21.97 um
+     - 21.9 um
    * - sw0 to sw4 (fingers x width)
      - 10 x 4, 19 x 4, 37 x 4, 37 x 8, 49 x 12 um, L 0.15 um
-     - 8 x 4, 15 x 4, 30 x 4, 30 x 8, 39 x 12 um, L 0.13 um
+     - 8 x 4, 15 x 4, 29 x 4, 29 x 8, 39 x 12 um, L 0.13 um
    * - pull0 to pull4 (fingers x width)
      - 1 x 1.04, 1 x 1.98, 1 x 3.85, 2 x 3.85, 4 x 3.83 um, L 0.15 um
-     - 1 x 0.45, 1 x 0.84, 1 x 1.67, 1 x 3.33, 2 x 3.24 um, L 0.13 um
+     - 1 x 0.44, 1 x 0.82, 1 x 1.59, 1 x 3.17, 2 x 3.2 um, L 0.13 um
 
 Switch sizing
 -------------
