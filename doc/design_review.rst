@@ -331,3 +331,125 @@ figures. The 30-sample figures of F6 were not run again.
      - A mirror at a fixed reference current in the cell bench.
      - The tails are mirrored from a fixed 50 uA, so gm_cell_idd measures the
        cell: 0.098 to 0.101 mA on SKY130 and 0.153 mA on SG13G2.
+
+Findings of the review of the cells together
+--------------------------------------------
+
+The tuned cells and the bank were assembled into the whole filter at
+transistor level on both kits, with ideal common-mode loops and bench bias,
+as a study. The rows below are the findings that the repairs after that
+review take up. G3, G5, G6, G8 and G11 belong to the issues of the SG13G2
+cells, the compact cells and the datasheet, and get their rows there. The
+extracted figures come from ``signoff sim --samples 0`` of the tuned
+benches at every corner on the views of commit 068ae73, and the sizing
+figures from its ``params/KIT/if_biquad.report``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Three benches report a passing figure when their probe is missing:
+       lin.sp's saturation input starts at 1000 mV, gm.sp's PMOS swing
+       margin at 1e9, and the tuned benches fill their Gm with 0 to 31,
+       which reads as straight and rising.
+     - major
+     - Every figure of every bench starts at a value that fails its row,
+       is set only from vectors that exist, and every analysis starts from
+       an empty plot list, so a failed analysis leaves nothing stale.
+     - ``tests/bench.test`` renames the probe, vector or source that each
+       of gm.sp, lin.sp and bank.sp reads, and each run must read failing
+       figures. ``tests/tune_bench.test`` runs the tuned benches on an
+       ideal stand-in: hand values within 2 %, a step down that must read
+       not monotonic, a bow of 0.4 LSB read back within 2 %, the output
+       conductance's maximum at code 0 and at code 31, and a missing output
+       current, sense current or source node. Sign-off voids a run whose
+       ngspice log has an error on a missing vector ("not measured").
+   * - G2
+     - The Q prediction gives all of Gmq the unit's lag, while gmq_tune
+       lags about 0.29 rad and bows, and it takes each cell's output
+       conductance from the tables (gmg_tune 0.081 uS predicted, 0.158 uS
+       on its bench).
+     - major
+     - ``gadsize size spec/if_biquad.tcl KIT`` runs every cell's own bench
+       in ngspice at every corner. The node model takes each tuned cell's
+       complex Gm at 10 MHz at codes 0, 16 and 31 (its step, its bow and
+       its phase), turned by the lag that the drawing adds (a kit table
+       entry from the extracted cells), and every cell's output
+       conductance, as ratios to the tables' figures of the same design.
+       Gmq is the fixed units in parallel with gmq_tune, and Gmg is gmg in
+       parallel with gmg_tune crossed.
+     - ``tests/biquad.test`` biquad-f0-KIT-CELL-tt|worst-CODE holds the
+       report's real part of each tuned cell's Gm at 10 MHz at codes 0, 16
+       and 31 within 2 % of the cell's bench at tt and at the corner of the
+       largest step phase, and biquad-gout-* every cell's output
+       conductance within 10 %, on both kits (largest gaps 1.2 % in Gm,
+       gmq_tune on SKY130, and 3.7 % in output conductance, gmg_tune on
+       SKY130). biquad-tuned-bench, -bow, -scale, -drawn and -sense hold
+       the model to hand values. With the benches' output conductance the
+       SG13G2 node spread by 0.73 uS over the corners against its budget of
+       0.63 uS, with the fixed cells' loads, cascodes and sinks twice as
+       long as before, so the tuned cells' loads and PMOS cascodes are drawn
+       three times as long there (0.61 uS).
+   * - G4
+     - With gmin and source stepping failing, ngspice falls back to a
+       transient operating point that can be wrong (tails off, 2 uA), and
+       no bench looks before it measures.
+     - major
+     - Every bench checks its operating point before it measures and
+       prints op_ok: the tail current (gm.sp, lin.sp) or the cell's vss
+       current (tuned benches) within a window, the pair's source common
+       mode within 25 mV of the bias's pair replica, the load gate clear of
+       both rails, and the bank's middle nodes at vdd with no supply
+       current. A bench whose operating point is off measures nothing
+       more.
+     - Rows gm_cell_op, gm_cell_op_mismatch (30 samples), gm_cell_lin_op,
+       bank_op, tune_q_op and tune_g_op. ``tests/bench.test`` and
+       ``tests/tune_bench.test`` run stand-ins with their tails off and
+       each window just inside and just past both edges. gadsize's own
+       bench runs fail on op_ok = 0.
+   * - G7
+     - gmq_tune's pair segments run at L = 2 um and 60 nA a unit, and the
+       cell lags 0.29 rad at 10 MHz (0.41 to 0.46 rad extracted on SKY130,
+       0.60 to 0.79 rad on SG13G2).
+     - minor
+     - Shorter segments fail the mismatch rule of F6 at this current (a
+       unit at L = 0.5 um and gm/ID 23 reads 0.22 against the limit of
+       0.085), so the lag is cancelled instead. A MIM square across Rs,
+       whose zero leads the pair's pole, is sized by gadsize on the cell
+       bench (secant method, at most six runs) so that the drawn step's
+       phase is zero at tt. On SG13G2 the fold nodes carry about 100 fF of
+       wiring, so a folded tuned cell's fold current is at least 5 uA a
+       side (1.3 uA before in gmq_tune). gadsize fails a sizing whose
+       drawn step turns by more than 100 mrad at any corner.
+     - Row tune_q_lag holds the extracted gmq_tune within 100 mrad either
+       way at every corner: -47 to 70 mrad on SKY130 and -32 to 27 mrad on
+       SG13G2. ``tests/biquad.test`` biquad-phases-* holds the sizing's
+       check one step either side of 100 mrad, either way.
+   * - G9
+     - Sign-off takes 27 minutes per kit with cell benches alone, because
+       every step of the tuned benches' sweep restarts gmin stepping (16 s
+       a run).
+     - major
+     - The restarts came from the bench bias's tail servo, not from the
+       code bits. After its first operating point each bench holds the tail
+       gate at the servo's value, and every later point starts from the
+       previous solution. Moving the bits in smaller steps made it worse
+       (22 to 411 restarts). SPARSE stays.
+     - ``doc/ci.rst`` gives each bench's runs and seconds per run before
+       and after, and the timed two-core CI run.
+   * - G10
+     - The fault patches carry "child process exited abnormally" four
+       times each, and several documents quote an older sizing.
+     - minor
+     - The patch writer reads diff through a pipe and fails on diff's own
+       errors. The documents quote figures with the commit or run that
+       gave them.
+     - ``tests/faults.test`` holds each patch to a header and a unified
+       diff that applies to the committed parameters. The delay deck gives
+       Q 9.629 without and 10.662 with its delays (biquad-delay-matters).

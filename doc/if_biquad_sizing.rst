@@ -37,8 +37,10 @@ ratio is set by counting, and a unit of Gm = Gu gives Gmh - Gmq(fixed) = Gu.
 density. Every bias voltage and stack margin is then that of the Gmf cell,
 and one bias block serves them all. Where the bandpass node's conductance
 spreads too far over the corners, the loads, cascodes and sinks of the
-scaled cells are drawn longer (twice on SG13G2), since the lags of Gmh, Gmq
-and Gmg only move f0.
+scaled cells are drawn longer, and then the loads and PMOS cascodes of the
+tuned cells. On SG13G2 the scaled cells' devices are twice and the tuned
+cells' three times as long. A fixed cell's lag only adds a susceptance to
+the bandpass node, which moves f0 and which the model carries.
 
 The tuned cells have 35 units: 4 fixed and 31 steered in binary segments of
 1, 2, 4, 8 and 16. Bit k steers segment k to the straight output when it is
@@ -74,11 +76,31 @@ target allows, a unit is 1.01 x 2 um at gm/ID 23 on SKY130 (eps 7.4 %) and
 1 x 2 um at gm/ID 28 on SG13G2 (eps 7.4 %). The row tune_q_monotonic_mismatch
 runs gmq_tune's bench over 30 mismatch samples.
 
-The large, slow units give gmq_tune a lag of about 0.4 rad at 10 MHz on
-SKY130 (0.14 rad on SG13G2). It moves f0 by about 1 %, which the bank
-absorbs, and it leaves the step's real part about 8 % smaller than its DC
-value, which the Q prediction does not yet model (it gives Gmq the unit's
-lag).
+Lead capacitor
+--------------
+
+The large, slow units give gmq_tune's step a lag of about 0.3 rad at
+10 MHz on its schematic, and the drawn cell adds more: the wiring of the
+segments' cascode nodes on SKY130 (40 to 56 fF each) and of the fold nodes
+on SG13G2 (about 100 fF each) sits on nodes that carry tens of nA or a few
+uA. A step that lags this much has a real part that moves with the code,
+so it shifts Q(31) and the gain. Shorter segments would cut the pair's lag,
+but at this current they fail the mismatch rule above (a unit at L = 0.5 um
+and gm/ID 23 reads 0.22 against 0.085), so we cancel the lag instead. The
+MIM capacitor across Rs makes a zero at 1/(2 pi Rs Cs) that leads the
+pair's pole. gadsize sizes it on the cell's own bench, by the secant method
+on the capacitance (at most six runs at tt), so that the schematic's step
+leads by the lag that the drawing adds, which the kit table holds from the
+extracted cells (136 mrad for gmq_tune on SKY130, 83 mrad on SG13G2). When
+a later step moves Rs, the capacitor moves with it and the zero stays. On
+SG13G2 a folded tuned cell also gets at least 5 uA of fold current on each
+side (gmq_tune had 1.3 uA), because the fold nodes' pole is the PMOS
+cascode's gm over their wiring. gmg_tune gets the same treatment and ends
+with a larger square than before, though its lag was only about 50 mrad.
+
+gadsize fails a sizing whose drawn step turns by more than 100 mrad either
+way at any corner of its bench (``tune_lag`` in ``spec/if_biquad.tcl``). On
+the extracted cells the row tune_q_lag holds the same bound.
 
 Prediction
 ----------
@@ -100,6 +122,26 @@ Q(16) = 10, the tuned step for Q(0) = 7, and Gmg for 22 dB. Each cell is then
 sized, the targets are solved again from the sized cells' figures, and Rs of
 each cell is set for its new target.
 
+The tables predict a tuned cell's lag to within a third at best, and its
+output conductance to within a factor of 2 (gmg_tune's segments, steered to
+both outputs at code 16, load each other through the shared source). So
+gadsize then netlists every cell into ``build/params/KIT/.cells`` and runs
+its own bench at every corner: ``bench/gm.sp`` for gm_cell, gm_unit and
+gmg, the tuned benches for gmq_tune and gmg_tune. Each figure becomes a
+correction of the tables' figure for the same design. A fixed cell's Gm and
+output conductance are scaled and its lag shifted. A tuned cell keeps its
+bench's complex Gm at 10 MHz at code 0, its step and its bow (at code 16),
+scaled with the tables' Gm when a target moves, and turned by the kit
+table's lag of the drawing, and its output conductance is interpolated
+over codes 0, 16 and 31. The targets and Rs are then solved twice more with
+the corrections. The lead capacitors take up to six bench runs per tuned
+cell and the corrections 25 runs per kit, so the sizing takes about two
+minutes on SKY130 and five on SG13G2, which sizes the node twice for its
+spread (one core, sources of commit 068ae73).
+``tests/biquad.test`` holds the report's tuned Gm at 10 MHz and every
+cell's output conductance against the benches of the committed netlists
+(at most 1.2 % and 3.7 % apart, commit 068ae73).
+
 Capacitor bank
 --------------
 
@@ -118,8 +160,8 @@ Predicted figures
 -----------------
 
 From ``params/KIT/if_biquad.report`` (``bin/gadsize size spec/if_biquad.tcl
-KIT`` at commit 0ef7aa8 on SKY130 and 59bcee3 on SG13G2). Q is the reading at code 16 furthest from 10 of the
-no-load and 200 fF cases.
+KIT`` of commit 068ae73). Q is the reading at code 16 furthest from 10 of
+the no-load and 200 fF cases.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -131,11 +173,11 @@ no-load and 200 fF cases.
      - ss_cold
      - ff_hot
    * - untrimmed f0 (MHz)
-     - 9.357
-     - 7.366
-     - 12.266
-     - 12.239
-     - 7.374
+     - 9.358
+     - 7.369
+     - 12.275
+     - 12.241
+     - 7.371
    * - fcal code
      - 13
      - 3
@@ -143,29 +185,29 @@ no-load and 200 fF cases.
      - 29
      - 3
    * - calibrated f0 (MHz)
-     - 9.932
-     - 9.938
-     - 10.063
-     - 9.937
-     - 9.991
+     - 9.934
+     - 9.947
+     - 10.069
+     - 9.936
+     - 9.992
    * - Q(16)
      - 9.87
-     - 9.61
-     - 10.22
+     - 9.70
+     - 9.87
      - 10.19
-     - 9.50
+     - 9.44
    * - Q(0), Q(31)
-     - 7.08, 16.88
-     - 6.97, 16.23
-     - 7.13, 17.22
-     - 7.02, 17.68
-     - 7.01, 15.48
+     - 7.08, 17.11
+     - 6.80, 17.82
+     - 7.27, 16.20
+     - 7.21, 16.56
+     - 6.76, 16.94
    * - gain over the codes (dB)
-     - 21.98 to 22.00
-     - 21.54 to 21.84
-     - 22.07 to 22.28
-     - 22.02 to 22.19
-     - 21.46 to 21.79
+     - 21.55 to 23.03
+     - 21.16 to 23.31
+     - 21.79 to 22.65
+     - 21.81 to 22.58
+     - 21.02 to 23.12
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -177,11 +219,11 @@ no-load and 200 fF cases.
      - ss_cold
      - ff_hot
    * - untrimmed f0 (MHz)
-     - 9.495
-     - 7.658
-     - 12.05
-     - 11.757
-     - 7.721
+     - 9.507
+     - 7.675
+     - 12.059
+     - 11.751
+     - 7.744
    * - fcal code
      - 13
      - 3
@@ -189,88 +231,97 @@ no-load and 200 fF cases.
      - 27
      - 3
    * - calibrated f0 (MHz)
-     - 10.012
-     - 9.898
-     - 9.979
-     - 10.020
-     - 9.989
+     - 10.009
+     - 9.919
+     - 9.980
+     - 10.013
+     - 10.018
    * - Q(16)
      - 9.89
-     - 9.47
-     - 10.20
-     - 10.17
-     - 9.32
+     - 9.53
+     - 10.13
+     - 9.75
+     - 9.51
    * - Q(0), Q(31)
-     - 7.08, 16.84
-     - 6.89, 15.70
-     - 7.12, 17.13
-     - 7.10, 17.07
-     - 6.82, 15.25
+     - 7.08, 17.02
+     - 6.87, 16.35
+     - 7.12, 16.86
+     - 7.02, 16.49
+     - 6.87, 16.16
    * - gain over the codes (dB)
-     - 21.96 to 21.99
-     - 21.18 to 21.67
-     - 22.14 to 22.32
-     - 21.95 to 22.00
-     - 21.18 to 21.65
+     - 21.84 to 22.22
+     - 21.49 to 21.69
+     - 21.98 to 22.36
+     - 21.85 to 22.11
+     - 21.46 to 21.63
 
 The bank asks for 2.83 to 5.05 pF a side on SKY130 (fixed 1.74 pF, step
-103.4 fF, off residual 21 %) and 2.66 to 4.57 pF on SG13G2 (fixed 1.84 pF,
-step 90.9 fF, residual 22 %). Those include what the drawn bank adds over
+103.3 fF, off residual 21 %) and 2.60 to 4.50 pF on SG13G2 (fixed 1.79 pF,
+step 90.4 fF, residual 22 %). Those include what the drawn bank adds over
 its schematic, which the kit tables give from an extracted bank (0.27 pF at
 every code and 0.27 pF more at code 0 on SKY130, 0.05 and 0.14 pF on
 SG13G2). The cells draw 0.45 mA on SKY130 and 0.70 mA on SG13G2 at tt,
 before the common-mode loops and the bias. The bandpass node's conductance
-spreads by 0.12 uS over the corners on SKY130 and 0.56 uS on SG13G2,
-against 0.63 uS (5 % of Gmf/Q). These are predictions. The q_*, gain and f0
-rows of the specification are measured by the filter's ac bench, which is
-not built yet.
+spreads by 0.13 uS over the corners on SKY130 and 0.61 uS on SG13G2,
+against 0.63 uS (5 % of Gmf/Q). The gain now spreads over the codes by up
+to 2.2 dB on SKY130 (21.02 to 23.31 dB), where the tables' straight lines
+gave 0.3 dB. We have not yet traced which of the benches' figures moves it.
+These are predictions.
+The q_*, gain and f0 rows of the specification are measured by the filter's
+ac bench, which is not built yet.
 
 Tuned cells on their benches
 ----------------------------
 
 ``bench/gm_tune.sp`` and ``bench/gm_tune_gain.sp`` step the word from 0 to
-31 and read Gm from DC steps of 2 mV at the input. On the schematic netlists
-at tt (``tests/biquad.test`` biquad-tuned-KIT, 2026-12-22, commit 59bcee3),
-against gadsize's Gm_full (F + 2 code - 31)/(F + 31) for the schematic,
-whose Rs is one piece:
+31 and read Gm from DC steps of 2 mV at the input, and at codes 0, 16 and 31
+they read Gm at 10 MHz. ``tests/biquad.test`` holds the DC Gm at each of
+those codes within 5 % of the tables' straight line (biquad-tuned-KIT-CELL-CODE),
+and the real part at 10 MHz within 2 % of the report (biquad-f0-*). At
+commit 068ae73 the latter reads, at tt and at the corner of the largest step
+phase:
 
-.. list-table::
+.. list-table:: Real part of Gm at 10 MHz, report / schematic bench (uS)
    :header-rows: 1
 
-   * - cell
-     - code 0, predicted / simulated (uS)
+   * - cell, corner
+     - code 0
      - code 16
      - code 31
-     - INL (LSB)
-   * - gmq_tune, SKY130
-     - -4.808 / -4.787
-     - 0.890 / 0.887
-     - 6.233 / 6.205
-     - 0.001
-   * - gmg_tune, SKY130
-     - -58.54 / -58.69
-     - 10.84 / 10.87
-     - 75.89 / 76.08
-     - 0.000
-   * - gmq_tune, SG13G2
-     - -4.752 / -4.735
-     - 0.880 / 0.862
-     - 6.161 / 6.214
-     - 0.25
-   * - gmg_tune, SG13G2
-     - -60.46 / -58.85
-     - 11.20 / 10.60
-     - 78.37 / 77.85
-     - 0.40
+   * - gmq_tune, SKY130, tt
+     - -4.623 / -4.680
+     - 0.856 / 0.866
+     - 5.992 / 6.066
+   * - gmq_tune, SKY130, ff_hot
+     - -4.285 / -4.332
+     - 0.758 / 0.766
+     - 5.562 / 5.623
+   * - gmg_tune, SKY130, tt
+     - -48.53 / -48.54
+     - 8.986 / 8.990
+     - 62.90 / 62.93
+   * - gmq_tune, SG13G2, tt
+     - -4.848 / -4.858
+     - 0.896 / 0.898
+     - 6.304 / 6.316
+   * - gmq_tune, SG13G2, ss_hot
+     - -4.371 / -4.379
+     - 0.807 / 0.808
+     - 5.689 / 5.700
+   * - gmg_tune, SG13G2, tt
+     - -57.68 / -57.65
+     - 10.40 / 10.39
+     - 76.26 / 76.24
 
-The folded SG13G2 cells bow over the word: gmg_tune's step is 4.59 uS at
-the ends and 4.25 uS in the middle, so code 16 reads 5.3 % under the
-straight-line prediction, a listed miss of the suite. Four times wider
-steering switches leave the bow unchanged, so their resistance is not its
-cause. A likely cause, not checked yet, is that each segment of the folded
-cell sees the signal on the load node it is steered to, whose level grows
-with the net current that the code sends there, which the cascoded SKY130
-cells keep off their segments.
+The report scales the bench's Gm with the tables' when the last targets move
+Rs, which is where gmq_tune's 1.2 % on SKY130 comes from.
+
+The folded SG13G2 gmg_tune bows over the word, so its DC Gm at code 16
+reads 5.2 % under the tables' straight line at commit 068ae73 (a listed
+miss of the suite). With the fold nodes held still in a study the bow
+vanished, so each segment sees the signal on the fold node it is steered
+to (design review G6). With 5 uA of fold current gmq_tune's own bow fell
+from 0.25 to 0.06 LSB at tt on the extracted cell.
 
 On the extracted cells, from the ``signoff run`` of both kits in the
 clean-clone CI run of commit 0ef7aa8:
@@ -378,43 +429,46 @@ and the sources by up to 11.4 mV.
 At codes 0, 16 and 31 the benches also read Gm at 10 MHz, with the input
 driven and the outputs held, and the lag of the tuned step,
 -atan((Im Gm(31) - Im Gm(0))/(Re Gm(31) - Re Gm(0))). gmq_tune's row
-tune_q_lag allows 100 mrad of lag or lead, and the cell misses it at every
-corner (design review G7). The lags below come from ``signoff sim --samples 0`` of both
-tuned benches at commit 58e1469, on the schematic and on the extracted cells:
+tune_q_lag allows 100 mrad of lag or lead on the extracted cell. Before the
+lead capacitor (``signoff sim --samples 0`` at commit 58e1469) and after it
+(the same at commit 068ae73):
 
-.. list-table:: Lag of the tuned step at 10 MHz (mrad), schematic / extracted
+.. list-table:: Lag of gmq_tune's tuned step at 10 MHz (mrad), extracted
    :header-rows: 1
 
    * - corner
-     - gmq_tune, SKY130
-     - gmg_tune, SKY130
-     - gmq_tune, SG13G2
-     - gmg_tune, SG13G2
+     - SKY130 before
+     - SKY130 after
+     - SG13G2 before
+     - SG13G2 after
    * - tt
-     - 295 / 428
-     - 51 / 69
-     - 204 / 707
-     - 54 / 102
+     - 428
+     - -1
+     - 707
+     - -4
    * - ss_hot
-     - 311 / 462
-     - 55 / 76
-     - 243 / 788
-     - 62 / 121
+     - 462
+     - 0
+     - 788
+     - 23
    * - ff_cold
-     - 285 / 406
-     - 48 / 62
-     - 166 / 599
-     - 45 / 82
+     - 406
+     - 33
+     - 599
+     - -32
    * - ss_cold
-     - 287 / 422
-     - 45 / 63
-     - 187 / 663
-     - 47 / 88
+     - 422
+     - 70
+     - 663
+     - -25
    * - ff_hot
-     - 308 / 435
-     - 58 / 75
-     - 238 / 753
-     - 63 / 118
+     - 435
+     - -47
+     - 753
+     - 27
+
+gmg_tune's extracted step lags -23 to 11 mrad on SKY130 and -8 to 15 mrad
+on SG13G2 (commit 068ae73).
 
 Planted faults
 --------------

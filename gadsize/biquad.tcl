@@ -933,18 +933,7 @@ proc gadsize::biquad::size {kit spec_path outdir {longer {1 1}}} {
     # targets again with the sized cells' figures, and Rs set for them
     set designs [dict create unit $unit_design gmg $gmg_design qtune $qtune_design gtune $gtune_design]
     set outputs [dict create unit 1 gmg 1 qtune 2 gtune 2]
-    set corrections {}
-    for {set round 0} {$round < 2} {incr round} {
-        set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs $corrections]
-        set cells [targets $spec $cells]
-        set gm_of [cell_targets $cells]
-        dict for {name design} $designs {
-            lassign [retarget $kit $design [dict get $specs $name] [dict get $gm_of $name] $frequency \
-                [dict get $outputs $name]] design unused cell_spec
-            dict set designs $name $design
-            dict set specs $name $cell_spec
-        }
-    }
+    lassign [retarget_rounds $kit $spec $gmf_figures $designs $specs $frequency $outputs {}] designs specs cells
 
     # The benches only raise the tables' output conductances, so a node
     # whose tables already spread too far goes no further.
@@ -968,20 +957,8 @@ proc gadsize::biquad::size {kit spec_path outdir {longer {1 1}}} {
     set measured [measure_cells $kit $views $workdir]
     check_phases $spec $measured
     set corrections [corrections $spec $cells $measured]
-    for {set round 0} {$round < 2} {incr round} {
-        set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs $corrections]
-        set cells [targets $spec $cells]
-        set gm_of [cell_targets $cells]
-        dict for {name design} $designs {
-            lassign [retarget $kit $design [dict get $specs $name] [dict get $gm_of $name] $frequency \
-                [dict get $outputs $name]] retargeted unused cell_spec
-            if {$name in {qtune gtune}} {
-                set retargeted [keep_zero $kit $design $retargeted]
-            }
-            dict set designs $name $retargeted
-            dict set specs $name $cell_spec
-        }
-    }
+    lassign [retarget_rounds $kit $spec $gmf_figures $designs $specs $frequency $outputs $corrections 1] \
+        designs specs
     set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs $corrections]
 
     # the bank, from each corner's need at code 16 and the most load
@@ -997,6 +974,29 @@ proc gadsize::biquad::size {kit spec_path outdir {longer {1 1}}} {
 
     return [dict create spec $spec designs $designs specs $specs cells $cells bank $bank longer $longer \
         gmf_design $gmf_design predictions [predict $spec $cells $bank]]
+}
+
+# Two rounds of the targets from the cells' figures (with the benches'
+# corrections, if any) and of each cell's Rs set for its target. With
+# follow set, a tuned cell's lead capacitor follows its Rs. Returns the
+# designs, their specs and the cells' figures that the last targets set.
+proc gadsize::biquad::retarget_rounds {kit spec gmf_figures designs specs frequency outputs corrections
+        {follow 0}} {
+    for {set round 0} {$round < 2} {incr round} {
+        set cells [assemble $kit $gmf_figures $designs $specs $frequency $outputs $corrections]
+        set cells [targets $spec $cells]
+        set gm_of [cell_targets $cells]
+        dict for {name design} $designs {
+            lassign [retarget $kit $design [dict get $specs $name] [dict get $gm_of $name] $frequency \
+                [dict get $outputs $name]] retargeted unused cell_spec
+            if {$follow && $name in {qtune gtune}} {
+                set retargeted [keep_zero $kit $design $retargeted]
+            }
+            dict set designs $name $retargeted
+            dict set specs $name $cell_spec
+        }
+    }
+    return [list $designs $specs $cells]
 }
 
 # Gm targets of the cells from the tt figures that targets set
