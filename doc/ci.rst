@@ -81,15 +81,41 @@ reading the kit's library, which the other corners read faster.
      - 0.6 / 0.8
      - 0.7 / 0.7
 
-The tuned benches reach the aim of 4 s a run on SKY130 away from tt, and
-not on SG13G2, where the extracted cells of this sizing (longer PMOS
-devices and 5 uA of fold current in gmq_tune) take 6 to 10 s. Their
-operating points from scratch (the first, and one before each ac analysis)
-still need gmin stepping there. Moving the code bits in quarter, sixteenth
-or 64th steps gave 22, 100 and 411 restarts instead of fewer, and KLU failed
-on this deck before, so both stay as they are.
+gm_tune meets the aim of 4 s a run on SKY130 away from tt (3.0 s at
+ss_hot). gm_tune_gain takes 5.9 s there, and both take 6 to 10 s on
+SG13G2, whose extracted tuned cells of this sizing have longer PMOS devices
+and, in gmq_tune, 5 uA of fold current. Their operating points from scratch
+(the first, and one before each ac analysis) still need gmin stepping
+there. Moving the code bits in quarter, sixteenth or 64th steps gave 22,
+100 and 411 restarts instead of fewer, and KLU failed on this deck before,
+so both stay as they are.
 
 Whole run
 ---------
 
-TIMING
+A run on a clean clone of commit f5b2d22, held to two cores with
+``taskset -c 0,1 bash .ci/run`` on 2026-12-22, took 24 minutes 33 seconds and ended with SIGNOFF OPEN on both
+kits, with every failing item on ``signoff/pending``. From the build
+folder's time stamps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time
+   * - tables of both kits
+     - 1.5 min
+   * - ``make test`` (427 cases)
+     - 4.5 min
+   * - sizing, netlists, layouts and wiring, one kit per core
+     - 3.7 min (SKY130), 8.0 min (SG13G2)
+   * - ``signoff run``, both kits at once
+     - 4.2 min (SKY130), 10.6 min (SG13G2)
+
+Sign-off's spec check, which runs the 85 bench runs of a kit, took 249 s on
+SKY130 and 634 s on SG13G2, against 1618 s and 1570 s at commit 0ef7aa8.
+The SG13G2 sizing tries the node twice with longer devices before it fits
+the conductance budget, and runs the cells' benches each time, so it sets
+the pace of the views. The ac bench of the filter will dominate once it
+exists, and its solve time is to be measured on the first extracted
+netlist (design review R10).

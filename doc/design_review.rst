@@ -442,7 +442,10 @@ figures from its ``params/KIT/if_biquad.report``.
        previous solution. Moving the bits in smaller steps made it worse
        (22 to 411 restarts). SPARSE stays.
      - ``doc/ci.rst`` gives each bench's runs and seconds per run before
-       and after, and the timed two-core CI run.
+       and after. The timed two-core CI run of commit f5b2d22 took 24
+       minutes 33 seconds, with sign-off's spec check at 249 s on SKY130 and
+       634 s on SG13G2 (1618 s and 1570 s before). The tuned benches still
+       take 6 to 10 s a run on the extracted SG13G2 cells.
    * - G10
      - The fault patches carry "child process exited abnormally" four
        times each, and several documents quote an older sizing.
