@@ -217,9 +217,12 @@ namespace eval kit {
 }
 
 # Lag at f0 that the drawn tuned cells add to their step over their
-# schematics, at tt, from the extracted cells (bench/gm_tune.sp and
-# bench/gm_tune_gain.sp in signoff sim, with gmq_tune's fold current at
-# 5 uA). It comes from the wiring on the fold nodes, about 100 fF each.
+# schematics, at tt: the schematic's step phase less the extracted cell's,
+# both from bench/gm_tune.sp and bench/gm_tune_gain.sp in signoff sim on a
+# sizing that aimed at 150 and 20 mrad, with gmq_tune's fold current at
+# 5 uA (gmq_tune 146 and 64 mrad, gmg_tune 18 and -29 mrad). It comes from
+# the wiring on the fold nodes, about 100 fF each. With it the extracted
+# step of commit 068ae73 lags 4 mrad at tt.
 namespace eval kit {
     variable tuned_drawn_lag {qtune 0.083 gtune 0.046}
 }

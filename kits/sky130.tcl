@@ -248,9 +248,12 @@ namespace eval kit {
 }
 
 # Lag at f0 that the drawn tuned cells add to their step over their
-# schematics, at tt, from the extracted cells (bench/gm_tune.sp and
-# bench/gm_tune_gain.sp in signoff sim). It comes from the wiring on the
-# segments' cascode nodes, 40 to 56 fF each, which carry tens of nA.
+# schematics, at tt: the schematic's step phase less the extracted cell's,
+# both from bench/gm_tune.sp and bench/gm_tune_gain.sp in signoff sim on a
+# sizing that nulled the schematic's step at tt (gmq_tune -2 and -134 mrad,
+# gmg_tune 0 and -12 mrad). It comes from the wiring on the segments' cascode nodes, 40
+# to 56 fF each, which carry tens of nA. With it the extracted step of
+# commit 068ae73 lags 1 mrad at tt.
 namespace eval kit {
     variable tuned_drawn_lag {qtune 0.136 gtune 0.012}
 }
