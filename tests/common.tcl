@@ -4,10 +4,6 @@ if {$root ni $auto_path} {
     lappend auto_path $root
 }
 package require gadsize
-package require tcltest
-if {[info commands ::test] eq ""} {
-    namespace import tcltest::*
-}
 set cases [file join $root tests cases]
 
 # tcltest for a test file run on its own, which then ends with cleanupTests;

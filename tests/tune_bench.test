@@ -187,6 +187,6 @@ foreach {case values} {
     } -result {0 {}}
 }
 
-if {[file normalize $argv0] eq [file normalize [info script]]} {
+if {[info exists standalone]} {
     cleanupTests
 }
