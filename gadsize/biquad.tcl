@@ -1275,24 +1275,37 @@ proc gadsize::biquad::write {kit spec_path outdir command} {
     return $report
 }
 
-# Fails where the cells' output conductance on the bandpass node at code
-# 16 spreads over the corners by more than gout_spread of Gmf/Q
-proc gadsize::biquad::node_spread {spec cells} {
+# Spread of conductances over the corners and its budget, gout_spread of
+# Gmf/Q
+proc gadsize::biquad::spread_budget {spec conductances} {
+    set spread [expr {[tcl::mathfunc::max {*}$conductances] - [tcl::mathfunc::min {*}$conductances]}]
+    return [list $spread [expr {[dict get $spec gout_spread] * [gmf $spec] / [dict get $spec q]}]]
+}
+
+# Each cell's output conductance on the bandpass node at code 16 at one
+# corner, corrected by its bench where it has one, as text in uS
+proc gadsize::biquad::node_cells {spec at} {
     variable pi
     set w [expr {2 * $pi * [dict get $spec f0]}]
-    set fixed [dict get $spec fixed_units]
-    set units_on_bp [expr {2 * [dict get $spec gmh_ratio] - 1}]
-    set conductances {}
-    dict for {corner at} $cells {
-        set sum [expr {$units_on_bp * [dict get [corrected [dict get $at unit] $w] gout] \
-            + [dict get [corrected [dict get $at gmg] $w] gout] + [dict get [corrected [dict get $at gmf] $w] gout]}]
-        foreach name {qtune gtune} {
-            set sum [expr {$sum + [lindex [tuned_at [dict get $at $name] 16 $fixed $w] 1]}]
+    set result {}
+    dict for {name figures} $at {
+        if {$name in {qtune gtune}} {
+            set gout [lindex [tuned_at $figures 16 [dict get $spec fixed_units] $w] 1]
+        } else {
+            set gout [dict get [corrected $figures $w] gout]
         }
-        lappend conductances $sum
+        lappend result [format "%s %.3f" $name [expr {1e6 * $gout}]]
     }
-    set spread [expr {[tcl::mathfunc::max {*}$conductances] - [tcl::mathfunc::min {*}$conductances]}]
-    set budget [expr {[dict get $spec gout_spread] * [gmf $spec] / [dict get $spec q]}]
+    return [join $result ", "]
+}
+
+# Fails where the cells' output conductance on the bandpass node at code
+# 16, without the bank, spreads over the corners by more than its budget
+proc gadsize::biquad::node_spread {spec cells} {
+    set conductances [lmap corner [dict keys $cells] {
+        dict get [model_at $spec $cells $corner 16 [dict get $spec cint] 0] bp g
+    }]
+    lassign [spread_budget $spec $conductances] spread budget
     if {$spread > $budget} {
         error [format "gadsize: the cells' conductance on the bandpass node spreads by %.3f uS over the corners, more than %.3f uS" \
             [expr {1e6 * $spread}] [expr {1e6 * $budget}]]
@@ -1311,12 +1324,9 @@ proc gadsize::biquad::check {kit result} {
         }
     }
     set conductances [lmap prediction [dict values [dict get $result predictions]] {dict get $prediction bp_g}]
-    set spread [expr {[tcl::mathfunc::max {*}$conductances] - [tcl::mathfunc::min {*}$conductances]}]
-    set budget [expr {[dict get $spec gout_spread] * [gmf $spec] / [dict get $spec q]}]
+    lassign [spread_budget $spec $conductances] spread budget
     if {$spread > $budget} {
-        set cells [lmap {corner at} [dict get $result cells] {
-            format "%s %s" $corner [join [lmap {name figures} $at {format "%s %.3f" $name [expr {1e6 * [dict get $figures gout]}]}] ", "]
-        }]
+        set cells [lmap {corner at} [dict get $result cells] {format "%s %s" $corner [node_cells $spec $at]}]
         error [format "gadsize: the bandpass node's conductance spreads by %.3f uS over the corners, more than %.3f uS (output conductance in uS: %s)" \
             [expr {1e6 * $spread}] [expr {1e6 * $budget}] [join $cells "; "]]
     }

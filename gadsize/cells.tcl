@@ -111,16 +111,13 @@ proc gadsize::biquad::drawn_lag {name} {
 # by a third either way, so the square is found on the bench by the secant
 # method on the capacitance, at most six runs.
 proc gadsize::biquad::lead_capacitor {kit name design cell_spec fixed workdir} {
-    lassign [dict get $::kit::sizing mim_side] smallest largest
-    set least [gadsize::size::capacitance $kit tt [dict create w $smallest l $smallest]]
-    set most [gadsize::size::capacitance $kit tt [dict create w $largest l $largest]]
+    lassign [mim_range $kit] least most
     set aim [drawn_lag $name]
     set tried {}
     set best ""
     set c $least
     for {set k 0} {$k < 6} {incr k} {
-        set side [mim_square $kit [expr {max($least, min($most, $c))}]]
-        dict set design devices cs [dict create type mim w $side l $side]
+        dict set design devices cs [lead_square $kit $c]
         set folder [netlist_view $kit [cell_view $kit $name $design $cell_spec $fixed] $workdir]
         set phase [expr {[step_phase [bench_view $kit $name $folder tt]] - $aim}]
         set c [gadsize::size::capacitance $kit tt [dict get $design devices cs]]
@@ -154,12 +151,23 @@ proc gadsize::biquad::keep_zero {kit before after} {
     set ratio [expr {[gadsize::size::resistance $kit tt [dict get $before devices rs]] \
         / [gadsize::size::resistance $kit tt [dict get $after devices rs]]}]
     set c [expr {$ratio * [gadsize::size::capacitance $kit tt [dict get $before devices cs]]}]
-    lassign [dict get $::kit::sizing mim_side] smallest largest
-    set least [gadsize::size::capacitance $kit tt [dict create w $smallest l $smallest]]
-    set most [gadsize::size::capacitance $kit tt [dict create w $largest l $largest]]
-    set side [mim_square $kit [expr {max($least, min($most, $c))}]]
-    dict set after devices cs [dict create type mim w $side l $side]
+    dict set after devices cs [lead_square $kit $c]
     return $after
+}
+
+# capacitance at tt of the kit's smallest and largest MIM squares
+proc gadsize::biquad::mim_range {kit} {
+    lassign [dict get $::kit::sizing mim_side] smallest largest
+    return [lmap side [list $smallest $largest] {
+        gadsize::size::capacitance $kit tt [dict create w $side l $side]
+    }]
+}
+
+# the MIM square nearest capacitance c at tt within the kit's sides
+proc gadsize::biquad::lead_square {kit c} {
+    lassign [mim_range $kit] least most
+    set side [mim_square $kit [expr {max($least, min($most, $c))}]]
+    return [dict create type mim w $side l $side]
 }
 
 # Bench figures of every cell at every corner, {corner {name figures}}

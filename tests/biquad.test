@@ -500,7 +500,7 @@ proc spread_case {first second} {
     set spec [gadsize::biquad::read_spec [file join $::root spec if_biquad.tcl]]
     set cells {}
     foreach corner {tt ss_cold} gout [list $first $second] {
-        set cell [dict create gm 10e-6 tau 0 gout 0.1e-6]
+        set cell [dict create gm 10e-6 tau 0 gout 0.1e-6 cin 1e-14 cout 1e-14]
         dict set cells $corner [dict create gmf $cell unit $cell qtune $cell gtune $cell gmg [dict replace $cell gout $gout]]
     }
     return [error_of {gadsize::biquad::node_spread $spec $cells}]
