@@ -46,7 +46,7 @@ build/lut/%/lut.stamp: kits/%.tcl signoff/if_biquad_%.limits.toml gadsize/lut.tc
 	bin/gadsize lut -out build/lut/$* $*
 	touch $@
 
-size: build/params/$(KIT)/gm_cell.tcl build/params/$(KIT)/if_biquad.report
+size: build/params/$(KIT)/gm_cell.tcl build/params/$(KIT)/if_biquad.report build/params/$(KIT)/bias.tcl
 
 build/params/$(KIT)/gm_cell.tcl: build/lut/$(KIT)/lut.stamp spec/gm_cell.tcl kits/$(KIT).tcl gadsize/size.tcl gadsize/lut.tcl
 	bin/gadsize size -out build/params/$(KIT) $(KIT)
@@ -54,6 +54,10 @@ build/params/$(KIT)/gm_cell.tcl: build/lut/$(KIT)/lut.stamp spec/gm_cell.tcl kit
 # the other cells of the filter, around the Gmf cell
 build/params/$(KIT)/if_biquad.report: build/params/$(KIT)/gm_cell.tcl spec/if_biquad.tcl gadsize/biquad.tcl
 	bin/gadsize size -out build/params/$(KIT) spec/if_biquad.tcl $(KIT)
+
+# the common-mode loops, their reference and the bias, around the sized cells
+build/params/$(KIT)/bias.tcl: build/params/$(KIT)/if_biquad.report spec/if_biquad.tcl gadsize/support.tcl gadsize/bias.tcl gadsize/cm_loop.tcl
+	bin/gadsize support -out build/params/$(KIT) spec/if_biquad.tcl $(KIT)
 
 # the tests read the tables of both kits
 test: build/lut/sky130/lut.stamp build/lut/sg13g2/lut.stamp

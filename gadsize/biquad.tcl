@@ -13,7 +13,8 @@ namespace eval gadsize::biquad {
 
 proc gadsize::biquad::read_spec {path} {
     set names {block f0 q gain q_low q_high cint gmh_ratio load swing current fixed_units step_sigmas tune_lag
-        tune_fold_least bank_margin branch_phase pull_loss wiring gout_spread margin}
+        tune_fold_least bank_margin branch_phase pull_loss wiring gout_spread margin
+        load_fraction cm_ugf cm_phase_margin cm_sense bias_current}
     set spec [gadsize::read_variables $path "spec file" $names]
     dict for {name value} $spec {
         if {$name in {block load}} {

@@ -8,6 +8,6 @@ namespace eval gadsize {
     array set params {}
 }
 
-foreach part {params kit netlist bench lut size biquad cells} {
+foreach part {params kit netlist bench lut size biquad cells support bias cm_loop} {
     source [file join [file dirname [info script]] $part.tcl]
 }

@@ -54,3 +54,16 @@ set wiring 50e-15
 # Gmf/Q, and the stack margin of every device
 set gout_spread 0.05
 set margin 0.05
+
+# Common-mode loops. The fixed loads of the cells on a node carry this share
+# of their tails' current, and each node's loop supplies the rest through
+# its own PMOS sources. The loop's unity-gain frequency over f0, its phase
+# margin in degrees at both ends of the bank, and the differential
+# conductance its sensing may add to a node.
+set load_fraction 0.8
+set cm_ugf 3
+set cm_phase_margin 60
+set cm_sense 0.05e-6
+
+# reference current of the constant-gm bias
+set bias_current 5e-6
