@@ -180,3 +180,35 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     lappend lines {*}[split [string trimright $text \n] \n]
     write_atomic [file join $outdir ${cell}_bench.spice] [join $lines \n]\n
 }
+
+# The common-mode loop bench's include: its .param lines and a probe of a
+# sensing device, driven like the cell bench's probes, with the kit's names
+# of its VDSAT vector
+proc gadsize::write_loop_bench_params {kit cell outdir source} {
+    variable params
+    set design $params($cell)
+    set bias [dict get $design bench]
+    foreach key {deficit load_fraction} {
+        if {![dict exists $bias $key]} {
+            error "gadsize: the bench entry of $source has no '$key'"
+        }
+    }
+    set values {}
+    dict for {key value} $bias {
+        lappend values ${cell}_$key=[number $value]
+    }
+    set lines [list "* $cell bench parameters for $kit: written by bin/gadsize netlist $kit $cell from $source, do not edit" \
+        ".param [join $values { }]"]
+    lappend lines ".subckt ${cell}_dda_probe g s d" \
+        "Eg gate 0 g 0 1" "Es source 0 s 0 1" "Ed drain 0 d 0 1" \
+        "XM1 drain gate source 0 [kit::device_line [dict get $design devices dda]]" ".ends"
+    if {![regexp {\$([a-z]+)} [dict get $::kit::lut_columns vdsat_V] -> parameter]} {
+        error "gadsize: the vdsat_V column of $kit names no operating-point parameter"
+    }
+    set path [kit::lut_probe nmos NAME.xm1 $parameter]
+    set at [string first NAME $path]
+    lappend lines .control \
+        "set ${cell}_saturation_head = \"[string range $path 0 [expr {$at - 1}]]\"" \
+        "set ${cell}_saturation_tail = \"[string range $path [expr {$at + 4}] end]\"" .endc
+    write_atomic [file join $outdir ${cell}_bench.spice] [join $lines \n]\n
+}

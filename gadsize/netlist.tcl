@@ -89,8 +89,10 @@ proc gadsize::netlist {kit cell outdir {params_path ""}} {
     }
     set header "* $cell for $kit: netlisted by xschem from xschem/$drawing.sch with $command $kit $cell, do not edit"
     write_atomic [file join $outdir $cell.spice] [join [linsert $body 0 $header] \n]\n
-    if {[dict get $loaded variant] ne "bank"} {
-        write_bench_params $kit $cell $outdir [relative $params_path]
+    switch -- [dict get $loaded variant] {
+        bank {}
+        cm_loop { write_loop_bench_params $kit $cell $outdir [relative $params_path] }
+        default { write_bench_params $kit $cell $outdir [relative $params_path] }
     }
     return [file join $outdir $cell.spice]
 }

@@ -226,3 +226,11 @@ namespace eval kit {
 namespace eval kit {
     variable tuned_drawn_lag {qtune 0.083 gtune 0.046}
 }
+
+# Short PMOS of the common-mode loops' mirrors and sources: gate length and
+# finger width (um). PSP takes any width at L = 0.13 um, but fingers under
+# 1 um lose current per um to the narrow-width effect (0.5 um gives 8 % less
+# than 2 um at VGS = VDS = -0.6 V, tt), so the fingers are 1 um as on SKY130.
+namespace eval kit {
+    variable short_pmos {0.13 1}
+}

@@ -257,3 +257,10 @@ namespace eval kit {
 namespace eval kit {
     variable tuned_drawn_lag {qtune 0.136 gtune 0.012}
 }
+
+# Short PMOS of the common-mode loops' mirrors and sources: gate length and
+# finger width (um). At L = 0.15 um a 0.5 um finger fails the model's bin
+# check, so the fingers are 1 um.
+namespace eval kit {
+    variable short_pmos {0.15 1}
+}
