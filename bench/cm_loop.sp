@@ -12,61 +12,25 @@ Vbias vbias 0 {vdd}
 
 * Stand-in bias: the gm_cell bench's common mode (vcm), tail gate and PMOS
 * cascode gate for every cell, each cell's NMOS cascode gate at its own
-* offset, and each cell's load gate trimmed at DC until its load replica
-* carries load_fraction of the replica's current. The replica's drain
-* copies the load's, clamped to 0.2 to 0.7 V below vdd, because a node
-* pulled to vdd would otherwise starve the replica and latch the servo.
+* offset, and each cell's load gate from a diode of its load replica that
+* carries load_fraction of the replica's current. The loads themselves sit
+* at a lower VDS and carry a little less, which the loop makes up.
 Xbias vbias vcm vbn vcp vcn gm_cell_bias
 Evcn_unit vcn_unit vcm vcm 0 {gm_unit_vcn_offset}
 Evcn_gmg vcn_gmg vcm vcm 0 {gmg_vcn_offset}
 Evcn_qtune vcn_qtune vcm vcm 0 {gmq_tune_vcn_offset}
 Evcn_gtune vcn_gtune vcm vcm 0 {gmg_tune_vcn_offset}
 
-Xrl_gmf rd_gmf vcmc_gmf vdd vdd gm_cell_replica_load
-Vrl_gmf rc_gmf rd_gmf 0
-Brl_gmf rc_gmf 0 V = min(max(v(xgmf.p1), v(vdd) - 0.7), v(vdd) - 0.2)
-Bsv_gmf sv_gmf 0 V = max(0, min({vdd}, {vdd} - 1.05 + 1e6*(-i(Vrl_gmf) - {cm_loop_load_fraction*gm_cell_ireplica})))
-Rsv_gmf sv_gmf vcmc_gmf 1
-Vhl_gmf hl_gmf 0 0
-Rhl_gmf hl_gmf vcmc_gmf 1e15
-
-Xrl_unit rd_unit vcmc_unit vdd vdd gm_unit_replica_load
-Vrl_unit rc_unit rd_unit 0
-Brl_unit rc_unit 0 V = min(max(v(xunit1.p1), v(vdd) - 0.7), v(vdd) - 0.2)
-Bsv_unit sv_unit 0 V = max(0, min({vdd}, {vdd} - 1.05 + 1e6*(-i(Vrl_unit) - {cm_loop_load_fraction*gm_unit_ireplica})))
-Rsv_unit sv_unit vcmc_unit 1
-Vhl_unit hl_unit 0 0
-Rhl_unit hl_unit vcmc_unit 1e15
-
-Xrl_gmg rd_gmg vcmc_gmg vdd vdd gmg_replica_load
-Vrl_gmg rc_gmg rd_gmg 0
-Brl_gmg rc_gmg 0 V = min(max(v(xgmg.p1), v(vdd) - 0.7), v(vdd) - 0.2)
-Bsv_gmg sv_gmg 0 V = max(0, min({vdd}, {vdd} - 1.05 + 1e6*(-i(Vrl_gmg) - {cm_loop_load_fraction*gmg_ireplica})))
-Rsv_gmg sv_gmg vcmc_gmg 1
-Vhl_gmg hl_gmg 0 0
-Rhl_gmg hl_gmg vcmc_gmg 1e15
-
-Xrl_qtune rd_qtune vcmc_qtune vdd vdd gmq_tune_replica_load
-Vrl_qtune rc_qtune rd_qtune 0
-Brl_qtune rc_qtune 0 V = min(max(v(xqtune.p1), v(vdd) - 0.7), v(vdd) - 0.2)
-Bsv_qtune sv_qtune 0 V = max(0, min({vdd}, {vdd} - 1.05 + 1e6*(-i(Vrl_qtune) - {cm_loop_load_fraction*gmq_tune_ireplica})))
-Rsv_qtune sv_qtune vcmc_qtune 1
-Vhl_qtune hl_qtune 0 0
-Rhl_qtune hl_qtune vcmc_qtune 1e15
-
-Xrl_gtune rd_gtune vcmc_gtune vdd vdd gmg_tune_replica_load
-Vrl_gtune rc_gtune rd_gtune 0
-Brl_gtune rc_gtune 0 V = min(max(v(xgtune.p1), v(vdd) - 0.7), v(vdd) - 0.2)
-Bsv_gtune sv_gtune 0 V = max(0, min({vdd}, {vdd} - 1.05 + 1e6*(-i(Vrl_gtune) - {cm_loop_load_fraction*gmg_tune_ireplica})))
-Rsv_gtune sv_gtune vcmc_gtune 1
-Vhl_gtune hl_gtune 0 0
-Rhl_gtune hl_gtune vcmc_gtune 1e15
-
-Cservo1 vcmc_gmf 0 1
-Cservo2 vcmc_unit 0 1
-Cservo3 vcmc_gmg 0 1
-Cservo4 vcmc_qtune 0 1
-Cservo5 vcmc_gtune 0 1
+Xrl_gmf vcmc_gmf vcmc_gmf vdd vdd gm_cell_replica_load
+Irl_gmf vcmc_gmf 0 {cm_loop_load_fraction*gm_cell_ireplica}
+Xrl_unit vcmc_unit vcmc_unit vdd vdd gm_unit_replica_load
+Irl_unit vcmc_unit 0 {cm_loop_load_fraction*gm_unit_ireplica}
+Xrl_gmg vcmc_gmg vcmc_gmg vdd vdd gmg_replica_load
+Irl_gmg vcmc_gmg 0 {cm_loop_load_fraction*gmg_ireplica}
+Xrl_qtune vcmc_qtune vcmc_qtune vdd vdd gmq_tune_replica_load
+Irl_qtune vcmc_qtune 0 {cm_loop_load_fraction*gmq_tune_ireplica}
+Xrl_gtune vcmc_gtune vcmc_gtune vdd vdd gmg_tune_replica_load
+Irl_gtune vcmc_gtune 0 {cm_loop_load_fraction*gmg_tune_ireplica}
 
 * Q word at code 16, fcal word
 Vq0 q0 0 0
@@ -143,20 +107,14 @@ let rail = 0
 * Operating point. It is checked before anything is measured: the node's
 * common mode within 50 mV of vcm, and ng, the sources' gate, at least
 * 100 mV from either rail, so that the loop has range both ways. The
-* servos of the stand-in bias are held at their values once the node is
-* released, because their loops make ngspice restart gmin stepping at every
+* tail servo of the stand-in bias is held at its value once the node is
+* released, because its loop makes ngspice restart gmin stepping at every
 * later point.
 op
 let bn = v(vbn)
 alter @v.xbias.vhold[dc] = bn
 alter @r.xbias.rhold[resistance] = 1
 alter @r.xbias.rmatch[resistance] = 1e15
-foreach name gmf unit gmg qtune gtune
-  let held = v(vcmc_$name)
-  alter @vhl_$name[dc] = held
-  alter @rhl_$name[resistance] = 1
-  alter @rsv_$name[resistance] = 1e15
-end
 alter @rholdp[resistance] = 1e15
 alter @rholdn[resistance] = 1e15
 destroy all

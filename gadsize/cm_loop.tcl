@@ -1,6 +1,12 @@
 namespace eval gadsize::cm_loop {
     variable pi [expr {acos(-1)}]
     variable roles {dda dtail hdiode hmirror gdiode gcascode source scascode}
+
+    # The loop bench on the schematic read 0.70 to 0.92 of this model's UGF
+    # at fcal 31 on SKY130, least at the hot corners (bench/cm_loop.sp at
+    # every corner, sizing of commit 3f904f0), so the sizing aims 35 % above
+    # the spec's UGF.
+    variable ugf_aim 1.35
 }
 
 # Common-mode loop of one node. Two NMOS pairs (dda) on their own tails
@@ -315,10 +321,11 @@ proc gadsize::cm_loop::margins {evaluations} {
 
 # The reason a design misses, or "" where it meets every demand
 proc gadsize::cm_loop::shortfall {spec evaluations} {
-    set ugf_min [expr {[dict get $spec cm_ugf] * [dict get $spec f0]}]
+    variable ugf_aim
+    set ugf_min [expr {$ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}]
     lassign [least $evaluations ugf 1] ugf corner
     if {$ugf < $ugf_min} {
-        return [format "its UGF at the most side capacitance is %.1f MHz at %s, under %.1f MHz" \
+        return [format "its UGF at the most side capacitance is %.1f MHz at %s, under the aim of %.1f MHz" \
             [expr {1e-6 * $ugf}] $corner [expr {1e-6 * $ugf_min}]]
     }
     lassign [least $evaluations pm 0] pm corner
@@ -339,9 +346,10 @@ proc gadsize::cm_loop::shortfall {spec evaluations} {
 # fingers raise r and I_e, and with them G), and the design of least
 # supply current that also keeps its phase margin and every margin wins.
 proc gadsize::cm_loop::size_node {kit spec cells node} {
+    variable ugf_aim
     set deficit [deficit $spec $cells $node]
     set sides [side_range $kit $spec $cells $node]
-    set ugf_min [expr {[dict get $spec cm_ugf] * [dict get $spec f0]}]
+    set ugf_min [expr {$ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}]
     set most [dict get $::kit::sizing max_fingers]
     set best {}
     set reasons {}
@@ -400,6 +408,7 @@ proc gadsize::cm_loop::params_text {kit cell spec result command} {
 }
 
 proc gadsize::cm_loop::report_text {kit cell spec result command} {
+    variable ugf_aim
     set design [dict get $result design]
     set evaluations [dict get $result evaluations]
     lassign [dict get $result sides] low high
@@ -424,10 +433,10 @@ proc gadsize::cm_loop::report_text {kit cell spec result command} {
     }
     lassign [least $evaluations ugf 1] ugf ugf_corner
     lassign [least $evaluations pm 0] pm pm_corner
-    lappend lines [format "UGF and PM in MHz and degrees at %.2f pF (lo) and %.2f pF (hi) with the loop's own; least UGF at hi %.1f MHz (%s, at least %.1f), least PM at lo %.1f (%s, at least %g)" \
+    lappend lines [format "UGF and PM in MHz and degrees at %.2f pF (lo) and %.2f pF (hi) with the loop's own; least UGF at hi %.1f MHz (%s, aimed at least %.1f), least PM at lo %.1f (%s, at least %g)" \
         [expr {1e12 * [dict get [lindex [dict get [lindex $evaluations 0] ends] 0] c]}] \
         [expr {1e12 * [dict get [lindex [dict get [lindex $evaluations 0] ends] 1] c]}] \
-        [expr {1e-6 * $ugf}] $ugf_corner [expr {1e-6 * [dict get $spec cm_ugf] * [dict get $spec f0]}] \
+        [expr {1e-6 * $ugf}] $ugf_corner [expr {1e-6 * $ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}] \
         $pm $pm_corner [dict get $spec cm_phase_margin]] ""
 
     variable roles

@@ -1,0 +1,118 @@
+source [file join [file dirname [info script]] common.tcl]
+
+# The loop bench's measurement lines, cut from bench/cm_loop.sp between
+# their begin and end comments, so that the tests run exactly what the
+# bench runs
+proc bench_lines {what} {
+    set lines [split [fileutil::cat [file join $::root bench cm_loop.sp]] \n]
+    set begin [lsearch -exact $lines "*   $what begin"]
+    set end [lsearch -exact $lines "*   $what end"]
+    if {$begin < 0 || $end < $begin} {
+        error "bench/cm_loop.sp has no $what lines"
+    }
+    return [join [lrange $lines [expr {$begin + 1}] [expr {$end - 1}]] \n]
+}
+
+# the lines of the bench that take the least of both ends
+proc least_lines {} {
+    set lines [split [fileutil::cat [file join $::root bench cm_loop.sp]] \n]
+    set found [lsearch -all -inline -regexp $lines {^let (ugf_min|pm_min|settle) = }]
+    if {[llength $found] != 3} {
+        error "bench/cm_loop.sp has [llength $found] of the three lines that take the least"
+    }
+    return [join $found \n]
+}
+
+proc run_case {name deck map figures} {
+    set out [scratch cm_loop-$name]
+    set text [string map $map [fileutil::cat [file join $::cases cm_loop $deck]]]
+    gadsize::write_atomic [file join $out run.sp] $text
+    set here [pwd]
+    cd $out
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $deck: [gadsize::last_line $output]"
+    }
+    return [gadsize::parse_figures $output $figures "the $name case"]
+}
+
+test cm_loop-gain-two-pole {UGF and phase margin of an ideal two-pole loop against the hand figures} -body {
+    set figures [run_case two-pole two_pole.sp [list LOOP_GAIN [bench_lines "loop gain"] GAIN 1m] {ugf_mhz pm_deg}]
+    list [within_band [dict get $figures ugf_mhz] 28.97 0.01 UGF] \
+        [expr {abs([dict get $figures pm_deg] - 65.53) < 0.5 ? "" : "PM [dict get $figures pm_deg]"}]
+} -result {{} {}}
+
+test cm_loop-gain-no-crossing {a loop gain that never reaches 1 leaves both figures failing} -body {
+    run_case no-crossing two_pole.sp [list LOOP_GAIN [bench_lines "loop gain"] GAIN 1n] {ugf_mhz pm_deg}
+} -result {ugf_mhz -1E+09 pm_deg -1E+09}
+
+test cm_loop-settle-first-order {settling of an ideal first-order node against tau ln 50} -body {
+    set figures [run_case settle first_order.sp [list SETTLING [bench_lines settling] STEP 1u] settle_ns]
+    expr {abs([dict get $figures settle_ns] - 39.12) < 0.5 ? "" : "settle [dict get $figures settle_ns]"}
+} -result {}
+
+test cm_loop-settle-no-step {a node that does not move leaves settling failing} -body {
+    run_case no-step first_order.sp [list SETTLING [bench_lines settling] STEP 0] settle_ns
+} -result {settle_ns 1E+09}
+
+foreach {name values result} {
+    first-less {UGF0 30 UGF31 40 PM0 61 PM31 70 SETTLE0 20 SETTLE31 30} {ugf_min_mhz 30 pm_min_deg 61 settle_ns 30}
+    second-less {UGF0 40 UGF31 30 PM0 70 PM31 61 SETTLE0 30 SETTLE31 20} {ugf_min_mhz 30 pm_min_deg 61 settle_ns 30}
+} {
+    test cm_loop-least-$name "the bench keeps the lesser UGF and margin and the longer settling, $name" -body {
+        run_case least-$name least.sp [dict merge $values [list LEAST [least_lines]]] \
+            {ugf_min_mhz pm_min_deg settle_ns}
+    } -result $result
+}
+
+foreach {name order} {first-less {0 1} second-less {1 0}} {
+    test cm_loop-model-least-$name "the sizing reads the least UGF over the corners, $name" -body {
+        set ends [list [dict create ugf 30e6 pm 61] [dict create ugf 40e6 pm 70]]
+        set evaluations [list [dict create corner tt ends [list [lindex $ends [lindex $order 0]] {}]] \
+            [dict create corner ss_hot ends [list [lindex $ends [lindex $order 1]] {}]]]
+        lindex [gadsize::cm_loop::least $evaluations ugf 0] 0
+    } -result 30e6
+}
+
+test cm_loop-output-missing {a bench output without a figure fails} -body {
+    error_of {gadsize::parse_figures "op_ok = 1\nugf_c0_mhz = 40\n" {op_ok ugf_c0_mhz pm_c0_deg} "cm_loop"}
+} -result {gadsize: cm_loop printed no pm_c0_deg}
+
+test cm_loop-output-garbled {a garbled figure fails} -body {
+    error_of {gadsize::parse_figures "op_ok = 1\nugf_min_mhz = 4o.2\n" {op_ok ugf_min_mhz} "cm_loop"}
+} -result {gadsize: cm_loop printed ugf_min_mhz = '4o.2', not a number}
+
+# The sizing's judgement one step either side of each demand
+set spec_loop [dict create cm_ugf 3 f0 10e6 cm_phase_margin 60 margin 0.05]
+proc evaluation_of {ugf pm margin} {
+    return [list [dict create corner tt ends [list [dict create ugf 1e9 pm $pm] [dict create ugf $ugf pm 90]] \
+        margins [dict create dda 0.3 source $margin]]]
+}
+foreach {name ugf pm margin expected} {
+    ugf-under 40.4e6 61 0.06 {its UGF*}
+    ugf-over 40.6e6 61 0.06 {}
+    pm-under 41e6 59.9 0.06 {its phase margin*}
+    pm-over 41e6 60.1 0.06 {}
+    margin-under 41e6 61 0.0499 {VDS - VDSAT of the source*}
+    margin-over 41e6 61 0.0501 {}
+} {
+    test cm_loop-shortfall-$name "the sizing's judgement of a loop, $name" -body {
+        set reason [gadsize::cm_loop::shortfall $spec_loop [evaluation_of $ugf $pm $margin]]
+        expr {[string match $expected $reason] ? "ok" : $reason}
+    } -result ok
+}
+
+test cm_loop-size-phase-margin {the lowpass loop cannot keep a phase margin of 85 degrees} -body {
+    gadsize::use_kit sky130
+    set spec [gadsize::biquad::read_spec [file join $root spec if_biquad.tcl]]
+    dict set spec cm_phase_margin 85
+    set cells [gadsize::support::filter_cells sky130 [file join $root params sky130]]
+    set message [error_of {gadsize::cm_loop::size_node sky130 $spec $cells lp}]
+    list [string match "gadsize: no common-mode loop of the lowpass node meets its demands:*" $message] \
+        [regexp {phase margin at the least side capacitance is [0-9.]+ degrees at [a-z_]+, under 85} $message]
+} -result {1 1}
+
+if {[info exists standalone]} {
+    cleanupTests
+}
