@@ -108,6 +108,9 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     variable params
     variable root
     set design $params($cell)
+    if {[dict get $design variant] in {bias cm_ref cm_ref_below}} {
+        return [gadsize::bias::write_bench $kit $cell $outdir $source]
+    }
     set bias [dict get $design bench]
     set devices [dict get $design devices]
     set load [dict get $devices load]

@@ -229,3 +229,23 @@ proc gadsize::absent {cell role} {
 proc gadsize::role_net {cell role net} {
     return [expr {[absent $cell $role] ? "vss" : $net}]
 }
+
+# spice_ignore of the index-th of a row of repeated instances, whose count
+# the bench entry key of the cell's parameters gives
+proc gadsize::beyond {cell key index} {
+    variable params
+    if {![info exists params($cell)]} {
+        error "gadsize: no parameters loaded for cell '$cell'"
+    }
+    set bench [dict get $params($cell) bench]
+    if {![dict exists $bench $key]} {
+        error "gadsize: the bench entry of cell '$cell' has no '$key'"
+    }
+    return [expr {$index > [dict get $bench $key] ? "true" : "false"}]
+}
+
+# net of a pin that differs between variants: present where the cell has
+# the role, absent where it has not
+proc gadsize::variant_net {cell role present absent} {
+    return [expr {[absent $cell $role] ? $absent : $present}]
+}
