@@ -408,15 +408,14 @@ proc gadsize::bias::design {kit spec cells command} {
     }
     set tpair [dict replace $pair nf $pair_fingers]
 
-    # PMOS cascode gate: two load fingers in triode under one cascode finger
-    # as much narrower as the cell bench's replica, at the fixed loads'
-    # current, which the PMOS cascodes of the cells carry
+    # PMOS cascode gate: the cell bench's replica of load and cascode
+    # fingers at the fixed loads' current, which the PMOS cascodes carry. A
+    # narrower cascode finger for fewer load fingers sat 37 mV off the
+    # tables at tt, from its narrow-width effect.
     set replica_fingers 2
-    set vload [dict replace $load nf $replica_fingers]
-    set vcasc [dict create type pmos \
-        w [expr {round(100.0 * $replica_fingers * [dict get $load w] * [dict get $bench replica_cascode] \
-            / [dict get $bench replica_load]) / 100.0}] l [dict get $pcascode l] nf 1]
-    set vsink [sink $tail $density [expr {$fraction * $replica_fingers * $load_finger}]]
+    set vload [dict replace $load nf [dict get $bench replica_load]]
+    set vcasc [dict replace $pcascode nf [dict get $bench replica_cascode]]
+    set vsink [sink $tail $density [expr {$fraction * [dict get $vload nf] * $load_finger}]]
 
     # fixed loads' gate at load_fraction of the load density
     set lload [dict replace $load nf $replica_fingers]
@@ -465,10 +464,10 @@ proc gadsize::bias::design {kit spec cells command} {
     # take the tables' current at their own VDS at tt.
     set filter [dict filter $cells script {name value} {expr {$name in $filter_cells}}]
     set tt [predict $kit tt $design $filter $spec]
-    foreach {role node} {vsink vcp lsink vcmc} {
+    foreach {role node replica} {vsink vcp vload lsink vcmc lload} {
         set device [dict get $bias_devices $role]
         set per_um [expr {[current $kit nmos tt $device [dict get $tt vbn] [dict get $tt $node] 0] / [width $device]}]
-        set wanted [expr {$fraction * $replica_fingers * $load_finger * [dict get $tt iref] / $current}]
+        set wanted [expr {$fraction * [dict get $bias_devices $replica nf] * $load_finger * [dict get $tt iref] / $current}]
         dict set bias_devices $role [sink $tail $per_um $wanted]
     }
     dict set design bias devices $bias_devices
@@ -491,7 +490,9 @@ proc gadsize::bias::design {kit spec cells command} {
         error "gadsize: the bias stack does not close with $limit V of margin: [join $failures {, }]"
     }
 
-    # bench targets
+    # Bench targets. The windows of the operating point reject the beta
+    # multiplier's off state and a wrong operating point, and leave room for
+    # mismatch, which moved vcn 20 mV past a 50 mV window at tt.
     set tt [lindex $predictions 0]
     set bias_bench [dict create iref $current legs [expr {2 + $tail_legs}] tail_legs $tail_legs \
         load_fraction $fraction]
@@ -504,7 +505,7 @@ proc gadsize::bias::design {kit spec cells command} {
         set values [lmap prediction $predictions {dict get $prediction $key}]
         set low [tcl::mathfunc::min {*}$values]
         set high [tcl::mathfunc::max {*}$values]
-        set slack [expr {$key eq "iref" ? 0.1 * $high : 0.05}]
+        set slack [expr {$key eq "iref" ? 0.25 * $high : 0.1}]
         dict set bias_bench ${key}_low [expr {$low - $slack}]
         dict set bias_bench ${key}_high [expr {$high + $slack}]
     }

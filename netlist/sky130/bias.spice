@@ -16,9 +16,9 @@ XMT4 vbn pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4
 XMT5 vbn pb vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4
 XMTP vbn vcm m vss sky130_fd_pr__nfet_01v8 L=0.35 W=8 nf=2
 XMTT m vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=3
-XMVL top vcp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
-XMVC vcp vcp top vdd sky130_fd_pr__pfet_01v8 L=0.35 W=0.8 nf=1
-XMVS vcp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.84 nf=1
+XMVL top vcp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=10
+XMVC vcp vcp top vdd sky130_fd_pr__pfet_01v8 L=0.35 W=4 nf=1
+XMVS vcp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=14.2 nf=4
 XMLL q vcmc vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
 XMLC vcmc vcp q vdd sky130_fd_pr__pfet_01v8 L=0.35 W=8 nf=2
 XMLS vcmc vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=2.79 nf=1

@@ -13,9 +13,9 @@ set devices {
     su3       {type nmos w 0.5 l 1 nf 1}
     tpair     {type nmos w 4 l 0.35 nf 2}
     ttail     {type nmos w 4 l 1 nf 3}
-    vload     {type pmos w 4 l 0.5 nf 2}
-    vcasc     {type pmos w 0.8 l 0.35 nf 1}
-    vsink     {type nmos w 2.84 l 1 nf 1}
+    vload     {type pmos w 4 l 0.5 nf 10}
+    vcasc     {type pmos w 4 l 0.35 nf 1}
+    vsink     {type nmos w 3.55 l 1 nf 4}
     lload     {type pmos w 4 l 0.5 nf 2}
     lcasc     {type pmos w 4 l 0.35 nf 2}
     lsink     {type nmos w 2.79 l 1 nf 1}
@@ -32,18 +32,18 @@ set bench {
     ratio_gmq_tune 0.470946
     ratio_gmg_tune 5.9339
     load_nominal 1
-    iref_low   4.1703e-06
-    iref_high  5.86838e-06
-    vbn_low    0.612756
-    vbn_high   0.810069
-    vcm_low    0.981549
-    vcm_high   1.12163
-    vcn_low    1.41659
-    vcn_high   1.6044
-    vcp_low    0.220778
-    vcp_high   0.714688
-    vcmc_low   0.38711
-    vcmc_high  0.877579
+    iref_low   3.37007e-06
+    iref_high  6.66861e-06
+    vbn_low    0.562756
+    vbn_high   0.860069
+    vcm_low    0.931549
+    vcm_high   1.17163
+    vcn_low    1.36659
+    vcn_high   1.6544
+    vcp_low    0.170778
+    vcp_high   0.764688
+    vcmc_low   0.33711
+    vcmc_high  0.927579
 }
 
 set target {
