@@ -8,29 +8,10 @@ cm_loop bench: common-mode loop of the bandpass node, its gain and phase margin 
 * AC, so T = -v(node cm) / v(sense cm).
 
 Vdd vdd 0 {vdd}
-Vbias vbias 0 {vdd}
 
-* Stand-in bias: the gm_cell bench's common mode (vcm), tail gate and PMOS
-* cascode gate for every cell, each cell's NMOS cascode gate at its own
-* offset, and each cell's load gate from a diode of its load replica that
-* carries load_fraction of the replica's current. The loads themselves sit
-* at a lower VDS and carry a little less, which the loop makes up.
-Xbias vbias vcm vbn vcp vcn gm_cell_bias
-Evcn_unit vcn_unit vcm vcm 0 {gm_unit_vcn_offset}
-Evcn_gmg vcn_gmg vcm vcm 0 {gmg_vcn_offset}
-Evcn_qtune vcn_qtune vcm vcm 0 {gmq_tune_vcn_offset}
-Evcn_gtune vcn_gtune vcm vcm 0 {gmg_tune_vcn_offset}
-
-Xrl_gmf vcmc_gmf vcmc_gmf vdd vdd gm_cell_replica_load
-Irl_gmf vcmc_gmf 0 {cm_loop_load_fraction*gm_cell_ireplica}
-Xrl_unit vcmc_unit vcmc_unit vdd vdd gm_unit_replica_load
-Irl_unit vcmc_unit 0 {cm_loop_load_fraction*gm_unit_ireplica}
-Xrl_gmg vcmc_gmg vcmc_gmg vdd vdd gmg_replica_load
-Irl_gmg vcmc_gmg 0 {cm_loop_load_fraction*gmg_ireplica}
-Xrl_qtune vcmc_qtune vcmc_qtune vdd vdd gmq_tune_replica_load
-Irl_qtune vcmc_qtune 0 {cm_loop_load_fraction*gmq_tune_ireplica}
-Xrl_gtune vcmc_gtune vcmc_gtune vdd vdd gmg_tune_replica_load
-Irl_gtune vcmc_gtune 0 {cm_loop_load_fraction*gmg_tune_ireplica}
+* the filter's bias and common-mode reference
+Xbias vbn vcp vcmc pb vcm vdd 0 bias
+Xref vcm vcn pb vdd 0 cm_ref
 
 * Q word at code 16, fcal word
 Vq0 q0 0 0
@@ -42,15 +23,15 @@ Vf3 f3 0 0
 Vf4 f4 0 0
 
 * cells on the node
-Xgmf outp outn vcm vcm vbn vcn vcp vcmc_gmf vdd 0 gm_cell
-Xunit1 outp outn vcm vcm vbn vcn_unit vcp vcmc_unit vdd 0 gm_unit
-Xunit2 outn outp vcm vcm vbn vcn_unit vcp vcmc_unit vdd 0 gm_unit
-Xunit3 outn outp vcm vcm vbn vcn_unit vcp vcmc_unit vdd 0 gm_unit
-Xunit4 outp outn vcm vcm vbn vcn_unit vcp vcmc_unit vdd 0 gm_unit
-Xunit5 outp outn vcm vcm vbn vcn_unit vcp vcmc_unit vdd 0 gm_unit
-Xgmg outp outn vcm vcm vbn vcn_gmg vcp vcmc_gmg vdd 0 gmg
-Xqtune outp outn vcm vcm vbn vcn_qtune vcp vcmc_qtune q0 q0 q0 q0 q4 vdd 0 gmq_tune
-Xgtune outn outp vcm vcm vbn vcn_gtune vcp vcmc_gtune q0 q0 q0 q0 q4 vdd 0 gmg_tune
+Xgmf outp outn vcm vcm vbn vcn vcp vcmc vdd 0 gm_cell
+Xunit1 outp outn vcm vcm vbn vcn vcp vcmc vdd 0 gm_unit
+Xunit2 outn outp vcm vcm vbn vcn vcp vcmc vdd 0 gm_unit
+Xunit3 outn outp vcm vcm vbn vcn vcp vcmc vdd 0 gm_unit
+Xunit4 outp outn vcm vcm vbn vcn vcp vcmc vdd 0 gm_unit
+Xunit5 outp outn vcm vcm vbn vcn vcp vcmc vdd 0 gm_unit
+Xgmg outp outn vcm vcm vbn vcn vcp vcmc vdd 0 gmg
+Xqtune outp outn vcm vcm vbn vcn vcp vcmc q0 q0 q0 q0 q4 vdd 0 gmq_tune
+Xgtune outn outp vcm vcm vbn vcn vcp vcmc q0 q0 q0 q0 q4 vdd 0 gmg_tune
 Xbankp outp f0 f1 f2 f3 f4 vdd 0 bank
 Xbankn outn f0 f1 f2 f3 f4 vdd 0 bank
 Cloadp outp 0 200f
@@ -106,15 +87,8 @@ let rail = 0
 
 * Operating point. It is checked before anything is measured: the node's
 * common mode within 50 mV of vcm, and ng, the sources' gate, at least
-* 100 mV from either rail, so that the loop has range both ways. The
-* tail servo of the stand-in bias is held at its value once the node is
-* released, because its loop makes ngspice restart gmin stepping at every
-* later point.
+* 100 mV from either rail, so that the loop has range both ways.
 op
-let bn = v(vbn)
-alter @v.xbias.vhold[dc] = bn
-alter @r.xbias.rhold[resistance] = 1
-alter @r.xbias.rmatch[resistance] = 1e15
 alter @rholdp[resistance] = 1e15
 alter @rholdn[resistance] = 1e15
 destroy all

@@ -4,9 +4,17 @@ namespace eval gadsize::cm_loop {
 
     # The loop bench on the schematic read 0.70 to 0.92 of this model's UGF
     # at fcal 31 on SKY130, least at the hot corners (bench/cm_loop.sp at
-    # every corner, sizing of commit 3f904f0), so the sizing aims 35 % above
-    # the spec's UGF.
-    variable ugf_aim 1.35
+    # every corner, sizing of commit 3f904f0), so the sizing aims above the
+    # spec's UGF, 45 %, as far as the phase margin allows together with
+    # the PMOS margin below.
+    variable ugf_aim 1.45
+
+    # The bias cell's PMOS cascode gate sat 55 mV above the gm_cell bench
+    # replica's that the model takes, at ff_hot, and left the gdiode and the
+    # sources in triode there (the same bench with the bias cell). Their
+    # margin is held 40 mV above the spec's, as far as the phase margin
+    # allows.
+    variable pmos_extra 0.04
 }
 
 # Common-mode loop of one node. Two NMOS pairs (dda) on their own tails
@@ -333,10 +341,18 @@ proc gadsize::cm_loop::shortfall {spec evaluations} {
         return [format "its phase margin at the least side capacitance is %.1f degrees at %s, under %g" \
             $pm $corner [dict get $spec cm_phase_margin]]
     }
-    lassign [gadsize::size::least_margin [margins $evaluations]] role corner value
-    if {$value < [dict get $spec margin]} {
-        return [format "VDS - VDSAT of the %s is %.1f mV at %s, under the %.0f mV limit" \
-            $role [expr {1e3 * $value}] $corner [expr {1e3 * [dict get $spec margin]}]]
+    variable pmos_extra
+    foreach evaluation $evaluations {
+        dict for {role value} [dict get $evaluation margins] {
+            set limit [dict get $spec margin]
+            if {$role in {gdiode source}} {
+                set limit [expr {$limit + $pmos_extra}]
+            }
+            if {$value < $limit} {
+                return [format "VDS - VDSAT of the %s is %.1f mV at %s, under the %.0f mV limit" \
+                    $role [expr {1e3 * $value}] [dict get $evaluation corner] [expr {1e3 * $limit}]]
+            }
+        }
     }
     return ""
 }
@@ -353,7 +369,7 @@ proc gadsize::cm_loop::size_node {kit spec cells node} {
     set most [dict get $::kit::sizing max_fingers]
     set best {}
     set reasons {}
-    foreach k {2 3 4 5 6 8} {
+    foreach k {2 3 4 5 6 8 10 12} {
         foreach n_g {1 2 3 4} {
             if {$k * $n_g > $most} continue
             for {set n_d [expr {$n_g + 1}]} {$n_d <= $most} {incr n_d} {
@@ -447,8 +463,9 @@ proc gadsize::cm_loop::report_text {kit cell spec result command} {
             [join [lmap role $roles {format %6.0f [expr {1e3 * [dict get $evaluation margins $role]}]}] " "]]
     }
     lassign [gadsize::size::least_margin [margins $evaluations]] role corner value
-    lappend lines [format "least %.1f mV (%s, %s), at least %g" [expr {1e3 * $value}] $role $corner \
-        [expr {1e3 * [dict get $spec margin]}]] ""
+    variable pmos_extra
+    lappend lines [format "least %.1f mV (%s, %s), at least %g (%g for gdiode and source)" [expr {1e3 * $value}] \
+        $role $corner [expr {1e3 * [dict get $spec margin]}] [expr {1e3 * ([dict get $spec margin] + $pmos_extra)}]] ""
 
     lappend lines [format "%-9s %-5s %7s %6s %3s" role type "W um" "L um" nf]
     dict for {role device} [dict get $design devices] {
