@@ -1,20 +1,6 @@
 namespace eval gadsize::cm_loop {
     variable pi [expr {acos(-1)}]
     variable roles {dda dtail hdiode hmirror gdiode gcascode source scascode}
-
-    # The loop bench on the schematic read 0.70 to 0.92 of this model's UGF
-    # at fcal 31 on SKY130, least at the hot corners (bench/cm_loop.sp at
-    # every corner, sizing of commit 3f904f0), so the sizing aims above the
-    # spec's UGF, 45 %, as far as the phase margin allows together with
-    # the PMOS margin below.
-    variable ugf_aim 1.45
-
-    # The bias cell's PMOS cascode gate sat 55 mV above the gm_cell bench
-    # replica's that the model takes, at ff_hot, and left the gdiode and the
-    # sources in triode there (the same bench with the bias cell). Their
-    # margin is held 40 mV above the spec's, as far as the phase margin
-    # allows.
-    variable pmos_extra 0.04
 }
 
 # Common-mode loop of one node. Two NMOS pairs (dda) on their own tails
@@ -172,6 +158,17 @@ proc gadsize::cm_loop::width {device} {
     return [expr {double([dict get $device w]) * [dict get $device nf]}]
 }
 
+# Peak differential swing of the nodes: the spec's, cut to the Gmf cell's
+# own output swing where the cells were sized for less (SG13G2)
+proc gadsize::cm_loop::node_swing {spec cells} {
+    set swing [dict get $spec swing]
+    set target [dict get $cells gm_cell target]
+    if {[dict exists $target output_swing]} {
+        set swing [expr {min($swing, [dict get $target output_swing])}]
+    }
+    return $swing
+}
+
 # PMOS diode carrying current: its op with VDS = VSG
 proc gadsize::cm_loop::diode {kit corner device current} {
     set vgs 0.6
@@ -195,7 +192,7 @@ proc gadsize::cm_loop::evaluate {kit spec cells design corner_name sides} {
     set vcm [gadsize::size::common_mode $kit $corner_name [dict get $gmf devices pair] \
         [dict get $bench itail] [dict get $bench allowance]]
     set vcp [gadsize::size::vcp_replica $kit $corner_name $gmf $vdd]
-    set half_swing [expr {[dict get $spec swing] / 2.0}]
+    set half_swing [expr {[node_swing $spec $cells] / 2.0}]
     set devices [dict get $design devices]
     foreach role [dict keys $devices] {
         set $role [dict get $devices $role]
@@ -329,7 +326,7 @@ proc gadsize::cm_loop::margins {evaluations} {
 
 # The reason a design misses, or "" where it meets every demand
 proc gadsize::cm_loop::shortfall {spec evaluations} {
-    variable ugf_aim
+    set ugf_aim [dict get $::kit::loop_aims ugf]
     set ugf_min [expr {$ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}]
     lassign [least $evaluations ugf 1] ugf corner
     if {$ugf < $ugf_min} {
@@ -341,7 +338,7 @@ proc gadsize::cm_loop::shortfall {spec evaluations} {
         return [format "its phase margin at the least side capacitance is %.1f degrees at %s, under %g" \
             $pm $corner [dict get $spec cm_phase_margin]]
     }
-    variable pmos_extra
+    set pmos_extra [dict get $::kit::loop_aims pmos_extra]
     foreach evaluation $evaluations {
         dict for {role value} [dict get $evaluation margins] {
             set limit [dict get $spec margin]
@@ -362,7 +359,7 @@ proc gadsize::cm_loop::shortfall {spec evaluations} {
 # fingers raise r and I_e, and with them G), and the design of least
 # supply current that also keeps its phase margin and every margin wins.
 proc gadsize::cm_loop::size_node {kit spec cells node} {
-    variable ugf_aim
+    set ugf_aim [dict get $::kit::loop_aims ugf]
     set deficit [deficit $spec $cells $node]
     set sides [side_range $kit $spec $cells $node]
     set ugf_min [expr {$ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}]
@@ -403,6 +400,7 @@ proc gadsize::cm_loop::size_node {kit spec cells node} {
     }
     dict set best sides $sides
     dict set best node $node
+    dict set best cells $cells
     return $best
 }
 
@@ -424,7 +422,7 @@ proc gadsize::cm_loop::params_text {kit cell spec result command} {
 }
 
 proc gadsize::cm_loop::report_text {kit cell spec result command} {
-    variable ugf_aim
+    set ugf_aim [dict get $::kit::loop_aims ugf]
     set design [dict get $result design]
     set evaluations [dict get $result evaluations]
     lassign [dict get $result sides] low high
@@ -456,14 +454,14 @@ proc gadsize::cm_loop::report_text {kit cell spec result command} {
         $pm $pm_corner [dict get $spec cm_phase_margin]] ""
 
     variable roles
-    lappend lines "VDS - VDSAT at rest, mV (scascode with the node [format %g [expr {500 * [dict get $spec swing]}]] mV up):"
+    lappend lines "VDS - VDSAT at rest, mV (scascode with the node [format %g [expr {500 * [node_swing $spec [dict get $result cells]]}]] mV up):"
     lappend lines [format "%-8s %s" corner $roles]
     foreach evaluation $evaluations {
         lappend lines [format "%-8s %s" [dict get $evaluation corner] \
             [join [lmap role $roles {format %6.0f [expr {1e3 * [dict get $evaluation margins $role]}]}] " "]]
     }
     lassign [gadsize::size::least_margin [margins $evaluations]] role corner value
-    variable pmos_extra
+    set pmos_extra [dict get $::kit::loop_aims pmos_extra]
     lappend lines [format "least %.1f mV (%s, %s), at least %g (%g for gdiode and source)" [expr {1e3 * $value}] \
         $role $corner [expr {1e3 * [dict get $spec margin]}] [expr {1e3 * ([dict get $spec margin] + $pmos_extra)}]] ""
 

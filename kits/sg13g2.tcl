@@ -234,3 +234,10 @@ namespace eval kit {
 namespace eval kit {
     variable short_pmos {0.13 1}
 }
+
+# Aims of the common-mode loops' sizing beyond the spec (see kits/sky130.tcl).
+# The loop bench has not been run on SG13G2 with its bias cell yet, so the
+# sizing aims at the spec itself.
+namespace eval kit {
+    variable loop_aims {ugf 1 pmos_extra 0}
+}

@@ -264,3 +264,15 @@ namespace eval kit {
 namespace eval kit {
     variable short_pmos {0.15 1}
 }
+
+# Aims of the common-mode loops' sizing beyond the spec. The loop bench on
+# the schematic read 0.56 to 0.92 of the sizing model's UGF at fcal 31,
+# least at the hot corners, and the bias cell's PMOS cascode gate sat 55 mV
+# above the gm_cell bench replica's that the model takes, which left the
+# gdiode and the sources in triode at ff_hot (bench/cm_loop.sp at every
+# corner, sizing of commit 3f904f0). The sizing therefore aims 45 % above
+# the spec's UGF and holds those two 40 mV above the spec's margin, as far
+# as the phase margin allows.
+namespace eval kit {
+    variable loop_aims {ugf 1.45 pmos_extra 0.04}
+}

@@ -83,22 +83,28 @@ test cm_loop-output-garbled {a garbled figure fails} -body {
     error_of {gadsize::parse_figures "op_ok = 1\nugf_min_mhz = 4o.2\n" {op_ok ugf_min_mhz} "cm_loop"}
 } -result {gadsize: cm_loop printed ugf_min_mhz = '4o.2', not a number}
 
-# The sizing's judgement one step either side of each demand
+# The sizing's judgement one step either side of each demand, with the
+# SKY130 aims: UGF aimed above 30 MHz, and the gdiode and sources held above
+# the spec's 50 mV margin
+gadsize::use_kit sky130
 set spec_loop [dict create cm_ugf 3 f0 10e6 cm_phase_margin 60 margin 0.05]
-proc evaluation_of {ugf pm margin} {
+set ugf_aim [expr {[dict get $::kit::loop_aims ugf] * 30e6}]
+set pmos_limit [expr {0.05 + [dict get $::kit::loop_aims pmos_extra]}]
+proc evaluation_of {ugf pm source dda} {
     return [list [dict create corner tt ends [list [dict create ugf 1e9 pm $pm] [dict create ugf $ugf pm 90]] \
-        margins [dict create dda 0.3 source $margin]]]
+        margins [dict create dda $dda source $source]]]
 }
-foreach {name ugf pm margin expected} {
-    ugf-under 40.4e6 61 0.06 {its UGF*}
-    ugf-over 40.6e6 61 0.06 {}
-    pm-under 41e6 59.9 0.06 {its phase margin*}
-    pm-over 41e6 60.1 0.06 {}
-    margin-under 41e6 61 0.0499 {VDS - VDSAT of the source*}
-    margin-over 41e6 61 0.0501 {}
-} {
+foreach {name ugf pm source dda expected} [list \
+    ugf-under [expr {0.999 * $ugf_aim}] 61 0.2 0.2 {its UGF*} \
+    ugf-over [expr {1.001 * $ugf_aim}] 61 0.2 0.2 {} \
+    pm-under 1e9 59.9 0.2 0.2 {its phase margin*} \
+    pm-over 1e9 60.1 0.2 0.2 {} \
+    source-under 1e9 61 [expr {$pmos_limit - 1e-4}] 0.2 {VDS - VDSAT of the source*} \
+    source-over 1e9 61 [expr {$pmos_limit + 1e-4}] 0.2 {} \
+    dda-under 1e9 61 0.2 0.0499 {VDS - VDSAT of the dda*} \
+    dda-over 1e9 61 0.2 0.0501 {}] {
     test cm_loop-shortfall-$name "the sizing's judgement of a loop, $name" -body {
-        set reason [gadsize::cm_loop::shortfall $spec_loop [evaluation_of $ugf $pm $margin]]
+        set reason [gadsize::cm_loop::shortfall $spec_loop [evaluation_of $ugf $pm $source $dda]]
         expr {[string match $expected $reason] ? "ok" : $reason}
     } -result ok
 }
