@@ -8,12 +8,14 @@ namespace eval gadsize::cm_loop {
 # at nh, a PMOS diode (hdiode) whose mirror (hmirror, r = its fingers over
 # the diode's) feeds ng, and ng carries a cascoded PMOS diode (gdiode under
 # gcascode) that the node's sources (source under scascode, k times gdiode)
-# mirror. A rise of the node by v takes (1 + r) gm_e v out of the gdiode, so
-# each side loses G = k (1 + r) gm_e, and the loop gain is
+# mirror. A rise of the node by v takes (1 + r) gm_e v out of ng, so each
+# side loses G = k (1 + r) gm_e, less the shares that the conductances on ng
+# and at the sources' drains take (k is the sources' gm over the gdiode's),
+# and the loop gain is
 #
 #   T(f) = G / (j w C) * 1 / (1 + j f/p_ng) * (1 + r / (1 + j f/p_nh)) / (1 + r) / (1 + j f/p_s)
 #
-# with p_ng = gm(gdiode) / C(ng), p_nh = gm(hdiode) / C(nh) on the mirror's
+# with p_ng = g(ng) / C(ng), p_nh = gm(hdiode) / C(nh) on the mirror's
 # share and p_s at the sources' drains under scascode. Hdiode, hmirror and
 # gdiode run at one current per finger, so ng and nh sit at the same VSG
 # and the short mirror is matched in VDS.
@@ -138,13 +140,18 @@ proc gadsize::cm_loop::devices {kit cells k n_g n_d deficit} {
     set cascode_density [expr {$through / [width $pcascode]}]
     lassign [short_pmos] l_short w_short
 
+    # The hmirror's drain sits on ng, where its output conductance takes a
+    # share of the signal from the gdiode, so the nh mirror is drawn at the
+    # kit's PMOS mirror length rather than short.
+    set l_mirror [lindex [dict get $::kit::sizing mirror pmos] 0]
+
     set finger [expr {$deficit / ($k * $n_g)}]
     set ie [expr {$n_d * $finger / 2.0}]
     set devices [dict create \
         dda [device_of nmos [dict get $pair l] [expr {$ie / $pair_density}] [dict get $pair w]] \
         dtail [device_of nmos [dict get $tail l] [expr {2 * $ie / $tail_density}] [dict get $tail w]] \
-        hdiode [dict create type pmos w $w_short l $l_short nf $n_d] \
-        hmirror [dict create type pmos w $w_short l $l_short nf [expr {$n_d - $n_g}]] \
+        hdiode [dict create type pmos w $w_short l $l_mirror nf $n_d] \
+        hmirror [dict create type pmos w $w_short l $l_mirror nf [expr {$n_d - $n_g}]] \
         gdiode [dict create type pmos w $w_short l $l_short nf $n_g] \
         gcascode [device_of pmos [dict get $pcascode l] [expr {$deficit / $k / $cascode_density}] [dict get $pcascode w]] \
         source [dict create type pmos w $w_short l $l_short nf [expr {$k * $n_g}]] \
@@ -245,15 +252,21 @@ proc gadsize::cm_loop::evaluate {kit spec cells design corner_name sides} {
         scascode [gadsize::size::margin_of $low_op]]
 
     # poles
-    set g [expr {$k * (1 + $r) * [dict get $dda_op gm]}]
+    # ng is loaded by the short hmirror's and the pairs' output conductance
+    # besides the gdiode, and the sources' own output conductance takes a
+    # share of their current from the scascode
+    set g_ng [expr {[dict get $gdiode_op gm] + [dict get $hmirror_op gds] + 2 * [dict get $dda_op gds]}]
+    set cascode_gm [expr {[dict get $scascode_op gm] + [dict get $scascode_op gmb]}]
+    set g [expr {(1 + $r) * [dict get $dda_op gm] * [dict get $source_op gm] / $g_ng \
+        * $cascode_gm / ($cascode_gm + [dict get $source_op gds])}]
     set c_ng [expr {[dict get $gdiode_op cgg] + 2 * [dict get $source_op cgg] + [dict get $hmirror_op cdd] \
         + 2 * [dict get $dda_op cdd] + [dict get $gcascode_op cdd]}]
     set c_nh [expr {[dict get $hdiode_op cgg] + [dict get $hmirror_op cgg] + [dict get $hdiode_op cdd] \
         + 2 * [dict get $dda_op cdd]}]
-    set c_ps [expr {[dict get $source_op cdd] + [dict get $scascode_op cgs] + [dict get $scascode_op gmb] * 0}]
-    set p_ng [expr {[dict get $gdiode_op gm] / (2 * $pi * $c_ng)}]
+    set c_ps [expr {[dict get $source_op cdd] + [dict get $scascode_op cgs]}]
+    set p_ng [expr {$g_ng / (2 * $pi * $c_ng)}]
     set p_nh [expr {[dict get $hdiode_op gm] / (2 * $pi * $c_nh)}]
-    set p_s [expr {([dict get $scascode_op gm] + [dict get $scascode_op gmb]) / (2 * $pi * $c_ps)}]
+    set p_s [expr {$cascode_gm / (2 * $pi * $c_ps)}]
     set own [expr {[dict get $scascode_op cdd] + [dict get $dda_op cgd]}]
 
     set ends {}
@@ -334,9 +347,10 @@ proc gadsize::cm_loop::shortfall {spec evaluations} {
             [expr {1e-6 * $ugf}] $corner [expr {1e-6 * $ugf_min}]]
     }
     lassign [least $evaluations pm 0] pm corner
-    if {$pm < [dict get $spec cm_phase_margin]} {
+    set pm_min [expr {[dict get $spec cm_phase_margin] + [dict get $::kit::loop_aims pm_extra]}]
+    if {$pm < $pm_min} {
         return [format "its phase margin at the least side capacitance is %.1f degrees at %s, under %g" \
-            $pm $corner [dict get $spec cm_phase_margin]]
+            $pm $corner $pm_min]
     }
     set pmos_extra [dict get $::kit::loop_aims pmos_extra]
     foreach evaluation $evaluations {
@@ -373,7 +387,7 @@ proc gadsize::cm_loop::size_node {kit spec cells node} {
                 set design [devices $kit $cells $k $n_g $n_d $deficit]
                 if {[catch {evaluate_all $kit $spec $cells $design $sides} evaluations]} {
                     dict set reasons "k $k, n_g $n_g" [regsub {^gadsize: } $evaluations {}]
-                    break
+                    continue
                 }
                 if {[lindex [least $evaluations ugf 1] 0] < $ugf_min} {
                     dict set reasons "k $k, n_g $n_g" [shortfall $spec $evaluations]
@@ -433,7 +447,8 @@ proc gadsize::cm_loop::report_text {kit cell spec result command} {
     lappend lines [format "k %d, r %.3f, I_e %.2f uA, loop current %.1f uA from vdd with both sides' sources" \
         [dict get $design k] [dict get $design r] [expr {1e6 * [dict get $design ie]}] \
         [expr {1e6 * (4 * [dict get $design ie] + 2 * [dict get $design deficit])}]]
-    lappend lines "model: T = G / (j w C) / (1 + j f/p_ng) (1 + r/(1 + j f/p_nh)) / (1 + r) / (1 + j f/p_s), G = k (1 + r) gm_e" ""
+    lappend lines "model: T = G / (j w C) / (1 + j f/p_ng) (1 + r/(1 + j f/p_nh)) / (1 + r) / (1 + j f/p_s)," \
+        "G = (1 + r) gm_e gm(source) / (gm(gdiode) + gds(hmirror) + 2 gds(dda)) gm(scascode) / (gm(scascode) + gds(source))" ""
     lappend lines [format "%-8s %5s %6s %6s %7s %8s %8s %8s %9s %7s %9s %7s" corner vdd "vcm V" "vcp V" \
         "G uS" "p_ng MHz" "p_nh MHz" "p_s MHz" "UGF lo" "PM lo" "UGF hi" "PM hi"]
     foreach evaluation $evaluations {

@@ -236,8 +236,8 @@ namespace eval kit {
 }
 
 # Aims of the common-mode loops' sizing beyond the spec (see kits/sky130.tcl).
-# The loop bench has not been run on SG13G2 with its bias cell yet, so the
-# sizing aims at the spec itself.
+# The loop bench has not been run on SG13G2 yet, so the sizing aims at the
+# spec itself.
 namespace eval kit {
-    variable loop_aims {ugf 1 pmos_extra 0}
+    variable loop_aims {ugf 1 pm_extra 0 pmos_extra 0}
 }

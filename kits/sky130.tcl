@@ -265,14 +265,16 @@ namespace eval kit {
     variable short_pmos {0.15 1}
 }
 
-# Aims of the common-mode loops' sizing beyond the spec. The loop bench on
-# the schematic read 0.56 to 0.92 of the sizing model's UGF at fcal 31,
-# least at the hot corners, and the bias cell's PMOS cascode gate sat 55 mV
-# above the gm_cell bench replica's that the model takes, which left the
-# gdiode and the sources in triode at ff_hot (bench/cm_loop.sp at every
-# corner, sizing of commit 3f904f0). The sizing therefore aims 45 % above
-# the spec's UGF and holds those two 40 mV above the spec's margin, as far
-# as the phase margin allows.
+# Aims of the common-mode loops' sizing beyond the spec. On the loop bench
+# with the filter's bias (bench/cm_loop.sp on the schematic), the UGF at
+# fcal 31 read 1.23 (ff_hot) to 1.6 (ff_cold) times the sizing model's, and
+# the phase margin at fcal 0 10 to 14 degrees under it. The bias cell's
+# PMOS cascode gate sat 55 mV above the gm_cell bench replica's that the
+# model takes, which put the gdiode and the sources in triode at ff_hot in
+# an earlier sizing. The sizing therefore aims at 0.9 of the spec's UGF,
+# 4 degrees above its phase margin and 40 mV above its margin for the
+# gdiode and the sources. No aim meets both ff_hot's UGF and ff_cold's
+# phase margin on the bench, so ff_cold's margin stays short.
 namespace eval kit {
-    variable loop_aims {ugf 1.45 pmos_extra 0.04}
+    variable loop_aims {ugf 0.9 pm_extra 4 pmos_extra 0.04}
 }

@@ -84,25 +84,26 @@ test cm_loop-output-garbled {a garbled figure fails} -body {
 } -result {gadsize: cm_loop printed ugf_min_mhz = '4o.2', not a number}
 
 # The sizing's judgement one step either side of each demand, with the
-# SKY130 aims: UGF aimed above 30 MHz, and the gdiode and sources held above
-# the spec's 50 mV margin
+# SKY130 aims on the spec's UGF, phase margin and, for the gdiode and the
+# sources, stack margin
 gadsize::use_kit sky130
 set spec_loop [dict create cm_ugf 3 f0 10e6 cm_phase_margin 60 margin 0.05]
 set ugf_aim [expr {[dict get $::kit::loop_aims ugf] * 30e6}]
 set pmos_limit [expr {0.05 + [dict get $::kit::loop_aims pmos_extra]}]
+set pm_limit [expr {60 + [dict get $::kit::loop_aims pm_extra]}]
 proc evaluation_of {ugf pm source dda} {
     return [list [dict create corner tt ends [list [dict create ugf 1e9 pm $pm] [dict create ugf $ugf pm 90]] \
         margins [dict create dda $dda source $source]]]
 }
 foreach {name ugf pm source dda expected} [list \
-    ugf-under [expr {0.999 * $ugf_aim}] 61 0.2 0.2 {its UGF*} \
-    ugf-over [expr {1.001 * $ugf_aim}] 61 0.2 0.2 {} \
-    pm-under 1e9 59.9 0.2 0.2 {its phase margin*} \
-    pm-over 1e9 60.1 0.2 0.2 {} \
-    source-under 1e9 61 [expr {$pmos_limit - 1e-4}] 0.2 {VDS - VDSAT of the source*} \
-    source-over 1e9 61 [expr {$pmos_limit + 1e-4}] 0.2 {} \
-    dda-under 1e9 61 0.2 0.0499 {VDS - VDSAT of the dda*} \
-    dda-over 1e9 61 0.2 0.0501 {}] {
+    ugf-under [expr {0.999 * $ugf_aim}] 90 0.2 0.2 {its UGF*} \
+    ugf-over [expr {1.001 * $ugf_aim}] 90 0.2 0.2 {} \
+    pm-under 1e9 [expr {$pm_limit - 0.1}] 0.2 0.2 {its phase margin*} \
+    pm-over 1e9 [expr {$pm_limit + 0.1}] 0.2 0.2 {} \
+    source-under 1e9 90 [expr {$pmos_limit - 1e-4}] 0.2 {VDS - VDSAT of the source*} \
+    source-over 1e9 90 [expr {$pmos_limit + 1e-4}] 0.2 {} \
+    dda-under 1e9 90 0.2 0.0499 {VDS - VDSAT of the dda*} \
+    dda-over 1e9 90 0.2 0.0501 {}] {
     test cm_loop-shortfall-$name "the sizing's judgement of a loop, $name" -body {
         set reason [gadsize::cm_loop::shortfall $spec_loop [evaluation_of $ugf $pm $source $dda]]
         expr {[string match $expected $reason] ? "ok" : $reason}
