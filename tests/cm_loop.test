@@ -117,7 +117,7 @@ test cm_loop-size-phase-margin {the lowpass loop cannot keep a phase margin of 8
     set cells [gadsize::support::filter_cells sky130 [file join $root params sky130]]
     set message [error_of {gadsize::cm_loop::size_node sky130 $spec $cells lp}]
     list [string match "gadsize: no common-mode loop of the lowpass node meets its demands:*" $message] \
-        [regexp {phase margin at the least side capacitance is [0-9.]+ degrees at [a-z_]+, under 85} $message]
+        [regexp "phase margin at the least side capacitance is \[0-9.\]+ degrees at \[a-z_\]+, under [expr {85 + [dict get $::kit::loop_aims pm_extra]}]" $message]
 } -result {1 1}
 
 if {[info exists standalone]} {
