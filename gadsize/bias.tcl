@@ -417,9 +417,16 @@ proc gadsize::bias::design {kit spec cells command} {
     set vcasc [dict replace $pcascode nf [dict get $bench replica_cascode]]
     set vsink [sink $tail $density [expr {$fraction * [dict get $vload nf] * $load_finger}]]
 
-    # fixed loads' gate at load_fraction of the load density
+    # fixed loads' gate at load_fraction of the load density, the cascode
+    # replica at the density of the cell's PMOS cascode, which in the folded
+    # variant carries what the pair leaves of the load's current
     set lload [dict replace $load nf $replica_fingers]
-    set lcasc [dict replace $pcascode nf $replica_fingers]
+    set cascode_current [expr {$fraction * $iload - ([dict get $gmf variant] eq "folded" ? $itail : 0.0)}]
+    if {$cascode_current <= 0} {
+        error "gadsize: the fixed loads at load_fraction $fraction leave the folded Gmf cell's PMOS cascodes no current"
+    }
+    set lcasc [dict replace $pcascode nf [expr {max(1, round($fraction * $replica_fingers * $load_finger \
+        / ($cascode_current / [dict get $pcascode nf])))}]]
     set lsink [sink $tail $density [expr {$fraction * $replica_fingers * $load_finger}]]
 
     # common-mode reference: the pair replica diode over the allowance
@@ -492,7 +499,9 @@ proc gadsize::bias::design {kit spec cells command} {
 
     # Bench targets. The windows of the operating point reject the beta
     # multiplier's off state and a wrong operating point, and leave room for
-    # mismatch, which moved vcn 20 mV past a 50 mV window at tt.
+    # mismatch, which moved vcn 20 mV past a 50 mV window at tt. The
+    # reference's spread over mismatch (6 % one sigma on SKY130) scales
+    # vcn's offset from vcm, so its window widens with the offset.
     set tt [lindex $predictions 0]
     set bias_bench [dict create iref $current legs [expr {2 + $tail_legs}] tail_legs $tail_legs \
         load_fraction $fraction]
@@ -505,7 +514,11 @@ proc gadsize::bias::design {kit spec cells command} {
         set values [lmap prediction $predictions {dict get $prediction $key}]
         set low [tcl::mathfunc::min {*}$values]
         set high [tcl::mathfunc::max {*}$values]
-        set slack [expr {$key eq "iref" ? 0.25 * $high : 0.1}]
+        switch -- $key {
+            iref { set slack [expr {0.25 * $high}] }
+            vcn { set slack [expr {0.1 + 0.25 * abs($offset)}] }
+            default { set slack 0.1 }
+        }
         dict set bias_bench ${key}_low [expr {$low - $slack}]
         dict set bias_bench ${key}_high [expr {$high + $slack}]
     }

@@ -38,8 +38,8 @@ set bench {
     vbn_high   0.860069
     vcm_low    0.931549
     vcm_high   1.17163
-    vcn_low    1.36659
-    vcn_high   1.6544
+    vcn_low    1.23859
+    vcn_high   1.7824
     vcp_low    0.170778
     vcp_high   0.764688
     vcmc_low   0.33711
