@@ -7,8 +7,10 @@ bias bench: reference current, tails and fixed loads against it, their room, sup
 * is the two cells' current alone. A tail probe is a cell's tail under its
 * pair with the pair's gate at vcm and its drain held at vcm. The load
 * probe is the Gmf cell's load and PMOS cascode at vcmc and vcp with the
-* output held at vcm. The reference current is read on a copy of the PMOS
-* mirror device with its gate and drain at pb, like the diode's.
+* output held at vcm. In the folded variant a copy of the Gmf tail probe's
+* current is drawn from the load's drain, as the pair does. The reference
+* current is read on a copy of the PMOS mirror device with its gate and
+* drain at pb, like the diode's.
 
 Vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd} 40u {vdd})
 Eprobes vddp 0 vdd 0 1
@@ -60,6 +62,7 @@ Xload lp cmc vddp vddp bias_load
 Xcascode lo cp lp vddp bias_pcascode
 Vlo lh lo 0
 Elh lh 0 vcm 0 1
+Ffold lp 0 Vt1 {bias_fold}
 
 .control
 set n_sat = {$bias_nmos_saturation_head}
@@ -101,7 +104,7 @@ if op_ok
   let error4 = abs(i(vt4)/($bias_ratio_gmq_tune*reference) - 1)
   let error5 = abs(i(vt5)/($bias_ratio_gmg_tune*reference) - 1)
   let tail_error = 100*max(max(max(error1, error2), max(error3, error4)), error5)
-  let load_ratio = -i(vlo)/(i(vt1)*$bias_load_nominal)
+  let load_ratio = (-i(vlo) + $bias_fold*i(vt1))/(i(vt1)*$bias_load_nominal)
   let margin1 = v(s1) - abs({$n_sat}t1{$n_sat_tail})
   let margin2 = v(s2) - abs({$n_sat}t2{$n_sat_tail})
   let margin3 = v(s3) - abs({$n_sat}t3{$n_sat_tail})

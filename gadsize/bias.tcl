@@ -510,6 +510,7 @@ proc gadsize::bias::design {kit spec cells command} {
         dict set bias_bench ratio_$name [expr {[dict get $cell bench itail] / $current}]
     }
     dict set bias_bench load_nominal [expr {$iload / $itail}]
+    dict set bias_bench fold [expr {[dict get $gmf variant] eq "folded" ? 1 : 0}]
     foreach key {iref vbn vcm vcn vcp vcmc} {
         set values [lmap prediction $predictions {dict get $prediction $key}]
         set low [tcl::mathfunc::min {*}$values]

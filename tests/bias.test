@@ -109,6 +109,10 @@ test bias-margin-missed "the sizing fails with a margin just over its least" -bo
     string match "*does not close*lload at ss_cold*" [error_of {bias_design sky130 0.060}]
 } -result 1
 
+test bias-sizes-sg13g2 "the SG13G2 bias closes its stack at every corner" -body {
+    llength [bias_design sg13g2]
+} -result 6
+
 test bias-legs-whole "a replica that cannot carry whole legs fails" -body {
     error_of {gadsize::bias::whole_legs 4.2e-6 5e-6 3}
 } -result "gadsize: no replica of up to 3 fingers of 4.2 uA carries whole legs of 5 uA (best 1 fingers, 19.0 % off)"

@@ -1,5 +1,5 @@
 * bias bench entries for sky130: written by bin/gadsize netlist sky130 bias from params/sky130/bias.tcl, do not edit
-.param bias_iref=5e-06 bias_legs=7 bias_tail_legs=5 bias_load_fraction=0.8 bias_ratio_gm_cell=10 bias_ratio_gm_unit=1.03061 bias_ratio_gmg=13.5133 bias_ratio_gmq_tune=0.470946 bias_ratio_gmg_tune=5.9339 bias_load_nominal=1 bias_iref_low=3.37007e-06 bias_iref_high=6.66861e-06 bias_vbn_low=0.562756 bias_vbn_high=0.860069 bias_vcm_low=0.931549 bias_vcm_high=1.17163 bias_vcn_low=1.23859 bias_vcn_high=1.7824 bias_vcp_low=0.170778 bias_vcp_high=0.764688 bias_vcmc_low=0.33711 bias_vcmc_high=0.927579
+.param bias_iref=5e-06 bias_legs=7 bias_tail_legs=5 bias_load_fraction=0.8 bias_ratio_gm_cell=10 bias_ratio_gm_unit=1.03061 bias_ratio_gmg=13.5133 bias_ratio_gmq_tune=0.470946 bias_ratio_gmg_tune=5.9339 bias_load_nominal=1 bias_fold=0 bias_iref_low=3.37007e-06 bias_iref_high=6.66861e-06 bias_vbn_low=0.562756 bias_vbn_high=0.860069 bias_vcm_low=0.931549 bias_vcm_high=1.17163 bias_vcn_low=1.23859 bias_vcn_high=1.7824 bias_vcp_low=0.170778 bias_vcp_high=0.764688 bias_vcmc_low=0.33711 bias_vcmc_high=0.927579
 .subckt bias_leg d g s b
 XM1 d g s b sky130_fd_pr__pfet_01v8 L=2 W=16 nf=4
 .ends
@@ -50,6 +50,7 @@ set bias_ratio_gmg = 13.5133
 set bias_ratio_gmq_tune = 0.470946
 set bias_ratio_gmg_tune = 5.9339
 set bias_load_nominal = 1
+set bias_fold = 0
 set bias_iref_low = 3.37007e-06
 set bias_iref_high = 6.66861e-06
 set bias_vbn_low = 0.562756

@@ -32,6 +32,7 @@ set bench {
     ratio_gmq_tune 0.470946
     ratio_gmg_tune 5.9339
     load_nominal 1
+    fold       0
     iref_low   3.37007e-06
     iref_high  6.66861e-06
     vbn_low    0.562756
