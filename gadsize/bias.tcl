@@ -341,16 +341,6 @@ proc gadsize::bias::predict {kit corner_name design cells spec} {
         margins $margins]
 }
 
-proc gadsize::bias::least {margins} {
-    set worst ""
-    dict for {role value} $margins {
-        if {$worst eq "" || $value < [lindex $worst 1]} {
-            set worst [list $role $value]
-        }
-    }
-    return $worst
-}
-
 # Sizes both cells, predicts them at every corner and returns
 # {bias params report cm_ref params ""}.
 proc gadsize::bias::design {kit spec cells command} {
@@ -410,8 +400,9 @@ proc gadsize::bias::design {kit spec cells command} {
 
     # PMOS cascode gate: the cell bench's replica of load and cascode
     # fingers at the fixed loads' current, which the PMOS cascodes carry. A
-    # narrower cascode finger for fewer load fingers sat 37 mV off the
-    # tables at tt, from its narrow-width effect.
+    # cascode finger a tenth as wide under two load fingers put vcp 37 mV
+    # above the tables' value in bench/bias.sp at tt on SKY130, from its
+    # narrow-width effect.
     set replica_fingers 2
     set vload [dict replace $load nf [dict get $bench replica_load]]
     set vcasc [dict replace $pcascode nf [dict get $bench replica_cascode]]
@@ -480,7 +471,6 @@ proc gadsize::bias::design {kit spec cells command} {
     dict set design bias devices $bias_devices
 
     # every corner
-    set filter [dict filter $cells script {name value} {expr {$name in $filter_cells}}]
     set predictions {}
     set failures {}
     foreach corner [gadsize::corners $kit] {
@@ -502,7 +492,6 @@ proc gadsize::bias::design {kit spec cells command} {
     # mismatch, which moved vcn 20 mV past a 50 mV window at tt. The
     # reference's spread over mismatch (6 % one sigma on SKY130) scales
     # vcn's offset from vcm, so its window widens with the offset.
-    set tt [lindex $predictions 0]
     set bias_bench [dict create iref $current legs [expr {2 + $tail_legs}] tail_legs $tail_legs \
         load_fraction $fraction]
     foreach name $filter_cells {
