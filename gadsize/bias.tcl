@@ -341,16 +341,6 @@ proc gadsize::bias::predict {kit corner_name design cells spec} {
         margins $margins]
 }
 
-proc gadsize::bias::least {margins} {
-    set worst ""
-    dict for {role value} $margins {
-        if {$worst eq "" || $value < [lindex $worst 1]} {
-            set worst [list $role $value]
-        }
-    }
-    return $worst
-}
-
 # Sizes both cells, predicts them at every corner and returns
 # {bias params report cm_ref params ""}.
 proc gadsize::bias::design {kit spec cells command} {
@@ -410,16 +400,24 @@ proc gadsize::bias::design {kit spec cells command} {
 
     # PMOS cascode gate: the cell bench's replica of load and cascode
     # fingers at the fixed loads' current, which the PMOS cascodes carry. A
-    # narrower cascode finger for fewer load fingers sat 37 mV off the
-    # tables at tt, from its narrow-width effect.
+    # cascode finger a tenth as wide under two load fingers put vcp 37 mV
+    # above the tables' value in bench/bias.sp at tt on SKY130, from its
+    # narrow-width effect.
     set replica_fingers 2
     set vload [dict replace $load nf [dict get $bench replica_load]]
     set vcasc [dict replace $pcascode nf [dict get $bench replica_cascode]]
     set vsink [sink $tail $density [expr {$fraction * [dict get $vload nf] * $load_finger}]]
 
-    # fixed loads' gate at load_fraction of the load density
+    # fixed loads' gate at load_fraction of the load density, the cascode
+    # replica at the density of the cell's PMOS cascode, which in the folded
+    # variant carries what the pair leaves of the load's current
     set lload [dict replace $load nf $replica_fingers]
-    set lcasc [dict replace $pcascode nf $replica_fingers]
+    set cascode_current [expr {$fraction * $iload - ([dict get $gmf variant] eq "folded" ? $itail : 0.0)}]
+    if {$cascode_current <= 0} {
+        error "gadsize: the fixed loads at load_fraction $fraction leave the folded Gmf cell's PMOS cascodes no current"
+    }
+    set lcasc [dict replace $pcascode nf [expr {max(1, round($fraction * $replica_fingers * $load_finger \
+        / ($cascode_current / [dict get $pcascode nf])))}]]
     set lsink [sink $tail $density [expr {$fraction * $replica_fingers * $load_finger}]]
 
     # common-mode reference: the pair replica diode over the allowance
@@ -473,7 +471,6 @@ proc gadsize::bias::design {kit spec cells command} {
     dict set design bias devices $bias_devices
 
     # every corner
-    set filter [dict filter $cells script {name value} {expr {$name in $filter_cells}}]
     set predictions {}
     set failures {}
     foreach corner [gadsize::corners $kit] {
@@ -492,8 +489,9 @@ proc gadsize::bias::design {kit spec cells command} {
 
     # Bench targets. The windows of the operating point reject the beta
     # multiplier's off state and a wrong operating point, and leave room for
-    # mismatch, which moved vcn 20 mV past a 50 mV window at tt.
-    set tt [lindex $predictions 0]
+    # mismatch, which moved vcn 20 mV past a 50 mV window at tt. The
+    # reference's spread over mismatch (6 % one sigma on SKY130) scales
+    # vcn's offset from vcm, so its window widens with the offset.
     set bias_bench [dict create iref $current legs [expr {2 + $tail_legs}] tail_legs $tail_legs \
         load_fraction $fraction]
     foreach name $filter_cells {
@@ -501,11 +499,16 @@ proc gadsize::bias::design {kit spec cells command} {
         dict set bias_bench ratio_$name [expr {[dict get $cell bench itail] / $current}]
     }
     dict set bias_bench load_nominal [expr {$iload / $itail}]
+    dict set bias_bench fold [expr {[dict get $gmf variant] eq "folded" ? 1 : 0}]
     foreach key {iref vbn vcm vcn vcp vcmc} {
         set values [lmap prediction $predictions {dict get $prediction $key}]
         set low [tcl::mathfunc::min {*}$values]
         set high [tcl::mathfunc::max {*}$values]
-        set slack [expr {$key eq "iref" ? 0.25 * $high : 0.1}]
+        switch -- $key {
+            iref { set slack [expr {0.25 * $high}] }
+            vcn { set slack [expr {0.1 + 0.25 * abs($offset)}] }
+            default { set slack 0.1 }
+        }
         dict set bias_bench ${key}_low [expr {$low - $slack}]
         dict set bias_bench ${key}_high [expr {$high + $slack}]
     }
