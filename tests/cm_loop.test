@@ -120,6 +120,15 @@ test cm_loop-size-phase-margin {the lowpass loop cannot keep a phase margin of 8
         [regexp "phase margin at the least side capacitance is \[0-9.\]+ degrees at \[a-z_\]+, under [expr {85 + [dict get $::kit::loop_aims pm_extra]}]" $message]
 } -result {1 1}
 
+test cm_loop-size-sg13g2 {the SG13G2 loop of the bandpass node closes its stack and meets its demands} -body {
+    gadsize::use_kit sg13g2
+    set spec [gadsize::biquad::read_spec [file join $root spec if_biquad.tcl]]
+    set cells [gadsize::support::filter_cells sg13g2 [file join $root params sg13g2]]
+    dict get [gadsize::cm_loop::size_node sg13g2 $spec $cells bp] node
+} -cleanup {
+    gadsize::use_kit sky130
+} -result bp
+
 if {[info exists standalone]} {
     cleanupTests
 }
