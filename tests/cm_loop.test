@@ -120,6 +120,32 @@ test cm_loop-size-phase-margin {the lowpass loop cannot keep a phase margin of 8
         [regexp "phase margin at the least side capacitance is \[0-9.\]+ degrees at \[a-z_\]+, under [expr {85 + [dict get $::kit::loop_aims pm_extra]}]" $message]
 } -result {1 1}
 
+# The loop bench on copies of the committed SKY130 netlists at tt, each
+# copy changed as the case says (a deliberate test fault in a copy only)
+set loop_figures {op_ok ugf_min_mhz pm_min_deg cm_err_mv sense_gout_us settle_ns amp_room_mv}
+proc loop_bench {name map} {
+    set out [scratch cm_loop-bench-$name]
+    foreach path [glob -directory [file join $::root netlist sky130] *.spice] {
+        set text [string map $map [fileutil::cat $path]]
+        gadsize::write_atomic [file join $out [file tail $path]] $text
+    }
+    gadsize::use_kit sky130
+    gadsize::load_params sky130 bank
+    return [gadsize::bench sky130 {cm_loop gm_cell gm_unit gmg gmq_tune gmg_tune bank bias cm_ref} cm_loop \
+        $::loop_figures netlist $out rundir [file join $out run]]
+}
+
+test cm_loop-bench-sources-off {a loop whose sources are off fails its operating point and every figure} -body {
+    set figures [loop_bench sources-off {"XMSP pp ng vdd" "XMSP pp vdd vdd" "XMSN pn ng vdd" "XMSN pn vdd vdd"}]
+    list [dict get $figures op_ok] [dict get $figures ugf_min_mhz] [dict get $figures pm_min_deg] \
+        [expr {[dict get $figures cm_err_mv] > 15}] [dict get $figures settle_ns]
+} -result {0 -1E+09 -1E+09 1 1E+09}
+
+test cm_loop-bench-probe-missing {a sensing probe whose operating-point vector is missing leaves the room failing} -body {
+    set figures [loop_bench probe-missing {"[vdsat]" "[nosuch]"}]
+    list [dict get $figures op_ok] [dict get $figures amp_room_mv]
+} -result {1 -1E+09}
+
 test cm_loop-size-sg13g2 {the SG13G2 loop of the bandpass node closes its stack and meets its demands} -body {
     gadsize::use_kit sg13g2
     set spec [gadsize::biquad::read_spec [file join $root spec if_biquad.tcl]]
