@@ -266,15 +266,17 @@ namespace eval kit {
 }
 
 # Aims of the common-mode loops' sizing beyond the spec. On the loop bench
-# with the filter's bias (bench/cm_loop.sp on the schematic), the UGF at
-# fcal 31 read 1.23 (ff_hot) to 1.6 (ff_cold) times the sizing model's, and
-# the phase margin at fcal 0 10 to 14 degrees under it. The bias cell's
-# PMOS cascode gate sat 55 mV above the gm_cell bench replica's that the
-# model takes, which put the gdiode and the sources in triode at ff_hot in
-# an earlier sizing. The sizing therefore aims at 0.9 of the spec's UGF,
-# 4 degrees above its phase margin and 40 mV above its margin for the
-# gdiode and the sources. No aim meets both ff_hot's UGF and ff_cold's
-# phase margin on the bench, so ff_cold's margin stays short.
+# with the filter's bias (bench/cm_loop.sp on the schematic at every corner,
+# sizing of commit eb00e2b), the UGF at fcal 31 read 1.13 (ff_hot) to 1.48
+# (ff_cold) times the sizing model's at its most side capacitance, and the
+# phase margin at fcal 0 4 to 12 degrees under the model's (least at
+# ff_cold). The bench takes each corner's own capacitance, where the model
+# takes the extremes over corners. The bias cell's PMOS cascode gate sat
+# 55 mV above the gm_cell bench replica's that the model takes, which put
+# the gdiode and the sources in triode at ff_hot in an earlier sizing. The
+# sizing therefore aims at 0.9 of the spec's UGF, 4 degrees above its phase
+# margin and 40 mV above its margin for the gdiode and the sources. No aim
+# tried met both ff_hot's UGF and ff_cold's phase margin on the bench.
 namespace eval kit {
     variable loop_aims {ugf 0.9 pm_extra 4 pmos_extra 0.04}
 }
