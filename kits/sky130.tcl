@@ -257,3 +257,26 @@ namespace eval kit {
 namespace eval kit {
     variable tuned_drawn_lag {qtune 0.136 gtune 0.012}
 }
+
+# Short PMOS of the common-mode loops' mirrors and sources: gate length and
+# finger width (um). At L = 0.15 um a 0.5 um finger fails the model's bin
+# check, so the fingers are 1 um.
+namespace eval kit {
+    variable short_pmos {0.15 1}
+}
+
+# Aims of the common-mode loops' sizing beyond the spec. On the loop bench
+# with the filter's bias (bench/cm_loop.sp on the schematic at every corner,
+# sizing of commit eb00e2b), the UGF at fcal 31 read 1.13 (ff_hot) to 1.48
+# (ff_cold) times the sizing model's at its most side capacitance, and the
+# phase margin at fcal 0 4 to 12 degrees under the model's (least at
+# ff_cold). The bench takes each corner's own capacitance, where the model
+# takes the extremes over corners. The bias cell's PMOS cascode gate sat
+# 55 mV above the gm_cell bench replica's that the model takes, which put
+# the gdiode and the sources in triode at ff_hot in an earlier sizing. The
+# sizing therefore aims at 0.9 of the spec's UGF, 4 degrees above its phase
+# margin and 40 mV above its margin for the gdiode and the sources. No aim
+# tried met both ff_hot's UGF and ff_cold's phase margin on the bench.
+namespace eval kit {
+    variable loop_aims {ugf 0.9 pm_extra 4 pmos_extra 0.04}
+}
