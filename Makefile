@@ -4,9 +4,13 @@ export PDK_ROOT ?= /opt/pdk
 
 KIT ?= sky130
 KITS := sky130 sg13g2
+# the common-mode loops, reference and bias that each kit sizes so far
+# (kits/KIT.tcl names the others and why)
+SUPPORT_sky130 := bias cm_ref cm_loop cm_loop_lp
+SUPPORT_sg13g2 := bias cm_ref
 # cells drawn and signed off, and cells netlisted for the filter
-CELLS := gm_cell gmq_tune gmg_tune bank
-NETLISTS := $(CELLS) gm_unit gmg bias cm_ref cm_loop cm_loop_lp
+CELLS := gm_cell gmq_tune gmg_tune bank $(SUPPORT_$(KIT))
+NETLISTS := $(CELLS) gm_unit gmg
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -46,7 +50,7 @@ build/lut/%/lut.stamp: kits/%.tcl signoff/if_biquad_%.limits.toml gadsize/lut.tc
 	bin/gadsize lut -out build/lut/$* $*
 	touch $@
 
-size: build/params/$(KIT)/gm_cell.tcl build/params/$(KIT)/if_biquad.report build/params/$(KIT)/bias.tcl
+size: build/params/$(KIT)/gm_cell.tcl build/params/$(KIT)/if_biquad.report build/params/$(KIT)/support.stamp
 
 build/params/$(KIT)/gm_cell.tcl: build/lut/$(KIT)/lut.stamp spec/gm_cell.tcl kits/$(KIT).tcl gadsize/size.tcl gadsize/lut.tcl
 	bin/gadsize size -out build/params/$(KIT) $(KIT)
@@ -56,8 +60,9 @@ build/params/$(KIT)/if_biquad.report: build/params/$(KIT)/gm_cell.tcl spec/if_bi
 	bin/gadsize size -out build/params/$(KIT) spec/if_biquad.tcl $(KIT)
 
 # the common-mode loops, their reference and the bias, around the sized cells
-build/params/$(KIT)/bias.tcl: build/params/$(KIT)/if_biquad.report spec/if_biquad.tcl gadsize/support.tcl gadsize/bias.tcl gadsize/cm_loop.tcl
+build/params/$(KIT)/support.stamp: build/params/$(KIT)/if_biquad.report spec/if_biquad.tcl kits/$(KIT).tcl gadsize/support.tcl gadsize/bias.tcl gadsize/cm_loop.tcl
 	bin/gadsize support -out build/params/$(KIT) spec/if_biquad.tcl $(KIT)
+	touch $@
 
 # the tests read the tables of both kits
 test: build/lut/sky130/lut.stamp build/lut/sg13g2/lut.stamp

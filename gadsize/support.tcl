@@ -27,7 +27,15 @@ proc gadsize::support::write {kit spec_path folder outdir command} {
     set cells [filter_cells $kit $folder]
     set files {}
     set text ""
+    set unsized {}
+    if {[info exists ::kit::unsized]} {
+        set unsized $::kit::unsized
+    }
     foreach part {bias cm_loop} {
+        if {[dict exists $unsized $part]} {
+            append text "$part is not sized on $kit: [dict get $unsized $part]\n"
+            continue
+        }
         foreach {cell params report} [gadsize::${part}::design $kit $spec $cells $command] {
             lappend files [file join $outdir $cell.tcl] $params
             if {$report ne ""} {

@@ -240,4 +240,10 @@ namespace eval kit {
 # spec itself.
 namespace eval kit {
     variable loop_aims {ugf 1 pm_extra 0 pmos_extra 0}
+
+    # Support cells that this kit does not size yet, with the reason that
+    # bin/gadsize support prints in their place
+    variable unsized {
+        cm_loop "no common-mode loop of the cascoded-diode topology closes at 1.08 V: the diode keeps at most 46 mV, and a diode at a VSG low enough for 50 mV leaves its cascode 32 mV at ff_hot"
+    }
 }
