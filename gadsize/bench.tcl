@@ -108,7 +108,7 @@ proc gadsize::write_bench_params {kit cell outdir source} {
     variable params
     variable root
     set design $params($cell)
-    if {[dict get $design variant] in {bias cm_ref cm_ref_below}} {
+    if {[dict get $design cell] in {bias cm_ref}} {
         return [gadsize::bias::write_bench $kit $cell $outdir $source]
     }
     set bias [dict get $design bench]

@@ -226,21 +226,30 @@ proc gadsize::bias::predict {kit corner_name design cells spec} {
     set vcn_margin [expr {$vdd - $top - $leg_vdsat}]
     dict set margins cm_leg [expr {$vdd - $vcm - $leg_vdsat}]
 
-    # VDS-matched tail mirror
-    set tpair [dict get $devices tpair]
+    # tail mirror, VDS-matched by the pair replica where the variant has it
     set ttail [dict get $devices ttail]
     set tail_current [expr {[dict get $plan tail_legs] * $iref}]
-    set m [expr {$vcm - 0.5}]
     set vbn [dict get [op $kit nmos $corner_name $ttail $tail_current 0.3 0] vgs]
-    for {set k 0} {$k < 8} {incr k} {
-        set tpair_op [source_under $kit $corner_name $tpair $tail_current $vcm [expr {max($vbn - $m, 0.1)}]]
-        set m [expr {max([dict get $tpair_op node], 0.05)}]
-        set ttail_op [op $kit nmos $corner_name $ttail $tail_current $m 0]
-        set vbn [dict get $ttail_op vgs]
+    if {[dict exists $devices tpair]} {
+        set tpair [dict get $devices tpair]
+        set m [expr {$vcm - 0.5}]
+        for {set k 0} {$k < 8} {incr k} {
+            set tpair_op [source_under $kit $corner_name $tpair $tail_current $vcm [expr {max($vbn - $m, 0.1)}]]
+            set m [expr {max([dict get $tpair_op node], 0.05)}]
+            set ttail_op [op $kit nmos $corner_name $ttail $tail_current $m 0]
+            set vbn [dict get $ttail_op vgs]
+        }
+        set tpair_op [source_under $kit $corner_name $tpair $tail_current $vcm [expr {max($vbn - $m, 0.005)}]]
+        dict set margins ttail [margin $ttail_op]
+        dict set margins tpair [margin $tpair_op]
+    } else {
+        for {set k 0} {$k < 8} {incr k} {
+            set ttail_op [op $kit nmos $corner_name $ttail $tail_current $vbn 0]
+            set vbn [dict get $ttail_op vgs]
+        }
+        set m $vbn
+        dict set margins ttail [margin $ttail_op]
     }
-    set tpair_op [source_under $kit $corner_name $tpair $tail_current $vcm [expr {max($vbn - $m, 0.005)}]]
-    dict set margins ttail [margin $ttail_op]
-    dict set margins tpair [margin $tpair_op]
     dict set margins bpmos_vbn [expr {$vdd - $vbn - $leg_vdsat}]
     set density [expr {$tail_current / [width $ttail]}]
 
@@ -458,9 +467,39 @@ proc gadsize::bias::design {kit spec cells command} {
     set design [dict create bias [dict create devices $bias_devices] \
         cm_ref [dict create devices $cm_devices] plan $plan]
 
+    set filter [dict filter $cells script {name value} {expr {$name in $filter_cells}}]
+
+    # Where the pair replica has no room at some corner, the tail mirror is
+    # a plain diode, and the tails then carry the error of their own VDS
+    # against vbn.
+    set bias_variant bias
+    foreach corner [gadsize::corners $kit] {
+        set prediction [predict $kit [dict get $corner name] $design $filter $spec]
+        if {[dict get $prediction margins tpair] < $limit} {
+            set bias_variant bias_diode
+            dict unset bias_devices tpair
+            dict set design bias devices $bias_devices
+            break
+        }
+    }
+
+    # The cascode replica's drain is vcmc, far above the cells' outputs.
+    # Where it has no room at the PMOS cascodes' density it runs denser, in
+    # fewer fingers, as far as the load replica under it keeps its own
+    # margin, because the two share the load replica's VSG.
+    while {[dict get $bias_devices lcasc nf] > 1
+           && [least_margin $kit $design $filter $spec lcasc] < $limit} {
+        set trial $design
+        dict set trial bias devices lcasc nf [expr {[dict get $bias_devices lcasc nf] - 1}]
+        if {[least_margin $kit $trial $filter $spec lload] < $limit} {
+            break
+        }
+        set design $trial
+        set bias_devices [dict get $design bias devices]
+    }
+
     # The sinks' drains sit far above the tail replica's, so their widths
     # take the tables' current at their own VDS at tt.
-    set filter [dict filter $cells script {name value} {expr {$name in $filter_cells}}]
     set tt [predict $kit tt $design $filter $spec]
     foreach {role node replica} {vsink vcp vload lsink vcmc lload} {
         set device [dict get $bias_devices $role]
@@ -469,6 +508,34 @@ proc gadsize::bias::design {kit spec cells command} {
         dict set bias_devices $role [sink $tail $per_um $wanted]
     }
     dict set design bias devices $bias_devices
+
+    # The allowance is the reference's I R, which falls with temperature,
+    # while vcm's rise with it takes room from the PMOS side. rallow grows
+    # until the tails keep their margin at every corner, as far as cm_pair
+    # and the Gmf cell's load and PMOS cascode keep theirs.
+    if {[least_margin $kit $design $filter $spec tail] < $limit} {
+        set low 1.0
+        set high 2.0
+        for {set k 0} {$k < 10} {incr k} {
+            set scale [expr {($low + $high) / 2.0}]
+            dict set cm_devices rallow [resistor $kit $w [expr {$scale * $allowance / $pair_current}]]
+            dict set design cm_ref devices $cm_devices
+            set tails [least_margin $kit $design $filter $spec tail]
+            if {$tails < $limit && [least_margin $kit $design $filter $spec top] >= $limit} {
+                set low $scale
+            } else {
+                set high $scale
+            }
+        }
+        set rallow [resistor $kit $w [expr {$high * $allowance / $pair_current}]]
+        dict set cm_devices rallow $rallow
+        dict set design cm_ref devices $cm_devices
+        if {[least_margin $kit $design $filter $spec top] < $limit} {
+            set rallow [resistor $kit $w [expr {$low * $allowance / $pair_current}]]
+            dict set cm_devices rallow $rallow
+        }
+        dict set design cm_ref devices $cm_devices
+    }
 
     # every corner
     set predictions {}
@@ -479,7 +546,7 @@ proc gadsize::bias::design {kit spec cells command} {
         lappend predictions $prediction
         dict for {role value} [dict get $prediction margins] {
             if {$value < $limit} {
-                lappend failures [format "%s at %s (%.0f mV)" $role $name [expr {1000 * $value}]]
+                lappend failures [format "%s at %s (%.1f mV)" $role $name [expr {1000 * $value}]]
             }
         }
     }
@@ -515,12 +582,31 @@ proc gadsize::bias::design {kit spec cells command} {
     set cm_bench [dict create legs $cm_legs vcn_legs $vcn_legs vcm_legs [expr {$cm_legs - $vcn_legs}] \
         allowance $allowance vcn_offset $offset]
 
-    set bias_params [gadsize::size::params_text [dict create kit $kit cell bias variant bias \
+    set bias_params [gadsize::size::params_text [dict create kit $kit cell bias variant $bias_variant \
         devices $bias_devices bench $bias_bench target [dict create iref_ua [expr {$current * 1e6}]]] $command]
     set cm_params [gadsize::size::params_text [dict create kit $kit cell cm_ref variant $variant \
         devices $cm_devices bench $cm_bench target [dict create vcn_offset $offset]] $command]
     set report [report_text $kit $design $predictions $r $command]
     return [list bias $bias_params $report cm_ref $cm_params ""]
+}
+
+# Least margin over the corners of the filter cells' tails (roles tail),
+# of the devices above vcm (roles top) or of one role
+proc gadsize::bias::least_margin {kit design filter spec roles} {
+    switch -- $roles {
+        tail { set roles [lmap name $gadsize::bias::filter_cells {string cat tail_ $name}] }
+        top { set roles {cm_pair load pcascode} }
+    }
+    set least 1.0
+    foreach corner [gadsize::corners $kit] {
+        set margins [dict get [predict $kit [dict get $corner name] $design $filter $spec] margins]
+        foreach role $roles {
+            if {[dict exists $margins $role]} {
+                set least [expr {min($least, [dict get $margins $role])}]
+            }
+        }
+    }
+    return $least
 }
 
 # resistor of the degeneration material and width with resistance r at tt

@@ -60,11 +60,12 @@ namespace eval gadsize {
         bank    {fixed c0 c1 c2 c3 c4 sw0 sw1 sw2 sw3 sw4 pull0 pull1 pull2 pull3 pull4}
         cm_loop {dda dtail hdiode hmirror gdiode gcascode source scascode}
         bias    {bn1 bn2 rb bpmos su1 su2 su3 tpair ttail vload vcasc vsink lload lcasc lsink}
+        bias_diode {bn1 bn2 rb bpmos su1 su2 su3 ttail vload vcasc vsink lload lcasc lsink}
         cm_ref  {leg pair rallow rcn_above}
         cm_ref_below {leg pair rallow rcn_below}
     }
     variable schematics {cascode gm_cell folded gm_cell tuned gm_tune tuned_folded gm_tune bank bank
-        cm_loop cm_loop bias bias cm_ref cm_ref cm_ref_below cm_ref}
+        cm_loop cm_loop bias bias bias_diode bias cm_ref cm_ref cm_ref_below cm_ref}
 }
 
 proc gadsize::check_params {path params} {

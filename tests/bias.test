@@ -113,6 +113,59 @@ test bias-sizes-sg13g2 "the SG13G2 bias closes its stack at every corner" -body 
     llength [bias_design sg13g2]
 } -result 6
 
+# A stand-in prediction gives each corner its own least tail margin, so
+# the least must be found wherever it lies.
+proc bias_least {values} {
+    set corners [lmap corner [gadsize::corners sky130] {dict get $corner name}]
+    rename gadsize::bias::predict bias_predict_saved
+    proc gadsize::bias::predict {kit corner design cells spec} [string map [list VALUES [list $values] CORNERS [list $corners]] {
+        return [list margins [list tail_gm_cell [lindex VALUES [lsearch CORNERS $corner]] pcascode 0.3]]
+    }]
+    catch {gadsize::bias::least_margin sky130 {} {} {} tail} result
+    rename gadsize::bias::predict {}
+    rename bias_predict_saved gadsize::bias::predict
+    return $result
+}
+
+test bias-least-margin-first "the least tail margin is found at the first corner" -body {
+    gadsize::use_kit sky130
+    bias_least {0.031 0.08 0.09 0.1 0.2}
+} -result 0.031
+
+test bias-least-margin-last "the least tail margin is found at the last corner" -body {
+    gadsize::use_kit sky130
+    bias_least {0.2 0.1 0.09 0.08 0.031}
+} -result 0.031
+
+test bias-least-margin-role "a role that the prediction lacks is skipped, the others read" -body {
+    gadsize::use_kit sky130
+    bias_least {0.2 0.1 0.09 0.08 0.07}
+} -result 0.07
+
+# SKY130 keeps the VDS-matched tail mirror, whose pair replica has room at
+# every corner.
+test bias-mirror-matched "the SKY130 bias keeps the pair replica" -body {
+    set text [lindex [bias_design sky130] 1]
+    list [regexp {set variant bias\n} $text] [regexp {tpair } $text]
+} -result {1 1}
+
+# Without the pair replica the tail replica is a diode on vbn.
+test bias-mirror-diode "the diode variant netlists the tail replica with its drain on vbn" -body {
+    set out [scratch bias-mirror-diode]
+    foreach cell {gm_cell gm_unit gmg gmq_tune gmg_tune} {
+        file copy [file join $::root params sky130 $cell.tcl] $out
+    }
+    set text [fileutil::cat [file join $::root params sky130 bias.tcl]]
+    regsub {set variant bias\n} $text "set variant bias_diode\n" text
+    regsub {\n *tpair +\{[^\n]*\}} $text "" text
+    set file [open [file join $out bias.tcl] w]
+    puts -nonewline $file $text
+    close $file
+    exec [file join $::root bin gadsize] netlist -out $out -params [file join $out bias.tcl] sky130 bias
+    set netlist [fileutil::cat [file join $out bias.spice]]
+    list [regexp {\nXMTT vbn vbn vss vss } $netlist] [regexp {XMTP} $netlist] [regexp {\sm\s} $netlist]
+} -result {1 0 0}
+
 test bias-legs-whole "a replica that cannot carry whole legs fails" -body {
     error_of {gadsize::bias::whole_legs 4.2e-6 5e-6 3}
 } -result "gadsize: no replica of up to 3 fingers of 4.2 uA carries whole legs of 5 uA (best 1 fingers, 19.0 % off)"

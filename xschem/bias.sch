@@ -110,13 +110,13 @@ C {lab_pin.sym} 1560 -530 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -500 0 0 {name=l77 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1560 -470 0 1 {name=l78 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1560 -500 0 1 {name=l79 sig_type=std_logic lab=vdd}
-C {nmos.sym} 300 -250 0 0 {name=MTP spiceprefix=X device="tcleval([gadsize::line tpair])"}
+C {nmos.sym} 300 -250 0 0 {name=MTP spiceprefix=X device="tcleval([gadsize::line tpair])" spice_ignore="tcleval([gadsize::absent [gadsize::current_cell] tpair])"}
 C {lab_pin.sym} 320 -280 0 1 {name=l80 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 280 -250 0 0 {name=l81 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 320 -220 0 1 {name=l82 sig_type=std_logic lab=m}
+C {lab_pin.sym} 320 -220 0 1 {name=l82 sig_type=std_logic lab="tcleval([gadsize::variant_net [gadsize::current_cell] tpair m vbn])"}
 C {lab_pin.sym} 320 -250 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {nmos.sym} 300 -100 0 0 {name=MTT spiceprefix=X device="tcleval([gadsize::line ttail])"}
-C {lab_pin.sym} 320 -130 0 1 {name=l84 sig_type=std_logic lab=m}
+C {lab_pin.sym} 320 -130 0 1 {name=l84 sig_type=std_logic lab="tcleval([gadsize::variant_net [gadsize::current_cell] tpair m vbn])"}
 C {lab_pin.sym} 280 -100 0 0 {name=l85 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 320 -70 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -100 0 1 {name=l87 sig_type=std_logic lab=vss}
