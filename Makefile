@@ -7,7 +7,7 @@ KITS := sky130 sg13g2
 # the common-mode loops, reference and bias that each kit sizes so far
 # (kits/KIT.tcl names the others and why)
 SUPPORT_sky130 := bias cm_ref cm_loop cm_loop_lp
-SUPPORT_sg13g2 := bias cm_ref
+SUPPORT_sg13g2 :=
 # cells drawn and signed off, and cells netlisted for the filter
 CELLS := gm_cell gmq_tune gmg_tune bank $(SUPPORT_$(KIT))
 NETLISTS := $(CELLS) gm_unit gmg

@@ -1,0 +1,161 @@
+cm_loop
+=======
+
+Each integrating node of the filter has exactly one common-mode loop. The
+fixed loads of the cells on a node carry 0.8 of their nominal current
+(``load_fraction`` in ``spec/if_biquad.tcl``, set by the bias block's vcmc),
+and the loop supplies the rest through a dedicated pair of cascoded PMOS
+sources, one on each side. The deficit is 35.1 uA a side on the bandpass
+node of SKY130 and 10 uA on its lowpass node, so the loop always has range
+in both directions.
+
+The node is sensed by a differential difference pair, so no resistor touches
+the node (design review R7). Pair A compares sensep with vcm and pair B
+compares sensen with vcm, each pair with a tail of its own biased like the
+cells' tails. A differential swing moves the two pairs in opposite senses,
+and because each pair's half-current is an odd function of its input, the
+sum of their vcm-side currents does not move, even in large signal. The
+node-side drains meet at nh and the vcm-side drains at ng. A PMOS diode on
+nh mirrors about 0.7 of nh's current into ng, and ng carries a cascoded
+PMOS diode whose current is mirrored k times into the sources. When the
+common mode rises, the vcm-side current falls, ng rises and the sources
+give less. The nh mirror doubles the transconductance into ng without a
+bleed device, whose drain capacitance had cost most of the phase margin in
+the first trials.
+
+With gm_e the transconductance of one sensing device and r the nh mirror's
+ratio, the loop transconductance into each side is about
+G = k (1 + r) gm_e, and the unity-gain frequency is G / (2 pi C), with C the
+node's capacitance to ground on one side. The second pole sits at ng, about
+gm(gdiode) / C(ng), and C(ng) is mostly the sources' gates. The sources and
+their diode are therefore short devices (0.15 um on SKY130), and the diode is
+cascoded like the sources, because a short mirror at 0.9 V against 0.17 V
+of VSD loses most of its ratio. gadsize counts the output conductances on
+ng and under the cascodes as well, which the simple G leaves out.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - outp, outn
+     - output
+     - the sources' drains, on the node
+   * - sensep, sensen
+     - input
+     - the sensing gates, wired to outp and outn in the filter
+   * - vcm
+     - input
+     - the common-mode reference from ``cm_ref``
+   * - vbn, vcp
+     - input
+     - the tails' gate and the PMOS cascodes' gate from ``bias``
+   * - vdd, vss
+     - supply
+     -
+
+The sensing inputs are ports of their own so that a bench can break the loop
+at a gate.
+
+Sizing
+------
+
+``bin/gadsize support spec/if_biquad.tcl KIT`` sizes the bandpass loop
+(``cm_loop``) and the lowpass loop (``cm_loop_lp``, the same schematic) from
+the gm/ID tables after the filter's cells. The deficit comes from the load
+currents of the cells on the node, and the side capacitance from the bank's
+codes 0 and 31 at the low and high capacitance corners (2.65 to 6.22 pF on
+the SKY130 bandpass node, with 200 fF of load at the top end). gadsize
+searches k, the diode fingers and the nh mirror fingers for the least
+current that meets the unity-gain frequency above 3 f0 and 60 degrees of
+phase margin at every corner in its model, and checks the stack of every
+device at every corner. The model reads about 10 degrees more margin than
+the bench at the fast corners, so the SKY130 kit table aims 4 degrees above
+the limit (``loop_aims``). The report is ``params/KIT/cm_loop.report``.
+
+The SKY130 bandpass loop at commit c4fc4cb has k = 6, r = 0.692 and 9.5 uA
+in each sensing device, and draws 108 uA from vdd with both sides' sources,
+of which 70 uA is the node's deficit and would otherwise flow in the loads.
+
+SG13G2 has no loop yet. At 1.08 V the cascoded diode keeps at most 46 mV of
+room, and a diode at a VSG low enough for 50 mV leaves its cascode 32 mV at
+ff_hot. The designs that keep both reach 29.5 MHz at most at ss_hot. The kit
+table names the loop as not sized, ``bin/gadsize support`` prints that
+reason, and the sizing test stays in ``tests/misses``.
+
+Bench
+-----
+
+``bench/cm_loop.sp`` closes the loop around the bandpass node as the filter
+loads it: gm_cell (Gmf2), five gm_unit (Gmh and the fixed part of Gmq), gmg,
+gmq_tune and gmg_tune at Q code 16 with their inputs at vcm, one bank on
+each side, 200 fF on each side, and the bias and cm_ref cells. The first
+operating point holds the node at vcm and then lets it go, because gmin and
+source stepping fail on the open node. The bench then reads:
+
+* the loop gain, broken at sensep and sensen by a large inductor from the
+  node and a large capacitor from the common-mode test source, with the
+  bank at fcal 0 and at fcal 31 (T = -v(node)/v(sense), unity-gain frequency
+  and phase margin where |T| crosses 1),
+* the common-mode error at DC, as a magnitude,
+* the differential conductance of the sensing gates at 10 MHz,
+* the settling of a common-mode current step into the node, to within 2 %
+  of its final deviation,
+* the least VDS - VDSAT of the sensing devices.
+
+Every figure starts at a failing value, and op_ok needs the node within
+50 mV of vcm and ng at least 100 mV from either rail.
+
+.. list-table:: SKY130 bandpass loop, ``signoff sim ... cm_loop --schematic`` at every corner, sizing of commit c4fc4cb
+   :header-rows: 1
+
+   * - corner
+     - UGF, MHz (least of both ends)
+     - phase margin, degrees (least)
+     - CM error, mV
+     - settling, ns
+     - sensing room, mV
+   * - tt
+     - 43.2
+     - 59.1
+     - 2.9
+     - 15.4
+     - 385
+   * - ss_hot
+     - 33.9
+     - 62.6
+     - 0.3
+     - 11.1
+     - 255
+   * - ff_cold
+     - 55.8
+     - 54.7
+     - 5.8
+     - 12.7
+     - 522
+   * - ss_cold
+     - 54.4
+     - 59.6
+     - 0.4
+     - 6.7
+     - 149
+   * - ff_hot
+     - 32.4
+     - 60.9
+     - 4.2
+     - 10.7
+     - 299
+
+The sensing adds 6e-5 to 8e-5 uS of differential conductance at every
+corner, against 0.05 uS allowed. The phase margin misses 60 degrees at
+ff_cold, tt and ss_cold on the smallest node capacitance, and the row
+``cm_loop_pm`` stands in ``signoff/pending`` with its best figure. The
+designs tried on the bench trade ff_hot's unity-gain frequency against
+ff_cold's margin: a short nh mirror gave 70 degrees and more but 27.3 MHz
+at ff_hot, and the 0.5 um mirror aimed higher held the frequency with
+52.7 degrees at ff_cold. The lowpass loop is sized and netlisted, and the
+filter's ring bench will step its node.
