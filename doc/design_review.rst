@@ -67,7 +67,14 @@ Findings of the first review
        and -inside do the same on margins given directly. gadsize's least
        margin is 70.7 mV on SKY130 and 60.3 mV on SG13G2 (the PMOS cascode
        at ss_hot on both, ``params/KIT/gm_cell.report`` of commit
-       a785de6). The op bench's cm_err comes with the filter.
+       a785de6). The block's reference ``cm_ref`` is a diode copy of the
+       Gmf pair on an allowance resistor (``doc/bias.rst``), and the bias
+       bench reads every tail under its pair at vcm: on SKY130 the row
+       bias_tail_margin keeps 124 mV at worst (ss_cold, ``signoff sim`` on
+       the schematic, sizing of commit c4fc4cb). gadsize checks the bias
+       stack at every corner and does not close it on SG13G2 (31 mV on the
+       tails at ss_cold), which ``tests/misses`` lists. The op bench's
+       cm_err comes with the filter.
    * - R4
      - Switched series degeneration makes 1/Gm linear in the code, and the
        gain then drifts by ±1.2 dB over the Q word.
@@ -116,8 +123,14 @@ Findings of the first review
        input conductance at 10 MHz, which the lumped model hides.
      - major
      - MOS pseudo-resistors or a differential difference pair for sensing.
-     - Not covered yet. Comes with the common-mode loop, as an ac run of a
-       ladder model against the lumped one.
+     - The loop senses through a differential difference pair, so no
+       resistor touches the node (``doc/cm_loop.rst``). ``tests/refresh.test``
+       runs a 50-section ladder of 10 MOhm and 350 fF against the lumped
+       model at 10 MHz: 1.037 uS against the hand figure of 1.049 uS, and
+       0.1 uS lumped. The loop bench reads the sensing's differential
+       conductance, and the row cm_loop_sense holds it at or under
+       0.05 uS (6e-5 to 8e-5 uS on SKY130, ``signoff sim`` on the
+       schematic, sizing of commit c4fc4cb).
    * - R8
      - The ±25 % bank reaches only 1.126 of nominal at ff_cold on SKY130, so
        f0 is 10.69 MHz.
@@ -208,7 +221,13 @@ Cases of the second review
      - The ring bench also injects a common-mode current step into each
        node at the lowest and highest fcal codes, and stable is 1 only when
        both common modes settle as well.
-     - Not built yet. Comes with the common-mode loop and the ring bench.
+     - The loop bench steps the common-mode current into the bandpass
+       node, loaded as in the filter, with the bank at fcal 0 and 31, and
+       reads the loop's unity-gain frequency and phase margin at both ends
+       (rows cm_loop_settle, cm_loop_ugf and cm_loop_pm). On SKY130 the
+       step settles within 16 ns at every corner, and the margin misses
+       60 degrees at ff_cold, tt and ss_cold (54.7 at worst), listed in
+       ``signoff/pending``. The ring bench's steps come with the filter.
    * - S3
      - Q is read only with 200 fF on the outputs, but a lighter load leaves
        the bandpass node smaller than the lowpass node and lowers Q by
@@ -297,6 +316,11 @@ figures. The 30-sample figures of F6 were not run again.
        150 mV off the common mode (-10.6 mV at ss_hot), listed in
        ``signoff/pending``.
        gadsize checks the loads and PMOS cascodes at the output swing.
+       The bias block makes vcp from a copy of load and cascode, and the
+       row bias_pmos_room reads the Gmf cell's load and cascode at vcmc
+       and vcp: 69.9 mV at worst on SKY130. The loop's sources sit at the
+       load's gate level, and the row cm_loop_room reads the sensing
+       devices' room under them (149 mV at ss_cold).
    * - F6
      - Resistor mismatch leaves Q(16) only just inside its window over 30
        samples.
@@ -324,7 +348,12 @@ figures. The 30-sample figures of F6 were not run again.
      - A VDS-matched replica in the bias block.
      - The cell bench mirrors its tails with the diode held at the tails'
        VDS. Row gm_cell_tail (within 2 %): 1.3 % at worst on SKY130 and 0.5 %
-       on SG13G2. The bias block's own mirror comes with the bias issue.
+       on SG13G2. The bias block mirrors the tails through a copy of the
+       pair at vcm over a copy of the tail, and the row bias_tail reads
+       each filter cell's tail against its ratio: within 0.3 % for the
+       Gmf cell and gmg on SKY130, but 9 to 26 % for gmq_tune and up to
+       7.7 % for gm_unit, whose single narrow fingers the mirror cannot
+       copy (listed in ``signoff/pending``).
    * - F9
      - The cell bench's supply current is its own set point.
      - minor
