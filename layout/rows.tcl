@@ -133,6 +133,11 @@ proc rows::dummy {role rail {fingers 1}} {
     return [unit $role $fingers $rail $rail $rail]
 }
 
+# Units of one device side by side, nets {g s d}
+proc rows::whole {role nets} {
+    return [lmap fingers [units [spec $role]] {unit $role $fingers {*}$nets}]
+}
+
 # wider space before the next slot
 proc rows::apart {slots} {
     set first [lindex $slots 0]
@@ -520,10 +525,13 @@ proc rows::draw {directory} {
     set half [snap [expr {$ring_edge + $tap_width}]]
     set gm_cell::shift $half
 
-    # rows up from the bottom of the ring; a run of PMOS rows sits in a well
+    # Rows up from the bottom of the ring. A run of PMOS rows sits in a well,
+    # and a substrate strip under every other NMOS row keeps it within the
+    # latch-up distance of a tap.
     set y [expr {$tap_width + $tap_space}]
     set previous ring
     set wells {}
+    set strips {}
     set drawn {}
     foreach row $planned {
         set type [dict get $row type]
@@ -540,6 +548,10 @@ proc rows::draw {directory} {
             set y [expr {$ntap_top + $tap_width + [rule well_enclosure] + [rule ring_space]}]
         } elseif {$type eq "res" || $previous eq "res"} {
             set y [expr {$y + [rule res_space] - [rule channel_space]}]
+        }
+        if {$type eq "nmos" && $previous ne "ring"} {
+            lappend strips [expr {$y - [rule channel_space] + $tap_space}]
+            set y [expr {$y + $tap_width + $tap_space}]
         }
         set centre [snap [expr {$y - [dict get $row bottom]}]]
         dict set row y $centre
@@ -562,6 +574,10 @@ proc rows::draw {directory} {
     tap ptap -$half 0 [expr {-$half + $tap_width}] $height
     tap ptap [expr {$half - $tap_width}] 0 $half $height
     set rings(vss) [list [expr {$tap_width / 2.0}]]
+    foreach bottom $strips {
+        tap ptap -$half $bottom $half [expr {$bottom + $tap_width}]
+        lappend rings(vss) [expr {$bottom + $tap_width / 2.0}]
+    }
     set rings(vdd) {}
     set ntap_outer [expr {$ntap_edge + $tap_width}]
     foreach well $wells {
