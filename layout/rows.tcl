@@ -631,8 +631,10 @@ proc rows::draw {directory} {
         set riser_levels($net) $levels
         set riser_rings($net) $ring_levels
     }
+    set riser_xs {}
     foreach {net x} [riser_places $wanted $clearance] {
         riser $x $riser_levels($net) $riser_rings($net)
+        lappend riser_xs $x
         foreach y $riser_levels($net) {
             dict lappend points [list $net $y] $x
         }
@@ -654,13 +656,15 @@ proc rows::draw {directory} {
         }
     }
 
-    # supplies on the edge of the tap metal, clear of its contacts
+    # supplies on the edge of the tap metal, clear of its contacts and of
+    # the risers' via stacks
     set edge [expr {[rule strip_width] / 2.0 - 0.01}]
     if {[llength $rings(vdd)] == 0} {
         error "$cell: no well for vdd"
     }
-    gm_cell::label_at vdd metal1 0 [expr {[lindex $rings(vdd) 0] + $edge}] 1
-    gm_cell::label_at vss metal1 0 [expr {[lindex $rings(vss) 0] + $edge}] 1
+    set x [gm_cell::free_x 0 $clearance $riser_xs]
+    gm_cell::label_at vdd metal1 $x [expr {[lindex $rings(vdd) 0] + $edge}] 1
+    gm_cell::label_at vss metal1 $x [expr {[lindex $rings(vss) 0] + $edge}] 1
 
     file mkdir $directory
     set here [pwd]
