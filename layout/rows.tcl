@@ -207,7 +207,8 @@ proc rows::strap {x y0 y1 y} {
     if {$y < $y0 || $y > $y1} {
         paint metal1 [expr {$x - $strip}] [expr {min($y, $y0)}] [expr {$x + $strip}] [expr {max($y, $y1)}]
     }
-    paint metal1 [expr {$x - $half}] [expr {$y - $pad}] [expr {$x + $half}] [expr {$y + $pad}]
+    set side [expr {max($half, $strip)}]
+    paint metal1 [expr {$x - $side}] [expr {$y - $pad}] [expr {$x + $side}] [expr {$y + $pad}]
     paint metal2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     paint via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -229,7 +230,11 @@ proc rows::measure {row_name} {
     set placed {}
     foreach slot [dict get $row slots] {
         if {!$first} {
-            set x [expr {$x + [rule [expr {[dict get $slot space] eq "unit" ? "unit_space" : "device_space"}]]}]
+            set space [expr {[dict get $slot space] eq "unit" ? "unit_space" : "device_space"}]
+            if {[dict get $slot kind] eq "res"} {
+                set space res_space
+            }
+            set x [expr {$x + [rule $space]}]
         }
         if {[dict get $slot kind] eq "res"} {
             set spec [spec [dict get $slot role]]
