@@ -5,8 +5,8 @@ export PDK_ROOT ?= /opt/pdk
 KIT ?= sky130
 KITS := sky130 sg13g2
 # cells drawn and signed off, and cells netlisted for the filter
-CELLS := gm_cell gmq_tune gmg_tune bank
-NETLISTS := $(CELLS) gm_unit gmg bias cm_ref
+CELLS := gm_cell gmq_tune gmg_tune bank bias cm_ref
+NETLISTS := $(CELLS) gm_unit gmg
 MAGICRC_sky130 = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGICRC_sg13g2 = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -24,16 +24,18 @@ proc bias::build {directory name} {
         [rows::apart [rows::group {tail ttail {vbn vss m}} vss]] \
         [rows::apart [rows::group {v vsink {vbn vss vcp} l lsink {vbn vss vcmc}} vss]]]
 
-    # PMOS mirror legs in common centroid, and the weak start-up pull-up
-    rows::row pmos [concat \
-        [rows::group {diode bpmos {pb vdd pb} leg bpmos {pb vdd nb1} tail bpmos {pb vdd vbn}} vdd] \
-        [rows::apart [rows::whole su1 {vss vdd x}]]]
+    # PMOS mirror legs in common centroid over two rows
+    lassign [rows::cross {diode bpmos {pb vdd pb} leg bpmos {pb vdd nb1} tail bpmos {pb vdd vbn}} vdd \
+        [list tail [dict get $gadsize::params($name) bench tail_legs]]] first second
+    rows::row pmos $first
+    rows::row pmos $second
 
-    # load and cascode replicas of vcp and vcmc
+    # load and cascode replicas of vcp and vcmc, and the weak start-up pull-up
     rows::row pmos [concat \
         [rows::group {vl vload {vcp vdd top} ll lload {vcmc vdd q}} vdd] \
         [rows::apart [rows::whole vcasc {vcp top vcp}]] \
-        [rows::apart [rows::whole lcasc {vcp q vcmc}]]]
+        [rows::apart [rows::whole lcasc {vcp q vcmc}]] \
+        [rows::apart [rows::whole su1 {vss vdd x}]]]
 
     return [rows::draw $directory]
 }

@@ -6,21 +6,36 @@ namespace eval cm_ref {
     variable ports {vcm vcn pb vdd vss}
 }
 
+# legs of the reference into one node, as its parameters count them
+proc cm_ref::legs {name node} {
+    set bench [dict get $gadsize::params($name) bench]
+    if {![dict exists $bench ${node}_legs]} {
+        error "$name: the parameters give no count of the legs into $node"
+    }
+    return [dict get $bench ${node}_legs]
+}
+
 proc cm_ref::build {directory name} {
     variable ports
     rows::reset $name $ports
 
-    # Above vcm, vcn takes a second leg and sits on rcn_above over vcm.
-    # Below it, one leg feeds vcm and rcn_below drops to the pair's drain.
+    # Above vcm, vcn takes legs of its own and sits on rcn_above over vcm.
+    # Below it, the legs feed vcm and rcn_below drops to the pair's drain.
     set below [expr {[gadsize::variant $name] eq "cm_ref_below"}]
-    if {$below} {
-        rows::row res [list [rows::resistor rallow vss sr] [rows::resistor rcn_below vcm vcn]]
-        rows::row nmos [rows::group {pair pair {vcm sr vcn}} vss]
-        rows::row pmos [rows::group {a leg {pb vdd vcm}} vdd]
-    } else {
-        rows::row res [list [rows::resistor rallow vss sr] [rows::resistor rcn_above vcm vcn]]
-        rows::row nmos [rows::group {pair pair {vcm sr vcm}} vss]
-        rows::row pmos [rows::group {a leg {pb vdd vcm} b leg {pb vdd vcn}} vdd]
+    set resistor [expr {$below ? "rcn_below" : "rcn_above"}]
+    set drain [expr {$below ? "vcn" : "vcm"}]
+    rows::row res [list [rows::resistor rallow vss sa] [rows::resistor $resistor vcm vcn]]
+    rows::row nmos [rows::group [list pair pair [list vcm sa $drain]] vss]
+
+    set legs {}
+    set copies {}
+    foreach node {vcm vcn} {
+        set count [legs $name $node]
+        if {$count > 0} {
+            lappend legs $node leg [list pb vdd $node]
+            dict set copies $node $count
+        }
     }
+    rows::row pmos [rows::group $legs vdd $copies]
     return [rows::draw $directory]
 }

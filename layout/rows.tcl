@@ -146,12 +146,20 @@ proc rows::apart {slots} {
 }
 
 # Units of matched devices in common centroid between two dummies. Devices
-# is a list of key, role and nets {g s d}; units right of the middle are
-# flipped.
-proc rows::group {devices rail} {
+# is a list of key, role and nets {g s d}, and copies gives the number of
+# repeated instances of a key where there are more than one. Units right of
+# the middle are flipped.
+proc rows::group {devices rail {copies {}}} {
     set counts {}
     foreach {key role nets} $devices {
-        set fingers($key) [units [spec $role]]
+        set count 1
+        if {[dict exists $copies $key]} {
+            set count [dict get $copies $key]
+        }
+        if {![string is integer -strict $count] || $count < 1} {
+            error "rows: $key has '$count' copies, not a whole number above zero"
+        }
+        set fingers($key) [concat {*}[lrepeat $count [units [spec $role]]]]
         set next($key) 0
         set roles($key) $role
         set wiring($key) $nets
@@ -171,6 +179,59 @@ proc rows::group {devices rail} {
     }
     lappend slots [dummy $roles([lindex $order end]) $rail]
     return $slots
+}
+
+# Matched devices over two rows, each device's units dealt to the rows in
+# turn. The second row takes the first row's order reversed, so that a
+# device off the middle of one row sits as far the other way in the other.
+# Returns the two rows' slots.
+proc rows::cross {devices rail {copies {}}} {
+    foreach {key role nets} $devices {
+        set count 1
+        if {[dict exists $copies $key]} {
+            set count [dict get $copies $key]
+        }
+        set all [concat {*}[lrepeat $count [units [spec $role]]]]
+        foreach index {0 1} {
+            set fingers($key,$index) {}
+        }
+        set k 0
+        foreach unit $all {
+            lappend fingers($key,[expr {$k % 2}]) $unit
+            incr k
+        }
+        if {[llength $fingers($key,0)] != [llength $fingers($key,1)]} {
+            error "rows: $key has [llength $all] units, which two rows can't share evenly"
+        }
+        set roles($key) $role
+        set wiring($key) $nets
+    }
+    set counts {}
+    foreach {key role nets} $devices {
+        lappend counts $key [llength $fingers($key,0)]
+    }
+    set order [centroid $counts]
+    set result {}
+    foreach index {0 1} {
+        set sequence [expr {$index ? [lreverse $order] : $order}]
+        array unset next
+        set total [llength $sequence]
+        set slots [list [dummy $roles([lindex $sequence 0]) $rail]]
+        set position 0
+        foreach key $sequence {
+            if {![info exists next($key)]} {
+                set next($key) 0
+            }
+            set count [lindex $fingers($key,$index) $next($key)]
+            incr next($key)
+            set flip [expr {2 * $position + 1 > $total}]
+            lappend slots [unit $roles($key) $count {*}$wiring($key) $flip]
+            incr position
+        }
+        lappend slots [dummy $roles([lindex $sequence end]) $rail]
+        lappend result $slots
+    }
+    return $result
 }
 
 # A resistor in pieces side by side, joined at alternate ends, from
