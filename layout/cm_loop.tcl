@@ -13,7 +13,7 @@ proc cm_loop::build {directory name} {
     # The node-side devices of both pairs drain to nh and the reference
     # side to ng. Pair A senses outp, pair B outn.
     rows::row nmos [concat \
-        [rows::group {a1 dda {sensep sa nh} a2 dda {vcm sa ng} b1 dda {sensen sb nh} b2 dda {vcm sb ng}} vss] \
+        [rows::group {a1 dda {sensep sa nh} a2 dda {vcm sa ng} b2 dda {vcm sb ng} b1 dda {sensen sb nh}} vss] \
         [rows::apart [rows::group {ta dtail {vbn vss sa} tb dtail {vbn vss sb}} vss]]]
 
     # nh's diode and its mirror into ng, and ng's diode with the two sources
