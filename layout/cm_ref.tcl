@@ -36,6 +36,13 @@ proc cm_ref::build {directory name} {
             dict set copies $node $count
         }
     }
-    rows::row pmos [rows::group $legs vdd $copies]
+    # the legs over two rows where every node's units split evenly
+    if {[rows::shareable $legs $copies]} {
+        foreach slots [rows::cross $legs vdd $copies] {
+            rows::row pmos $slots
+        }
+    } else {
+        rows::row pmos [rows::group $legs vdd $copies]
+    }
     return [rows::draw $directory]
 }

@@ -56,8 +56,11 @@ proc rows::spec {role} {
 # gate contacts on alternate sides, which a row with its gates on one side
 # can't take: such a device is drawn one finger to a unit.
 proc rows::single {spec} {
-    if {![info exists ::sky130::ruleset] || $::kit::name ne "sky130"} {
+    if {$::kit::name ne "sky130"} {
         return 0
+    }
+    if {![info exists ::sky130::ruleset]} {
+        error "rows: the sky130 rule set of Magic's device generators is not loaded"
     }
     set rules $::sky130::ruleset
     set shortest [expr {[dict get $rules contact_size] + 2 * [dict get $rules poly_surround]}]
@@ -152,14 +155,7 @@ proc rows::apart {slots} {
 proc rows::group {devices rail {copies {}}} {
     set counts {}
     foreach {key role nets} $devices {
-        set count 1
-        if {[dict exists $copies $key]} {
-            set count [dict get $copies $key]
-        }
-        if {![string is integer -strict $count] || $count < 1} {
-            error "rows: $key has '$count' copies, not a whole number above zero"
-        }
-        set fingers($key) [concat {*}[lrepeat $count [units [spec $role]]]]
+        set fingers($key) [key_units $key $role $copies]
         set next($key) 0
         set roles($key) $role
         set wiring($key) $nets
@@ -181,17 +177,36 @@ proc rows::group {devices rail {copies {}}} {
     return $slots
 }
 
+# Units of one key of a group, for every copy
+proc rows::key_units {key role copies} {
+    set count 1
+    if {[dict exists $copies $key]} {
+        set count [dict get $copies $key]
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "rows: $key has '$count' copies, not a whole number above zero"
+    }
+    return [concat {*}[lrepeat $count [units [spec $role]]]]
+}
+
+# Whether every key of a group has an even number of units, which two rows
+# can share
+proc rows::shareable {devices {copies {}}} {
+    foreach {key role nets} $devices {
+        if {[llength [key_units $key $role $copies]] % 2} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Matched devices over two rows, each device's units dealt to the rows in
 # turn. The second row takes the first row's order reversed, so that a
 # device off the middle of one row sits as far the other way in the other.
 # Returns the two rows' slots.
 proc rows::cross {devices rail {copies {}}} {
     foreach {key role nets} $devices {
-        set count 1
-        if {[dict exists $copies $key]} {
-            set count [dict get $copies $key]
-        }
-        set all [concat {*}[lrepeat $count [units [spec $role]]]]
+        set all [key_units $key $role $copies]
         foreach index {0 1} {
             set fingers($key,$index) {}
         }

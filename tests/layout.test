@@ -302,3 +302,209 @@ test layout-wiring-axis-dummy "inner pair units side by side fail the wiring che
     set status [catch {exec env GADSIZE_OUT=$out [file join $copy layout wiring] sky130 2>@1} output]
     list $status [regexp {wiring: d1 and d2 differ by [0-9.]+ %, more than 5 %} $output]
 } -result {1 1}
+
+# row layouts of the support cells
+
+source [file join $root layout rows.tcl]
+
+# Magic's rule set of the sky130 generators, the two values that decide
+# whether a gate is too short for contacts on one side
+proc with_ruleset {script} {
+    namespace eval ::sky130 {variable ruleset {contact_size 0.17 poly_surround 0.08}}
+    set status [catch {uplevel 1 $script} result]
+    namespace delete ::sky130
+    return -code $status $result
+}
+
+# the parameters of a support cell with one entry of a role changed
+proc support_params {kit cell role key value} {
+    set folder [scratch layout-rows-$kit]
+    set path [file join $folder $cell.tcl]
+    set text [fileutil::cat [file join $::root params $kit $cell.tcl]]
+    if {![regexp "\n\\s+$role\\s+\\{(\[^\}\]*)\\}" $text -> device]} {
+        error "no $role in the parameters of $cell for $kit"
+    }
+    set changed [dict replace $device $key $value]
+    fileutil::writeFile $path [regsub "(\n\\s+$role\\s+)\\{\[^\}\]*\\}" $text "\\1{$changed}"]
+    gadsize::load_params $kit $cell $path
+    rows::reset $cell {}
+    return $path
+}
+
+# x of each key's units in a sequence, averaged
+proc centres {sequence} {
+    set sums {}
+    set position 0
+    foreach key $sequence {
+        dict lappend sums $key $position
+        incr position
+    }
+    set result {}
+    dict for {key positions} $sums {
+        lappend result $key [expr {([tcl::mathfunc::max 0 {*}$positions] + [tcl::mathfunc::min {*}$positions]) / 2.0}]
+    }
+    return $result
+}
+
+test layout-centroid-abba "two keys of two units each sit about the middle" -body {
+    rows::centroid {a 2 b 2}
+} -result {a b b a}
+
+test layout-centroid-odd "an odd unit sits in the middle" -body {
+    rows::centroid {bn2 4 bn1 1}
+} -result {bn2 bn2 bn1 bn2 bn2}
+
+test layout-centroid-interleaved "unequal counts interleave, and every key's centre is the middle" -body {
+    set sequence [rows::centroid {p 8 d 2 n 8}]
+    list [llength $sequence] [lsort -unique [dict values [centres $sequence]]] \
+        [expr {$sequence eq [lreverse $sequence]}]
+} -result {18 8.5 1}
+
+test layout-centroid-order "the larger count first or last gives the same spread" -body {
+    list [rows::centroid {a 4 b 2}] [rows::centroid {b 2 a 4}]
+} -result {{a b a a b a} {a b a a b a}}
+
+foreach count {0 -1 x 2.5} {
+    test layout-centroid-count-$count "a unit count of '$count' fails" -body {
+        error_of {rows::centroid [list a 2 b $count]}
+    } -result "rows: b has '$count' units, not a whole number above zero"
+}
+
+test layout-units-halves "an even device splits in two halves" -setup {
+    gadsize::use_kit sg13g2
+} -body {
+    rows::units {type nmos w 4 l 1 nf 4}
+} -result {2 2}
+
+test layout-units-odd "an odd device puts the extra finger in the first unit" -setup {
+    gadsize::use_kit sg13g2
+} -body {
+    rows::units {type nmos w 4 l 1 nf 9}
+} -result {5 4}
+
+test layout-units-one "a single finger stays whole" -setup {
+    gadsize::use_kit sg13g2
+} -body {
+    rows::units {type pmos w 4 l 2 nf 1}
+} -result {1}
+
+test layout-units-short-sg13g2 "sg13g2's shortest gates keep their fingers together" -setup {
+    gadsize::use_kit sg13g2
+} -body {
+    rows::units {type pmos w 1 l 0.13 nf 4}
+} -result {2 2}
+
+test layout-units-short-sky130 "a sky130 gate just shorter than a contact takes one finger a unit" -setup {
+    gadsize::use_kit sky130
+} -body {
+    with_ruleset {rows::units {type pmos w 1 l 0.325 nf 4}}
+} -result {1 1 1 1}
+
+test layout-units-contact-sky130 "a sky130 gate as long as a contact keeps its fingers together" -setup {
+    gadsize::use_kit sky130
+} -body {
+    with_ruleset {rows::units {type pmos w 1 l 0.33 nf 4}}
+} -result {2 2}
+
+test layout-units-no-ruleset "sky130 without Magic's rule set fails" -setup {
+    gadsize::use_kit sky130
+} -body {
+    error_of {rows::units {type pmos w 1 l 0.15 nf 4}}
+} -result "rows: the sky130 rule set of Magic's device generators is not loaded"
+
+# limits of a role, on copies of the bias cell's parameters
+
+test layout-rows-shortest "a gate just shorter than sky130 draws fails" -body {
+    support_params sky130 bias su3 l 0.145
+    error_of {rows::spec su3}
+} -result "bias: the gate of su3 is 0.145 um long, shorter than the 0.15 um that sky130 draws"
+
+test layout-rows-shortest-inside "the shortest gate that sky130 draws passes" -body {
+    support_params sky130 bias su3 l 0.15
+    dict get [rows::spec su3] l
+} -result 0.15
+
+test layout-rows-fingers "one finger more than sky130 allows fails" -body {
+    support_params sky130 bias vload nf 25
+    error_of {rows::spec vload}
+} -result "bias: vload has 25 fingers, more than the 24 that sky130 allows"
+
+test layout-rows-fingers-inside "the most fingers that sky130 allows pass" -body {
+    support_params sky130 bias vload nf 24
+    dict get [rows::spec vload] nf
+} -result 24
+
+test layout-rows-grid "a width off the grid fails" -body {
+    support_params sky130 bias lsink w 2.792
+    error_of {rows::spec lsink}
+} -result "bias: w of lsink is 2.792 um, off the 0.005 um grid"
+
+# groups of units between dummies
+
+set ruleset {namespace eval ::sky130 {variable ruleset {contact_size 0.17 poly_surround 0.08}}}
+
+proc slot_summary {slots} {
+    return [lmap slot $slots {list [dict get $slot role] [dict get $slot fingers] [dict get $slot flip] \
+        [dict get $slot g] [dict get $slot s] [dict get $slot d]}]
+}
+
+test layout-group-flip "units right of the middle are flipped, between two dummies" -setup $ruleset -cleanup {namespace delete ::sky130} -body {
+    support_params sky130 bias bn2 nf 5
+    slot_summary [rows::group {k bn2 {nb1 rbn pb} one bn1 {nb1 vss nb1}} vss]
+} -result {{bn2 1 0 vss vss vss} {bn2 3 0 nb1 rbn pb} {bn1 1 0 nb1 vss nb1} {bn2 2 1 nb1 rbn pb} {bn2 1 0 vss vss vss}}
+
+test layout-group-copies "repeated instances add their units" -setup $ruleset -cleanup {namespace delete ::sky130} -body {
+    support_params sky130 bias bpmos nf 4
+    llength [rows::group {diode bpmos {pb vdd pb} tail bpmos {pb vdd vbn}} vdd {tail 5}]
+} -result 14
+
+test layout-group-copies-garbled "a copy count of zero fails" -setup $ruleset -cleanup {namespace delete ::sky130} -body {
+    support_params sky130 bias bpmos nf 4
+    error_of {rows::group {tail bpmos {pb vdd vbn}} vdd {tail 0}}
+} -result "rows: tail has '0' copies, not a whole number above zero"
+
+test layout-cross-reversed "the second of two rows takes the first's order reversed" -setup $ruleset -cleanup {namespace delete ::sky130} -body {
+    support_params sky130 bias bpmos nf 4
+    lmap slots [rows::cross {diode bpmos {pb vdd pb} leg bpmos {pb vdd nb1} tail bpmos {pb vdd vbn}} vdd {tail 3}] {
+        lmap slot [lrange $slots 1 end-1] {dict get $slot d}
+    }
+} -result {{vbn pb nb1 vbn vbn} {vbn vbn nb1 pb vbn}}
+
+test layout-cross-uneven "a key with an odd number of units fails over two rows" -setup $ruleset -cleanup {namespace delete ::sky130} -body {
+    support_params sky130 bias bpmos nf 1
+    list [rows::shareable {leg bpmos {pb vdd nb1}} {}] [rows::shareable {leg bpmos {pb vdd nb1}} {leg 2}] \
+        [error_of {rows::cross {leg bpmos {pb vdd nb1}} vdd}]
+} -result {0 1 {rows: leg has 1 units, which two rows can't share evenly}}
+
+# legs of the common-mode reference
+
+test layout-cm-ref-legs "a reference without a count of its vcn legs fails" -body {
+    source [file join $root layout cm_ref.tcl]
+    gadsize::load_params sky130 cm_ref [file join $cases layout cm_ref_no_legs.tcl]
+    list [cm_ref::legs cm_ref vcm] [error_of {cm_ref::legs cm_ref vcn}]
+} -result {4 {cm_ref: the parameters give no count of the legs into vcn}}
+
+# A support cell drawn by Magic from its committed parameters, and the
+# same cell from parameters that name no legs, which must fail.
+proc draw_support {kit cell params folder} {
+    gadsize::use_kit $kit
+    set status [catch {exec env GADSIZE_KIT=$kit GADSIZE_CELL=$cell GADSIZE_OUT=$folder \
+        GADSIZE_PARAMS=$params magic -dnull -noconsole -rcfile $::kit::magicrc \
+        [file join $::root layout build.tcl] </dev/null 2>@1} output]
+    return [list $status [regexp -inline "$cell: \[0-9.\]+ x \[0-9.\]+ um" $output] \
+        [file exists [file join $folder $cell.gds]]]
+}
+
+test layout-draw-cm-ref "cm_ref is drawn from its sky130 parameters" -body {
+    set result [draw_support sky130 cm_ref [file join $root params sky130 cm_ref.tcl] [scratch layout-draw-cm-ref]]
+    list [lindex $result 0] [llength [lindex $result 1]] [lindex $result 2]
+} -result {0 1 1}
+
+test layout-draw-cm-ref-no-legs "cm_ref without a count of legs draws nothing" -body {
+    set result [draw_support sky130 cm_ref [file join $cases layout cm_ref_no_legs.tcl] [scratch layout-draw-no-legs]]
+    list [lindex $result 0] [llength [lindex $result 1]] [lindex $result 2]
+} -result {1 0 0}
+
+if {[info exists standalone]} {
+    cleanupTests
+}
