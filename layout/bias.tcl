@@ -1,4 +1,4 @@
-# bias layout: rb under the NMOS rows, the mirror and the replicas in the well
+# bias layout: rb across the cell under the NMOS rows, the mirror and the replicas in the well
 
 source [file join [file dirname [info script]] rows.tcl]
 
@@ -10,7 +10,7 @@ proc bias::build {directory name} {
     variable ports
     rows::reset $name $ports
 
-    rows::row res [list [rows::resistor rb vss rbn]]
+    rows::row across [list [rows::resistor rb vss rbn]]
 
     # beta multiplier pair in common centroid, then the start-up
     rows::row nmos [concat \

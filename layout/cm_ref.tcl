@@ -1,4 +1,4 @@
-# cm_ref layout: the resistors, the pair between dummies and the legs in common centroid
+# cm_ref layout: the resistors across the cell, the pair between dummies and the legs in common centroid
 
 source [file join [file dirname [info script]] rows.tcl]
 
@@ -24,7 +24,8 @@ proc cm_ref::build {directory name} {
     set below [expr {[gadsize::variant $name] eq "cm_ref_below"}]
     set resistor [expr {$below ? "rcn_below" : "rcn_above"}]
     set drain [expr {$below ? "vcn" : "vcm"}]
-    rows::row res [list [rows::resistor rallow vss sa] [rows::resistor $resistor vcm vcn]]
+    rows::row across [list [rows::resistor rallow vss sa]]
+    rows::row across [list [rows::resistor $resistor vcm vcn]]
     rows::row nmos [rows::group [list pair pair [list vcm sa $drain]] vss]
 
     set legs {}

@@ -250,13 +250,17 @@ proc rows::cross {devices rail {copies {}}} {
 }
 
 # A resistor in pieces side by side, joined at alternate ends, from
-# terminal a at the bottom of the first piece
+# terminal a at the bottom of the first piece. In a row of type across the
+# pieces lie along x, one over the other, from a at the left of the lowest.
 proc rows::resistor {role a b} {
     return [dict create kind res role $role a $a b $b space device]
 }
 
 proc rows::row {type slots} {
     variable rows
+    if {$type ni {nmos pmos res across}} {
+        error "rows: no row of type '$type'"
+    }
     lappend rows [dict create type $type slots $slots]
 }
 
@@ -319,6 +323,11 @@ proc rows::measure {row_name} {
             set device [resistor_cell $spec $length]
             set pitch [expr {[dict get $device width] + [rule res_space]}]
             set width [expr {($pieces - 1) * $pitch + [dict get $device width]}]
+            dict set slot height [dict get $device length]
+            if {[dict get $row type] eq "across"} {
+                dict set slot height $width
+                set width [dict get $device length]
+            }
             dict set slot pieces $pieces
             dict set slot pitch $pitch
         } else {
@@ -349,10 +358,10 @@ proc rows::strip_nets {slot} {
 }
 
 # Terminal nets of a resistor slot at its bottom and top ends
-proc rows::terminals {slot} {
+proc rows::terminals {slot across} {
     set bottom [list [dict get $slot a]]
     set top {}
-    if {[dict get $slot pieces] % 2} {
+    if {$across ? [dict get $slot pieces] > 1 : [dict get $slot pieces] % 2} {
         lappend top [dict get $slot b]
     } else {
         lappend bottom [dict get $slot b]
@@ -370,14 +379,14 @@ proc rows::plan {row_name} {
     set space [rule channel_space]
     set below {}
     set above {}
-    if {[dict get $row type] eq "res"} {
+    if {[dict get $row type] in {res across}} {
         set low 0
         set high 0
         foreach slot [dict get $row slots] {
-            lassign [terminals $slot] bottom top
+            lassign [terminals $slot [expr {[dict get $row type] eq "across"}]] bottom top
             lappend below {*}$bottom
             lappend above {*}$top
-            set half [expr {[dict get $slot device length] / 2.0}]
+            set half [expr {[dict get $slot height] / 2.0}]
             set low [expr {min($low, -$half)}]
             set high [expr {max($high, $half)}]
         }
@@ -438,6 +447,32 @@ proc rows::draw_row {row y} {
         set x [dict get $slot x]
         set device [dict get $slot device]
         set name [dict get $slot role]_[incr index]
+        if {[dict get $slot kind] eq "res" && [dict get $row type] eq "across"} {
+            set pitch [dict get $slot pitch]
+            set pad [expr {([dict get $device pad_y0] + [dict get $device pad_y1]) / 2.0}]
+            set pad_half [expr {([dict get $device pad_y1] - [dict get $device pad_y0]) / 2.0}]
+            set pieces [dict get $slot pieces]
+            set start [expr {$y - [dict get $slot height] / 2.0 + [dict get $device width] / 2.0}]
+            for {set k 0} {$k < $pieces} {incr k} {
+                set py [expr {$start + $k * $pitch}]
+                place $device ${name}_$k $x $py 90
+                if {$k + 1 < $pieces} {
+                    set link [expr {$x + ($k % 2 ? -1 : 1) * $pad}]
+                    paint metal1 [expr {$link - $pad_half}] $py [expr {$link + $pad_half}] [expr {$py + $pitch}]
+                }
+            }
+            set ends [list [dict get $slot a] [expr {$x - $pad}] $start lower]
+            set last [expr {$start + ($pieces - 1) * $pitch}]
+            set side [expr {($pieces - 1) % 2 ? -1 : 1}]
+            lappend ends [dict get $slot b] [expr {$x + $side * $pad}] $last \
+                [expr {$pieces > 1 ? "upper" : "lower"}]
+            foreach {net px py level} $ends {
+                set track [expr {$y + [dict get [set $level] $net]}]
+                drop $px $py $track
+                lappend tracks [list $net $track $px]
+            }
+            continue
+        }
         if {[dict get $slot kind] eq "res"} {
             set pitch [dict get $slot pitch]
             set start [expr {$x - [dict get $slot width] / 2.0 + [dict get $device width] / 2.0}]
@@ -453,7 +488,6 @@ proc rows::draw_row {row y} {
                     paint metal1 $px [expr {$link - $pad_half}] [expr {$px + $pitch}] [expr {$link + $pad_half}]
                 }
             }
-            lassign [terminals $slot] bottom top
             set ends [list [dict get $slot a] $start -1]
             set last [expr {$start + ($pieces - 1) * $pitch}]
             lappend ends [dict get $slot b] $last [expr {$pieces % 2 ? 1 : -1}]
@@ -593,7 +627,7 @@ proc rows::draw {directory} {
         plan row
         if {[dict get $row type] eq "pmos"} {
             set pmos_half [expr {max($pmos_half, $width / 2.0)}]
-        } elseif {[dict get $row type] eq "res"} {
+        } elseif {[dict get $row type] in {res across}} {
             set nmos_half [expr {max($nmos_half, $width / 2.0 + [rule res_space] - [rule ring_space])}]
         } else {
             set nmos_half [expr {max($nmos_half, $width / 2.0)}]
@@ -627,7 +661,7 @@ proc rows::draw {directory} {
             set ntap_top [expr {$y - [rule channel_space] + $tap_space}]
             lappend wells [list $well_start $ntap_top]
             set y [expr {$ntap_top + $tap_width + [rule well_enclosure] + [rule ring_space]}]
-        } elseif {$type eq "res" || $previous eq "res"} {
+        } elseif {$type in {res across} || $previous in {res across}} {
             set y [expr {$y + [rule res_space] - [rule channel_space]}]
         }
         if {$type eq "nmos" && $previous ne "ring"} {

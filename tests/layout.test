@@ -476,6 +476,19 @@ test layout-cross-uneven "a key with an odd number of units fails over two rows"
         [error_of {rows::cross {leg bpmos {pb vdd nb1}} vdd}]
 } -result {0 1 {rows: leg has 1 units, which two rows can't share evenly}}
 
+# resistor terminals at the ends of the pieces
+
+foreach {pieces upright across} {1 {vss sa} {{vss sa} {}} 2 {{vss sa} {}} {vss sa} 3 {vss sa} {vss sa}} {
+    test layout-terminals-$pieces "terminals of $pieces pieces, upright and across" -body {
+        set slot [dict merge [rows::resistor rallow vss sa] [list pieces $pieces]]
+        list [rows::terminals $slot 0] [rows::terminals $slot 1]
+    } -result [list $upright $across]
+}
+
+test layout-row-type "a row of an unknown type fails" -body {
+    error_of {rows::row diagonal {}}
+} -result "rows: no row of type 'diagonal'"
+
 # legs of the common-mode reference
 
 test layout-cm-ref-legs "a reference without a count of its vcn legs fails" -body {
