@@ -32,14 +32,15 @@ set bench {
     ratio_gmq_tune 0.470946
     ratio_gmg_tune 5.9339
     load_nominal 1
+    fold       0
     iref_low   3.37007e-06
     iref_high  6.66861e-06
     vbn_low    0.562756
     vbn_high   0.860069
     vcm_low    0.931549
     vcm_high   1.17163
-    vcn_low    1.36659
-    vcn_high   1.6544
+    vcn_low    1.23859
+    vcn_high   1.7824
     vcp_low    0.170778
     vcp_high   0.764688
     vcmc_low   0.33711
