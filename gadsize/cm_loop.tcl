@@ -1,6 +1,20 @@
 namespace eval gadsize::cm_loop {
     variable pi [expr {acos(-1)}]
     variable roles {dda dtail hdiode hmirror gdiode gcascode source scascode}
+
+    # The loop bench on the schematic read 0.70 to 0.92 of this model's UGF
+    # at fcal 31 on SKY130, least at the hot corners (bench/cm_loop.sp at
+    # every corner, sizing of commit 3f904f0), so the sizing aims above the
+    # spec's UGF, 45 %, as far as the phase margin allows together with
+    # the PMOS margin below.
+    variable ugf_aim 1.45
+
+    # The bias cell's PMOS cascode gate sat 55 mV above the gm_cell bench
+    # replica's that the model takes, at ff_hot, and left the gdiode and the
+    # sources in triode there (the same bench with the bias cell). Their
+    # margin is held 40 mV above the spec's, as far as the phase margin
+    # allows.
+    variable pmos_extra 0.04
 }
 
 # Common-mode loop of one node. Two NMOS pairs (dda) on their own tails
@@ -315,10 +329,11 @@ proc gadsize::cm_loop::margins {evaluations} {
 
 # The reason a design misses, or "" where it meets every demand
 proc gadsize::cm_loop::shortfall {spec evaluations} {
-    set ugf_min [expr {[dict get $spec cm_ugf] * [dict get $spec f0]}]
+    variable ugf_aim
+    set ugf_min [expr {$ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}]
     lassign [least $evaluations ugf 1] ugf corner
     if {$ugf < $ugf_min} {
-        return [format "its UGF at the most side capacitance is %.1f MHz at %s, under %.1f MHz" \
+        return [format "its UGF at the most side capacitance is %.1f MHz at %s, under the aim of %.1f MHz" \
             [expr {1e-6 * $ugf}] $corner [expr {1e-6 * $ugf_min}]]
     }
     lassign [least $evaluations pm 0] pm corner
@@ -326,10 +341,18 @@ proc gadsize::cm_loop::shortfall {spec evaluations} {
         return [format "its phase margin at the least side capacitance is %.1f degrees at %s, under %g" \
             $pm $corner [dict get $spec cm_phase_margin]]
     }
-    lassign [gadsize::size::least_margin [margins $evaluations]] role corner value
-    if {$value < [dict get $spec margin]} {
-        return [format "VDS - VDSAT of the %s is %.1f mV at %s, under the %.0f mV limit" \
-            $role [expr {1e3 * $value}] $corner [expr {1e3 * [dict get $spec margin]}]]
+    variable pmos_extra
+    foreach evaluation $evaluations {
+        dict for {role value} [dict get $evaluation margins] {
+            set limit [dict get $spec margin]
+            if {$role in {gdiode source}} {
+                set limit [expr {$limit + $pmos_extra}]
+            }
+            if {$value < $limit} {
+                return [format "VDS - VDSAT of the %s is %.1f mV at %s, under the %.0f mV limit" \
+                    $role [expr {1e3 * $value}] [dict get $evaluation corner] [expr {1e3 * $limit}]]
+            }
+        }
     }
     return ""
 }
@@ -339,13 +362,14 @@ proc gadsize::cm_loop::shortfall {spec evaluations} {
 # fingers raise r and I_e, and with them G), and the design of least
 # supply current that also keeps its phase margin and every margin wins.
 proc gadsize::cm_loop::size_node {kit spec cells node} {
+    variable ugf_aim
     set deficit [deficit $spec $cells $node]
     set sides [side_range $kit $spec $cells $node]
-    set ugf_min [expr {[dict get $spec cm_ugf] * [dict get $spec f0]}]
+    set ugf_min [expr {$ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}]
     set most [dict get $::kit::sizing max_fingers]
     set best {}
     set reasons {}
-    foreach k {2 3 4 5 6 8} {
+    foreach k {2 3 4 5 6 8 10 12} {
         foreach n_g {1 2 3 4} {
             if {$k * $n_g > $most} continue
             for {set n_d [expr {$n_g + 1}]} {$n_d <= $most} {incr n_d} {
@@ -400,6 +424,7 @@ proc gadsize::cm_loop::params_text {kit cell spec result command} {
 }
 
 proc gadsize::cm_loop::report_text {kit cell spec result command} {
+    variable ugf_aim
     set design [dict get $result design]
     set evaluations [dict get $result evaluations]
     lassign [dict get $result sides] low high
@@ -424,10 +449,10 @@ proc gadsize::cm_loop::report_text {kit cell spec result command} {
     }
     lassign [least $evaluations ugf 1] ugf ugf_corner
     lassign [least $evaluations pm 0] pm pm_corner
-    lappend lines [format "UGF and PM in MHz and degrees at %.2f pF (lo) and %.2f pF (hi) with the loop's own; least UGF at hi %.1f MHz (%s, at least %.1f), least PM at lo %.1f (%s, at least %g)" \
+    lappend lines [format "UGF and PM in MHz and degrees at %.2f pF (lo) and %.2f pF (hi) with the loop's own; least UGF at hi %.1f MHz (%s, aimed at least %.1f), least PM at lo %.1f (%s, at least %g)" \
         [expr {1e12 * [dict get [lindex [dict get [lindex $evaluations 0] ends] 0] c]}] \
         [expr {1e12 * [dict get [lindex [dict get [lindex $evaluations 0] ends] 1] c]}] \
-        [expr {1e-6 * $ugf}] $ugf_corner [expr {1e-6 * [dict get $spec cm_ugf] * [dict get $spec f0]}] \
+        [expr {1e-6 * $ugf}] $ugf_corner [expr {1e-6 * $ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}] \
         $pm $pm_corner [dict get $spec cm_phase_margin]] ""
 
     variable roles
@@ -438,8 +463,9 @@ proc gadsize::cm_loop::report_text {kit cell spec result command} {
             [join [lmap role $roles {format %6.0f [expr {1e3 * [dict get $evaluation margins $role]}]}] " "]]
     }
     lassign [gadsize::size::least_margin [margins $evaluations]] role corner value
-    lappend lines [format "least %.1f mV (%s, %s), at least %g" [expr {1e3 * $value}] $role $corner \
-        [expr {1e3 * [dict get $spec margin]}]] ""
+    variable pmos_extra
+    lappend lines [format "least %.1f mV (%s, %s), at least %g (%g for gdiode and source)" [expr {1e3 * $value}] \
+        $role $corner [expr {1e3 * [dict get $spec margin]}] [expr {1e3 * ([dict get $spec margin] + $pmos_extra)}]] ""
 
     lappend lines [format "%-9s %-5s %7s %6s %3s" role type "W um" "L um" nf]
     dict for {role device} [dict get $design devices] {
