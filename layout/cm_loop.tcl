@@ -16,10 +16,11 @@ proc cm_loop::build {directory name} {
         [rows::group {a1 dda {sensep sa nh} a2 dda {vcm sa ng} b2 dda {vcm sb ng} b1 dda {sensen sb nh}} vss] \
         [rows::apart [rows::group {ta dtail {vbn vss sa} tb dtail {vbn vss sb}} vss]]]
 
-    # nh's diode and its mirror into ng, and ng's diode with the two sources
-    rows::row pmos [concat \
-        [rows::group {diode hdiode {nh vdd nh} mirror hmirror {nh vdd ng}} vdd] \
-        [rows::apart [rows::group {p source {ng vdd pp} diode gdiode {ng vdd qg} n source {ng vdd pn}} vdd]]]
+    # nh's diode and its mirror into ng
+    rows::row pmos [rows::group {diode hdiode {nh vdd nh} mirror hmirror {nh vdd ng}} vdd]
+
+    # ng's diode between the two sources
+    rows::row pmos [rows::group {p source {ng vdd pp} diode gdiode {ng vdd qg} n source {ng vdd pn}} vdd]
 
     # cascodes, the diode's between the sources'
     rows::row pmos [rows::group {p scascode {vcp pp outp} diode gcascode {vcp qg ng} n scascode {vcp pn outn}} vdd]
