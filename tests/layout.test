@@ -485,6 +485,24 @@ foreach {pieces upright across} {1 {vss sa} {{vss sa} {}} 2 {{vss sa} {}} {vss s
     } -result [list $upright $across]
 }
 
+# risers: a riser moves off another only where their heights overlap
+
+test layout-risers-overlap "the second of two overlapping risers moves by the clearance" -body {
+    rows::riser_places {a 1.0 {0 5} b 1.0 {4 9}} 0.8
+} -result {a 1.0 b 1.8}
+
+test layout-risers-order "either riser placed first keeps its x" -body {
+    rows::riser_places {b 1.0 {4 9} a 1.0 {0 5}} 0.8
+} -result {b 1.0 a 1.8}
+
+test layout-risers-apart "risers over separate heights share an x" -body {
+    rows::riser_places {a 1.0 {0 3} b 1.0 {4.5 9}} 0.8
+} -result {a 1.0 b 1.0}
+
+test layout-risers-edge "a riser just past the clearance stays" -body {
+    rows::riser_places {a 1.0 {0 5} b 1.805 {2 9}} 0.8
+} -result {a 1.0 b 1.805}
+
 test layout-row-type "a row of an unknown type fails" -body {
     error_of {rows::row diagonal {}}
 } -result "rows: no row of type 'diagonal'"
