@@ -503,6 +503,10 @@ test layout-risers-edge "a riser just past the clearance stays" -body {
     rows::riser_places {a 1.0 {0 5} b 1.805 {2 9}} 0.8
 } -result {a 1.0 b 1.805}
 
+test layout-risers-inside "a riser just inside the clearance moves" -body {
+    rows::riser_places {a 1.0 {0 5} b 1.795 {2 9}} 0.8
+} -result {a 1.0 b 2.595}
+
 test layout-row-type "a row of an unknown type fails" -body {
     error_of {rows::row diagonal {}}
 } -result "rows: no row of type 'diagonal'"
