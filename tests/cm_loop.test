@@ -83,22 +83,29 @@ test cm_loop-output-garbled {a garbled figure fails} -body {
     error_of {gadsize::parse_figures "op_ok = 1\nugf_min_mhz = 4o.2\n" {op_ok ugf_min_mhz} "cm_loop"}
 } -result {gadsize: cm_loop printed ugf_min_mhz = '4o.2', not a number}
 
-# The sizing's judgement one step either side of each demand
+# The sizing's judgement one step either side of each demand, with the
+# SKY130 aims on the spec's UGF, phase margin and, for the gdiode and the
+# sources, stack margin
+gadsize::use_kit sky130
 set spec_loop [dict create cm_ugf 3 f0 10e6 cm_phase_margin 60 margin 0.05]
-proc evaluation_of {ugf pm margin} {
+set ugf_aim [expr {[dict get $::kit::loop_aims ugf] * 30e6}]
+set pmos_limit [expr {0.05 + [dict get $::kit::loop_aims pmos_extra]}]
+set pm_limit [expr {60 + [dict get $::kit::loop_aims pm_extra]}]
+proc evaluation_of {ugf pm source dda} {
     return [list [dict create corner tt ends [list [dict create ugf 1e9 pm $pm] [dict create ugf $ugf pm 90]] \
-        margins [dict create dda 0.3 source $margin]]]
+        margins [dict create dda $dda source $source]]]
 }
-foreach {name ugf pm margin expected} {
-    ugf-under 40.4e6 61 0.06 {its UGF*}
-    ugf-over 40.6e6 61 0.06 {}
-    pm-under 41e6 59.9 0.06 {its phase margin*}
-    pm-over 41e6 60.1 0.06 {}
-    margin-under 41e6 61 0.0499 {VDS - VDSAT of the source*}
-    margin-over 41e6 61 0.0501 {}
-} {
+foreach {name ugf pm source dda expected} [list \
+    ugf-under [expr {0.999 * $ugf_aim}] 90 0.2 0.2 {its UGF*} \
+    ugf-over [expr {1.001 * $ugf_aim}] 90 0.2 0.2 {} \
+    pm-under 1e9 [expr {$pm_limit - 0.1}] 0.2 0.2 {its phase margin*} \
+    pm-over 1e9 [expr {$pm_limit + 0.1}] 0.2 0.2 {} \
+    source-under 1e9 90 [expr {$pmos_limit - 1e-4}] 0.2 {VDS - VDSAT of the source*} \
+    source-over 1e9 90 [expr {$pmos_limit + 1e-4}] 0.2 {} \
+    dda-under 1e9 90 0.2 0.0499 {VDS - VDSAT of the dda*} \
+    dda-over 1e9 90 0.2 0.0501 {}] {
     test cm_loop-shortfall-$name "the sizing's judgement of a loop, $name" -body {
-        set reason [gadsize::cm_loop::shortfall $spec_loop [evaluation_of $ugf $pm $margin]]
+        set reason [gadsize::cm_loop::shortfall $spec_loop [evaluation_of $ugf $pm $source $dda]]
         expr {[string match $expected $reason] ? "ok" : $reason}
     } -result ok
 }
@@ -110,8 +117,43 @@ test cm_loop-size-phase-margin {the lowpass loop cannot keep a phase margin of 8
     set cells [gadsize::support::filter_cells sky130 [file join $root params sky130]]
     set message [error_of {gadsize::cm_loop::size_node sky130 $spec $cells lp}]
     list [string match "gadsize: no common-mode loop of the lowpass node meets its demands:*" $message] \
-        [regexp {phase margin at the least side capacitance is [0-9.]+ degrees at [a-z_]+, under 85} $message]
+        [regexp "phase margin at the least side capacitance is \[0-9.\]+ degrees at \[a-z_\]+, under [expr {85 + [dict get $::kit::loop_aims pm_extra]}]" $message]
 } -result {1 1}
+
+# The loop bench on copies of the committed SKY130 netlists at tt, each
+# copy changed as the case says (a deliberate test fault in a copy only)
+set loop_figures {op_ok ugf_min_mhz pm_min_deg cm_err_mv sense_gout_us settle_ns amp_room_mv}
+proc loop_bench {name map} {
+    set out [scratch cm_loop-bench-$name]
+    foreach path [glob -directory [file join $::root netlist sky130] *.spice] {
+        set text [string map $map [fileutil::cat $path]]
+        gadsize::write_atomic [file join $out [file tail $path]] $text
+    }
+    gadsize::use_kit sky130
+    gadsize::load_params sky130 bank
+    return [gadsize::bench sky130 {cm_loop gm_cell gm_unit gmg gmq_tune gmg_tune bank bias cm_ref} cm_loop \
+        $::loop_figures netlist $out rundir [file join $out run]]
+}
+
+test cm_loop-bench-sources-off {a loop whose sources are off fails its operating point and every figure} -body {
+    set figures [loop_bench sources-off {"XMSP pp ng vdd" "XMSP pp vdd vdd" "XMSN pn ng vdd" "XMSN pn vdd vdd"}]
+    list [dict get $figures op_ok] [dict get $figures ugf_min_mhz] [dict get $figures pm_min_deg] \
+        [expr {[dict get $figures cm_err_mv] > 15}] [dict get $figures settle_ns]
+} -result {0 -1E+09 -1E+09 1 1E+09}
+
+test cm_loop-bench-probe-missing {a sensing probe whose operating-point vector is missing leaves the room failing} -body {
+    set figures [loop_bench probe-missing {"[vdsat]" "[nosuch]"}]
+    list [dict get $figures op_ok] [dict get $figures amp_room_mv]
+} -result {1 -1E+09}
+
+test cm_loop-size-sg13g2 {the SG13G2 loop of the bandpass node closes its stack and meets its demands} -body {
+    gadsize::use_kit sg13g2
+    set spec [gadsize::biquad::read_spec [file join $root spec if_biquad.tcl]]
+    set cells [gadsize::support::filter_cells sg13g2 [file join $root params sg13g2]]
+    dict get [gadsize::cm_loop::size_node sg13g2 $spec $cells bp] node
+} -cleanup {
+    gadsize::use_kit sky130
+} -result bp
 
 if {[info exists standalone]} {
     cleanupTests
