@@ -264,6 +264,12 @@ proc rows::row {type slots} {
     lappend rows [dict create type $type slots $slots]
 }
 
+# width of a row of the given type and slots, as it would be drawn
+proc rows::width {type slots} {
+    set row [dict create type $type slots $slots]
+    return [measure row]
+}
+
 # Nets in order of first appearance
 proc rows::distinct {nets} {
     set result {}
