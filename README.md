@@ -22,11 +22,12 @@ gets the cascoded variant, and SG13G2 the folded variant at a reduced swing
 | tuned cells | `gmq_tune` and `gmg_tune`, the steered parts of Gmq and Gmg: netlist, Magic layout, DRC, LVS and extraction on both kits, and `bench/gm_tune.sp` over the Q word in sign-off (Gm at DC and at 10 MHz, the lag of the tuned step, output conductance, operating point) |
 | capacitor bank | `bank`, one side of one node's 5-bit bank: netlist, Magic layout, DRC, LVS and extraction on both kits from the sizes of `gadsize size spec/if_biquad.tcl`, and `bench/bank.sp` in sign-off (design note "bank") |
 | scaled cells | `gm_unit` (three make Gmh, two the fixed part of Gmq) and `gmg`: parameters and netlists |
+| common-mode loops, reference and bias | `gadsize support spec/if_biquad.tcl KIT` sizes `cm_loop` (bandpass node), `cm_loop_lp` (lowpass node), `bias` (constant-gm reference with start-up, tail mirror, PMOS cascode and fixed-load gates) and `cm_ref` (common-mode reference and NMOS cascode gate) after the filter's cells. On SKY130 they have netlists, Magic layouts, DRC, LVS and extraction, and `bench/cm_loop.sp` and `bench/bias.sp` in sign-off (design notes "cm_loop" and "bias and cm_ref"). SG13G2 does not close their stacks at 1.08 V yet, and `kits/sg13g2.tcl` says why |
 | cell benches | `gadsize bench` runs `bench/gm.sp` (Gm, its phase lag, gout, supply and tail current, PMOS margins) and `bench/lin.sp` (HD3 at 200 mV, the input at which the pair leaves saturation) on the netlist; sign-off runs both on the extracted cell at every corner. Every bench checks its operating point before it measures, and every figure starts at a value that fails its row |
 
-Still to come, in this order: the common-mode loops, the reference and bias,
-the layouts of gm_unit and gmg, the filter and its benches, the Q-locked loop
-and the sixth-order filter.
+Still to come, in this order: the SG13G2 cells at 1.08 V (with its loop and
+bias), the filter and its benches, the layouts of gm_unit and gmg, the
+Q-locked loop and the sixth-order filter.
 
 ## Getting started
 
