@@ -303,21 +303,34 @@ proc gadsize::bias::predict {kit corner_name design cells spec} {
 
     # fixed loads' gate: cascoded load replica over a sink at vbn
     set lload [dict get $devices lload]
-    set lcasc [dict get $devices lcasc]
     set lsink [dict get $devices lsink]
     set load_current [current $kit nmos $corner_name $lsink $vbn [expr {0.5 * $vdd}] 0]
-    set q [expr {$vdd - 0.2}]
-    for {set k 0} {$k < 8} {incr k} {
-        set lcasc_op [op $kit pmos $corner_name $lcasc $load_current 0.3 [expr {min($vdd - $q, 0.9)}]]
-        set q [expr {$vcp + [dict get $lcasc_op vgs]}]
-        set lload_op [op $kit pmos $corner_name $lload $load_current [expr {$vdd - $q}] 0]
+    if {[dict exists $devices lcasc]} {
+        set lcasc [dict get $devices lcasc]
+        set q [expr {$vdd - 0.2}]
+        for {set k 0} {$k < 8} {incr k} {
+            set lcasc_op [op $kit pmos $corner_name $lcasc $load_current 0.3 [expr {min($vdd - $q, 0.9)}]]
+            set q [expr {$vcp + [dict get $lcasc_op vgs]}]
+            set lload_op [op $kit pmos $corner_name $lload $load_current [expr {$vdd - $q}] 0]
+        }
+        set vcmc [expr {$vdd - [dict get $lload_op vgs]}]
+        set lcasc_op [op $kit pmos $corner_name $lcasc $load_current [expr {$q - $vcmc}] [expr {min($vdd - $q, 0.9)}]]
+    } else {
+
+        # plain diode replica
+        set vsg 0.5
+        for {set k 0} {$k < 8} {incr k} {
+            set lload_op [op $kit pmos $corner_name $lload $load_current $vsg 0]
+            set vsg [dict get $lload_op vgs]
+        }
+        set vcmc [expr {$vdd - $vsg}]
     }
-    set vcmc [expr {$vdd - [dict get $lload_op vgs]}]
-    set lcasc_op [op $kit pmos $corner_name $lcasc $load_current [expr {$q - $vcmc}] [expr {min($vdd - $q, 0.9)}]]
     set lsink_op [op $kit nmos $corner_name $lsink $load_current $vcmc 0]
     set load_current [current $kit nmos $corner_name $lsink $vbn $vcmc 0]
     dict set margins lload [margin $lload_op]
-    dict set margins lcasc [margin $lcasc_op]
+    if {[info exists lcasc_op]} {
+        dict set margins lcasc [margin $lcasc_op]
+    }
     dict set margins lsink [margin $lsink_op]
 
     # the Gmf cell's load and PMOS cascode at vcmc and vcp, the output at
@@ -496,6 +509,18 @@ proc gadsize::bias::design {kit spec cells command} {
         }
         set design $trial
         set bias_devices [dict get $design bias devices]
+    }
+
+    # Where even that leaves the cascode replica no room, the load replica
+    # is a plain diode, and the fixed loads then carry the error of their
+    # own VSD against its VSG.
+    if {[least_margin $kit $design $filter $spec lcasc] < $limit} {
+        if {$bias_variant ne "bias_diode"} {
+            error "gadsize: the fixed loads' cascode replica has no room, and no variant of the bias has a plain load replica beside the VDS-matched tail mirror"
+        }
+        set bias_variant bias_plain
+        dict unset bias_devices lcasc
+        dict set design bias devices $bias_devices
     }
 
     # The sinks' drains sit far above the tail replica's, so their widths

@@ -61,11 +61,12 @@ namespace eval gadsize {
         cm_loop {dda dtail hdiode hmirror gdiode gcascode source scascode}
         bias    {bn1 bn2 rb bpmos su1 su2 su3 tpair ttail vload vcasc vsink lload lcasc lsink}
         bias_diode {bn1 bn2 rb bpmos su1 su2 su3 ttail vload vcasc vsink lload lcasc lsink}
+        bias_plain {bn1 bn2 rb bpmos su1 su2 su3 ttail vload vcasc vsink lload lsink}
         cm_ref  {leg pair rallow rcn_above}
         cm_ref_below {leg pair rallow rcn_below}
     }
     variable schematics {cascode gm_cell folded gm_cell tuned gm_tune tuned_folded gm_tune bank bank
-        cm_loop cm_loop bias bias bias_diode bias cm_ref cm_ref cm_ref_below cm_ref}
+        cm_loop cm_loop bias bias bias_diode bias bias_plain bias cm_ref cm_ref cm_ref_below cm_ref}
 }
 
 proc gadsize::check_params {path params} {

@@ -244,7 +244,7 @@ namespace eval kit {
     # Support cells that this kit does not size yet, with the reason that
     # bin/gadsize support prints in their place
     variable unsized {
-        bias "the bias stack does not close at 1.08 V: the tails keep 31 mV at ss_cold, where the reference's I R falls to 0.17 V, and the fixed loads' cascode replica keeps -25 mV at ff_hot"
+        bias "the bias stack does not close at 1.08 V: the tails keep 31 mV at ss_cold, where the reference's I R falls to 0.17 V"
         cm_loop "no common-mode loop of the cascoded-diode topology closes at 1.08 V: the diode keeps at most 46 mV, and a diode at a VSG low enough for 50 mV leaves its cascode 32 mV at ff_hot"
     }
 }

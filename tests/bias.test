@@ -166,6 +166,28 @@ test bias-mirror-diode "the diode variant netlists the tail replica with its dra
     list [regexp {\nXMTT vbn vbn vss vss } $netlist] [regexp {XMTP} $netlist] [regexp {\sm\s} $netlist]
 } -result {1 0 0}
 
+# Without the cascode replica the load replica is a diode on vcmc.
+test bias-load-diode "the plain variant netlists the load replica as a diode on vcmc" -body {
+    set out [scratch bias-load-diode]
+    foreach cell {gm_cell gm_unit gmg gmq_tune gmg_tune} {
+        file copy [file join $::root params sky130 $cell.tcl] $out
+    }
+    set text [fileutil::cat [file join $::root params sky130 bias.tcl]]
+    regsub {set variant bias\n} $text "set variant bias_plain\n" text
+    regsub {\n *tpair +\{[^\n]*\}} $text "" text
+    regsub {\n *lcasc +\{[^\n]*\}} $text "" text
+    set file [open [file join $out bias.tcl] w]
+    puts -nonewline $file $text
+    close $file
+    exec [file join $::root bin gadsize] netlist -out $out -params [file join $out bias.tcl] sky130 bias
+    set netlist [fileutil::cat [file join $out bias.spice]]
+    list [regexp {\nXMLL vcmc vcmc vdd vdd } $netlist] [regexp {XMLC} $netlist] [regexp {\sq\s} $netlist]
+} -result {1 0 0}
+
+test bias-load-cascoded "the SKY130 bias keeps the cascode replica of the fixed loads" -body {
+    regexp {lcasc } [lindex [bias_design sky130] 1]
+} -result 1
+
 test bias-legs-whole "a replica that cannot carry whole legs fails" -body {
     error_of {gadsize::bias::whole_legs 4.2e-6 5e-6 3}
 } -result "gadsize: no replica of up to 3 fingers of 4.2 uA carries whole legs of 5 uA (best 1 fingers, 19.0 % off)"

@@ -138,10 +138,10 @@ C {lab_pin.sym} 620 0 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {pmos.sym} 900 -250 0 0 {name=MLL spiceprefix=X device="tcleval([gadsize::line lload])"}
 C {lab_pin.sym} 920 -280 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 -250 0 0 {name=l101 sig_type=std_logic lab=vcmc}
-C {lab_pin.sym} 920 -220 0 1 {name=l102 sig_type=std_logic lab=q}
+C {lab_pin.sym} 920 -220 0 1 {name=l102 sig_type=std_logic lab="tcleval([gadsize::variant_net [gadsize::current_cell] lcasc q vcmc])"}
 C {lab_pin.sym} 920 -250 0 1 {name=l103 sig_type=std_logic lab=vdd}
-C {pmos.sym} 900 -130 0 0 {name=MLC spiceprefix=X device="tcleval([gadsize::line lcasc])"}
-C {lab_pin.sym} 920 -160 0 1 {name=l104 sig_type=std_logic lab=q}
+C {pmos.sym} 900 -130 0 0 {name=MLC spiceprefix=X device="tcleval([gadsize::line lcasc])" spice_ignore="tcleval([gadsize::absent [gadsize::current_cell] lcasc])"}
+C {lab_pin.sym} 920 -160 0 1 {name=l104 sig_type=std_logic lab="tcleval([gadsize::variant_net [gadsize::current_cell] lcasc q vcmc])"}
 C {lab_pin.sym} 880 -130 0 0 {name=l105 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 920 -100 0 1 {name=l106 sig_type=std_logic lab=vcmc}
 C {lab_pin.sym} 920 -130 0 1 {name=l107 sig_type=std_logic lab=vdd}
