@@ -228,9 +228,17 @@ cannot serve both, so those cells' tails must be drawn from fingers of the
 Gmf tail's width. The rows bias_tail and bias_tail_mismatch stand in
 ``signoff/pending`` until then.
 
-SG13G2 has no bias yet. At 1.08 V vbn lies below the tails' drains at most
-corners, so the VDS-matched mirror has no room, and gadsize falls back to a
-plain diode mirror there. Even so the tails keep 31 mV at ss_cold, where I R
-falls to 0.17 V, and the fixed loads' cascode copy keeps -25 mV at ff_hot.
+SG13G2 has no bias yet. Three attempts did not close its stack at 1.08 V.
+The VDS-matched tail mirror has no room, because vbn lies below the tails'
+drains at four corners (0.23 V against 0.29 V at ff_hot). With a plain
+diode mirror instead (variant bias_diode) and rallow grown until the Gmf
+cell's PMOS cascode keeps its 50 mV at ss_hot, the tails keep 31 mV at
+ss_cold, where I R falls to 0.17 V. A plain diode copy of the fixed loads
+(variant bias_plain) closes the vcmc side, but not the tails. An NMOS diode
+in weak inversion under a shorter rallow, which flattens the allowance over
+temperature, reached about 20 mV at best in a scratch model, because its
+VGS spreads 80 mV between ss and ff at 85 C. In a scratch bench at 30 mV of
+margin the plain diode mirror also put the tails 9 to 31 % off their ratio.
 The kit table names the bias as not sized with that reason, and the sizing
-test stays in ``tests/misses``.
+test stays in ``tests/misses``. Closing it needs more room for the Gmf
+cell's PMOS cascode at ss_hot, which the SG13G2 cells at 1.08 V bring.
