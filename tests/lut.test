@@ -106,6 +106,12 @@ test lut-op-sg13g2-pmos "sg13g2 pmos table within 2 % of a direct op at ff_cold"
     against_op sg13g2 pmos ff_cold 0.3 0.083 0.517 0.391
 } -result ok
 
+# Deep in weak inversion the current grows by about ten times for every
+# 0.1 V of VGS, and the VGS grid is 40 mV apart there
+test lut-op-sg13g2-nmos-weak "sg13g2 nmos table within 2 % of a direct op in weak inversion at ff_hot" -body {
+    against_op sg13g2 nmos ff_hot 1 0.07 0.025 0.025
+} -result ok
+
 # interpolation on a table of known values
 
 set exact [file join $cases lut exact]
