@@ -187,6 +187,12 @@ proc gadsize::cm_loop::diode {kit corner device current} {
     return $op
 }
 
+# Drawn wiring on ng, which runs to every gdiode and source finger
+proc gadsize::cm_loop::ng_wiring {gdiode source} {
+    set fingers [expr {[dict get $gdiode nf] + 2 * [dict get $source nf]}]
+    return [expr {1e-15 * $::kit::ng_wiring_ff * $fingers}]
+}
+
 # Operating point and loop gain of one loop at one corner for side
 # capacitances (without the loop's own) at both ends. Margins are VDS -
 # VDSAT at rest, the node swing taken off the source cascodes.
@@ -260,7 +266,8 @@ proc gadsize::cm_loop::evaluate {kit spec cells design corner_name sides} {
     set g [expr {(1 + $r) * [dict get $dda_op gm] * [dict get $source_op gm] / $g_ng \
         * $cascode_gm / ($cascode_gm + [dict get $source_op gds])}]
     set c_ng [expr {[dict get $gdiode_op cgg] + 2 * [dict get $source_op cgg] + [dict get $hmirror_op cdd] \
-        + 2 * [dict get $dda_op cdd] + [dict get $gcascode_op cdd]}]
+        + 2 * [dict get $dda_op cdd] + [dict get $gcascode_op cdd] \
+        + [ng_wiring $gdiode $source]}]
     set c_nh [expr {[dict get $hdiode_op cgg] + [dict get $hmirror_op cgg] + [dict get $hdiode_op cdd] \
         + 2 * [dict get $dda_op cdd]}]
     set c_ps [expr {[dict get $source_op cdd] + [dict get $scascode_op cgs]}]
@@ -337,8 +344,13 @@ proc gadsize::cm_loop::margins {evaluations} {
     return $result
 }
 
+# Phase margin aimed at beyond the spec's on one node
+proc gadsize::cm_loop::pm_extra {node} {
+    return [dict get $::kit::loop_aims [expr {$node eq "lp" ? "pm_extra_lp" : "pm_extra"}]]
+}
+
 # The reason a design misses, or "" where it meets every demand
-proc gadsize::cm_loop::shortfall {spec evaluations} {
+proc gadsize::cm_loop::shortfall {spec evaluations {node bp}} {
     set ugf_aim [dict get $::kit::loop_aims ugf]
     set ugf_min [expr {$ugf_aim * [dict get $spec cm_ugf] * [dict get $spec f0]}]
     lassign [least $evaluations ugf 1] ugf corner
@@ -347,7 +359,7 @@ proc gadsize::cm_loop::shortfall {spec evaluations} {
             [expr {1e-6 * $ugf}] $corner [expr {1e-6 * $ugf_min}]]
     }
     lassign [least $evaluations pm 0] pm corner
-    set pm_min [expr {[dict get $spec cm_phase_margin] + [dict get $::kit::loop_aims pm_extra]}]
+    set pm_min [expr {[dict get $spec cm_phase_margin] + [pm_extra $node]}]
     if {$pm < $pm_min} {
         return [format "its phase margin at the least side capacitance is %.1f degrees at %s, under %g" \
             $pm $corner $pm_min]
@@ -381,7 +393,7 @@ proc gadsize::cm_loop::size_node {kit spec cells node} {
     set best {}
     set reasons {}
     foreach k {2 3 4 5 6 8 10 12} {
-        foreach n_g {1 2 3 4} {
+        foreach n_g {1 2 3 4 5 6 8} {
             if {$k * $n_g > $most} continue
             for {set n_d [expr {$n_g + 1}]} {$n_d <= $most} {incr n_d} {
                 set design [devices $kit $cells $k $n_g $n_d $deficit]
@@ -390,10 +402,10 @@ proc gadsize::cm_loop::size_node {kit spec cells node} {
                     continue
                 }
                 if {[lindex [least $evaluations ugf 1] 0] < $ugf_min} {
-                    dict set reasons "k $k, n_g $n_g" [shortfall $spec $evaluations]
+                    dict set reasons "k $k, n_g $n_g" [shortfall $spec $evaluations $node]
                     continue
                 }
-                set reason [shortfall $spec $evaluations]
+                set reason [shortfall $spec $evaluations $node]
                 if {$reason ne ""} {
                     dict set reasons "k $k, n_g $n_g, n_d $n_d" $reason
                     break

@@ -235,11 +235,17 @@ namespace eval kit {
     variable short_pmos {0.13 1}
 }
 
+# Drawn wiring on a loop's ng node per gdiode or source finger (fF), the
+# SKY130 figure until an SG13G2 loop is extracted
+namespace eval kit {
+    variable ng_wiring_ff 0.7
+}
+
 # Aims of the common-mode loops' sizing beyond the spec (see kits/sky130.tcl).
 # The loop bench has not been run on SG13G2 yet, so the sizing aims at the
 # spec itself.
 namespace eval kit {
-    variable loop_aims {ugf 1 pm_extra 0 pmos_extra 0}
+    variable loop_aims {ugf 1 pm_extra 0 pm_extra_lp 0 pmos_extra 0}
 
     # Support cells that this kit does not size yet, with the reason that
     # bin/gadsize support prints in their place

@@ -265,18 +265,30 @@ namespace eval kit {
     variable short_pmos {0.15 1}
 }
 
-# Aims of the common-mode loops' sizing beyond the spec. On the loop bench
-# with the filter's bias (bench/cm_loop.sp on the schematic at every corner,
-# sizing of commit eb00e2b), the UGF at fcal 31 read 1.13 (ff_hot) to 1.48
-# (ff_cold) times the sizing model's at its most side capacitance, and the
-# phase margin at fcal 0 4 to 12 degrees under the model's (least at
-# ff_cold). The bench takes each corner's own capacitance, where the model
-# takes the extremes over corners. The bias cell's PMOS cascode gate sat
-# 55 mV above the gm_cell bench replica's that the model takes, which put
-# the gdiode and the sources in triode at ff_hot in an earlier sizing. The
-# sizing therefore aims at 0.9 of the spec's UGF, 4 degrees above its phase
-# margin and 40 mV above its margin for the gdiode and the sources. No aim
-# tried met both ff_hot's UGF and ff_cold's phase margin on the bench.
+# Drawn wiring on a loop's ng node per gdiode or source finger (fF). The
+# cm_loop of commit dbd9ccd (k 6, 4 gdiode and 48 source fingers), drawn by
+# make layout and extracted by signoff's pex, carries 39 fF of wiring
+# capacitance on ng, 0.75 fF a finger. The k 3 cell sized with it (6 gdiode
+# and 36 source fingers) carries 44 fF, so the wiring does not scale with
+# the fingers alone and the figure reads low there.
 namespace eval kit {
-    variable loop_aims {ugf 0.9 pm_extra 4 pmos_extra 0.04}
+    variable ng_wiring_ff 0.75
+}
+
+# Aims of the common-mode loops' sizing beyond the spec. On the loop bench
+# with the filter's bias (bench/cm_loop.sp at every corner), the UGF at
+# fcal 31 read 1.13 (ff_hot) to 1.48 (ff_cold) times the sizing model's at
+# its most side capacitance. The extracted cm_loop of commit dbd9ccd (k 6,
+# r 0.692, I_e 9.5 uA) read a phase margin at fcal 0 of 51.7 (tt), 47.0
+# (ff_cold) and 55.7 (ss_hot) degrees, 3 to 12 under the model's with the
+# ng wiring counted (least at ff_cold), so the bandpass loop aims 10
+# degrees above the spec. The lowpass loop has no bench of its own and
+# cannot reach that aim within its stack margins (D is about 3.5 times
+# smaller), so it aims at the spec. The bias cell's PMOS cascode gate sat
+# 55 mV above the gm_cell bench replica's that the model takes, which put
+# the gdiode and the sources in triode at ff_hot in an earlier sizing, so
+# the gdiode and the sources keep 40 mV above the spec's margin. The UGF
+# aim is 0.9 of the spec's.
+namespace eval kit {
+    variable loop_aims {ugf 0.9 pm_extra 10 pm_extra_lp 0 pmos_extra 0.04}
 }

@@ -110,6 +110,23 @@ foreach {name ugf pm source dda expected} [list \
     } -result ok
 }
 
+# The lowpass loop's own phase-margin aim, one step either side, where the
+# bandpass loop's is higher
+set pm_limit_lp [expr {60 + [dict get $::kit::loop_aims pm_extra_lp]}]
+test cm_loop-shortfall-lp-aim {the lowpass loop is judged by its own phase-margin aim} -body {
+    list [gadsize::cm_loop::shortfall $spec_loop [evaluation_of 1e9 [expr {$pm_limit_lp + 0.1}] 0.2 0.2] lp] \
+        [string match {its phase margin*} \
+            [gadsize::cm_loop::shortfall $spec_loop [evaluation_of 1e9 [expr {$pm_limit_lp - 0.1}] 0.2 0.2] lp]] \
+        [string match {its phase margin*} \
+            [gadsize::cm_loop::shortfall $spec_loop [evaluation_of 1e9 [expr {$pm_limit_lp + 0.1}] 0.2 0.2] bp]]
+} -result {{} 1 1}
+
+test cm_loop-ng-wiring {the ng wiring counts the gdiode's fingers and both sources'} -body {
+    set unit [expr {1e-15 * $::kit::ng_wiring_ff}]
+    list [expr {abs([gadsize::cm_loop::ng_wiring {nf 4} {nf 24}] - 52 * $unit) < 1e-20}] \
+        [expr {abs([gadsize::cm_loop::ng_wiring {nf 6} {nf 18}] - 42 * $unit) < 1e-20}]
+} -result {1 1}
+
 test cm_loop-size-phase-margin {the lowpass loop cannot keep a phase margin of 85 degrees} -body {
     gadsize::use_kit sky130
     set spec [gadsize::biquad::read_spec [file join $root spec if_biquad.tcl]]
@@ -117,7 +134,7 @@ test cm_loop-size-phase-margin {the lowpass loop cannot keep a phase margin of 8
     set cells [gadsize::support::filter_cells sky130 [file join $root params sky130]]
     set message [error_of {gadsize::cm_loop::size_node sky130 $spec $cells lp}]
     list [string match "gadsize: no common-mode loop of the lowpass node meets its demands:*" $message] \
-        [regexp "phase margin at the least side capacitance is \[0-9.\]+ degrees at \[a-z_\]+, under [expr {85 + [dict get $::kit::loop_aims pm_extra]}]" $message]
+        [regexp "phase margin at the least side capacitance is \[0-9.\]+ degrees at \[a-z_\]+, under [expr {85 + [dict get $::kit::loop_aims pm_extra_lp]}]" $message]
 } -result {1 1}
 
 # The loop bench on copies of the committed SKY130 netlists at tt, each
