@@ -73,13 +73,21 @@ the SKY130 bandpass node, with 200 fF of load at the top end). gadsize
 searches k, the diode fingers and the nh mirror fingers for the least
 current that meets the unity-gain frequency above 3 f0 and 60 degrees of
 phase margin at every corner in its model, and checks the stack of every
-device at every corner. The model reads about 10 degrees more margin than
-the bench at the fast corners, so the SKY130 kit table aims 4 degrees above
-the limit (``loop_aims``). The report is ``params/KIT/cm_loop.report``.
+device at every corner. The model counts the wiring that the layout adds on
+ng, 0.75 fF for each gdiode and source finger (``ng_wiring_ff`` in the kit
+table), taken from the extracted cell of commit dbd9ccd. With the wiring
+counted, the model still read 3 to 12 degrees more margin than the
+extracted bench, most at ff_cold, so the SKY130 kit table aims the bandpass
+loop 10 degrees above the limit (``loop_aims``). The lowpass loop has no
+bench and can't reach that aim within its stack margins, so it aims at the
+limit itself. The report is ``params/KIT/cm_loop.report``.
 
-The SKY130 bandpass loop at commit c4fc4cb has k = 6, r = 0.692 and 9.5 uA
-in each sensing device, and draws 108 uA from vdd with both sides' sources,
-of which 70 uA is the node's deficit and would otherwise flow in the loads.
+The SKY130 bandpass loop has k = 3 (6 gdiode and 18 source fingers),
+r = 0.714 and 20.5 uA in each sensing device, and draws 152 uA from vdd with
+both sides' sources, of which 70 uA is the node's deficit and would
+otherwise flow in the loads. The lower k puts the pole at ng about a third
+higher than k = 6 did and pays for it with twice the sensing current. The
+lowpass loop has k = 5, r = 0.941 and 17 uA per sensing device (88 uA).
 
 SG13G2 has no loop yet. At 1.08 V the cascoded diode keeps at most 46 mV of
 room, and a diode at a VSG low enough for 50 mV leaves its cascode 32 mV at
@@ -110,7 +118,7 @@ source stepping fail on the open node. The bench then reads:
 Every figure starts at a failing value, and op_ok needs the node within
 50 mV of vcm and ng at least 100 mV from either rail.
 
-.. list-table:: SKY130 bandpass loop, ``signoff sim ... cm_loop --schematic`` at every corner, sizing of commit c4fc4cb
+.. list-table:: SKY130 bandpass loop (sizing of commit 92a726b), ``signoff sim ... cm_loop`` on the cell extracted by ``signoff run ... --only drc,lvs,pex``, and with ``--schematic``
    :header-rows: 1
 
    * - corner
@@ -119,43 +127,49 @@ Every figure starts at a failing value, and op_ok needs the node within
      - CM error, mV
      - settling, ns
      - sensing room, mV
+     - schematic phase margin, degrees
    * - tt
-     - 43.2
-     - 59.1
-     - 2.9
-     - 15.4
-     - 385
+     - 43.0
+     - 61.7
+     - 3.4
+     - 14.0
+     - 361
+     - 68.7
    * - ss_hot
-     - 33.9
-     - 62.6
-     - 0.3
-     - 11.1
-     - 255
+     - 32.6
+     - 65.1
+     - 0.8
+     - 11.9
+     - 230
+     - 71.5
    * - ff_cold
-     - 55.8
-     - 54.7
-     - 5.8
-     - 12.7
-     - 522
+     - 57.6
+     - 57.4
+     - 6.1
+     - 12.4
+     - 501
+     - 65.0
    * - ss_cold
-     - 54.4
-     - 59.6
-     - 0.4
-     - 6.7
-     - 149
+     - 52.2
+     - 62.3
+     - 0.5
+     - 8.0
+     - 128
+     - 68.9
    * - ff_hot
-     - 32.4
-     - 60.9
-     - 4.2
-     - 10.7
-     - 299
+     - 32.6
+     - 63.5
+     - 4.6
+     - 12.8
+     - 274
+     - 70.2
 
-The sensing adds 6e-5 to 8e-5 uS of differential conductance at every
-corner, against 0.05 uS allowed. The phase margin misses 60 degrees at
-ff_cold, tt and ss_cold on the smallest node capacitance, and the row
-``cm_loop_pm`` stands in ``signoff/pending`` with its best figure. The
-designs tried on the bench trade ff_hot's unity-gain frequency against
-ff_cold's margin: a short nh mirror gave 70 degrees and more but 27.3 MHz
-at ff_hot, and the 0.5 um mirror aimed higher held the frequency with
-52.7 degrees at ff_cold. The lowpass loop is sized and netlisted, and the
-filter's ring bench will step its node.
+The sensing adds at most 0.003 uS of differential conductance on the
+extracted cell, against 0.05 uS allowed. On the extracted cell the phase
+margin misses 60 degrees at ff_cold, where the unity-gain frequency is
+nearly twice the limit, so the row ``cm_loop_pm`` is not met there. The extracted k = 6 loop before it read 51.7 (tt),
+47.0 (ff_cold) and 55.7 degrees (ss_hot). A lower k needs more gdiode
+fingers to keep the sources' stack margin, and the nh mirror's fingers
+(at most 24) then cap r, so k = 3 is the lowest that meets both the
+margins and the unity-gain frequency. The lowpass loop is sized and
+netlisted, and the filter's ring bench will step its node.
