@@ -129,8 +129,8 @@ Findings of the first review
        model at 10 MHz: 1.037 uS against the hand figure of 1.049 uS, and
        0.1 uS lumped. The loop bench reads the sensing's differential
        conductance, and the row cm_loop_sense holds it at or under
-       0.05 uS (6e-5 to 8e-5 uS on SKY130, ``signoff sim`` on the
-       schematic, sizing of commit c4fc4cb).
+       0.05 uS (at most 0.003 uS on the extracted SKY130 cell,
+       ``signoff sim`` of the sizing in ``doc/cm_loop.rst``).
    * - R8
      - The ±25 % bank reaches only 1.126 of nominal at ff_cold on SKY130, so
        f0 is 10.69 MHz.
@@ -224,10 +224,11 @@ Cases of the second review
      - The loop bench steps the common-mode current into the bandpass
        node, loaded as in the filter, with the bank at fcal 0 and 31, and
        reads the loop's unity-gain frequency and phase margin at both ends
-       (rows cm_loop_settle, cm_loop_ugf and cm_loop_pm). On SKY130 the
-       step settles within 16 ns at every corner, and the margin misses
-       60 degrees at ff_cold, tt and ss_cold (54.7 at worst), listed in
-       ``signoff/pending``. The ring bench's steps come with the filter.
+       (rows cm_loop_settle, cm_loop_ugf and cm_loop_pm). On the extracted
+       SKY130 cell the step settles within 15 ns at every corner, and the
+       margin misses 60 degrees at ff_cold only (57.4), listed in
+       ``signoff/pending`` (``signoff sim`` of the sizing in
+       ``doc/cm_loop.rst``). The ring bench's steps come with the filter.
    * - S3
      - Q is read only with 200 fF on the outputs, but a lighter load leaves
        the bandpass node smaller than the lowpass node and lowers Q by
@@ -320,7 +321,7 @@ figures. The 30-sample figures of F6 were not run again.
        row bias_pmos_room reads the Gmf cell's load and cascode at vcmc
        and vcp: 69.9 mV at worst on SKY130. The loop's sources sit at the
        load's gate level, and the row cm_loop_room reads the sensing
-       devices' room under them (149 mV at ss_cold).
+       devices' room under them (128 mV at ss_cold on the extracted cell).
    * - F6
      - Resistor mismatch leaves Q(16) only just inside its window over 30
        samples.
