@@ -95,9 +95,9 @@ Common-mode loop and bias benches
 
 The bias bench adds 35 runs per kit (five corners and 30 mismatch samples)
 and the loop bench five. A loop run solves the whole bandpass node with its
-cells and banks, which takes about 135 s on one idle core at tt (schematic
-of the extracted SKY130 cells of commit dbd9ccd, with gmin stepping at each
-of its seven operating points) and 6 to 7 minutes in CI, where the other
+cells and banks, which takes about 135 s on one idle core at tt (sign-off's
+deck of the extracted SKY130 cells of commit dbd9ccd, where gmin stepping
+restarts at each of its six operating points) and 6 to 7 minutes in CI, where the other
 kit's runs share the machine. A clean-clone run of commit dbd9ccd on two
 cores (``taskset -c 6,7 bash .ci/run``, with two more jobs on the other
 cores) took 42 minutes: 10.5 minutes of ``make test`` (506 cases), 8.5
