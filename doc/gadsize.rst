@@ -21,6 +21,12 @@ step and the CACE datasheet follow.
    * - ``gadsize size spec/if_biquad.tcl KIT``
      - sizes gm_unit, gmg, gmq_tune, gmg_tune and bank around the Gmf cell
        and writes their parameter files and ``if_biquad.report``
+   * - ``gadsize support spec/if_biquad.tcl KIT``
+     - sizes the common-mode loops, the common-mode reference and the bias
+       around the filter's sized cells and writes their parameter files
+       and reports (``doc/cm_loop.rst``, ``doc/bias.rst``); the cells that
+       a kit does not close yet are named with their reason in
+       ``kits/KIT.tcl``
    * - ``gadsize netlist KIT CELL``
      - netlists the cell's schematic with xschem for the kit
    * - ``gadsize bench KIT CELL``
