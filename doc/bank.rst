@@ -198,7 +198,9 @@ Sign-off holds bank_phase_mrad to at most 0.5 mrad and bank_goff_us to at most
 0.05 uS at every corner on the extracted cell. bank_span is a stretch row,
 printed against the spans that design review F1 estimated (1.87 on SKY130
 and 1.48 on SG13G2), and gates nothing. The calibration's own rule is fcal
-within 2 to 29 at every corner, which the sizing holds by construction.
+within 2 to 29 at every corner. The sizing's node model holds it, but the
+assembled SKY130 cells calibrate to code 0 at ss_hot and ff_hot, which
+fails it.
 
 Results
 -------
@@ -309,8 +311,8 @@ cell were not run again here.
 Both binding rows hold at every corner on both kits, the phase error with
 more than 40 % of its 0.5 mrad to spare and the off conductance at a third
 of its 0.05 uS or less. The stretch span of 1.87 is reached at every corner
-but SKY130's ss_cold (1.85), which costs nothing, because the codes that each
-corner needs stay within 2 to 29. The sizing now counts what the drawn bank adds over
+but SKY130's ss_cold (1.85), which costs nothing, because ss_cold needs a
+code below 31. The sizing now counts what the drawn bank adds over
 its schematic (about 0.27 pF at every code and 0.27 pF more at code 0 on
 SKY130), so code 0 sits at 2.69 pF at tt, under the 2.83 pF a side of the
 lowest need. At tt the extracted bank spans 2.69 to 5.21 pF on SKY130,

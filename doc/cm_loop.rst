@@ -80,7 +80,12 @@ counted, the model still read 3 to 12 degrees more margin than the
 extracted bench, most at ff_cold, so the SKY130 kit table aims the bandpass
 loop 10 degrees above the limit (``loop_aims``). The lowpass loop has no
 bench and can't reach that aim within its stack margins, so it aims at the
-limit itself. The report is ``params/KIT/cm_loop.report``.
+limit itself. The reports are ``params/KIT/cm_loop.report`` and
+``params/KIT/cm_loop_lp.report``.
+
+The margins in ``params/sky130/cm_loop_lp.report`` are the model's. Measured
+in the assembled filter, broken at its sensing gates, the SKY130 lowpass
+loop misses 60 degrees of phase margin at every corner.
 
 The SKY130 bandpass loop has k = 3 (6 gdiode and 18 source fingers),
 r = 0.714 and 20.5 uA in each sensing device, and draws 152 uA from vdd with

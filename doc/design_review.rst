@@ -137,10 +137,10 @@ Findings of the first review
      - major
      - The bank is sized from the kits' corner spreads with margin.
      - gadsize sizes the bank from the capacitance each corner needs, so
-       that codes 2 to 29 cover every corner (SKY130 ss_cold at code 29 and
-       ff_cold at 28, SG13G2 ff_cold at 29, the sizing reports of commits
-       0ef7aa8 and 59bcee3), and fails a design where a corner needs code 0
-       or 31.
+       that in its node model codes 2 to 29 cover every corner (SKY130
+       ss_cold at code 29 and ff_cold at 28, SG13G2 ff_cold at 29, the
+       sizing reports of commits 0ef7aa8 and 59bcee3), and fails a design
+       where a corner needs code 0 or 31.
        ``tests/biquad.test`` biquad-bank-past-top, -inside-top, -past-bottom
        and -inside-bottom check that rule one step either side of each end,
        and biquad-check-code-31 and -code-0 the sizing's own check. The f0

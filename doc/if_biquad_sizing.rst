@@ -115,7 +115,10 @@ the -3 dB points for f0, f0 over the bandwidth for Q, and the +-45 degree
 points about the phase at the peak. ``tests/biquad.test`` holds it to hand
 calculations and, with 80 ps in each resonator integrator, unequal node
 capacitors and node conductance, to ngspice on ``tests/cases/biquad/ideal.sp``
-within 2 % (it agrees to 1e-5).
+within 2 % (it agrees to 1e-5). The model carries each gate on a node as a
+capacitance and leaves out its input conductance at 10 MHz, which the
+degenerated pairs make negative there, so its Q figures read low against
+the assembled SKY130 cells.
 
 At tt with the bank at its need and 100 fF of load, gadsize solves Gu for
 Q(16) = 10, the tuned step for Q(0) = 7, and Gmg for 22 dB. Each cell is then
@@ -148,20 +151,26 @@ Capacitor bank
 For each corner gadsize solves the side capacitance that puts f0 at 10 MHz
 at Q code 16 with 200 fF of load, and refers it to the MIM at tt. The least
 and the most of these needs set the bank: code 2 meets the least and code 29
-the most, so no corner needs code 0 or 31. The switches of branch k are
-sized so that w Ron Ck stays within 80 % of 0.5 mrad at the worst corner,
-and an off branch keeps the share Cj/(Ck + Cj) of its capacitance through
-the switch junction, which the fixed part gives back. The largest branch is
-two squares of the next branch's size, because one square would pass the
-kits' largest MIM side of 30 um. The bank cell is described in
-``doc/bank.rst``.
+the most, so in the node model no corner needs code 0 or 31. The assembled
+SKY130 cells calibrate to code 0 at ss_hot and ff_hot, which fails that
+rule. The switches of branch k are sized so that w Ron Ck stays within 80 %
+of 0.5 mrad at the worst corner, and an off branch keeps the share
+Cj/(Ck + Cj) of its capacitance through the switch junction, which the
+fixed part gives back. The largest branch is two squares of the next
+branch's size, because one square would pass the kits' largest MIM side of
+30 um. The bank cell is described in ``doc/bank.rst``.
+
+The controller calibrates fcal at power-up and again between packets,
+because with the word held f0 leaves its band over the temperature range.
 
 Predicted figures
 -----------------
 
 From ``params/KIT/if_biquad.report`` (``bin/gadsize size spec/if_biquad.tcl
 KIT`` of commit 068ae73). Q is the reading at code 16 furthest from 10 of
-the no-load and 200 fF cases.
+the no-load and 200 fF cases. These Q figures and fcal codes are the node
+model's, and the assembled SKY130 cells differ from them as the two
+sections above say.
 
 .. list-table:: SKY130
    :header-rows: 1
