@@ -113,7 +113,7 @@ source stepping fail on the open node. The bench then reads:
 * the loop gain, broken at sensep and sensen by a large inductor from the
   node and a large capacitor from the common-mode test source, with the
   bank at fcal 0 and at fcal 31 (T = -v(node)/v(sense), unity-gain frequency
-  and phase margin where |T| crosses 1),
+  and phase margin where ``|T|`` crosses 1),
 * the common-mode error at DC, as a magnitude,
 * the differential conductance of the sensing gates at 10 MHz,
 * the settling of a common-mode current step into the node, to within 2 %

@@ -286,7 +286,7 @@ Tuned cells on their benches
 31 and read Gm from DC steps of 2 mV at the input, and at codes 0, 16 and 31
 they read Gm at 10 MHz. ``tests/biquad.test`` holds the DC Gm at each of
 those codes within 5 % of the tables' straight line (biquad-tuned-KIT-CELL-CODE),
-and the real part at 10 MHz within 2 % of the report (biquad-f0-*). At
+and the real part at 10 MHz within 2 % of the report (``biquad-f0-*``). At
 commit 068ae73 the latter reads, at tt and at the corner of the largest step
 phase:
 
